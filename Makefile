@@ -1,0 +1,82 @@
+SHELL := /bin/bash
+
+KIT := sky130A
+CORNER := tt_025C_1v80
+VDD := 1.80
+TEMP := 25
+CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1
+UNIT := sky130_fd_sc_hd__inv_1
+OUT := out
+JOBS := 2
+QUINCE := bin/quince
+TOOLS := ngspice magic sta yosys signoff
+PACKAGES := tcl8.6 tcllib
+
+LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
+
+# each part of a CI run prints its wall time
+part = @echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
+	echo "== $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+
+.PHONY: setup check ci test lib demo units gates signoff pending bench report clean
+
+setup:
+	@if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
+	$$sudo apt-get update -qq && $$sudo apt-get install -y -qq $(PACKAGES) >/dev/null
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "make setup: $$tool is not on PATH, and Quince needs it"; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" || { echo "make setup: PDK_ROOT is not set"; exit 1; }
+
+check ci: setup
+	$(call part,tests,tclsh tests/all.tcl)
+	$(call part,extraction and library $(CORNER),$(MAKE) --no-print-directory lib)
+	$(call part,unit benches,$(MAKE) --no-print-directory units)
+	$(call part,own gates,$(MAKE) --no-print-directory gates)
+	$(call part,signoff,$(MAKE) --no-print-directory signoff)
+	$(call part,pending,$(MAKE) --no-print-directory pending)
+
+test:
+	tclsh tests/all.tcl
+
+demo: setup
+	$(MAKE) --no-print-directory $(OUT)/$(CORNER)/sky130_fd_sc_hd__buf_8.lib
+
+build/extracted/%.spice: magic/extract.tcl lib/quince/extract.tcl
+	$(QUINCE) extract -kit $(KIT) -cell $*
+
+$(OUT)/$(CORNER)/%.lib: build/extracted/%.spice build/extracted/$(UNIT).spice
+	$(QUINCE) scale -kit $(KIT) -cell $* -vdd $(VDD) -temp $(TEMP) -lib $(OUT) -jobs $(JOBS)
+
+$(OUT)/$(CORNER).lib: $(LIBS)
+	$(QUINCE) merge $(OUT)/$(CORNER)
+
+-include $(wildcard $(OUT)/$(CORNER)/*.d)
+
+lib: $(OUT)/$(CORNER).lib
+
+units: build/extracted/$(UNIT).spice
+	$(QUINCE) units -kit $(KIT) -vdd $(VDD) -temp $(TEMP) -jobs $(JOBS)
+
+gates: lib
+	$(QUINCE) gates -kit $(KIT) -corner $(CORNER) -lib $(OUT) -jobs $(JOBS)
+
+signoff: lib
+	signoff run signoff/sky130.toml
+
+# an accuracy gate never stands on the list
+pending:
+	$(QUINCE) pending -file signoff/pending
+
+# buf_8's sweep from an empty cache: runs, processes, table entries, wall time
+bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spice
+	rm -rf build/bench
+	time $(QUINCE) scale -kit $(KIT) -cell sky130_fd_sc_hd__buf_8 -vdd $(VDD) -temp $(TEMP) \
+	  -lib build/bench -cache build/bench/cache -jobs $(JOBS)
+
+report:
+	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json > reports/$(KIT).md.tmp
+	mv reports/$(KIT).md.tmp reports/$(KIT).md
+
+clean:
+	rm -rf build $(OUT)

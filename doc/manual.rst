@@ -1,0 +1,103 @@
+Quince reference manual
+=======================
+
+Quince writes Liberty for standard cells from their transistor netlists and its own ngspice runs. A cell is read from the kit's netlist or, on sky130A, from a Magic extraction of the kit's layout with capacitance only, which is the netlist that signoff simulates with ``parasitics = "c"``. Inverter chains are recognised in the netlist and sized against the kit's unit inverter. The unit inverter's figures follow the benches of "Energy Optimization of Tapered Buffers for CMOS On-Chip Switching Power Converters", section 2 and Fig. 3.
+
+Kits
+----
+
+``lib/quince/kits.tcl`` holds the kit table, and no other file names a kit path. Paths are built from ``$PDK_ROOT``.
+
+========== ============================== ==================== ==============================
+kit        netlist characterised          unit inverter        nominal corner
+========== ============================== ==================== ==============================
+sky130A    Magic extraction, C only       sky130_fd_sc_hd__inv_1  tt, 1.80 V, 25 C
+========== ============================== ==================== ==============================
+
+The device models of a process are the files of the kit's library section (``libs.tech/combined/sky130.lib.spice``, section ``tt``), included one by one from ``build/kits/KIT/models-PROCESS.spice``. ngspice loads the section through ``.lib`` in about 7.5 s and through the same files as plain includes in about 0.35 s on this project's machine class, with equal results.
+
+Units, thresholds, ``slew_derate_from_library``, the voltage map and each cell's index vectors are read from the kit's Liberty at the nominal corner. No table value of a shipped Liberty enters a written model.
+
+Engine
+------
+
+A job is one ngspice deck. The pool runs at most ``-jobs`` ngspice processes (two by default), each in its own run folder under ``build/run/``, with one thread (``set num_threads=1`` in the folder's ``.spiceinit`` and ``OMP_NUM_THREADS=1``). The ``.spiceinit`` holds the settings of signoff's own run folders. A job has no time-out and is never retried. ``QUINCE_LAUNCH`` is put in front of ngspice, so that a site can run the pool through its scheduler.
+
+Results are cached in ``build/cache`` under the sha256 of the deck text, the ngspice version line, the ``.spiceinit`` and every file that the deck includes, followed through ``.include``, ``.lib`` and ``osdi``. An entry holds the printed measurements and ends with its own key. Only successful runs are stored, and an entry that is cut short or garbled is an error.
+
+Decks print ``quince POINT begin`` before each point and ``quince POINT NAME VALUE`` for each figure. A figure that is missing or not a number fails the run and names the point, and so does any ngspice error line.
+
+Benches
+-------
+
+=================== ===================== ====================================================
+bench               deck                  figures
+=================== ===================== ====================================================
+NLDM point          ``decks/arc.sp``      delay, transition, supply charge, input charge
+leakage             ``decks/leak.sp``     supply current in every input state
+unit inverter       ``decks/unit.sp``     the same figures with 0, 1 or 2 unit loads
+switching threshold ``decks/vm.sp``       Vm from a DC sweep
+Vm cross-check      ``decks/vm_ramp.sp``  Vm from a 10 us transient ramp
+=================== ===================== ====================================================
+
+Every point of an arc and output edge runs in one ngspice process through a ``.control`` loop with ``alterparam`` and ``reset``. The input is a straight ramp from rail to rail whose time between the kit's slew thresholds, times the derate, equals the table's slew. The load is an ideal capacitor.
+
+Delay runs from the input's to the output's delay threshold and transition between the output's slew thresholds, times the derate. The supply charge is the charge of every power port over the window from the start of the ramp to the settling time, less leakage: the current of the state before the edge until the output's 50 % point and that of the state after it to the end, both from the leakage bench.
+
+Settling rule
+~~~~~~~~~~~~~
+
+A charge window ends at the last time that the supply current lies outside a band around the leakage of the state after the edge. The band is 1 % of that leakage or the kit's current floor (1 nA on sky130A), whichever is larger. The floor is needed because the device models carry a slow tail after an edge: after inv_1 drives 1 pF high the supply current falls through tens of pA with a time constant of about 200 ns, towards a DC leakage of 1.9 pA, so a band of 1 % of the leakage is reached only after microseconds. A run whose current is still outside the band when it ends fails.
+
+Transient length and step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A point runs to the start of the ramp plus the ramp plus ten slow time constants plus 50 ps. The slow time constant is the kit's window resistance (20 kOhm on sky130A) over the output stage's size in unit inverters, times the load plus 2 fF for each unit of size. The largest step is a tenth of the larger of the fast time constant, which uses the step resistance (2 kOhm), and the ramp over 20 to the power of the stage count. Against runs with a step ten times smaller, delays and transitions of inv_1 and buf_8 at the corners and middle of their grids agreed within 0.3 %.
+
+Energy and capacitance
+~~~~~~~~~~~~~~~~~~~~~~
+
+``internal_power`` is VDD times the supply charge less leakage, less C_L VDD^2 for a rising output, in the library's capacitance unit times volts squared. A pin's ``rise_capacitance`` and ``fall_capacitance`` are the input source's charge over VDD at the first grid point (smallest slew and load), in the run whose input rises or falls, and ``capacitance`` is their mean.
+
+Unit figures
+------------
+
+``quince units`` runs the unit inverter at every slew of the kit's grid, which is the union of the slew indexes of the unit inverter and the kit's chain cells in the nominal Liberty. The unit inverter drives 0, 1 or 2 unit inverters, whose supply is a separate source, so that only the unit inverter's own charge is measured.
+
+========== ===========================================================
+figure     definition, for each output edge
+========== ===========================================================
+Qi         supply charge of the unloaded unit inverter
+Qe1        the charge added by one unit load
+tfri       transition of the unloaded unit inverter
+tfre1      the transition added by one unit load
+tdi, tde1  the same for the delay
+Vm         the input level at which the output equals the input (DC)
+========== ===========================================================
+
+Qi and Qe1 are also given per cycle, as the sum of both edges. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
+
+NLDM tables and refinement
+--------------------------
+
+A cell's tables start on the kit cell's own index vectors. Each round runs the grid points, the midpoints of every interval in both axes and the centre of every cell, and judges delay and transition of both edges against bilinear interpolation. An edge midpoint's error counts for its interval. A centre's error counts for the axis whose edge midpoints around that cell miss more, because bilinear interpolation is exact for the twist between the axes. The interval with the largest error is split, in an axis with fewer than eight added points, and rounds repeat until every midpoint lies within half the arc bound (2.5 % or 1 ps, whichever is larger). Rise and fall tables of an arc, power tables included, share one grid. A cell whose worst midpoint still misses the whole arc bound is not written.
+
+Liberty and notes
+-----------------
+
+``quince scale`` writes ``DIR/CORNER/CELL.lib``, a complete library with one cell, and ``DIR/CORNER/CELL.d``, a make dependency list naming the netlist, the model files, the deck templates, the Tcl sources and the shipped Liberty and LEF that were read, followed by the library-level digest, the extrapolation flag and the refinement figures. ``quince merge DIR/CORNER`` joins the files whose digests agree into ``DIR/CORNER.lib`` and refuses the others. Templates are named after their index vectors, so one name always means one grid.
+
+Own checks
+----------
+
+``quince gates`` runs the own gates of a corner and fails when one misses, cannot run, or has nothing to judge. At the nominal corner these are cross-checks of the unit figures against a second simulation, at the first slew of the grid, each within a factor of 1.25:
+
+===================== ===========================================================
+figure                second simulation
+===================== ===========================================================
+Qe1                   the unit inverter's rise_capacitance times VDD
+tfre1, each edge      the transition added by two unit loads, halved
+tfri, each edge       the unit inverter's transition table at its smallest load
+Qi, rising output     the unit inverter's rise_power table over VDD
+Vm                    a 10 us transient ramp
+===================== ===========================================================

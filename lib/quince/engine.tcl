@@ -1,0 +1,342 @@
+namespace eval quince::engine {
+    variable jobs 2
+    variable cache build/cache
+    variable build build
+    variable version ""
+    variable hashes {}
+    variable statistics {runs 0 points 0 hits 0 processes 0 seconds 0.0}
+
+    # the settings that signoff's own run folders show, so both simulate alike
+    variable spiceinit {set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+}
+}
+
+proc quince::engine::configure {args} {
+    foreach {name value} $args {
+        switch -- $name {
+            -jobs {
+                if {![string is integer -strict $value] || $value < 1} {
+                    quince::fail "-jobs takes a whole number above 0, not $value"
+                }
+                variable jobs $value
+            }
+            -cache {
+                variable cache $value
+            }
+            -build {
+                variable build $value
+            }
+            default {
+                quince::fail "unknown engine setting $name"
+            }
+        }
+    }
+}
+
+# takes -jobs and -cache out of an option dict
+proc quince::engine::from_options {options} {
+    configure -jobs [dict get $options jobs] -cache [dict get $options cache]
+}
+
+proc quince::engine::version {} {
+    variable version
+    if {$version eq ""} {
+        if {[catch {exec ngspice --version 2>@1} text]} {
+            quince::fail "ngspice does not run: [lindex [split $text \n] 0]"
+        }
+        foreach line [split $text \n] {
+            if {[string match -nocase *ngspice-* $line]} {
+                set version [string trim $line]
+                break
+            }
+        }
+        if {$version eq ""} {
+            quince::fail "ngspice printed no version line"
+        }
+    }
+    return $version
+}
+
+# sha256 of files, memoised by path, size and modification time
+proc quince::engine::file_hashes {paths} {
+    variable hashes
+    set missing {}
+    set result {}
+    foreach path $paths {
+        if {![file isfile $path]} {
+            quince::fail "missing included file $path"
+        }
+        set stamp [list [file size $path] [file mtime $path]]
+        if {![dict exists $hashes $path] || [lindex [dict get $hashes $path] 0] ne $stamp} {
+            lappend missing $path
+        }
+    }
+    if {[llength $missing]} {
+        if {[catch {exec sha256sum -- {*}$missing} text]} {
+            quince::fail "sha256sum failed: [lindex [split $text \n] 0]"
+        }
+        set lines [split [string trim $text] \n]
+        if {[llength $lines] != [llength $missing]} {
+            quince::fail "sha256sum gave [llength $lines] lines for [llength $missing] files"
+        }
+        foreach path $missing line $lines {
+            set sum [lindex $line 0]
+            if {![regexp {^[0-9a-f]{64}$} $sum]} {
+                quince::fail "sha256sum gave no hash for $path"
+            }
+            dict set hashes $path [list [list [file size $path] [file mtime $path]] $sum]
+        }
+    }
+    foreach path $paths {
+        lappend result [lindex [dict get $hashes $path] 1]
+    }
+    return $result
+}
+
+# files that a deck reads, followed through .include, .lib and osdi
+proc quince::engine::includes {text folder {seen {}}} {
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![regexp -nocase {^(?:\.include|\.inc|\.lib|pre_osdi|osdi)\s+("[^"]+"|'[^']+'|\S+)} $line -> name]} {
+            continue
+        }
+        set name [string trim $name {"'}]
+        set path [file normalize [file join $folder $name]]
+        if {$path in $seen || $path in $found} {
+            continue
+        }
+        lappend found $path
+        if {![file isfile $path]} {
+            quince::fail "missing included file $path"
+        }
+        if {[string match *.osdi $path]} {
+            continue
+        }
+        set inner [includes [quince::read_file $path] [file dirname $path] [concat $seen $found]]
+        foreach path $inner {
+            if {$path ni $found} {
+                lappend found $path
+            }
+        }
+    }
+    return $found
+}
+
+proc quince::engine::key {deck folder} {
+    variable spiceinit
+    set files [lsort [includes $deck $folder]]
+    set text "deck\n$deck\nngspice\n[version]\nspiceinit\n$spiceinit\n"
+    foreach path $files sum [file_hashes $files] {
+        append text "file $sum\n"
+    }
+    set channel [file tempfile scratch]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $text
+    close $channel
+    set sum [lindex [exec sha256sum -- $scratch] 0]
+    file delete $scratch
+    return $sum
+}
+
+proc quince::engine::entry {key} {
+    variable cache
+    return [file join $cache [string range $key 0 1] $key.txt]
+}
+
+# a cache entry holds the printed measurements and ends with its key
+proc quince::engine::load {key} {
+    set path [entry $key]
+    if {![file exists $path]} {
+        return ""
+    }
+    set lines [split [string trimright [quince::read_file $path] \n] \n]
+    if {[lindex $lines end] ne "end $key"} {
+        quince::fail "corrupt cache entry $path (no end line)"
+    }
+    set values {}
+    foreach line [lrange $lines 0 end-1] {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
+            quince::fail "corrupt cache entry $path: $line"
+        }
+        lassign $line point name value
+        dict set values $point $name $value
+    }
+    return $values
+}
+
+proc quince::engine::store {key values} {
+    set text ""
+    dict for {point measured} $values {
+        dict for {name value} $measured {
+            append text "$point $name $value\n"
+        }
+    }
+    append text "end $key\n"
+    quince::write_file [entry $key] $text
+}
+
+proc quince::engine::launcher {} {
+    if {[info exists ::env(QUINCE_LAUNCH)] && [string trim $::env(QUINCE_LAUNCH)] ne ""} {
+        return [string trim $::env(QUINCE_LAUNCH)]
+    }
+    return ""
+}
+
+proc quince::engine::progress {done running left} {
+    puts -nonewline stderr "\rquince: $done done, $running running, $left left   "
+    flush stderr
+}
+
+# Runs every job and returns their measurements in the same order. A job is
+# a dict with deck (the text), label, and expect (point name pairs that must
+# have a value). A failed job ends the command, after the running ones end.
+proc quince::engine::run {batch} {
+    variable build
+    variable jobs
+    variable statistics
+    variable state
+    set folder [file normalize [file join $build run]]
+    file mkdir $folder
+
+    array unset state
+    set state(results) [lrepeat [llength $batch] {}]
+    set state(queue) {}
+    set index 0
+    foreach job $batch {
+        set key [key [dict get $job deck] $folder]
+        set values [load $key]
+        if {$values ne ""} {
+            quince::measure::expect $values [dict get $job expect] "cached [dict get $job label]" [describe $job]
+            lset state(results) $index $values
+            dict incr statistics hits
+        } else {
+            lappend state(queue) [list $index $key]
+        }
+        incr index
+    }
+    if {[llength $state(queue)] == 0} {
+        return $state(results)
+    }
+
+    set state(batch) $batch
+    set state(folder) $folder
+    set state(running) {}
+    set state(done) 0
+    set state(failure) ""
+    set state(free) {}
+    set workers [expr {min($jobs, [llength $state(queue)])}]
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        set place [file join $folder [pid]-$worker]
+        file mkdir $place
+        quince::write_file [file join $place .spiceinit] $quince::engine::spiceinit
+        lappend state(free) $place
+    }
+
+    while {[llength $state(free)] && [llength $state(queue)]} {
+        launch
+    }
+    while {[dict size $state(running)]} {
+        vwait quince::engine::state(event)
+    }
+    puts stderr ""
+
+    if {$state(failure) ne ""} {
+        quince::fail $state(failure)
+    }
+    foreach place $state(free) {
+        file delete -force $place
+    }
+    return $state(results)
+}
+
+proc quince::engine::launch {} {
+    variable state
+    variable statistics
+    set state(queue) [lassign $state(queue) next]
+    lassign $next index key
+    set state(free) [lassign $state(free) place]
+    set job [lindex $state(batch) $index]
+    set deck [file join $place deck.sp]
+    set log [file join $place deck.log]
+    quince::write_file $deck [dict get $job deck]
+    file delete $log
+
+    # the output comes through the pipe, so its end is the process's end
+    set command "cd [list $place] && OMP_NUM_THREADS=1 exec [launcher] ngspice -b deck.sp 2>&1"
+    set channel [open |[list sh -c $command] r]
+    set output [open $log w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $output -translation binary
+    fileevent $channel readable [list quince::engine::finished $channel]
+    dict set state(running) $channel [list $index $key $place [clock milliseconds] $output]
+    dict incr statistics processes
+    progress $state(done) [dict size $state(running)] [llength $state(queue)]
+}
+
+proc quince::engine::finished {channel} {
+    variable state
+    variable statistics
+    lassign [dict get $state(running) $channel] index key place started output
+    puts -nonewline $output [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $output
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set state(running) [dict remove $state(running) $channel]
+    dict set statistics seconds [expr {[dict get $statistics seconds] + ([clock milliseconds] - $started) / 1000.0}]
+    incr state(done)
+
+    set job [lindex $state(batch) $index]
+    set deck [file join $place deck.sp]
+    set log [file join $place deck.log]
+    set problem ""
+    if {$status} {
+        set problem "ngspice exited with an error ($message)"
+    } elseif {[catch {quince::measure::parse [quince::read_file $log]} values]} {
+        set problem $values
+    } elseif {[catch {quince::measure::expect $values [dict get $job expect] [dict get $job label] [describe $job]} message]} {
+        set problem $message
+    }
+
+    if {$problem eq ""} {
+        store $key $values
+        lset state(results) $index $values
+        dict incr statistics runs
+        dict incr statistics points [dict size $values]
+        lappend state(free) $place
+        if {$state(failure) eq "" && [llength $state(queue)]} {
+            launch
+        }
+    } elseif {$state(failure) eq ""} {
+        set tail ""
+        if {[file exists $log]} {
+            set tail [join [lrange [split [string trim [quince::read_file $log]] \n] end-5 end] "\n    "]
+        }
+        if {![string match "[dict get $job label]:*" $problem]} {
+            set problem "[dict get $job label]: $problem"
+        }
+        set state(failure) "$problem (deck $deck)\n    $tail"
+        set state(queue) {}
+    }
+    progress $state(done) [dict size $state(running)] [llength $state(queue)]
+    set state(event) 1
+}
+
+proc quince::engine::describe {job} {
+    if {[dict exists $job describe]} {
+        return [dict get $job describe]
+    }
+    return {}
+}
+
+proc quince::engine::statistics {} {
+    variable statistics
+    return $statistics
+}

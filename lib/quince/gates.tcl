@@ -1,0 +1,181 @@
+namespace eval quince::gates {
+    variable cross_factor 1.25
+}
+
+# two figures that must agree within a factor, both positive
+proc quince::gates::ratio {name first second factor} {
+    foreach value [list $first $second] {
+        if {![string is double -strict $value]} {
+            quince::fail "gate $name: '$value' is not a number"
+        }
+        if {$value <= 0} {
+            quince::fail "gate $name: $value is not positive, so no ratio can be judged"
+        }
+    }
+    set ratio [expr {max($first / $second, $second / $first)}]
+    return [dict create name $name first $first second $second value $ratio bound $factor \
+        pass [expr {$ratio <= $factor}]]
+}
+
+# the chain cells written at a corner, from their notes
+proc quince::gates::chain_cells {kit folder} {
+    set cells {}
+    foreach note [lsort [glob -nocomplain -directory $folder *.d]] {
+        set cell [file rootname [file tail $note]]
+        if {![file exists [file rootname $note].lib]} {
+            continue
+        }
+        if {$cell eq [quince::kits::get $kit unit] || $cell in [quince::kits::get $kit chains]} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
+proc quince::gates::pin_attribute {tree cell pin name} {
+    foreach group [quince::liberty::groups [quince::liberty::cell $tree $cell] pin] {
+        if {[lindex [dict get $group names] 0] eq $pin} {
+            set value [quince::liberty::attribute $group $name]
+            if {$value eq ""} {
+                quince::fail "pin $pin of $cell has no $name"
+            }
+            return $value
+        }
+    }
+    quince::fail "$cell has no pin $pin"
+}
+
+proc quince::gates::conditions {library} {
+    set header [quince::liberty::header [quince::liberty::read $library]]
+    return [list [dict get $header nom_voltage] [dict get $header nom_temperature]]
+}
+
+# a table entry of the unit inverter's output pin, at its first slew and load
+proc quince::gates::first_entry {tree cell table} {
+    foreach pin [quince::liberty::groups [quince::liberty::cell $tree $cell] pin] {
+        if {[quince::liberty::attribute $pin direction] ne "output"} {
+            continue
+        }
+        foreach group [concat [quince::liberty::groups $pin timing] [quince::liberty::groups $pin internal_power]] {
+            foreach inner [quince::liberty::groups $group $table] {
+                set values [dict get [quince::liberty::table $tree $inner] values]
+                return [list [lindex $values 0 0] [dict get [quince::liberty::table $tree $inner] index_1]]
+            }
+        }
+    }
+    quince::fail "$cell has no $table table"
+}
+
+# The cross-checks of the unit figures at one corner, each against a second
+# simulation, at the first slew of the grid: Qe1 against the unit
+# inverter's input capacitance times VDD, tfre1 against a load of two unit
+# inverters, tfri and Qi against the unit inverter's own Liberty tables at
+# their smallest load, and Vm against a slow transient ramp.
+proc quince::gates::cross_checks {kit process vdd temp library} {
+    variable cross_factor
+    set unit [quince::kits::get $kit unit]
+    set context [quince::units::context $kit $process $vdd $temp]
+    set tree [quince::liberty::read $library]
+    lassign [dict get [quince::liberty::header $tree] capacitive_load_unit] number unit_name
+    set farad [expr {$number * [quince::sweep::unit_scale $unit_name capacitance]}]
+    set second [quince::sweep::unit_scale [dict get [quince::liberty::header $tree] time_unit] time]
+
+    lassign [first_entry $tree $unit rise_transition] ignored slews
+    set row [lindex [quince::units::point $kit $process $vdd $temp [lrange $slews 0 0]] 0]
+    set ramp [quince::engine::run [list [quince::units::vm_ramp_job $context]]]
+
+    set capacitance [pin_attribute $tree $unit [dict get $context input] rise_capacitance]
+    set results [list [ratio "Qe1 against Cin VDD" [dict get $row Qe1] [expr {$capacitance * $farad * $vdd}] $cross_factor]]
+    foreach edge {rise fall} {
+        lappend results [ratio "tfre1 $edge against two unit loads" \
+            [dict get $row tfre1_$edge] [dict get $row tfre1_two_$edge] $cross_factor]
+        set transition [lindex [first_entry $tree $unit ${edge}_transition] 0]
+        lappend results [ratio "tfri $edge against ${edge}_transition" \
+            [dict get $row tfri_$edge] [expr {$transition * $second}] $cross_factor]
+    }
+    set energy [lindex [first_entry $tree $unit rise_power] 0]
+    lappend results [ratio "Qi rise against rise_power over VDD" \
+        [dict get $row Qi_rise] [expr {$energy * $farad / $vdd}] $cross_factor]
+    lappend results [ratio "Vm against a slow ramp" [dict get $row Vm] [dict get [lindex $ramp 0] 0 vm] $cross_factor]
+    return $results
+}
+
+proc quince::gates::run {kit corner lib} {
+    set folder [file join $lib $corner]
+    set library [file join $lib $corner.lib]
+    set cells [chain_cells $kit $folder]
+    if {![llength $cells]} {
+        quince::fail "corner $corner has no chain cell in $folder, so the gates have nothing to judge"
+    }
+    if {![file exists $library]} {
+        quince::fail "no merged library $library"
+    }
+    lassign [conditions $library] vdd temp
+    set process [lindex [split $corner _] 0]
+
+    set results [cross_checks $kit $process $vdd $temp $library]
+    if {![llength $results]} {
+        quince::fail "no gate ran at $corner"
+    }
+    return $results
+}
+
+proc quince::gates::format_results {results} {
+    set lines {}
+    set missed 0
+    foreach result $results {
+        set verdict [expr {[dict get $result pass] ? "pass" : "MISS"}]
+        if {![dict get $result pass]} {
+            incr missed
+        }
+        lappend lines [format "%-4s %-40s %.4g against %.4g, ratio %.3f, bound %.2f" $verdict \
+            [dict get $result name] [dict get $result first] [dict get $result second] \
+            [dict get $result value] [dict get $result bound]]
+    }
+    return [list $missed [join $lines \n]]
+}
+
+proc quince::command::gates {argv} {
+    set options [quince::options $argv {kit "" corner "" lib "" jobs 2 cache build/cache} {kit corner lib}]
+    quince::engine::from_options $options
+    set results [quince::gates::run [dict get $options kit] [dict get $options corner] [dict get $options lib]]
+    lassign [quince::gates::format_results $results] missed text
+    if {$missed} {
+        quince::fail "$missed gates missed at [dict get $options corner]\n$text"
+    }
+    return $text
+}
+
+# The pending list, printed; an accuracy gate (own gates keyed
+# quince:gate:..., signoff's arcs and reference) may never stand on it.
+proc quince::gates::pending {path} {
+    set rows {}
+    set number 0
+    foreach line [split [quince::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        set key [lindex [split $line] 0]
+        set reason [string trim [string range $line [string length $key] end]]
+        if {$reason eq ""} {
+            quince::fail "$path:$number: row $key gives no reason"
+        }
+        set parts [split $key :]
+        if {[lindex $parts 0] eq "quince" && [lindex $parts 1] eq "gate"} {
+            quince::fail "$path:$number: the accuracy gate [join [lrange $parts 2 end] :] stands on the list"
+        }
+        if {[lindex $parts 0] ne "quince" && [lindex $parts 1] in {arcs reference}} {
+            quince::fail "$path:$number: signoff's accuracy check [lindex $parts 1] stands on the list"
+        }
+        lappend rows $line
+    }
+    return $rows
+}
+
+proc quince::command::pending {argv} {
+    set options [quince::options $argv {file signoff/pending jobs 2 cache build/cache}]
+    set rows [quince::gates::pending [dict get $options file]]
+    return "[llength $rows] rows are not met yet:\n[join $rows \n]"
+}

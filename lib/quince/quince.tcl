@@ -1,0 +1,102 @@
+package require Tcl 8.6
+package provide quince 0.1
+
+namespace eval quince {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable library [file dirname [file normalize [info script]]]
+    variable sources {
+        kits.tcl spice.tcl boolean.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
+        units.tcl taper.tcl sweep.tcl scale.tcl inversion.tcl extract.tcl gates.tcl report.tcl
+    }
+}
+
+# errors that end a command carry this code, so main prints them as one line
+proc quince::fail {message} {
+    return -code error -level 2 -errorcode QUINCE $message
+}
+
+proc quince::root {} {
+    variable root
+    return $root
+}
+
+proc quince::sources {} {
+    variable library
+    variable sources
+    set files {}
+    foreach name [concat quince.tcl $sources] {
+        set path [file join $library $name]
+        if {[file exists $path]} {
+            lappend files $path
+        }
+    }
+    return $files
+}
+
+# options of the form -name value, checked against the names a command takes
+proc quince::options {argv defaults {required {}}} {
+    set options $defaults
+    if {[llength $argv] % 2} {
+        quince::fail "options come in pairs: $argv"
+    }
+    foreach {name value} $argv {
+        if {![string match -* $name] || ![dict exists $defaults [string range $name 1 end]]} {
+            set known [lmap key [dict keys $defaults] {string cat - $key}]
+            quince::fail "unknown option $name (known: [join $known {, }])"
+        }
+        dict set options [string range $name 1 end] $value
+    }
+    foreach name $required {
+        if {[dict get $options $name] eq ""} {
+            quince::fail "option -$name is required"
+        }
+    }
+    return $options
+}
+
+proc quince::usage {} {
+    return [join {
+        "usage: quince COMMAND OPTIONS"
+        "  discover  -kit K -cell C \[-netlist F\] \[-format text|tcl\]"
+        "  units     -kit K -vdd LIST -temp LIST \[-process P\]"
+        "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
+        "  extract   -kit K -cell C"
+        "  merge     DIR/CORNER"
+        "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
+    } \n]
+}
+
+proc quince::main {argv} {
+    if {[llength $argv] == 0 || [lindex $argv 0] in {-h --help help}} {
+        puts [usage]
+        return [expr {[llength $argv] == 0}]
+    }
+    set command [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    set commands {discover units scale extract merge gates report pending}
+    if {$command ni $commands} {
+        puts stderr "quince: unknown command $command (known: [join $commands {, }])"
+        return 1
+    }
+    set status [catch {quince::command::$command $arguments} result options]
+    if {$status == 0} {
+        if {$result ne ""} {
+            puts $result
+        }
+        return 0
+    }
+    if {[dict get $options -errorcode] eq "QUINCE"} {
+        puts stderr "quince: $result"
+    } else {
+        puts stderr "quince: internal error: $result"
+        puts stderr [dict get $options -errorinfo]
+    }
+    return 1
+}
+
+namespace eval quince::command {}
+
+foreach path [lrange [quince::sources] 1 end] {
+    source $path
+}
+unset path

@@ -1,0 +1,239 @@
+namespace eval quince::scale {
+    variable chunk 40
+}
+
+proc quince::scale::commit {} {
+    if {[catch {exec git -C [quince::root] rev-parse --short=12 HEAD 2>/dev/null} hash]} {
+        return unknown
+    }
+    if {![catch {exec git -C [quince::root] status --porcelain --untracked-files=no 2>/dev/null} changes] && $changes ne ""} {
+        append hash +changes
+    }
+    return $hash
+}
+
+# arcs of a cell from its chain structure; full discovery replaces this
+proc quince::scale::chain_arcs {chain} {
+    set input [dict get $chain input]
+    set output [dict get $chain output]
+    if {[dict get $chain n] % 2} {
+        set sense negative_unate
+        set function "!$input"
+    } else {
+        set sense positive_unate
+        set function $input
+    }
+    return [dict create function $function arcs [list [dict create input $input output $output \
+        sense $sense timing_type combinational when "" side {} stages [dict get $chain n]]]]
+}
+
+# The output stage's drive in unit inverters, by W/L, which sizes the
+# simulation windows. A stage drawn long is weaker for its gate area, so
+# equation (5)'s size would make its windows too short.
+proc quince::scale::drive {kit chain} {
+    set unit [quince::kits::get $kit unit]
+    set reference [lindex [dict get [quince::discover::chain $kit $unit [quince::kits::netlist $kit $unit]] stages] 0]
+    set last [lindex [dict get $chain stages] end]
+    set length [tcl::mathfunc::max {*}[dict get $last l]]
+    set unit_length [tcl::mathfunc::max {*}[dict get $reference l]]
+    set strength [expr {([dict get $last wp] + [dict get $last wn]) / $length}]
+    set unit_strength [expr {([dict get $reference wp] + [dict get $reference wn]) / $unit_length}]
+    return [expr {$strength / $unit_strength}]
+}
+
+# the kit's header with this corner's conditions
+proc quince::scale::header {kit corner process vdd temp} {
+    set nominal [quince::kits::nominal $kit]
+    set header [quince::liberty::header [quince::liberty::read [quince::kits::liberty $kit $nominal]]]
+    set nominal_vdd [dict get [quince::kits::get $kit nominal] vdd]
+    set map {}
+    dict for {name level} [dict get $header voltage_map] {
+        dict set map $name [expr {abs($level - $nominal_vdd) < 1e-9 ? $vdd : $level}]
+    }
+    dict set header voltage_map $map
+    dict set header nom_voltage $vdd
+    dict set header nom_temperature $temp
+    dict set header nom_process 1
+    dict set header operating_conditions [dict create $corner [dict create process 1 voltage $vdd temperature $temp]]
+    dict set header default_operating_conditions $corner
+    dict set header name quince_[quince::kits::get $kit library]__$corner
+    return $header
+}
+
+proc quince::scale::pg_pins {kit context} {
+    set types [quince::kits::get $kit pg_types]
+    set pins {}
+    foreach port [concat [dict get $context power] [dict get $context ground]] {
+        if {![dict exists $types $port]} {
+            quince::fail "kit $kit gives no pg_type for $port"
+        }
+        lappend pins [dict create name $port pg_type [dict get $types $port] voltage_name $port]
+    }
+    return $pins
+}
+
+# Direct characterisation of one cell at one corner: NLDM tables on the kit
+# cell's own index vectors with points added by the refinement rule,
+# internal energy from the same runs, input capacitance, and leakage.
+proc quince::scale::characterise {kit cell process vdd temp netlist build} {
+    variable chunk
+    set context [quince::sweep::context $kit $cell $process $vdd $temp $netlist $build]
+    set chain [quince::discover::chain $kit $cell [dict get $context netlist]]
+    if {![dict size $chain]} {
+        quince::fail "$cell is not an inverter chain, and only chain cells are characterised yet"
+    }
+    set logic [chain_arcs $chain]
+    dict set context inputs [list [dict get $chain input]]
+    set drive [drive $kit $chain]
+
+    set vectors [quince::liberty::index_vectors \
+        [quince::liberty::read [quince::kits::liberty $kit [quince::kits::nominal $kit]]] $cell]
+    set slews [dict get $vectors index_1]
+    set loads [dict get $vectors index_2]
+
+    set timing {}
+    set power {}
+    set refinements {}
+    set capacitance {}
+    foreach arc [dict get $logic arcs] {
+        set evaluate [list quince::sweep::evaluate $context $arc $drive $chunk]
+        set quantities {delay_rise delay_fall transition_rise transition_fall}
+        set result [quince::sweep::refine $slews $loads $evaluate $quantities [dict get $context time_scale]]
+        set tables [dict get $result tables]
+        set grid [dict create index_1 [dict get $result slews] index_2 [dict get $result loads]]
+        set name_map {cell_rise delay_rise cell_fall delay_fall rise_transition transition_rise fall_transition transition_fall}
+        set timing_tables {}
+        foreach {liberty ours} $name_map {
+            dict set timing_tables $liberty [dict merge $grid [dict create values [dict get $tables $ours]]]
+        }
+        lappend timing [dict create related_pin [dict get $arc input] timing_sense [dict get $arc sense] \
+            timing_type [dict get $arc timing_type] when [dict get $arc when] sdf_cond "" \
+            tables $timing_tables]
+        lappend power [dict create related_pin [dict get $arc input] when [dict get $arc when] tables [dict create \
+            rise_power [dict merge $grid [dict create values [dict get $tables energy_rise]]] \
+            fall_power [dict merge $grid [dict create values [dict get $tables energy_fall]]]]]
+        lappend refinements [dict create arc "[dict get $arc input]-[dict get $arc output]" \
+            added [dict get $result added] worst [dict get $result worst] runs [dict get $result runs]]
+
+        # capacitance by input edge at the first grid point
+        set first [lindex [dict get $tables capacitance_rise] 0 0]
+        set second [lindex [dict get $tables capacitance_fall] 0 0]
+        if {[dict get $arc sense] eq "positive_unate"} {
+            dict set capacitance [dict get $arc input] [list $first $second]
+        } else {
+            dict set capacitance [dict get $arc input] [list $second $first]
+        }
+    }
+
+    set leakage [quince::sweep::leakage $context]
+    set total 0.0
+    foreach state $leakage {
+        set total [expr {$total + [dict get $state value]}]
+    }
+
+    set pins {}
+    foreach pin [dict get $context inputs] {
+        lassign [dict get $capacitance $pin] rise fall
+        lappend pins [dict create name $pin direction input capacitance [expr {($rise + $fall) / 2.0}] \
+            rise_capacitance $rise fall_capacitance $fall]
+    }
+    lappend pins [dict create name [dict get $chain output] direction output function [dict get $logic function] \
+        three_state "" timing $timing internal_power $power]
+
+    set cell_dict [dict create name $cell area [quince::liberty::lef_area [quince::kits::path $kit lef] $cell] \
+        pg_pins [pg_pins $kit $context] pins $pins leakage $leakage \
+        cell_leakage_power [expr {$total / [llength $leakage]}]]
+    return [dict create cell $cell_dict context $context refinements $refinements chain $chain]
+}
+
+# make dependencies of a written cell
+proc quince::scale::note {target context} {
+    set files [list [dict get $context netlist] [dict get $context models]]
+    lappend files {*}[quince::engine::includes [quince::read_file [dict get $context models]] \
+        [file dirname [dict get $context models]]]
+    foreach template [lsort [glob -directory [file join [quince::root] decks] *.sp]] {
+        lappend files $template
+    }
+    lappend files {*}[quince::sources]
+    set kit [dict get $context kit]
+    lappend files [quince::kits::liberty $kit [quince::kits::nominal $kit]] [quince::kits::path $kit lef]
+    set relative {}
+    set here [file normalize [pwd]]
+    foreach path $files {
+        set path [file normalize $path]
+        if {[string first $here/ $path] == 0} {
+            set path [string range $path [string length $here/] end]
+        }
+        if {$path ni $relative} {
+            lappend relative $path
+        }
+    }
+    return "$target: \\\n  [join $relative " \\\n  "]\n"
+}
+
+proc quince::scale::miss_percent {worst} {
+    return [format %.2f [expr {[dict get $worst excess] * $quince::sweep::refine_percent}]]
+}
+
+proc quince::command::scale {argv} {
+    set options [quince::options $argv {kit "" cell "" vdd "" temp "" process "" lib "" netlist "" jobs 2 cache build/cache} \
+        {kit cell vdd temp lib}]
+    quince::engine::from_options $options
+    set kit [dict get $options kit]
+    set cell [dict get $options cell]
+    set vdd [quince::measure::number [dict get $options vdd] supply]
+    set temp [quince::measure::number [dict get $options temp] temperature]
+    set process [dict get $options process]
+    set nominal [quince::kits::get $kit nominal]
+    if {$process eq ""} {
+        set process [dict get $nominal process]
+    }
+    set corner [quince::kits::corner_name $kit $process $vdd $temp]
+    if {$corner ne [quince::kits::nominal $kit]} {
+        quince::fail "$corner is not the anchor corner [quince::kits::nominal $kit], and scaling to other corners is not built yet"
+    }
+
+    set extrapolated [expr {$temp < -40 || $temp > 125}]
+    if {$extrapolated} {
+        puts stderr "quince: $corner lies outside -40 to 125 C and is extrapolated"
+    }
+
+    set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build]
+    set header [quince::scale::header $kit $corner $process $vdd $temp]
+    set comments [list "written by quince scale from its own ngspice runs, commit [quince::scale::commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
+        "[dict get $result context netlist] at $process, $vdd V, $temp C"]
+    if {$extrapolated} {
+        lappend comments "extrapolated: $temp C lies outside -40 to 125 C"
+    }
+
+    set report {}
+    foreach refinement [dict get $result refinements] {
+        set worst [dict get $refinement worst]
+        set line "refinement [dict get $refinement arc]: [dict get $refinement runs] points run, added [dict get $refinement added], worst midpoint [quince::scale::miss_percent $worst] % of the value"
+        if {[dict get $worst excess] > 1.0} {
+            append line " ([dict get $worst quantity] at slew [dict get $worst slew], load [dict get $worst load]), over half the arc bound"
+            puts stderr "quince: $cell $line"
+        }
+        lappend report $line
+        if {[dict get $worst excess] > 2.0} {
+            quince::fail "$cell left out at $corner: [dict get $refinement arc] misses the arc bound between points ($line)"
+        }
+    }
+    dict set header comments $comments
+
+    set folder [file join [dict get $options lib] $corner]
+    set target [file join $folder $cell.lib]
+    set text [quince::liberty::write_cell $header [dict get $result cell]]
+    set note [quince::scale::note $target [dict get $result context]]
+    append note "# digest [quince::liberty::digest $header]\n# extrapolated [expr {$extrapolated ? "yes" : "no"}]\n"
+    foreach line $report {
+        append note "# $line\n"
+    }
+    quince::write_file $target $text
+    quince::write_file [file join $folder $cell.d] $note
+    set statistics [quince::engine::statistics]
+    set entries [regexp -all {[-+]?[0-9.]+(?:e[-+]?[0-9]+)?(?=[,"])} [join [regexp -all -inline {values \([^)]*\)} $text]]]
+    return [format "wrote %s: %d table entries from %d ngspice runs in %d processes (%d decks cached), %.0f s of ngspice" \
+        $target $entries [dict get $statistics points] [dict get $statistics processes] \
+        [dict get $statistics hits] [dict get $statistics seconds]]
+}

@@ -1,0 +1,125 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require quince
+
+namespace eval benches_test {
+    variable top [quince::root]
+    variable scratch [file join $top build tests benches]
+    file delete -force $scratch
+    file mkdir $scratch
+    variable unit sky130_fd_sc_hd__inv_1
+
+    # the benches run on the extraction, which the project writes itself
+    if {![file exists [file join $top build extracted $unit.spice]]} {
+        quince::extract::cell sky130A $unit [file join $top build]
+    }
+
+    proc context {} {
+        variable unit
+        variable top
+        set context [quince::sweep::context sky130A $unit tt 1.80 25 "" [file join $top build]]
+        dict set context inputs A
+        return $context
+    }
+}
+
+# design review 3: inv_1 pulling 1 pF up from a 1.5 ns input edge is still
+# charging the load 4 ns after the edge starts
+test settle-1 {a slow edge into a large load is measured whole by the settling rule} -body {
+    set context [benches_test::context]
+    set arc [dict create input A output Y sense negative_unate input_edge fall output_edge rise \
+        side {} stages 1]
+    set currents [quince::sweep::leak_currents $context]
+    dict set arc final_current [quince::sweep::final_current $context $arc $currents]
+    set job [quince::sweep::arc_job $context $arc {{1.5 1.0}} 1]
+    set fixed "meas tran fixed integ isup from=1e-10 to=4.1e-09\necho \"quince 0 fixed \$&fixed\"\necho \"quince 0 end\""
+    dict set job deck [string map [list "echo \"quince 0 delay" "$fixed\necho \"quince 0 delay"] [dict get $job deck]]
+    dict lappend job expect {0 fixed}
+    set values [lindex [quince::engine::run [list $job]] 0]
+    set load_charge [expr {1e-12 * 1.8}]
+    set settled [dict get $values 0 charge]
+    set cut [dict get $values 0 fixed]
+    list [expr {$settled > $load_charge && $settled < 1.02 * $load_charge}] [expr {$cut < 0.9 * $settled}]
+} -result {1 1}
+
+test settle-2 {an edge that has not settled when the run ends fails} -body {
+    set context [benches_test::context]
+    set arc [dict create input A output Y sense negative_unate input_edge fall output_edge rise \
+        side {} stages 1]
+    dict set arc final_current 1e-12
+    set job [quince::sweep::arc_job $context $arc {{1.5 1.0}} 1]
+    regsub {tran (\S+) (\S+) 0} [dict get $job deck] {tran \1 3e-09 0} deck
+    dict set job deck $deck
+    quince::engine::run [list $job]
+} -returnCodes error -match glob -result "*at point 0*"
+
+# a second simulation of the same charge: the load's charge is C VDD
+test energy-1 {the rising output's supply charge less the load's is small and positive} -body {
+    set context [benches_test::context]
+    set arc [dict create input A output Y sense negative_unate timing_type combinational when "" side {} stages 1]
+    set values [quince::sweep::evaluate $context $arc 1 40 {{0.1 0.1}}]
+    set point [dict get $values [quince::sweep::key 0.1 0.1]]
+    set internal [expr {[dict get $point charge_rise] - 0.1e-12 * 1.8}]
+    list [expr {$internal > 0 && $internal < 0.05 * 0.1e-12 * 1.8}] [expr {[dict get $point energy_rise] > 0}]
+} -result {1 1}
+
+test leakage-1 {every input state has a leakage figure, and they differ} -body {
+    set leakage [quince::sweep::leakage [benches_test::context]]
+    set values [lmap state $leakage {dict get $state value}]
+    list [lsort [lmap state $leakage {dict get $state when}]] [expr {[lindex $values 0] != [lindex $values 1]}]
+} -result {{!A A} 1}
+
+test scale-fail-1 {a measurement that fails ends scale and leaves the earlier Liberty in place} -body {
+    set folder [file join $benches_test::scratch lib tt_025C_1v80]
+    set good [file join $folder $benches_test::unit.lib]
+    quince::write_file $good "earlier good file\n"
+    set ::env(QUINCE_LAUNCH) [file join $benches_test::top tests cases unreachable.sh]
+    set code [catch {exec tclsh [file join $benches_test::top bin quince] scale -kit sky130A \
+        -cell $benches_test::unit -vdd 1.80 -temp 25 -cache [file join $benches_test::scratch cache] \
+        -lib [file join $benches_test::scratch lib] 2>@1} message]
+    unset ::env(QUINCE_LAUNCH)
+    list $code [quince::read_file $good] [regexp {ngspice error at point 0: Error: measure +delay} $message]
+} -result [list 1 "earlier good file\n" 1]
+
+test note-1 {a cell's note names the Tcl sources, decks, netlist, models and kit files} -body {
+    set context [benches_test::context]
+    set note [quince::scale::note out/tt_025C_1v80/x.lib $context]
+    set names {lib/quince/taper.tcl lib/quince/sweep.tcl decks/arc.sp decks/leak.sp}
+    lappend names [dict get $context netlist] [dict get $context models]
+    lappend names [quince::kits::liberty sky130A tt_025C_1v80] [quince::kits::path sky130A lef]
+    set missing {}
+    foreach name $names {
+        set relative [string map [list [pwd]/ ""] $name]
+        if {[string first $relative $note] < 0} {
+            lappend missing $name
+        }
+    }
+    list [string match "out/tt_025C_1v80/x.lib: *" $note] $missing
+} -result {1 {}}
+
+# design review 9
+test make-1 {touching a source named by a note rebuilds that cell and no other} -body {
+    set out [file join $benches_test::scratch out]
+    set folder [file join $out tt_025C_1v80]
+    set source [file join $benches_test::scratch source.tcl]
+    set other [file join $benches_test::scratch other.tcl]
+    quince::write_file $source "# a source\n"
+    quince::write_file $other "# another source\n"
+    after 1100
+    foreach {cell dependency} [list sky130_fd_sc_hd__buf_8 $source sky130_fd_sc_hd__inv_1 $other] {
+        quince::write_file [file join $folder $cell.lib] "library\n"
+        quince::write_file [file join $folder $cell.d] "$folder/$cell.lib: $dependency\n# digest 0\n"
+    }
+    set make [list make -C $benches_test::top -n OUT=$out \
+        -o build/extracted/sky130_fd_sc_hd__buf_8.spice -o build/extracted/sky130_fd_sc_hd__inv_1.spice]
+    set before [exec {*}$make $folder/sky130_fd_sc_hd__buf_8.lib $folder/sky130_fd_sc_hd__inv_1.lib]
+    after 1100
+    file mtime $source [clock seconds]
+    set after [exec {*}$make $folder/sky130_fd_sc_hd__buf_8.lib $folder/sky130_fd_sc_hd__inv_1.lib]
+    list [regexp {quince scale} $before] [regexp {scale -kit sky130A -cell sky130_fd_sc_hd__buf_8} $after] \
+        [regexp {scale -kit sky130A -cell sky130_fd_sc_hd__inv_1} $after]
+} -result {0 1 0}
+
+cleanupTests
+namespace delete benches_test

@@ -1,0 +1,2 @@
+* no subcircuit here
+.end

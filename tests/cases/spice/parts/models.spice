@@ -1,0 +1,3 @@
+* included by inner.spice
+.model nch nmos
+.model pch pmos

@@ -1,0 +1,96 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require quince
+
+namespace eval gates_test {
+    variable scratch [file join [quince::root] build tests gates]
+    file delete -force $scratch
+    file mkdir $scratch
+}
+
+test gates-ratio-1 {just past the factor fails, in both orders} -body {
+    list [dict get [quince::gates::ratio q 1.2501 1.0 1.25] pass] [dict get [quince::gates::ratio q 1.0 1.2501 1.25] pass]
+} -result {0 0}
+
+test gates-ratio-2 {just inside the factor passes, in both orders} -body {
+    list [dict get [quince::gates::ratio q 1.2499 1.0 1.25] pass] [dict get [quince::gates::ratio q 1.0 1.2499 1.25] pass]
+} -result {1 1}
+
+test gates-ratio-3 {a factor of two is caught} -body {
+    dict get [quince::gates::ratio q 4.66e-15 2.33e-15 1.25] pass
+} -result 0
+
+test gates-ratio-4 {a garbled figure fails} -body {
+    quince::gates::ratio q 1.0 abc 1.25
+} -returnCodes error -result "gate q: 'abc' is not a number"
+
+test gates-ratio-5 {a figure of the wrong sign fails rather than passing} -body {
+    quince::gates::ratio q -1.0 -1.0 1.25
+} -returnCodes error -result "gate q: -1.0 is not positive, so no ratio can be judged"
+
+test gates-ratio-6 {a missing figure fails} -body {
+    quince::gates::ratio q "" 1.0 1.25
+} -returnCodes error -result "gate q: '' is not a number"
+
+# design review 8
+test gates-empty-1 {a corner with nothing to judge fails} -body {
+    file mkdir [file join $gates_test::scratch tt_025C_1v80]
+    quince::gates::run sky130A tt_025C_1v80 $gates_test::scratch
+} -returnCodes error -result "corner tt_025C_1v80 has no chain cell in [file join $gates_test::scratch tt_025C_1v80], so the gates have nothing to judge"
+
+test gates-empty-2 {a corner whose folder is missing fails} -body {
+    quince::gates::run sky130A tt_100C_1v65 $gates_test::scratch
+} -returnCodes error -match glob -result "corner tt_100C_1v65 has no chain cell *"
+
+test gates-empty-3 {a note without its Liberty file counts for nothing} -body {
+    set folder [file join $gates_test::scratch tt_025C_1v80]
+    quince::write_file [file join $folder sky130_fd_sc_hd__buf_8.d] "x: y\n# digest 0\n"
+    quince::gates::run sky130A tt_025C_1v80 $gates_test::scratch
+} -returnCodes error -match glob -result "*nothing to judge"
+
+test gates-empty-4 {chain cells without a merged library fail} -body {
+    set folder [file join $gates_test::scratch tt_025C_1v80]
+    quince::write_file [file join $folder sky130_fd_sc_hd__buf_8.lib] "library (x) { }\n"
+    quince::gates::run sky130A tt_025C_1v80 $gates_test::scratch
+} -returnCodes error -match glob -result "no merged library *"
+
+test gates-format-1 {a miss is written as such and counted} -body {
+    lassign [quince::gates::format_results [list [quince::gates::ratio a 1.0 1.1 1.25] [quince::gates::ratio b 1.0 2.0 1.25]]] missed text
+    list $missed [regexp -all -line {^MISS} $text] [regexp -all -line {^pass} $text]
+} -result {1 1 1}
+
+test pending-1 {ordinary rows are read} -body {
+    set path [file join $gates_test::scratch pending]
+    quince::write_file $path "# a comment\n\nquince:cell:x  not built\nsky130:liberty:y/z/present  left out, 7 % slow\n"
+    llength [quince::gates::pending $path]
+} -result 2
+
+test pending-2 {an own accuracy gate on the list fails} -body {
+    set path [file join $gates_test::scratch pending]
+    quince::write_file $path "quince:cell:x  not built\nquince:gate:chain-playback  misses\n"
+    quince::gates::pending $path
+} -returnCodes error -result "[file join $gates_test::scratch pending]:2: the accuracy gate chain-playback stands on the list"
+
+test pending-3 {signoff's reference or arcs check on the list fails} -body {
+    set path [file join $gates_test::scratch pending]
+    set results {}
+    foreach row {"sky130:reference  median 11 %" "sky130-scaled:arcs:buf_8  slow"} {
+        quince::write_file $path "$row\n"
+        lappend results [catch {quince::gates::pending $path}]
+    }
+    set results
+} -result {1 1}
+
+test pending-4 {a row without a reason fails} -body {
+    set path [file join $gates_test::scratch pending]
+    quince::write_file $path "quince:cell:x\n"
+    quince::gates::pending $path
+} -returnCodes error -result "[file join $gates_test::scratch pending]:1: row quince:cell:x gives no reason"
+
+test pending-5 {a missing list fails} -body {
+    quince::gates::pending [file join $gates_test::scratch nothing]
+} -returnCodes error -match glob -result "missing file *"
+
+cleanupTests
+namespace delete gates_test
