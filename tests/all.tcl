@@ -14,47 +14,53 @@ tcltest::configure -testdir $quince_all::here -singleproc 1 -outfile $quince_all
     -errfile $quince_all::transcript -verbose {pass body error} {*}$argv
 tcltest::runAllTests
 
-namespace eval quince_all {
-set channel [open $transcript]
-set text [read $channel]
-close $channel
-puts -nonewline $text
+# A failing case that signoff/pending lists as quince:test:NAME is a listed
+# miss. Any other failure, a listed case that passes, or no test at all
+# fails the run.
+proc quince_all::verdict {} {
+    variable top
+    variable transcript
+    set channel [open $transcript]
+    set text [read $channel]
+    close $channel
+    puts -nonewline $text
 
-# a failing case that signoff/pending lists as quince:test:NAME is a listed miss
-set listed {}
-set pending [file join $top signoff pending]
-if {[file exists $pending]} {
-    set channel [open $pending]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^quince:test:(\S+)} $line -> name]} {
-            lappend listed $name
+    set listed {}
+    set pending [file join $top signoff pending]
+    if {[file exists $pending]} {
+        set channel [open $pending]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^quince:test:(\S+)} $line -> name]} {
+                lappend listed $name
+            }
+        }
+        close $channel
+    }
+    set failed [lsort -unique [lmap {line name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $text] {set name}]]
+    set status 0
+    foreach name $failed {
+        if {$name in $listed} {
+            puts "listed miss: $name"
+        } else {
+            puts "FAILED: $name"
+            set status 1
         }
     }
-    close $channel
-}
-set failed [lsort -unique [lmap {line name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $text] {set name}]]
-set status 0
-foreach name $failed {
-    if {$name in $listed} {
-        puts "listed miss: $name"
-    } else {
-        puts "FAILED: $name"
+    foreach name $listed {
+        if {$name ni $failed && [regexp -line "^\\+\\+\\+\\+ $name PASSED" $text]} {
+            puts "signoff/pending lists $name as a miss, but it passed: remove the row"
+            set status 1
+        }
+    }
+    if {![regexp {Total\s+[1-9]} $text]} {
+        puts "no test ran"
         set status 1
     }
-}
-foreach name $listed {
-    if {$name ni $failed && [regexp -line "^(\\+\\+\\+\\+|====) $name " $text]} {
-        puts "signoff/pending lists $name as a miss, but it passed: remove the row"
+    if {[regexp -line {^Test files exiting with errors:} $text]} {
+        puts "a test file ended with an error"
         set status 1
     }
+    return $status
 }
-if {[regexp {Sourced 0 Test Files} $text] || ![regexp {Total\s+\d+} $text]} {
-    puts "no test ran"
-    set status 1
-}
-if {[regexp -line {^Test files exiting with errors:} $text]} {
-    puts "a test file ended with an error"
-    set status 1
-}
-}
-exit $quince_all::status
+
+exit [quince_all::verdict]

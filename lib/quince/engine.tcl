@@ -340,3 +340,10 @@ proc quince::engine::statistics {} {
     variable statistics
     return $statistics
 }
+
+proc quince::engine::summary {} {
+    variable statistics
+    return [format "%d ngspice runs in %d processes, %d decks cached, %.0f s of ngspice" \
+        [dict get $statistics points] [dict get $statistics processes] \
+        [dict get $statistics hits] [dict get $statistics seconds]]
+}

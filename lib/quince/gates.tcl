@@ -143,7 +143,7 @@ proc quince::command::gates {argv} {
     if {$missed} {
         quince::fail "$missed gates missed at [dict get $options corner]\n$text"
     }
-    return $text
+    return "$text\n([quince::engine::summary])"
 }
 
 # The pending list, printed; an accuracy gate (own gates keyed

@@ -231,9 +231,9 @@ proc quince::command::scale {argv} {
     }
     quince::write_file $target $text
     quince::write_file [file join $folder $cell.d] $note
-    set statistics [quince::engine::statistics]
-    set entries [regexp -all {[-+]?[0-9.]+(?:e[-+]?[0-9]+)?(?=[,"])} [join [regexp -all -inline {values \([^)]*\)} $text]]]
-    return [format "wrote %s: %d table entries from %d ngspice runs in %d processes (%d decks cached), %.0f s of ngspice" \
-        $target $entries [dict get $statistics points] [dict get $statistics processes] \
-        [dict get $statistics hits] [dict get $statistics seconds]]
+    set entries 0
+    foreach group [regexp -all -inline {values *\([^)]*\)} $text] {
+        incr entries [regexp -all {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?(?=[,"])} $group]
+    }
+    return "wrote $target: $entries table entries from [quince::engine::summary]"
 }

@@ -312,5 +312,5 @@ proc quince::command::units {argv} {
         quince::measure::number $value "supply or temperature"
     }
     set path [quince::units::measure $kit $process [dict get $options vdd] [dict get $options temp]]
-    return "wrote $path"
+    return "wrote $path ([quince::engine::summary])"
 }
