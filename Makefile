@@ -14,9 +14,10 @@ PACKAGES := tcl8.6 tcllib
 
 LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 
-# each part of a CI run prints its wall time
+# each part of a CI run prints its wall time and keeps it for the report
 part = @echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
-	echo "== $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+	seconds=$$(( $$(date +%s) - start )); echo "== $(1): $$seconds s, exit $$status"; \
+	mkdir -p build; printf '%s\t%s\t%s\n' "$(1)" $$seconds $$status >> build/parts.tsv; exit $$status
 
 .PHONY: setup check ci test lib demo units gates signoff pending bench report clean
 
@@ -29,6 +30,7 @@ setup:
 	@test -n "$$PDK_ROOT" || { echo "make setup: PDK_ROOT is not set"; exit 1; }
 
 check ci: setup
+	@mkdir -p build; rm -f build/parts.tsv
 	$(call part,tests,tclsh tests/all.tcl)
 	$(call part,extraction and library $(CORNER),$(MAKE) --no-print-directory lib)
 	$(call part,unit benches,$(MAKE) --no-print-directory units)
@@ -68,14 +70,13 @@ signoff: lib
 pending:
 	$(QUINCE) pending -file signoff/pending
 
-# buf_8's sweep from an empty cache: runs, processes, table entries, wall time
+# model load both ways, and buf_8's sweep from an empty cache
 bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spice
 	rm -rf build/bench
-	time $(QUINCE) scale -kit $(KIT) -cell sky130_fd_sc_hd__buf_8 -vdd $(VDD) -temp $(TEMP) \
-	  -lib build/bench -cache build/bench/cache -jobs $(JOBS)
+	$(QUINCE) bench -kit $(KIT) -cell sky130_fd_sc_hd__buf_8 -jobs $(JOBS)
 
 report:
-	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json > reports/$(KIT).md.tmp
+	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json -parts build/parts.tsv > reports/$(KIT).md.tmp
 	mv reports/$(KIT).md.tmp reports/$(KIT).md
 
 clean:

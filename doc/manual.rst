@@ -14,7 +14,7 @@ kit        netlist characterised          unit inverter        nominal corner
 sky130A    Magic extraction, C only       sky130_fd_sc_hd__inv_1  tt, 1.80 V, 25 C
 ========== ============================== ==================== ==============================
 
-The device models of a process are the files of the kit's library section (``libs.tech/combined/sky130.lib.spice``, section ``tt``), included one by one from ``build/kits/KIT/models-PROCESS.spice``. ngspice loads the section through ``.lib`` in about 7.5 s and through the same files as plain includes in about 0.35 s on this project's machine class, with equal results.
+The device models of a process are the files of the kit's library section (``libs.tech/combined/sky130.lib.spice``, section ``tt``), included one by one from ``build/kits/KIT/models-PROCESS.spice``, because ngspice loads the section through ``.lib`` many times slower than through the same files as plain includes. ``make bench`` prints both load times.
 
 Units, thresholds, ``slew_derate_from_library``, the voltage map and each cell's index vectors are read from the kit's Liberty at the nominal corner. No table value of a shipped Liberty enters a written model.
 
@@ -40,7 +40,7 @@ switching threshold ``decks/vm.sp``       Vm from a DC sweep
 Vm cross-check      ``decks/vm_ramp.sp``  Vm from a 10 us transient ramp
 =================== ===================== ====================================================
 
-Every point of an arc and output edge runs in one ngspice process through a ``.control`` loop with ``alterparam`` and ``reset``. The input is a straight ramp from rail to rail whose time between the kit's slew thresholds, times the derate, equals the table's slew. The load is an ideal capacitor.
+Every point of an arc and output edge runs in one ngspice process through a ``.control`` loop with ``alterparam`` and ``reset``. Every deck sets ``method=gear reltol=1e-4 gmin=1e-15``, the same options as signoff's ``[spice]`` section; at ngspice's default gmin of 1e-12 the junction conductances add tens of pA to a cell's leakage. The input is a straight ramp from rail to rail whose time between the kit's slew thresholds, times the derate, equals the table's slew. The load is an ideal capacitor.
 
 Delay runs from the input's to the output's delay threshold and transition between the output's slew thresholds, times the derate. The supply charge is the charge of every power port over the window from the start of the ramp to the settling time, less leakage: the current of the state before the edge until the output's 50 % point and that of the state after it to the end, both from the leakage bench.
 
@@ -52,7 +52,9 @@ A charge window ends at the last time that the supply current lies outside a ban
 Transient length and step
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A point runs to the start of the ramp plus the ramp plus ten slow time constants plus 50 ps. The slow time constant is the kit's window resistance (20 kOhm on sky130A) over the output stage's size in unit inverters, times the load plus 2 fF for each unit of size. The largest step is a tenth of the larger of the fast time constant, which uses the step resistance (2 kOhm), and the ramp over 20 to the power of the stage count. Against runs with a step ten times smaller, delays and transitions of inv_1 and buf_8 at the corners and middle of their grids agreed within 0.3 %.
+A point runs to the start of the ramp plus the ramp plus ten slow time constants plus 50 ps. The slow time constant is the sum over the cell's stages of the kit's window resistance (20 kOhm on sky130A) over the stage's drive, times what it drives: the next stage's gates, at the kit's unit gate capacitance (2.5 fF) for each unit inverter of gate area W·L, or for the last stage the load, plus 2 fF of its own for each unit of drive. A stage's drive is its W/L in unit inverters, so that a stage drawn long counts as weaker and heavier than equation (5)'s size says. The largest step is a tenth of the larger of the fast time constant, the kit's step resistance (2 kOhm) over the last stage's drive into its load, and the ramp over 20 to the power of the stage count. The test ``step-1`` holds inv_1's delays and transitions at the corners of its grid within 0.5 % of runs with a step ten times smaller.
+
+These constants only size the runs. A run that ends before its supply current settles fails and names its point, and is never stretched and run again.
 
 Energy and capacitance
 ~~~~~~~~~~~~~~~~~~~~~~

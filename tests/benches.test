@@ -29,10 +29,10 @@ namespace eval benches_test {
 test settle-1 {a slow edge into a large load is measured whole by the settling rule} -body {
     set context [benches_test::context]
     set arc [dict create input A output Y sense negative_unate input_edge fall output_edge rise \
-        side {} stages 1]
+        side {}]
     set currents [quince::sweep::leak_currents $context]
     dict set arc final_current [quince::sweep::final_current $context $arc $currents]
-    set job [quince::sweep::arc_job $context $arc {{1.5 1.0}} 1]
+    set job [quince::sweep::arc_job $context $arc {{1.5 1.0}} {{drive 1 gate 0}}]
     set fixed "meas tran fixed integ isup from=1e-10 to=4.1e-09\necho \"quince 0 fixed \$&fixed\"\necho \"quince 0 end\""
     dict set job deck [string map [list "echo \"quince 0 delay" "$fixed\necho \"quince 0 delay"] [dict get $job deck]]
     dict lappend job expect {0 fixed}
@@ -46,9 +46,9 @@ test settle-1 {a slow edge into a large load is measured whole by the settling r
 test settle-2 {an edge that has not settled when the run ends fails} -body {
     set context [benches_test::context]
     set arc [dict create input A output Y sense negative_unate input_edge fall output_edge rise \
-        side {} stages 1]
+        side {}]
     dict set arc final_current 1e-12
-    set job [quince::sweep::arc_job $context $arc {{1.5 1.0}} 1]
+    set job [quince::sweep::arc_job $context $arc {{1.5 1.0}} {{drive 1 gate 0}}]
     regsub {tran (\S+) (\S+) 0} [dict get $job deck] {tran \1 3e-09 0} deck
     dict set job deck $deck
     quince::engine::run [list $job]
@@ -57,8 +57,8 @@ test settle-2 {an edge that has not settled when the run ends fails} -body {
 # a second simulation of the same charge: the load's charge is C VDD
 test energy-1 {the rising output's supply charge less the load's is small and positive} -body {
     set context [benches_test::context]
-    set arc [dict create input A output Y sense negative_unate timing_type combinational when "" side {} stages 1]
-    set values [quince::sweep::evaluate $context $arc 1 40 {{0.1 0.1}}]
+    set arc [dict create input A output Y sense negative_unate timing_type combinational when "" side {}]
+    set values [quince::sweep::evaluate $context $arc {{drive 1 gate 0}} 40 {{0.1 0.1}}]
     set point [dict get $values [quince::sweep::key 0.1 0.1]]
     set internal [expr {[dict get $point charge_rise] - 0.1e-12 * 1.8}]
     list [expr {$internal > 0 && $internal < 0.05 * 0.1e-12 * 1.8}] [expr {[dict get $point energy_rise] > 0}]
@@ -120,6 +120,57 @@ test make-1 {touching a source named by a note rebuilds that cell and no other} 
     list [regexp {quince scale} $before] [regexp {scale -kit sky130A -cell sky130_fd_sc_hd__buf_8} $after] \
         [regexp {scale -kit sky130A -cell sky130_fd_sc_hd__inv_1} $after]
 } -result {0 1 0}
+
+# the step rule of quince::sweep::window against a step ten times smaller
+test step-1 {delays and transitions hold at a ten times smaller step} -body {
+    set context [benches_test::context]
+    set arc [dict create input A output Y sense negative_unate timing_type combinational when "" side {}]
+    set points {{0.01 0.0005} {0.01 0.18} {1.5 0.0005} {1.5 0.18}}
+    set coarse [quince::sweep::evaluate $context $arc {{drive 1 gate 0}} 40 $points]
+    rename quince::sweep::window quince::sweep::window_under_test
+    proc quince::sweep::window {args} {
+        lassign [quince::sweep::window_under_test {*}$args] step stop
+        return [list [expr {$step / 10.0}] $stop]
+    }
+    set code [catch {quince::sweep::evaluate $context $arc {{drive 1 gate 0}} 40 $points} fine]
+    rename quince::sweep::window {}
+    rename quince::sweep::window_under_test quince::sweep::window
+    if {$code} {
+        error $fine
+    }
+    set worst 0.0
+    foreach point $points {
+        foreach name {delay_rise delay_fall transition_rise transition_fall} {
+            set a [dict get $coarse [quince::sweep::key {*}$point] $name]
+            set b [dict get $fine [quince::sweep::key {*}$point] $name]
+            set worst [expr {max($worst, abs($a - $b) / max(abs($b), 0.002))}]
+        }
+    }
+    expr {$worst < 0.005}
+} -result 1
+
+# Qe1 against a second simulation: the charge over swing of the unit
+# inverter's input, times VDD, from the NLDM bench at 10 ps and 0.5 fF
+test cross-1 {Qe1 lies within a factor of 1.25 of the unit inverter's input charge} -body {
+    set row [lindex [quince::units::point sky130A tt 1.80 25 {0.01} [file join $benches_test::top build]] 0]
+    set context [benches_test::context]
+    set arc [dict create input A output Y sense negative_unate timing_type combinational when "" side {}]
+    set values [quince::sweep::evaluate $context $arc {{drive 1 gate 0}} 40 {{0.01 0.0005}}]
+    set capacitance [expr {[dict get $values [quince::sweep::key 0.01 0.0005] capacitance_rise] * 1e-12}]
+    dict get [quince::gates::ratio Qe1 [dict get $row Qe1] [expr {$capacitance * 1.80}] 1.25] pass
+} -result 1
+
+test cross-2 {tfre1 lies within a factor of 1.25 of half the transition added by two unit loads} -body {
+    set row [lindex [quince::units::point sky130A tt 1.80 25 {0.01} [file join $benches_test::top build]] 0]
+    lmap edge {rise fall} {
+        dict get [quince::gates::ratio tfre1 [dict get $row tfre1_$edge] [dict get $row tfre1_two_$edge] 1.25] pass
+    }
+} -result {1 1}
+
+test cross-3 {a swapped edge would be caught: rise and fall of tfri differ by more than the factor} -body {
+    set row [lindex [quince::units::point sky130A tt 1.80 25 {0.01} [file join $benches_test::top build]] 0]
+    dict get [quince::gates::ratio tfri [dict get $row tfri_rise] [dict get $row tfri_fall] 1.25] pass
+} -result 0
 
 cleanupTests
 namespace delete benches_test

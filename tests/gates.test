@@ -92,5 +92,17 @@ test pending-5 {a missing list fails} -body {
     quince::gates::pending [file join $gates_test::scratch nothing]
 } -returnCodes error -match glob -result "missing file *"
 
+test unloaded-1 {a table taken to no load along its first two loads} -body {
+    quince::gates::unloaded {index_1 {0.01 0.1} index_2 {0.001 0.003 0.01} values {{12.0 16.0 30.0} {20.0 25.0 40.0}}}
+} -result 10.0
+
+test unloaded-2 {loads that do not increase fail} -body {
+    quince::gates::unloaded {index_1 {0.01 0.1} index_2 {0.003 0.003} values {{12.0 16.0} {20.0 25.0}}}
+} -returnCodes error -result "loads do not increase: 0.003, 0.003"
+
+test unloaded-3 {a garbled entry fails} -body {
+    quince::gates::unloaded {index_1 {0.01} index_2 {0.001 0.003} values {{12.0 x}}}
+} -returnCodes error -result "table entry is not a number: 'x'"
+
 cleanupTests
 namespace delete gates_test

@@ -50,27 +50,41 @@ proc quince::gates::conditions {library} {
     return [list [dict get $header nom_voltage] [dict get $header nom_temperature]]
 }
 
-# a table entry of the unit inverter's output pin, at its first slew and load
-proc quince::gates::first_entry {tree cell table} {
+# a table of the cell's output pin, as index_1, index_2 and values
+proc quince::gates::output_table {tree cell table} {
     foreach pin [quince::liberty::groups [quince::liberty::cell $tree $cell] pin] {
         if {[quince::liberty::attribute $pin direction] ne "output"} {
             continue
         }
         foreach group [concat [quince::liberty::groups $pin timing] [quince::liberty::groups $pin internal_power]] {
             foreach inner [quince::liberty::groups $group $table] {
-                set values [dict get [quince::liberty::table $tree $inner] values]
-                return [list [lindex $values 0 0] [dict get [quince::liberty::table $tree $inner] index_1]]
+                return [quince::liberty::table $tree $inner]
             }
         }
     }
     quince::fail "$cell has no $table table"
 }
 
+# a table's value at its first slew, extrapolated to no load along its
+# first two loads
+proc quince::gates::unloaded {table} {
+    lassign [dict get $table index_2] first second
+    lassign [lindex [dict get $table values] 0] near far
+    foreach value [list $first $second $near $far] {
+        quince::measure::number $value "table entry"
+    }
+    if {$second <= $first} {
+        quince::fail "loads do not increase: $first, $second"
+    }
+    return [expr {$near - $first * ($far - $near) / ($second - $first)}]
+}
+
 # The cross-checks of the unit figures at one corner, each against a second
 # simulation, at the first slew of the grid: Qe1 against the unit
 # inverter's input capacitance times VDD, tfre1 against a load of two unit
-# inverters, tfri and Qi against the unit inverter's own Liberty tables at
-# their smallest load, and Vm against a slow transient ramp.
+# inverters, tfri against the unit inverter's transition tables taken to no
+# load, Qi against its rise_power at the smallest load, and Vm against a
+# slow transient ramp.
 proc quince::gates::cross_checks {kit process vdd temp library} {
     variable cross_factor
     set unit [quince::kits::get $kit unit]
@@ -80,7 +94,7 @@ proc quince::gates::cross_checks {kit process vdd temp library} {
     set farad [expr {$number * [quince::sweep::unit_scale $unit_name capacitance]}]
     set second [quince::sweep::unit_scale [dict get [quince::liberty::header $tree] time_unit] time]
 
-    lassign [first_entry $tree $unit rise_transition] ignored slews
+    set slews [dict get [output_table $tree $unit rise_transition] index_1]
     set row [lindex [quince::units::point $kit $process $vdd $temp [lrange $slews 0 0]] 0]
     set ramp [quince::engine::run [list [quince::units::vm_ramp_job $context]]]
 
@@ -89,11 +103,11 @@ proc quince::gates::cross_checks {kit process vdd temp library} {
     foreach edge {rise fall} {
         lappend results [ratio "tfre1 $edge against two unit loads" \
             [dict get $row tfre1_$edge] [dict get $row tfre1_two_$edge] $cross_factor]
-        set transition [lindex [first_entry $tree $unit ${edge}_transition] 0]
+        set transition [unloaded [output_table $tree $unit ${edge}_transition]]
         lappend results [ratio "tfri $edge against ${edge}_transition" \
             [dict get $row tfri_$edge] [expr {$transition * $second}] $cross_factor]
     }
-    set energy [lindex [first_entry $tree $unit rise_power] 0]
+    set energy [lindex [dict get [output_table $tree $unit rise_power] values] 0 0]
     lappend results [ratio "Qi rise against rise_power over VDD" \
         [dict get $row Qi_rise] [expr {$energy * $farad / $vdd}] $cross_factor]
     lappend results [ratio "Vm against a slow ramp" [dict get $row Vm] [dict get [lindex $ramp 0] 0 vm] $cross_factor]

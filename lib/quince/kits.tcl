@@ -28,6 +28,7 @@ namespace eval quince::kits {
             scale 1e-6
             window_ohm 20000
             step_ohm 2000
+            unit_gate 2.5e-15
             settle_floor 1e-9
             pg_types {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
         }

@@ -6,7 +6,7 @@ namespace eval quince {
     variable library [file dirname [file normalize [info script]]]
     variable sources {
         kits.tcl spice.tcl boolean.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
-        units.tcl taper.tcl sweep.tcl scale.tcl inversion.tcl extract.tcl gates.tcl report.tcl
+        units.tcl taper.tcl sweep.tcl scale.tcl inversion.tcl extract.tcl gates.tcl report.tcl bench.tcl
     }
 }
 
@@ -73,7 +73,7 @@ proc quince::main {argv} {
     }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    set commands {discover units scale extract merge gates report pending}
+    set commands {discover units scale extract merge gates report pending bench}
     if {$command ni $commands} {
         puts stderr "quince: unknown command $command (known: [join $commands {, }])"
         return 1

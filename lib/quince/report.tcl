@@ -95,8 +95,28 @@ proc quince::report::signoff {path} {
     return [join $lines \n]
 }
 
+# wall time of each part of make check, as the Makefile keeps them
+proc quince::report::parts {path} {
+    set lines [list "| part | wall time (s) | exit |" "|---|---|---|"]
+    set total 0
+    foreach line [split [string trim [quince::read_file $path]] \n] {
+        set fields [split $line \t]
+        if {[llength $fields] != 3 || ![string is integer -strict [lindex $fields 1]]} {
+            quince::fail "$path: cannot read '$line'"
+        }
+        lassign $fields name seconds status
+        lappend lines "| $name | $seconds | $status |"
+        incr total $seconds
+    }
+    if {[llength $lines] == 2} {
+        quince::fail "$path holds no part"
+    }
+    lappend lines "| all | $total | |"
+    return [join $lines \n]
+}
+
 proc quince::command::report {argv} {
-    set options [quince::options $argv {kit "" signoff "" jobs 2 cache build/cache} {kit signoff}]
+    set options [quince::options $argv {kit "" signoff "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set text "# $kit\n\n"
@@ -106,6 +126,9 @@ proc quince::command::report {argv} {
     append text [quince::report::units $kit] \n\n
     append text "## Liberty at the nominal corner\n\n"
     append text "Figures from signoff's report of `make signoff`, read by [quince::report::run_line {make report}].\n\n"
-    append text [quince::report::signoff [dict get $options signoff]] \n
+    append text [quince::report::signoff [dict get $options signoff]] \n\n
+    append text "## CI budget\n\n"
+    append text "Wall time of each part of the last `make check` in this build folder, with two ngspice workers, read by [quince::report::run_line {make report}].\n\n"
+    append text [quince::report::parts [dict get $options parts]] \n
     return $text
 }

@@ -24,21 +24,31 @@ proc quince::scale::chain_arcs {chain} {
         set function $input
     }
     return [dict create function $function arcs [list [dict create input $input output $output \
-        sense $sense timing_type combinational when "" side {} stages [dict get $chain n]]]]
+        sense $sense timing_type combinational when "" side {}]]]
 }
 
-# The output stage's drive in unit inverters, by W/L, which sizes the
-# simulation windows. A stage drawn long is weaker for its gate area, so
-# equation (5)'s size would make its windows too short.
-proc quince::scale::drive {kit chain} {
+# The chain's stages as simulation windows see them: each stage's drive in
+# unit inverters by W/L and the next stage's gate by W*L. A stage drawn
+# long is weaker and heavier than equation (5)'s size says.
+proc quince::scale::path {kit chain} {
     set unit [quince::kits::get $kit unit]
     set reference [lindex [dict get [quince::discover::chain $kit $unit [quince::kits::netlist $kit $unit]] stages] 0]
-    set last [lindex [dict get $chain stages] end]
-    set length [tcl::mathfunc::max {*}[dict get $last l]]
-    set unit_length [tcl::mathfunc::max {*}[dict get $reference l]]
-    set strength [expr {([dict get $last wp] + [dict get $last wn]) / $length}]
-    set unit_strength [expr {([dict get $reference wp] + [dict get $reference wn]) / $unit_length}]
-    return [expr {$strength / $unit_strength}]
+    set unit_strength [strength $reference]
+    set unit_area [expr {([dict get $reference wp] + [dict get $reference wn]) * [tcl::mathfunc::max {*}[dict get $reference l]]}]
+    set stages [dict get $chain stages]
+    set path {}
+    foreach stage $stages next [lrange $stages 1 end] {
+        set gate 0.0
+        if {$next ne ""} {
+            set gate [expr {([dict get $next wp] + [dict get $next wn]) * [tcl::mathfunc::max {*}[dict get $next l]] / $unit_area}]
+        }
+        lappend path [dict create drive [expr {[strength $stage] / $unit_strength}] gate $gate]
+    }
+    return $path
+}
+
+proc quince::scale::strength {stage} {
+    return [expr {([dict get $stage wp] + [dict get $stage wn]) / [tcl::mathfunc::max {*}[dict get $stage l]]}]
 }
 
 # the kit's header with this corner's conditions
@@ -84,7 +94,7 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     }
     set logic [chain_arcs $chain]
     dict set context inputs [list [dict get $chain input]]
-    set drive [drive $kit $chain]
+    set path [path $kit $chain]
 
     set vectors [quince::liberty::index_vectors \
         [quince::liberty::read [quince::kits::liberty $kit [quince::kits::nominal $kit]]] $cell]
@@ -96,7 +106,7 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     set refinements {}
     set capacitance {}
     foreach arc [dict get $logic arcs] {
-        set evaluate [list quince::sweep::evaluate $context $arc $drive $chunk]
+        set evaluate [list quince::sweep::evaluate $context $arc $path $chunk]
         set quantities {delay_rise delay_fall transition_rise transition_fall}
         set result [quince::sweep::refine $slews $loads $evaluate $quantities [dict get $context time_scale]]
         set tables [dict get $result tables]

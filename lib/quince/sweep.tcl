@@ -76,6 +76,7 @@ proc quince::sweep::context {kit cell process vdd temp {netlist ""} {build build
         ports [dict get $subckt ports] pins $pins power $power ground $ground \
         header $header time_scale $time_scale cap_scale $cap_scale leak_scale $leak_scale \
         window_ohm [dict get $kitinfo window_ohm] step_ohm [dict get $kitinfo step_ohm] \
+        unit_gate [dict get $kitinfo unit_gate] \
         settle_floor [dict get $kitinfo settle_floor] \
         options [quince::sweep::options]]
 }
@@ -138,7 +139,7 @@ proc quince::sweep::port_list {context map} {
 # One deck for one arc and output edge over many points. An arc is a dict
 # with input, output, input_edge, output_edge, side (pin level pairs) and
 # final_current, the supply current in the state after the edge.
-proc quince::sweep::arc_job {context arc points drive} {
+proc quince::sweep::arc_job {context arc points path} {
     variable start
     variable settle_share
     set vdd [dict get $context vdd]
@@ -167,7 +168,7 @@ proc quince::sweep::arc_job {context arc points drive} {
         lassign $point slew load
         set slew_s [expr {$slew * [dict get $context time_scale]}]
         set load_f [expr {$load * [dict get $context cap_scale]}]
-        lassign [window $context $slew_s $ramp_share $load_f $drive [dict get $arc stages]] step stop
+        lassign [window $context $slew_s $ramp_share $load_f $path] step stop
         set fields [list %POINT% $index %SLEW% [quince::measure::spice $slew_s] \
             %LOAD% [quince::measure::spice $load_f] %STEP% [quince::measure::spice $step] \
             %STOP% [quince::measure::spice $stop] %SUPPLY% [supply_current $context v_] \
@@ -203,20 +204,40 @@ proc quince::sweep::ramp_share {context edge} {
         - [threshold $context slew_lower_threshold_pct_$edge])}]
 }
 
-# The transient runs until the output has long settled. Its length uses
-# the kit's window resistance, set well above any cell's drive, and the
-# settling rule then cuts the charge window. The largest step follows the
-# fastest output edge the point can have: the kit's step resistance, set
-# below any cell's drive, into the load, or the ramp over a gain of 20 for
-# each stage from input to output.
-proc quince::sweep::window {context slew ramp_share load drive {stages 1}} {
+# The transient runs until every stage has long settled. Its length sums
+# each stage's time constant, with the kit's window resistance (set well
+# above any cell's drive) over the stage's drive, into the next stage's
+# gates or, for the last stage, the load; the settling rule then cuts the
+# charge window. The largest step follows the fastest output edge the point
+# can have: the kit's step resistance, set below any cell's drive, into the
+# load, or the ramp over a gain of 20 for each stage. A path is a list of
+# stages {drive D gate G}, with D in unit inverters by W/L and G the next
+# stage's gate in unit inverters by W*L.
+proc quince::sweep::window {context slew ramp_share load path} {
     variable start
     set ramp [expr {$slew / $ramp_share}]
-    set total [expr {$load + $drive * 2e-15}]
-    set slow [expr {[dict get $context window_ohm] / double($drive) * $total}]
-    set fast [expr {[dict get $context step_ohm] / double($drive) * $total}]
+    set slow 0.0
+    set count [llength $path]
+    set index 0
+    foreach stage $path {
+        set drive [dict get $stage drive]
+        if {$drive <= 0} {
+            quince::fail "a stage's drive must be positive, not $drive"
+        }
+        incr index
+        if {$index == $count} {
+            set total [expr {$load + $drive * 2e-15}]
+            set fast [expr {[dict get $context step_ohm] / double($drive) * $total}]
+        } else {
+            set total [expr {[dict get $stage gate] * [dict get $context unit_gate] + $drive * 2e-15}]
+        }
+        set slow [expr {$slow + [dict get $context window_ohm] / double($drive) * $total}]
+    }
+    if {$count == 0} {
+        quince::fail "a window needs one stage at least"
+    }
     set stop [expr {$start + $ramp + 10.0 * $slow + 5e-11}]
-    set step [expr {max($fast, $ramp / pow(20.0, $stages)) / 10.0}]
+    set step [expr {max($fast, $ramp / pow(20.0, $count)) / 10.0}]
     return [list $step $stop]
 }
 
@@ -517,7 +538,7 @@ proc quince::sweep::final_current {context arc currents} {
 
 # Runs a batch of points of one arc, both output edges, and returns each
 # point's figures by edge (delay_rise, transition_fall, energy_rise ...).
-proc quince::sweep::evaluate {context arc drive chunk points} {
+proc quince::sweep::evaluate {context arc path chunk points} {
     set jobs {}
     set parts {}
     set currents [leak_currents $context]
@@ -526,7 +547,7 @@ proc quince::sweep::evaluate {context arc drive chunk points} {
         dict set edge_arc final_current [final_current $context $edge_arc $currents]
         for {set first 0} {$first < [llength $points]} {incr first $chunk} {
             set part [lrange $points $first [expr {$first + $chunk - 1}]]
-            lappend jobs [arc_job $context $edge_arc $part $drive]
+            lappend jobs [arc_job $context $edge_arc $part $path]
             lappend parts [list $edge $edge_arc $part]
         }
     }

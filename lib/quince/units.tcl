@@ -100,7 +100,7 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
     foreach slew $slews {
         set slew_s [expr {$slew * [dict get $context time_scale]}]
         set load_f [expr {($loads + 2 * $driven) * 3e-15}]
-        lassign [quince::sweep::window $context $slew_s $ramp_share $load_f 1] step stop
+        lassign [quince::sweep::window $context $slew_s $ramp_share $load_f {{drive 1 gate 0}}] step stop
         set fields [list %POINT% $index %SLEW% [quince::measure::spice $slew_s] %LOAD% 0 \
             %STEP% [quince::measure::spice $step] %STOP% [quince::measure::spice $stop] \
             %SUPPLY% [quince::sweep::supply_current $context v_] \

@@ -1,0 +1,190 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and changes to the architecture made while building were reviewed the same way. Each row gives the failing case, its severity in the plan as it then stood, the fix or the reason for none, and the test or run that covers it. A row whose test comes with a later part says so, and that part stands on ``signoff/pending``.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - buf_8 scaled from 1.80 V, 25 C to 1.65 V, 100 C by one ratio for all slews: the fall-delay ratio runs from 1.12 at 10 ps to 0.94 at 1.5 ns, so grid points came out 13 to 17 % slow, and the rise delay at 5 ns and 0.5 fF changes sign.
+     - serious
+     - Unit benches at every slew of the kit's grid; each chain stage takes the unit figures at its own input slope; delay is split into the ramp's travel to Vm and a scaled response.
+     - The unit benches run at every slew now (``make units``). The chain playback and the buf_8 test at 0.01, 1.7748 and 5 ns come with the scaling, a later part.
+   * - 2
+     - buf_8's fall transition at 1.75 V, -10 C, 20 and 80 fF, with unit figures from a 100 ps driver: model ratio 0.969 and 0.942 against 1.010 and 0.994 in ngspice.
+     - serious
+     - As for 1.
+     - signoff on ``sky130-scaled.toml`` and the chain playback, with the scaling (later part).
+   * - 3
+     - Chain energy scaled by one ratio for all slews missed by 7 to 51 fJ at buf_8's 1.77 and 5 ns slews, and a fixed 4 ns charge window at 1.077 pF lost 8 to 19 fC.
+     - serious
+     - Charges at every slew; every charge window ends by the settling rule; the energy check uses the first and last slew.
+     - ``settle-1`` in ``tests/benches.test`` (inv_1 into 1 pF at 1.5 ns, where a 4 ns window loses more than a tenth of the charge). The energy check comes with the scaled corners.
+   * - 4
+     - ABC refuses libraries of one or two cell classes, and synthesis turns a path of three buffers into a wire.
+     - serious
+     - Every library holds the unit inverter and NAND2; path designs instantiate the buffers and the three-state cell.
+     - The Yosys mapping check, with nand2_1 (later part).
+   * - 5
+     - ebufn_2 with A = 1 and TE_B rising: Z stays near VDD for 20 ns, so the disable measurement fails and signoff, which skips disable arcs, judges nothing.
+     - serious
+     - A disable bench with a 10 kOhm pull to the opposite rail, scalar transitions, and an own check by a second simulation.
+     - The three-state disable check on ebufn_2 (later part).
+   * - 6
+     - ``quince merge`` at sky130A tt refused two of three files, because a header digest that covered templates differed between grids.
+     - serious
+     - The digest covers library-level attributes only; templates are named after their index vectors and kept once.
+     - ``tests/liberty.test``: a merge of cells with different grids succeeds, and a file with a time unit of 1ps is refused in either sort order.
+   * - 7
+     - sg13g2_buf_16 sized with W multiplied by ng: k = 36 and 256 and f = 7.11, against 6, 16 and 2.67.
+     - serious
+     - W times m on every kit, nfin times m on asap7.
+     - ``tests/discover.test`` on buf_8 from the kit's SPICE and CDL; sg13g2_buf_16 and BUFx12f come with their kits (later part).
+   * - 8
+     - A scaled corner whose chain cells all miss is left out, signoff then has nothing to judge and passes, and the own gates were not in the verdict.
+     - serious
+     - ``make check`` fails when an own gate misses, cannot run, or has nothing to judge.
+     - ``gates-empty-1`` to ``gates-empty-4`` in ``tests/gates.test``.
+   * - 9
+     - A fix to taper.tcl, or a patch on units.tcl, rebuilt nothing, because notes named only netlists, models, the fit and decks.
+     - serious
+     - Notes name the Tcl sources and the shipped Liberty and LEF; each fault's build remakes what the patched file feeds.
+     - ``note-1`` and ``make-1`` in ``tests/benches.test``; the Qe1 fault comes with the unit fit.
+   * - 10
+     - buf_8 at tt, A rising, on the kit's grid: bilinear interpolation between 1.775 and 5 ns misses by 5 to 20 %.
+     - serious
+     - Points are added where the midpoint error is largest until every midpoint is within half the bound, at most eight an axis.
+     - ``tests/sweep.test`` (interpolation off the grid and in the last interval, a midpoint just past and just inside half the bound); signoff's arcs between points at tt_025C_1v80 in ``make check``.
+   * - 11
+     - ``quince units -temp {0 25 100}`` and a scale at 125 C gave no extrapolation flag; a one-temperature grid gave a singular fit; the fit file was keyed by kit and process only.
+     - minor
+     - Flags at both ends of both axes, three points an axis at least, the grid's digest in the file name.
+     - The units table is named by its grid's digest now; the flags and the refusal come with the fit (later part).
+   * - 12
+     - The budget gave 4 and 15 minutes to anchor and non-chain sweeps, where measured costs give about 9 and 23.
+     - minor
+     - The budget uses measured costs and the CI log prints each part's time.
+     - ``make check`` prints each part's wall time and ngspice run count.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 13
+     - The disable check runs ``decks/disable.sp`` a second time, so the cache returns the same number, and a doubled time or swapped edges in the template pass.
+     - serious
+     - The check uses a separately written deck, run without the cache, that disables the output once from each rail and compares each with the matching edge in the Liberty.
+     - Not built yet; the rule stands in the pending row of the disable bench.
+   * - 14
+     - tdi at sky130A's 5 ns slew is mostly the ramp's travel to Vm and crosses zero within the grid, which one power law cannot follow. Measured at 1.80 V, 25 C: the unit's fall delay is -44 ps at 1.5 ns and -354 ps at 5 ns.
+     - serious
+     - The fit takes tdi less the ramp's travel to Vm, with Vm fitted to about 0.4 mV.
+     - Not built yet; the rule stands in the pending row of the fit.
+   * - 15
+     - The path design of each kit uses a221oi_1, ebufn_2 or mux2_1, which the scaled libraries do not hold, so the path check cannot run at a scaled corner.
+     - serious
+     - A second path design for the scaled corners, of the buffer, inverter and NAND2 only.
+     - Not built yet; it stands in the pending row of the paths.
+   * - 16
+     - The CI budget left out most refinement runs and came to about 62 minutes.
+     - serious
+     - Power and capacitance come from the delay runs, model files are included one by one (see 17), and the step and length rule (see 21) cut the time of a point. The refinement runs in CI, because it fits: the whole ``make check`` on two workers is given in the sky130A report.
+     - The part times of ``make check``.
+
+Changes made while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 17
+     - Loading sky130A's tt section through ``.lib`` takes 7.5 s an ngspice process.
+     - minor
+     - The section's files are included one by one from a prepared file under ``build/kits/``; ``make bench`` prints both load times.
+     - The engine's cache key follows the includes (``engine-cache-2`` and ``engine-cache-3``).
+   * - 18
+     - The settling rule of 1 % of the leakage is never met: after inv_1 drives 1 pF high the supply current decays through tens of pA with a time constant of about 200 ns, towards 1.9 pA.
+     - serious
+     - The band is 1 % of the leakage or a kit floor of 1 nA, whichever is larger, and a run that ends outside it fails.
+     - ``settle-1`` and ``settle-2`` in ``tests/benches.test``.
+   * - 19
+     - A copy of the cell held in the final state doubled the devices of every transient.
+     - minor
+     - The leakage after an edge comes from the leakage bench.
+     - ``leakage-1`` in ``tests/benches.test``; signoff's leakage and energy items.
+   * - 20
+     - Leakage at ngspice's default gmin of 1e-12 was 45 pW for buf_8 with A high, where 9.8 pW flows at 1e-15.
+     - minor
+     - Every deck and signoff's ``[spice]`` options use gmin=1e-15.
+     - signoff's leakage items at tt_025C_1v80.
+   * - 21
+     - A fixed largest step of a twenty-fifth of the ramp took 300,000 steps for a 10 ps ramp into 5 pF, and a step of a tenth of the output time constant missed a fast output after a 5 ns ramp by 9 %.
+     - serious
+     - The largest step is a tenth of the larger of the fastest output time constant and the ramp over 20 to the power of the stage count; the run ends ten slow time constants after the ramp.
+     - ``step-1`` in ``tests/benches.test``: inv_1 at the corners of its grid within 0.5 % of a step ten times smaller.
+   * - 22
+     - The fault netlist with buf_8's output stage twice as long was sized 16 by gate area, so its windows were a quarter of what its drive needs, and the first stage, now driving twice the gate area, had no time of its own in the window. The run ended before the supply settled.
+     - serious
+     - Windows sum a time constant for every stage, with drive by W/L and the next stage's gate by W·L.
+     - The ``long_output_stage`` fault in ``signoff/sky130.toml`` builds and is caught.
+
+Review of the changes
+---------------------
+
+The changes 17 to 22 and the unit benches were given to a reviewer with only the requirements, the plan and the changes. The reviewer ran ngspice on the extracted buf_8 and inv_1 and on the kit netlists of a221oi_1, ebufn_2 and nand2_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 23
+     - a221oi_1 with A1 falling (A2 = 1, B1 = 1, B2 = 0, C1 = 0) at 10 ps into 0.0549 pF: sized 5 by width, the run ends at 2.76 ns with the output at 1.54 V, and its current enters the 1 nA band only at 20.4 ns because of the three-PMOS stack. ebufn_2 with A rising into 0.128 pF ends at 7.09 ns and settles at 8.5 ns.
+     - serious
+     - Non-chain cells take the slow time constant of their slowest sensitised path, the window resistance times the sum of W_unit / W over its series devices. Chains already sum their stages (row 22).
+     - With the sweeps of non-chain cells (later part); the rule stands in their pending rows.
+   * - 24
+     - Proving every midpoint of buf_8's refined 13 by 11 grid takes 525 points an edge, not the 140 the budget counted, which would put the whole first release at 59 to about 148 minutes of CI.
+     - serious
+     - For this issue's two cells CI refines afresh: ``make check`` on two workers is timed in the sky130A report. Before the other cells join CI, the refined index vectors are to be committed from a release run and CI is to sweep those grids with a fixed sample of midpoints.
+     - The part times of ``make check``; the change of method stands on the pending list.
+   * - 25
+     - At the 5 ns slew the unit inverter's Qe1 per cycle is 2.75 fC against Cin VDD of 4.36 fC (a factor of 1.59), and the falling output's effort charge is negative from about 0.5 ns, so h = C_L VDD / (kn Qe1) is unbounded on that edge.
+     - serious
+     - The Qe1 cross-check is judged at the smallest slew (a factor of 1.07 there). The scaling is to take h from the rising output's effort charge at the smallest slew and use the per-slew, per-edge Qe1 in the energy sum only.
+     - ``quince gates`` at tt_025C_1v80; the scaling (later part).
+   * - 26
+     - Dropping ``decks/cap.sp`` leaves ebufn_2's Z without a capacitance measured with the driver off.
+     - minor
+     - A capacitance bench with TE_B = 1 comes with ebufn_2, with a one-point second simulation.
+     - ebufn_2's pending row.
+
+The reviewer could not break the model loading (17), the leakage from the leakage bench (19), the step rule (within 0.8 % on transition and 0.2 % on delay and charge for inv_1 at 1.5 and 5 ns), or the accuracy of the refined grid (524 quarter points of buf_8 within 0.42 of the arc bound).

@@ -1,0 +1,40 @@
+namespace eval quince::bench {}
+
+# wall time of one ngspice process on a deck that only loads the models
+proc quince::bench::load_seconds {folder name models_line} {
+    file mkdir $folder
+    quince::write_file [file join $folder .spiceinit] $quince::engine::spiceinit
+    quince::write_file [file join $folder $name.sp] "* model load, $name\n$models_line\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    set started [clock milliseconds]
+    if {[catch {exec sh -c "cd [list $folder] && OMP_NUM_THREADS=1 ngspice -b $name.sp" 2>@1} output]} {
+        quince::fail "model load bench $name failed: [lindex [split $output \n] end]"
+    }
+    return [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+proc quince::command::bench {argv} {
+    set options [quince::options $argv {kit "" cell "" jobs 2 cache build/bench/cache lib build/bench} {kit cell}]
+    set kit [dict get $options kit]
+    set cell [dict get $options cell]
+    set nominal [quince::kits::get $kit nominal]
+    set process [dict get $nominal process]
+    set folder [file join build bench models]
+    set library [quince::kits::path $kit models]
+    set section [quince::kits::section $kit $process]
+    set lines {}
+    lappend lines [format "model load through .lib %s: %.2f s" $section \
+        [quince::bench::load_seconds $folder library ".lib \"$library\" $section"]]
+    lappend lines [format "model load through the prepared includes: %.2f s" \
+        [quince::bench::load_seconds $folder includes ".include \"[quince::kits::models $kit $process]\""]]
+
+    if {[file exists [dict get $options cache]]} {
+        quince::fail "the bench starts from an empty cache, and [dict get $options cache] exists"
+    }
+    set started [clock milliseconds]
+    set result [quince::command::scale [list -kit $kit -cell $cell -vdd [dict get $nominal vdd] \
+        -temp [dict get $nominal temp] -process $process -lib [dict get $options lib] \
+        -jobs [dict get $options jobs] -cache [dict get $options cache]]]
+    lappend lines $result [format "wall time of the sweep on %d workers: %.0f s" [dict get $options jobs] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return [join $lines \n]
+}

@@ -37,6 +37,9 @@ Set up and pass the tests, the library build, the own gates and sign-off (this i
 | `quince scale -kit K -cell C -vdd V -temp T [-process P] -lib DIR` | `DIR/CORNER/C.lib` and its note `DIR/CORNER/C.d` |
 | `quince merge DIR/CORNER` | `DIR/CORNER.lib` |
 | `quince gates -kit K -corner CORNER -lib DIR` | the own gates at a corner |
+| `quince pending [-file signoff/pending]` | the list of what is not met, refused when an accuracy gate stands on it |
+| `quince report -kit K -signoff REPORT.json` | the kit's report, on stdout |
+| `quince bench -kit K -cell C` | model load times and a sweep from an empty cache |
 
 Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR` (`build/cache`). A site can run ngspice through a scheduler by setting `QUINCE_LAUNCH`, for example `QUINCE_LAUNCH="srun -n1 -c1"`.
 
