@@ -10,7 +10,7 @@ xdut %DUT_PORTS% %CELL%
 
 .control
 echo "quince 0 begin"
-tran %STEP% %RAMP% 0 %STEP%
+tran %RAMP_STEP% %RAMP% 0 %RAMP_STEP%
 let difference = v(%OUT%) - v(%IN%)
 meas tran crossing when difference=0 cross=1
 meas tran vm find v(%IN%) at=crossing

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and changes to the architecture made while building were reviewed the same way. Each row gives the failing case, its severity in the plan as it then stood, the fix or the reason for none, and the test or run that covers it. A row whose test comes with a later part says so, and that part stands on ``signoff/pending``.
+Before design work the plan went to reviewers who had only the requirements and the plan, and the changes to the architecture made while building went the same way to a reviewer who had no part in them. Each row gives the failing case, its severity in the plan as it then stood, the fix or the reason for none, and the test or run that covers it. A row whose test comes with a later part says so, and that part stands on ``signoff/pending``.
 
 First plan
 ----------
@@ -76,8 +76,10 @@ First plan
      - The budget uses measured costs and the CI log prints each part's time.
      - ``make check`` prints each part's wall time and ngspice run count.
 
-Second review of the plan
--------------------------
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan and the specification, without simulation. Rows 14 and 16 give figures measured since on the design as built.
 
 .. list-table::
    :header-rows: 1

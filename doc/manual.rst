@@ -77,7 +77,7 @@ tdi, tde1  the same for the delay
 Vm         the input level at which the output equals the input (DC)
 ========== ===========================================================
 
-Qi and Qe1 are also given per cycle, as the sum of both edges. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
+Qi and Qe1 are also given per cycle, as the sum of both edges. The table also holds the transition and delay added by two unit loads, halved, for the cross-checks. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
 
 NLDM tables and refinement
 --------------------------
@@ -99,7 +99,9 @@ figure                second simulation
 ===================== ===========================================================
 Qe1                   the unit inverter's rise_capacitance times VDD
 tfre1, each edge      the transition added by two unit loads, halved
-tfri, each edge       the unit inverter's transition table at its smallest load
-Qi, rising output     the unit inverter's rise_power table over VDD
+tde1, each edge       the delay added by two unit loads, halved
+tfri, each edge       the unit inverter's transition table taken to no load
+tdi, each edge        the unit inverter's delay table taken to no load
+Qi, rising output     the unit inverter's rise_power at its smallest load, over VDD
 Vm                    a 10 us transient ramp
 ===================== ===========================================================

@@ -81,10 +81,10 @@ proc quince::gates::unloaded {table} {
 
 # The cross-checks of the unit figures at one corner, each against a second
 # simulation, at the first slew of the grid: Qe1 against the unit
-# inverter's input capacitance times VDD, tfre1 against a load of two unit
-# inverters, tfri against the unit inverter's transition tables taken to no
-# load, Qi against its rise_power at the smallest load, and Vm against a
-# slow transient ramp.
+# inverter's input capacitance times VDD, tfre1 and tde1 against a load of two unit
+# inverters, tfri and tdi against the unit inverter's transition and delay
+# tables taken to no load, Qi against its rise_power at the smallest load,
+# and Vm against a slow transient ramp.
 proc quince::gates::cross_checks {kit process vdd temp library} {
     variable cross_factor
     set unit [quince::kits::get $kit unit]
@@ -96,16 +96,21 @@ proc quince::gates::cross_checks {kit process vdd temp library} {
 
     set slews [dict get [output_table $tree $unit rise_transition] index_1]
     set row [lindex [quince::units::point $kit $process $vdd $temp [lrange $slews 0 0]] 0]
-    set ramp [quince::engine::run [list [quince::units::vm_ramp_job $context]]]
+    set ramp [quince::engine::run [list [quince::units::vm_job $context vm_ramp.sp]]]
 
     set capacitance [pin_attribute $tree $unit [dict get $context input] rise_capacitance]
     set results [list [ratio "Qe1 against Cin VDD" [dict get $row Qe1] [expr {$capacitance * $farad * $vdd}] $cross_factor]]
     foreach edge {rise fall} {
         lappend results [ratio "tfre1 $edge against two unit loads" \
             [dict get $row tfre1_$edge] [dict get $row tfre1_two_$edge] $cross_factor]
+        lappend results [ratio "tde1 $edge against two unit loads" \
+            [dict get $row tde1_$edge] [dict get $row tde1_two_$edge] $cross_factor]
         set transition [unloaded [output_table $tree $unit ${edge}_transition]]
         lappend results [ratio "tfri $edge against ${edge}_transition" \
             [dict get $row tfri_$edge] [expr {$transition * $second}] $cross_factor]
+        set delay [unloaded [output_table $tree $unit cell_$edge]]
+        lappend results [ratio "tdi $edge against cell_$edge" \
+            [dict get $row tdi_$edge] [expr {$delay * $second}] $cross_factor]
     }
     set energy [lindex [dict get [output_table $tree $unit rise_power] values] 0 0]
     lappend results [ratio "Qi rise against rise_power over VDD" \

@@ -94,23 +94,11 @@ proc quince::sweep::net {port} {
     return [string tolower $port]
 }
 
-# supply sources of the switching cell
-proc quince::sweep::supplies {context} {
+# supply sources of the cell, at the vdd parameter or at a fixed level
+proc quince::sweep::supplies {context {level "{vdd}"}} {
     set lines {}
     foreach port [dict get $context power] {
-        lappend lines "v_[net $port] [net $port] 0 {vdd}"
-    }
-    foreach port [dict get $context ground] {
-        lappend lines "v_[net $port] [net $port] 0 0"
-    }
-    return [join $lines \n]
-}
-
-# supplies at fixed levels, for the static benches
-proc quince::sweep::static_supplies {context} {
-    set lines {}
-    foreach port [dict get $context power] {
-        lappend lines "v_[net $port] [net $port] 0 [dict get $context vdd]"
+        lappend lines "v_[net $port] [net $port] 0 $level"
     }
     foreach port [dict get $context ground] {
         lappend lines "v_[net $port] [net $port] 0 0"
@@ -241,34 +229,37 @@ proc quince::sweep::window {context slew ramp_share load path} {
     return [list $step $stop]
 }
 
+# The supply charge of a settled window less leakage: the state before
+# the edge until the output's midpoint, the state after it from there.
+proc quince::sweep::window_charge {raw} {
+    variable start
+    if {[dict get $raw settled] != 1} {
+        quince::fail "supply current did not settle"
+    }
+    set middle [expr {$start + [dict get $raw delay]}]
+    set settle [dict get $raw settle]
+    set leak [expr {[dict get $raw leak_before] * max(0.0, $middle - $start) \
+        + [dict get $raw leak_after] * max(0.0, $settle - $middle)}]
+    return [expr {[dict get $raw charge] - $leak}]
+}
+
 # Liberty figures of one point from what its deck printed
 proc quince::sweep::point_figures {context arc point raw} {
-    variable start
     lassign $point slew load
     set vdd [dict get $context vdd]
     set time_scale [dict get $context time_scale]
     set derate [dict get $context header slew_derate_from_library]
-    if {[dict get $raw settled] != 1} {
-        quince::fail "supply current did not settle"
-    }
+    set charge [window_charge $raw]
     set delay [expr {[dict get $raw delay] / $time_scale}]
     set transition [expr {abs([dict get $raw thigh] - [dict get $raw tlow]) * $derate / $time_scale}]
-
-    # charge window less leakage before and after the output's midpoint
-    set settle [dict get $raw settle]
-    set middle [expr {$start + [dict get $raw delay] + 0.0}]
-    set leak [expr {[dict get $raw leak_before] * max(0.0, $middle - $start) \
-        + [dict get $raw leak_after] * max(0.0, $settle - $middle)}]
-    set charge [expr {[dict get $raw charge] - $leak}]
     set load_f [expr {$load * [dict get $context cap_scale]}]
     set energy [expr {$vdd * $charge}]
     if {[dict get $arc output_edge] eq "rise"} {
         set energy [expr {$energy - $load_f * $vdd * $vdd}]
     }
-    set energy_unit [expr {[dict get $context cap_scale] * 1.0}]
     set capacitance [expr {abs([dict get $raw input]) / $vdd / [dict get $context cap_scale]}]
-    return [dict create delay $delay transition $transition energy [expr {$energy / $energy_unit}] \
-        charge $charge capacitance $capacitance]
+    return [dict create delay $delay transition $transition \
+        energy [expr {$energy / [dict get $context cap_scale]}] charge $charge capacitance $capacitance]
 }
 
 # bilinear interpolation as STA does it, extrapolating linearly off the ends
@@ -466,7 +457,7 @@ proc quince::sweep::leak_job {context} {
         lappend levels "level_[net $pin]=0"
         lappend inputs "vin_[net $pin] [net $pin] 0 {level_[net $pin]}"
     }
-    set supplies [static_supplies $context]
+    set supplies [supplies $context [dict get $context vdd]]
     set map [plain_map $context]
 
     set body ""

@@ -5,7 +5,7 @@ namespace eval quince::units {
     variable columns {
         vdd temp slew Qi Qe1 Qi_rise Qi_fall Qe1_rise Qe1_fall
         tfri_rise tfri_fall tfre1_rise tfre1_fall tdi_rise tdi_fall tde1_rise tde1_fall
-        tfre1_two_rise tfre1_two_fall Vm
+        tfre1_two_rise tfre1_two_fall tde1_two_rise tde1_two_fall Vm
     }
 }
 
@@ -22,7 +22,7 @@ proc quince::units::slews {kit} {
     set unique {}
     foreach slew [lsort -real $slews] {
         if {![llength $unique] || abs($slew - [lindex $unique end]) > 1e-6 * $slew} {
-            lappend unique $slew
+            lappend unique [format %.10g $slew]
         }
     }
     return $unique
@@ -131,49 +131,27 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
         expect $expect describe $describe]
 }
 
-proc quince::units::vm_job {context} {
+# the switching threshold from a DC sweep, or again from a 10 us ramp
+proc quince::units::vm_job {context {template vm.sp}} {
     variable vm_step
-    set map [quince::sweep::plain_map $context]
-    set supplies [quince::sweep::static_supplies $context]
-    set title "[dict get $context cell] switching threshold at [dict get $context process] [dict get $context vdd] V [dict get $context temp] C"
+    set how [dict get {vm.sp "" vm_ramp.sp " from a slow ramp"} $template]
+    set title "[dict get $context cell] switching threshold$how at [dict get $context process] [dict get $context vdd] V [dict get $context temp] C"
     set fields [list %TITLE% $title %MODELS% [dict get $context models] \
         %NETLIST% [dict get $context netlist] %OPTIONS% [dict get $context options] \
-        %TEMP% [dict get $context temp] %SUPPLIES% $supplies \
+        %TEMP% [dict get $context temp] \
+        %SUPPLIES% [quince::sweep::supplies $context [dict get $context vdd]] \
         %IN% [quince::sweep::net [dict get $context input]] \
         %OUT% [quince::sweep::net [dict get $context output]] \
-        %DUT_PORTS% [quince::sweep::port_list $context $map] %CELL% [dict get $context cell] \
-        %VDD% [dict get $context vdd] %STEP% $vm_step]
-    return [dict create label $title deck [quince::sweep::fill [quince::sweep::template vm.sp] $fields] \
-        expect {{0 vm}}]
-}
-
-# the switching threshold again, from a transient ramp of 10 us
-proc quince::units::vm_ramp_job {context} {
-    set map [quince::sweep::plain_map $context]
-    set supplies [quince::sweep::static_supplies $context]
-    set title "[dict get $context cell] switching threshold from a slow ramp at [dict get $context process] [dict get $context vdd] V [dict get $context temp] C"
-    set fields [list %TITLE% $title %MODELS% [dict get $context models] \
-        %NETLIST% [dict get $context netlist] %OPTIONS% [dict get $context options] \
-        %TEMP% [dict get $context temp] %SUPPLIES% $supplies \
-        %IN% [quince::sweep::net [dict get $context input]] \
-        %OUT% [quince::sweep::net [dict get $context output]] \
-        %DUT_PORTS% [quince::sweep::port_list $context $map] %CELL% [dict get $context cell] \
-        %VDD% [dict get $context vdd] %RAMP% 1e-05 %STEP% 1e-09]
-    return [dict create label $title deck [quince::sweep::fill [quince::sweep::template vm_ramp.sp] $fields] \
+        %DUT_PORTS% [quince::sweep::port_list $context [quince::sweep::plain_map $context]] \
+        %CELL% [dict get $context cell] %VDD% [dict get $context vdd] %STEP% $vm_step \
+        %RAMP% 1e-05 %RAMP_STEP% 1e-09]
+    return [dict create label $title deck [quince::sweep::fill [quince::sweep::template $template] $fields] \
         expect {{0 vm}}]
 }
 
 # charge of one edge less leakage, and its times, from what a bench printed
 proc quince::units::edge_figures {context raw} {
-    set start $quince::sweep::start
-    if {[dict get $raw settled] != 1} {
-        quince::fail "supply current did not settle"
-    }
-    set middle [expr {$start + [dict get $raw delay]}]
-    set settle [dict get $raw settle]
-    set leak [expr {[dict get $raw leak_before] * max(0.0, $middle - $start) \
-        + [dict get $raw leak_after] * max(0.0, $settle - $middle)}]
-    return [dict create charge [expr {[dict get $raw charge] - $leak}] \
+    return [dict create charge [quince::sweep::window_charge $raw] \
         transition [expr {abs([dict get $raw thigh] - [dict get $raw tlow]) * [dict get $context header slew_derate_from_library]}] \
         delay [dict get $raw delay]]
 }
@@ -218,6 +196,7 @@ proc quince::units::point {kit process vdd temp slews {build build} {driven 0}} 
             dict set row tdi_$edge [dict get $zero delay]
             dict set row tde1_$edge [expr {[dict get $one delay] - [dict get $zero delay]}]
             dict set row tfre1_two_$edge [expr {([dict get $two transition] - [dict get $zero transition]) / 2.0}]
+            dict set row tde1_two_$edge [expr {([dict get $two delay] - [dict get $zero delay]) / 2.0}]
         }
         dict set row Qi [expr {[dict get $row Qi_rise] + [dict get $row Qi_fall]}]
         dict set row Qe1 [expr {[dict get $row Qe1_rise] + [dict get $row Qe1_fall]}]
@@ -242,7 +221,10 @@ proc quince::units::format_table {kit rows} {
         set line {}
         foreach column $columns {
             set value [dict get $row $column]
-            lappend line [expr {$column in {vdd temp slew} ? $value : [format %.6e $value]}]
+            if {$column ni {vdd temp slew}} {
+                set value [format %.6e $value]
+            }
+            lappend line $value
         }
         append text [join $line \t]\n
     }
@@ -262,7 +244,7 @@ proc quince::units::read_table {path} {
         set fields [split $line \t]
         if {$header eq ""} {
             set header $fields
-            if {$header ne $columns} {
+            if {[join $header] ne [join $columns]} {
                 quince::fail "$path:$number: unexpected columns"
             }
             continue
