@@ -76,6 +76,7 @@ bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spic
 	$(QUINCE) bench -kit $(KIT) -cell sky130_fd_sc_hd__buf_8 -jobs $(JOBS)
 
 report:
+	mkdir -p reports
 	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json -parts build/parts.tsv > reports/$(KIT).md.tmp
 	mv reports/$(KIT).md.tmp reports/$(KIT).md
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-Before design work the plan went to reviewers who had only the requirements and the plan, and the changes to the architecture made while building went the same way to a reviewer who had no part in them. Each row gives the failing case, its severity in the plan as it then stood, the fix or the reason for none, and the test or run that covers it. A row whose test comes with a later part says so, and that part stands on ``signoff/pending``.
+Before design work the architecture went to reviewers who had only the requirements and the architecture, and the changes to it made while building went the same way to a reviewer who had no part in them. Each row gives the failing case, its severity in the architecture as it then stood, the fix or the reason for none, and the test or run that covers it. A row whose test comes with a later part says so, and that part stands on ``signoff/pending``.
 
-First plan
-----------
+First architecture
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -76,10 +76,10 @@ First plan
      - The budget uses measured costs and the CI log prints each part's time.
      - ``make check`` prints each part's wall time and ngspice run count.
 
-Second reading of the plan
---------------------------
+Second reading of the architecture
+----------------------------------
 
-These cases were found by reading the plan and the specification, without simulation. Rows 14 and 16 give figures measured since on the design as built.
+These cases were found by reading the architecture and the specification, without simulation. Rows 14 and 16 give figures measured since on the design as built.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ Changes made while building
 Review of the changes
 ---------------------
 
-The changes 17 to 22 and the unit benches were given to a reviewer with only the requirements, the plan and the changes. The reviewer ran ngspice on the extracted buf_8 and inv_1 and on the kit netlists of a221oi_1, ebufn_2 and nand2_1.
+The changes 17 to 22 and the unit benches were given to a reviewer with only the requirements, the architecture and the changes. The reviewer ran ngspice on the extracted buf_8 and inv_1 and on the kit netlists of a221oi_1, ebufn_2 and nand2_1.
 
 .. list-table::
    :header-rows: 1

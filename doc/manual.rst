@@ -40,14 +40,14 @@ switching threshold ``decks/vm.sp``       Vm from a DC sweep
 Vm cross-check      ``decks/vm_ramp.sp``  Vm from a 10 us transient ramp
 =================== ===================== ====================================================
 
-Every point of an arc and output edge runs in one ngspice process through a ``.control`` loop with ``alterparam`` and ``reset``. Every deck sets ``method=gear reltol=1e-4 gmin=1e-15``, the same options as signoff's ``[spice]`` section; at ngspice's default gmin of 1e-12 the junction conductances add tens of pA to a cell's leakage. The input is a straight ramp from rail to rail whose time between the kit's slew thresholds, times the derate, equals the table's slew. The load is an ideal capacitor.
+Every point of an arc and output edge runs in one ngspice process through a ``.control`` loop with ``alterparam`` and ``reset``. Every deck sets ``method=gear reltol=1e-4 gmin=1e-15``, the same options as signoff's ``[spice]`` section, because at ngspice's default gmin of 1e-12 the conductances across junctions add to a cell's leakage. signoff's leakage items print the leakage at both values. The input is a straight ramp from rail to rail whose time between the kit's slew thresholds, times the derate, equals the table's slew. The load is an ideal capacitor.
 
 Delay runs from the input's to the output's delay threshold and transition between the output's slew thresholds, times the derate. The supply charge is the charge of every power port over the window from the start of the ramp to the settling time, less leakage: the current of the state before the edge until the output's 50 % point and that of the state after it to the end, both from the leakage bench.
 
 Settling rule
 ~~~~~~~~~~~~~
 
-A charge window ends at the last time that the supply current lies outside a band around the leakage of the state after the edge. The band is 1 % of that leakage or the kit's current floor (1 nA on sky130A), whichever is larger. The floor is needed because the device models carry a slow tail after an edge: after inv_1 drives 1 pF high the supply current falls through tens of pA with a time constant of about 200 ns, towards a DC leakage of 1.9 pA, so a band of 1 % of the leakage is reached only after microseconds. A run whose current is still outside the band when it ends fails.
+A charge window ends at the last time that the supply current lies outside a band around the leakage of the state after the edge. The band is 1 % of that leakage or the kit's current floor (1 nA on sky130A), whichever is larger. The floor is needed because after an edge the models' supply current approaches the DC leakage only slowly, over a time far longer than the edge, and 1 % of a leakage of a few pA lies below ngspice's current tolerance. A run whose current is still outside the band when it ends fails. The charge left out past the band is at most the floor times the tail's time constant.
 
 Transient length and step
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -5,7 +5,7 @@ package require quince
 
 namespace eval liberty_test {}
 set cases [file join [file dirname [file normalize [info script]]] cases liberty]
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] quince-liberty-[pid]]
+set scratch [file join [quince::root] build tests liberty]
 file delete -force $scratch
 file mkdir $scratch
 

@@ -28,17 +28,17 @@ namespace eval report_test {
 test report-worst-1 {the worst arc error is found in either order} -body {
     set first [quince::report::signoff [report_test::report 98.0 190.0]]
     set second [quince::report::signoff [report_test::report 90.0 196.0]]
-    list [regexp {worst arc error is \+5.26 % \(a/tt/delay/A-Y/fall} $first] \
-        [regexp {worst arc error is \+11.11 % \(a/tt/delay/A-Y/rise} $second]
+    list [regexp {worst arc error of the 2 delay and slew items is \+5.26 % \(a/tt/delay/A-Y/fall} $first] \
+        [regexp {worst arc error of the 2 delay and slew items is \+11.11 % \(a/tt/delay/A-Y/rise} $second]
 } -result {1 1}
 
 test report-worst-2 {a negative error counts by its size} -body {
     quince::report::signoff [report_test::report 99.0 210.0]
-} -match glob -result {*worst arc error is -4.76 % (a/tt/delay/A-Y/fall*}
+} -match glob -result {*is -4.76 % (a/tt/delay/A-Y/fall*}
 
 test report-median-1 {the kit median is reported} -body {
     quince::report::signoff [report_test::report 99.0 201.0]
-} -match glob -result {*| kit_median_error_tt_extracted_pct | 4.5 |*}
+} -match glob -result {*| kit_median_error_tt_extracted_pct | 4.50 % |*}
 
 test report-missing-1 {a missing signoff report fails} -body {
     quince::report::signoff [file join $report_test::scratch none.json]

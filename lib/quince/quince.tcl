@@ -62,6 +62,10 @@ proc quince::usage {} {
         "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
         "  extract   -kit K -cell C"
         "  merge     DIR/CORNER"
+        "  gates     -kit K -corner CORNER -lib DIR"
+        "  pending   \[-file signoff/pending\]"
+        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv"
+        "  bench     -kit K -cell C"
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
     } \n]
 }

@@ -55,4 +55,4 @@ Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR
 
 ## Documents
 
-The reference manual is under `doc/`, and `doc/design_review.rst` keeps the design review. `shared/references/` holds the paper as a plain-text copy with its index.
+The reference manual is under `doc/`, and `doc/design_review.rst` keeps the design review. `reports/sky130A.md` gives the unit inverter beside the paper's Table 2, signoff's kit median and worst arc error, and the CI part times, each with the run that made it; `reports/samples/` holds a Liberty file as Quince writes it. `shared/references/` holds the paper as a plain-text copy with its index, and `signoff/pending` lists what is not met yet.
