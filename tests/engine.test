@@ -128,6 +128,11 @@ test measure-expect-1 {a missing figure names its point} -body {
     quince::measure::expect {0 {delay 1}} {{0 delay} {0 slew}} "arc" {0 "slew 0.01, load 0.005"}
 } -returnCodes error -result "arc: point 0 (slew 0.01, load 0.005) gave no slew"
 
+test display-path-1 {paths in output files are the project's or under $PDK_ROOT} -body {
+    list [quince::display_path [file join [pwd] build extracted x.spice]] \
+        [quince::display_path [file join $::env(PDK_ROOT) sky130A libs.ref x.lef]]
+} -result {build/extracted/x.spice {$PDK_ROOT/sky130A/libs.ref/x.lef}}
+
 quince::engine::configure -cache build/cache -build build -jobs 2
 cleanupTests
 namespace delete engine_test

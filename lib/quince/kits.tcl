@@ -171,6 +171,23 @@ proc quince::kits::netlist {kit cell {build build}} {
     }
 }
 
+# a path as written into output files: relative to the project, or under
+# $PDK_ROOT, never this machine's own
+proc quince::display_path {path} {
+    set path [file normalize $path]
+    set here [file normalize [pwd]]
+    if {[string first $here/ $path] == 0} {
+        return [string range $path [string length $here/] end]
+    }
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set root [file normalize $::env(PDK_ROOT)]
+        if {[string first $root/ $path] == 0} {
+            return "\$PDK_ROOT/[string range $path [string length $root/] end]"
+        }
+    }
+    return $path
+}
+
 proc quince::read_file {path} {
     if {![file exists $path]} {
         quince::fail "missing file $path"

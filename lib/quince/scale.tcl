@@ -211,7 +211,7 @@ proc quince::command::scale {argv} {
     set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build]
     set header [quince::scale::header $kit $corner $process $vdd $temp]
     set comments [list "written by quince scale from its own ngspice runs, commit [quince::scale::commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
-        "[dict get $result context netlist] at $process, $vdd V, $temp C"]
+        "[quince::display_path [dict get $result context netlist]] at $process, $vdd V, $temp C"]
     if {$extrapolated} {
         lappend comments "extrapolated: $temp C lies outside -40 to 125 C"
     }
