@@ -58,5 +58,13 @@ test units-kit-1 {an unknown kit fails listing the known ones} -body {
     quince::units::slews nokit
 } -returnCodes error -result "unknown kit nokit (known: sky130A)"
 
+test unit-scale-1 {Liberty units read as SI factors} -body {
+    lmap text {1ns 1ps pf ff 1nW 1mA 1kohm 1V} {format %.0e [quince::sweep::unit_scale $text unit]}
+} -result {1e-09 1e-12 1e-12 1e-15 1e-09 1e-03 1e+03 1e+00}
+
+test unit-scale-2 {a unit that is not one fails} -body {
+    quince::sweep::unit_scale 1parsec time
+} -returnCodes error -result "cannot read the time unit '1parsec'"
+
 cleanupTests
 namespace delete units_test
