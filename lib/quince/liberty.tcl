@@ -721,6 +721,17 @@ proc quince::liberty::write_cell {header cell} {
     return "[comment_lines $comments][emit [header_group $header [list $body] $templates]]\n"
 }
 
+# the tables of a group whose types are listed, by type
+proc quince::liberty::child_tables {tree group types} {
+    set tables {}
+    foreach child [dict get $group groups] {
+        if {[dict get $child type] in $types} {
+            dict set tables [dict get $child type] [table $tree $child]
+        }
+    }
+    return $tables
+}
+
 # reading a written cell back into the dict that write_cell takes
 proc quince::liberty::cell_dict {tree name} {
     variable delay_tables
@@ -739,13 +750,7 @@ proc quince::liberty::cell_dict {tree name} {
             foreach key {related_pin timing_sense timing_type when sdf_cond} {
                 dict set arc $key [attribute $timing $key]
             }
-            set tables {}
-            foreach child [dict get $timing groups] {
-                if {[dict get $child type] in $delay_tables} {
-                    dict set tables [dict get $child type] [table $tree $child]
-                }
-            }
-            dict set arc tables $tables
+            dict set arc tables [child_tables $tree $timing $delay_tables]
             lappend arcs $arc
         }
         if {[llength $arcs]} {
@@ -754,13 +759,7 @@ proc quince::liberty::cell_dict {tree name} {
         set powers {}
         foreach power [groups $pin internal_power] {
             set entry_power [dict create related_pin [attribute $power related_pin] when [attribute $power when]]
-            set tables {}
-            foreach child [dict get $power groups] {
-                if {[dict get $child type] in $power_tables} {
-                    dict set tables [dict get $child type] [table $tree $child]
-                }
-            }
-            dict set entry_power tables $tables
+            dict set entry_power tables [child_tables $tree $power $power_tables]
             lappend powers $entry_power
         }
         if {[llength $powers]} {
