@@ -19,7 +19,7 @@ part = @echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); echo "== $(1): $$seconds s, exit $$status"; \
 	mkdir -p build; printf '%s\t%s\t%s\n' "$(1)" $$seconds $$status >> build/parts.tsv; exit $$status
 
-.PHONY: setup check ci test lib demo units gates signoff pending bench report clean
+.PHONY: setup check ci test lib demo units gates signoff pending bench report clean cells
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
@@ -29,8 +29,11 @@ setup:
 	done
 	@test -n "$$PDK_ROOT" || { echo "make setup: PDK_ROOT is not set"; exit 1; }
 
+# the run that every figure of a report names: commit, date and start time
 check ci: setup
-	@mkdir -p build; rm -f build/parts.tsv
+	@mkdir -p build; commit=$$(git rev-parse --short=12 HEAD 2>/dev/null || echo unknown); \
+	[ -z "$$(git status --porcelain --untracked-files=no 2>/dev/null)" ] || commit=$$commit+changes; \
+	printf 'run\t%s\t%s\t%s\n' $$commit $$(date -u +%Y-%m-%d) $$(date +%s) > build/parts.tsv
 	$(call part,tests,tclsh tests/all.tcl)
 	$(call part,extraction and library $(CORNER),$(MAKE) --no-print-directory lib)
 	$(call part,unit benches,$(MAKE) --no-print-directory units)
@@ -51,7 +54,7 @@ $(OUT)/$(CORNER)/%.lib: build/extracted/%.spice build/extracted/$(UNIT).spice
 	$(QUINCE) scale -kit $(KIT) -cell $* -vdd $(VDD) -temp $(TEMP) -lib $(OUT) -jobs $(JOBS)
 
 $(OUT)/$(CORNER).lib: $(LIBS)
-	$(QUINCE) merge $(OUT)/$(CORNER)
+	$(QUINCE) merge $(OUT)/$(CORNER) -cells "$(CELLS)"
 
 -include $(wildcard $(OUT)/$(CORNER)/*.d)
 
@@ -82,3 +85,7 @@ report:
 
 clean:
 	rm -rf build $(OUT)
+
+# the cells of the corner's library, for scripts that rebuild one of them
+cells:
+	@echo $(CELLS)

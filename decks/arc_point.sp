@@ -24,8 +24,6 @@ else
 end
 meas tran charge integ isup from=%START% to=settle
 meas tran input integ iin from=%START% to=settle
-let leak_before = isup[0]
-let leak_after = ifinal
 echo "quince %POINT% delay $&delay"
 echo "quince %POINT% tlow $&tlow"
 echo "quince %POINT% thigh $&thigh"
@@ -33,5 +31,3 @@ echo "quince %POINT% tmid $&tmid"
 echo "quince %POINT% settle $&settle"
 echo "quince %POINT% charge $&charge"
 echo "quince %POINT% input $&input"
-echo "quince %POINT% leak_before $&leak_before"
-echo "quince %POINT% leak_after $&leak_after"

@@ -23,9 +23,9 @@ Engine
 
 A job is one ngspice deck. The pool runs at most ``-jobs`` ngspice processes (two by default), each in its own run folder under ``build/run/``, with one thread (``set num_threads=1`` in the folder's ``.spiceinit`` and ``OMP_NUM_THREADS=1``). The ``.spiceinit`` holds the settings of signoff's own run folders. A job has no time-out and is never retried. ``QUINCE_LAUNCH`` is put in front of ngspice, so that a site can run the pool through its scheduler.
 
-Results are cached in ``build/cache`` under the sha256 of the deck text, the ngspice version line, the ``.spiceinit`` and every file that the deck includes, followed through ``.include``, ``.lib`` and ``osdi``. An entry holds the printed measurements and ends with its own key. Only successful runs are stored, and an entry that is cut short or garbled is an error.
+Results are cached in ``build/cache`` under the sha256 of the deck text with its comment lines dropped, the ngspice version line, the ``.spiceinit`` and every file that the deck includes, followed through ``.include``, ``.lib`` and ``osdi``. Every number goes into a deck in one form (``%.12g``), so that a supply typed as 1.8 or 1.80 gives the same deck, and an edit to a comment of a template keeps every key. An entry holds the printed measurements and ends with its own key and a digest of what it holds. Only successful runs are stored, and an entry that is cut short, garbled or edited is an error that names its path.
 
-Decks print ``quince POINT begin`` before each point and ``quince POINT NAME VALUE`` for each figure. A figure that is missing or not a number fails the run and names the point, and so does any ngspice error line.
+Decks print ``quince POINT begin`` before each point and ``quince POINT NAME VALUE`` for each figure. A figure that is missing or not a number fails the run and names the point, and so does any ngspice error line, and any line in which ngspice says that it ignored a card or did not find a model or subcircuit. A failed run's folder under ``build/run/`` is named in the error and kept until the next command's worker of the same number starts.
 
 Benches
 -------
@@ -40,9 +40,9 @@ switching threshold ``decks/vm.sp``       Vm from a DC sweep
 Vm cross-check      ``decks/vm_ramp.sp``  Vm from a 10 us transient ramp
 =================== ===================== ====================================================
 
-Every point of an arc and output edge runs in one ngspice process through a ``.control`` loop with ``alterparam`` and ``reset``. Every deck sets ``method=gear reltol=1e-4 gmin=1e-15``, the same options as signoff's ``[spice]`` section, because at ngspice's default gmin of 1e-12 the conductances across junctions add to a cell's leakage. signoff's leakage items print the leakage at both values. The input is a straight ramp from rail to rail whose time between the kit's slew thresholds, times the derate, equals the table's slew. The load is an ideal capacitor.
+Every point of an arc and output edge runs in one ngspice process through a ``.control`` loop with ``alterparam`` and ``reset``. Every deck sets ``method=gear reltol=1e-4 gmin=1e-15``, the same options as signoff's ``[spice]`` section, because at ngspice's default gmin of 1e-12 the conductances across junctions add to a cell's leakage. signoff's leakage items print the leakage at both values. The input is a straight ramp from rail to rail whose time between the kit's slew thresholds equals the table's slew times ``slew_derate_from_library``, as Liberty defines the derate. The load is an ideal capacitor.
 
-Delay runs from the input's to the output's delay threshold and transition between the output's slew thresholds, times the derate. The supply charge is the charge of every power port over the window from the start of the ramp to the settling time, less leakage: the current of the state before the edge until the output's 50 % point and that of the state after it to the end, both from the leakage bench.
+Delay runs from the input's to the output's delay threshold. Transition is the time between the output's slew thresholds divided by the derate. The supply charge is the charge of every power port over the window from the start of the ramp to the settling time, less leakage: the current of the state before the edge until the output crosses its delay threshold (``tmid``), and that of the state after it from there to the end of the window, both from the leakage bench.
 
 Settling rule
 ~~~~~~~~~~~~~
@@ -87,7 +87,9 @@ A cell's tables start on the kit cell's own index vectors. Each round runs the g
 Liberty and notes
 -----------------
 
-``quince scale`` writes ``DIR/CORNER/CELL.lib``, a complete library with one cell, and ``DIR/CORNER/CELL.d``, a make dependency list naming the netlist, the model files, the deck templates, the Tcl sources and the shipped Liberty and LEF that were read, followed by the library-level digest, the extrapolation flag and the refinement figures. ``quince merge DIR/CORNER`` joins the files whose digests agree into ``DIR/CORNER.lib`` and refuses the others. Templates are named after their index vectors, so one name always means one grid.
+``quince scale`` writes ``DIR/CORNER/CELL.lib``, a complete library with one cell, and ``DIR/CORNER/CELL.d``, a make dependency list naming the netlist, the kit's model library and the files it includes, the deck templates, the Tcl sources and the shipped Liberty and LEF that were read, followed by the library-level digest, the extrapolation flag and the refinement figures. The prepared model file under ``build/kits/`` is not named, because it has no make rule, and every file that a note names either has a rule or is a source. ``quince merge DIR/CORNER -cells LIST`` joins the files of the listed cells, whose digests must agree, into ``DIR/CORNER.lib``. It refuses a file in the folder that is not on the list, a listed cell without a file, and a file whose cell is not the one its name gives. Templates are named after their index vectors, so one name always means one grid.
+
+Every signal pin carries ``related_power_pin`` and ``related_ground_pin``, and every ``leakage_power`` group a ``related_pg_pin``, by the kit's pg types (``primary_power`` and ``primary_ground``). An input takes the cell's primary rails. An output takes the rails that the stage driving it reaches through its channels in the netlist, and a cell whose output stage reaches no primary power or ground rail, or more than one, is refused before any run. An output's ``max_capacitance`` is the largest load of its own written tables, which is as far as the model was characterised, not a limit of the cell.
 
 Own checks
 ----------

@@ -31,7 +31,7 @@ test settle-1 {a slow edge into a large load is measured whole by the settling r
     set arc [dict create input A output Y sense negative_unate input_edge fall output_edge rise \
         side {}]
     set currents [quince::sweep::leak_currents $context]
-    dict set arc final_current [quince::sweep::final_current $context $arc $currents]
+    set arc [dict merge $arc [quince::sweep::edge_currents $context $arc $currents]]
     set job [quince::sweep::arc_job $context $arc {{1.5 1.0}} {{drive 1 gate 0}}]
     set fixed "meas tran fixed integ isup from=1e-10 to=4.1e-09\necho \"quince 0 fixed \$&fixed\"\necho \"quince 0 end\""
     dict set job deck [string map [list "echo \"quince 0 delay" "$fixed\necho \"quince 0 delay"] [dict get $job deck]]
@@ -54,8 +54,9 @@ test settle-2 {an edge that has not settled when the run ends fails} -body {
     quince::engine::run [list $job]
 } -returnCodes error -match glob -result "*at point 0*"
 
-# a second simulation of the same charge: the load's charge is C VDD
-test energy-1 {the rising output's supply charge less the load's is small and positive} -body {
+# one evaluation of inv_1 into 0.1 pF: the load's C VDD is most of the
+# rising output's supply charge, and the rest is small and positive
+test load-charge-1 {the rising output's supply charge exceeds the load's C VDD by a small share} -body {
     set context [benches_test::context]
     set arc [dict create input A output Y sense negative_unate timing_type combinational when "" side {}]
     set values [quince::sweep::evaluate $context $arc {{drive 1 gate 0}} 40 {{0.1 0.1}}]
@@ -82,11 +83,11 @@ test scale-fail-1 {a measurement that fails ends scale and leaves the earlier Li
     list $code [quince::read_file $good] [regexp {ngspice error at point 0: Error: measure +delay} $message]
 } -result [list 1 "earlier good file\n" 1]
 
-test note-1 {a cell's note names the Tcl sources, decks, netlist, models and kit files} -body {
+test note-1 {a cell's note names the Tcl sources, decks, netlist, kit models and kit files} -body {
     set context [benches_test::context]
     set note [quince::scale::note out/tt_025C_1v80/x.lib $context]
     set names {lib/quince/taper.tcl lib/quince/sweep.tcl decks/arc.sp decks/leak.sp}
-    lappend names [dict get $context netlist] [dict get $context models]
+    lappend names [dict get $context netlist] [quince::kits::path sky130A models]
     lappend names [quince::kits::liberty sky130A tt_025C_1v80] [quince::kits::path sky130A lef]
     set missing {}
     foreach name $names {
@@ -95,8 +96,8 @@ test note-1 {a cell's note names the Tcl sources, decks, netlist, models and kit
             lappend missing $name
         }
     }
-    list [string match "out/tt_025C_1v80/x.lib: *" $note] $missing
-} -result {1 {}}
+    list [string match "out/tt_025C_1v80/x.lib: *" $note] $missing [string match *build/kits/* $note]
+} -result {1 {} 0}
 
 # design review 9
 test make-1 {touching a source named by a note rebuilds that cell and no other} -body {
@@ -171,6 +172,89 @@ test cross-3 {a swapped edge would be caught: rise and fall of tfri differ by mo
     set row [lindex [quince::units::point sky130A tt 1.80 25 {0.01} [file join $benches_test::top build]] 0]
     dict get [quince::gates::ratio tfri [dict get $row tfri_rise] [dict get $row tfri_fall] 1.25] pass
 } -result 0
+
+# The supply charge less leakage switches from the state before the edge to
+# the state after it at the output's midpoint. At 5 ns on 20 and 80 %
+# thresholds the ramp lasts 8.333 ns and reaches 50 % 4.167 ns after its
+# start, so with a delay of 0.12 ns the output's midpoint is at 4.3867 ns:
+# 10 pA for 4.2867 ns and 30 pA from there to the window's end at 20 ns
+# give 0.042867 + 0.46840 = 0.51127 aC.
+test leak-share-1 {at the 5 ns slew the leakage switches at the output's midpoint} -body {
+    set raw [dict create settled 1 tmid 4.38667e-09 settle 2.0e-08 charge 5.0e-15 delay 1.2e-10]
+    set leak [expr {5.0e-15 - [quince::sweep::window_charge $raw 1e-11 3e-11]}]
+    format %.5g [expr {$leak * 1e18}]
+} -result 0.51127
+
+test leak-share-2 {an unsettled window fails} -body {
+    quince::sweep::window_charge {settled 0 tmid 1e-9 settle 2e-9 charge 1e-15} 1e-11 1e-11
+} -returnCodes error -result {supply current did not settle}
+
+# the deck's tmid against the ramp: start, half the ramp, then the delay
+test leak-share-3 {inv_1 at 5 ns: the output's midpoint is 4.17 ns after start plus delay} -body {
+    set context [benches_test::context]
+    set arc [dict create input A output Y sense negative_unate input_edge rise output_edge fall side {}]
+    set arc [dict merge $arc [quince::sweep::edge_currents $context $arc [quince::sweep::leak_currents $context]]]
+    set values [lindex [quince::engine::run [list [quince::sweep::arc_job $context $arc {{5 0.0005}} {{drive 1 gate 0}}]]] 0]
+    set shift [expr {[dict get $values 0 tmid] - $quince::sweep::start - [dict get $values 0 delay]}]
+    format %.4f [expr {$shift * 1e9}]
+} -result 4.1667
+
+# slew_derate_from_library: a slew times the derate is the time between the
+# slew thresholds. At 30 and 70 % and a derate of 0.5, a table slew of 0.1 ns
+# is 0.05 ns between thresholds, so a ramp of 0.05 / 0.4 = 0.125 ns
+proc benches_test::derated {derate} {
+    return [dict create header [dict create slew_lower_threshold_pct_rise 30.0 \
+        slew_upper_threshold_pct_rise 70.0 slew_derate_from_library $derate]]
+}
+
+test derate-1 {a table slew of 0.1 ns at a derate of 0.5 needs a ramp of 0.125 ns} -body {
+    format %.6g [expr {0.1 / [quince::sweep::ramp_share [benches_test::derated 0.5] rise]}]
+} -result 0.125
+
+test derate-2 {0.05 ns between the thresholds at a derate of 0.5 is written as 0.1 ns} -body {
+    format %.6g [expr {[quince::sweep::transition [benches_test::derated 0.5] {tlow 1.0e-10 thigh 1.5e-10}] * 1e9}]
+} -result 0.1
+
+test derate-3 {a derate of zero fails} -body {
+    quince::sweep::ramp_share [benches_test::derated 0] rise
+} -returnCodes error -result {slew_derate_from_library must be a positive number, not 0}
+
+test derate-4 {a garbled derate fails} -body {
+    quince::sweep::transition [benches_test::derated half] {tlow 1.0e-10 thigh 1.5e-10}
+} -returnCodes error -result {slew_derate_from_library must be a positive number, not half}
+
+# one form for every number in a deck
+proc benches_test::keys {vdd temp} {
+    variable top
+    set context [quince::sweep::context sky130A $benches_test::unit tt $vdd $temp "" [file join $top build]]
+    dict set context inputs A
+    set arc [dict create input A output Y input_edge rise output_edge fall side {} initial_current 1e-12 final_current 2e-12]
+    set folder [file join $top build run]
+    set arc_deck [dict get [quince::sweep::arc_job $context $arc {{0.01 0.0005}} {{drive 1 gate 0}}] deck]
+    set unit [quince::units::context sky130A tt $vdd $temp [file join $top build]]
+    set unit_deck [dict get [quince::units::bench_job $unit rise 1 {0.01 5}] deck]
+    return [list [quince::engine::key $arc_deck $folder] [quince::engine::key $unit_deck $folder]]
+}
+
+test key-spelling-1 {1.8 V at 25.0 C and 1.80 V at 25 C give the same decks} -body {
+    expr {[benches_test::keys 1.8 25.0] eq [benches_test::keys 1.80 25]}
+} -result 1
+
+test key-spelling-2 {another supply gives other decks} -body {
+    lmap first [benches_test::keys 1.80 25] second [benches_test::keys 1.81 25] {expr {$first ne $second}}
+} -result {1 1}
+
+# Qe1 against the unit inverter's input charge at the grid's last slew,
+# where the driver's short-circuit charge changes with the load
+test qe1-slow-1 {Qe1 at the 5 ns slew lies within a factor of 1.25 of the input charge} -body {
+    set row [lindex [quince::units::point sky130A tt 1.80 25 {5} [file join $benches_test::top build]] 0]
+    set context [benches_test::context]
+    set arc [dict create input A output Y sense negative_unate timing_type combinational when "" side {}]
+    set values [quince::sweep::evaluate $context $arc {{drive 1 gate 0}} 40 {{0.01 0.0005}}]
+    set capacitance [expr {[dict get $values [quince::sweep::key 0.01 0.0005] capacitance_rise] * 1e-12}]
+    set result [quince::gates::ratio Qe1 [dict get $row Qe1] [expr {$capacitance * 1.80}] 1.25]
+    format "%.3f %s" [dict get $result value] [expr {[dict get $result pass] ? "pass" : "miss"}]
+} -match glob -result {* pass}
 
 cleanupTests
 namespace delete benches_test

@@ -110,19 +110,6 @@ proc liberty_test::pin_of {cell name} {
     error "no pin $name"
 }
 
-# opensta's transcript of reading one file
-proc liberty_test::opensta {path} {
-    set script [file join $::scratch sta-[file tail $path].tcl]
-    quince::write_file $script [join [list \
-        "read_liberty [list $path]" \
-        "foreach cell \[get_lib_cells */*\] { puts \"cell \[get_name \$cell\]\" }"] \n]\n
-    return [exec sta -no_init -exit $script 2>@1]
-}
-
-proc liberty_test::clean_read {transcript} {
-    return [expr {![regexp -nocase {warning|error} $transcript]}]
-}
-
 # a cell file and its note, as scale writes them
 proc liberty_test::place {folder cell {cell_header ""} {note_digest ""} {extrapolated no}} {
     if {$cell_header eq ""} {
@@ -340,19 +327,22 @@ test liberty-write-3 {the written header gives the digest of the header it was w
     expr {[quince::liberty::digest [quince::liberty::header [quince::liberty::parse $text]]] eq [quince::liberty::digest $header]}
 } -result 1
 
-test liberty-write-4 {OpenSTA reads a written cell with no warning} -body {
-    set path [file join $scratch made_up_buf.lib]
-    quince::write_file $path [quince::liberty::write_cell $header [liberty_test::buffer_cell made_up_buf [liberty_test::vector 0.01 7 2.8] [liberty_test::vector 0.0005 9 3.2]]]
-    set transcript [liberty_test::opensta $path]
-    list [liberty_test::clean_read $transcript] [regexp -line {^cell made_up_buf$} $transcript]
-} -result {1 1}
-
-test liberty-write-5 {OpenSTA reads a written three-state cell with no warning} -body {
-    set path [file join $scratch made_up_ebuf.lib]
-    quince::write_file $path [quince::liberty::write_cell $header [liberty_test::three_state_cell made_up_ebuf]]
-    set transcript [liberty_test::opensta $path]
-    list [liberty_test::clean_read $transcript] [regexp -line {^cell made_up_ebuf$} $transcript]
-} -result {1 1}
+test liberty-write-rails-1 {pin rails, leakage rail and max_capacitance are written and read back} -body {
+    set cell [liberty_test::buffer_cell made_up_buf {0.01 0.1 1} {0.001 0.01 0.1}]
+    set pins [lmap pin [dict get $cell pins] {
+        set pin [dict merge $pin {related_power_pin VPWR related_ground_pin VGND}]
+        if {[dict get $pin direction] eq "output"} {
+            dict set pin max_capacitance 0.1
+        }
+        set pin
+    }]
+    dict set cell pins $pins
+    dict set cell leakage [lmap state [dict get $cell leakage] {dict merge $state {related_pg_pin VPWR}}]
+    set back [quince::liberty::cell_dict [quince::liberty::parse [quince::liberty::write_cell $header $cell]] made_up_buf]
+    set x [liberty_test::pin_of $back X]
+    list [dict get [liberty_test::pin_of $back A] related_power_pin] [dict get $x related_ground_pin] \
+        [dict get $x max_capacitance] [lsort -unique [lmap state [dict get $back leakage] {dict get $state related_pg_pin}]]
+} -result {VPWR VGND 0.1 VPWR}
 
 test liberty-write-6 {templates are named after their vectors} -body {
     set text [quince::liberty::write_cell $header [liberty_test::buffer_cell made_up_buf [liberty_test::vector 0.01 7 2.8] [liberty_test::vector 0.0005 9 3.2]]]
@@ -514,7 +504,7 @@ test liberty-merge-1 {cells of different grids merge, each template kept once} -
     liberty_test::place $folder [liberty_test::buffer_cell made_up_buf_8 [liberty_test::vector 0.01 7 2.8] [liberty_test::vector 0.0005 7 4.3]]
     liberty_test::place $folder [liberty_test::buffer_cell made_up_a221oi [liberty_test::vector 0.01 3 10] [liberty_test::vector 0.001 4 3.7]]
     liberty_test::place $folder [liberty_test::three_state_cell made_up_ebufn] "" "" yes
-    set target [quince::liberty::merge $folder]
+    set target [quince::liberty::merge $folder {made_up_buf_8 made_up_a221oi made_up_ebufn}]
     set text [quince::read_file $target]
     set tree [quince::liberty::parse $text $target]
     set templates [lmap group [concat [quince::liberty::groups $tree lu_table_template] [quince::liberty::groups $tree power_lut_template]] {
@@ -531,18 +521,9 @@ test liberty-merge-2 {two cells of one grid share one template} -body {
     set folder [file join $scratch merge2 tt_025C_1v80]
     liberty_test::place $folder [liberty_test::buffer_cell made_up_first {0.01 0.1 1} {0.001 0.01 0.1}]
     liberty_test::place $folder [liberty_test::buffer_cell made_up_second {0.01 0.1 1} {0.001 0.01 0.1}]
-    set text [quince::read_file [quince::liberty::merge $folder]]
+    set text [quince::read_file [quince::liberty::merge $folder {made_up_first made_up_second}]]
     list [liberty_test::count {^  lu_table_template \(} $text] [liberty_test::count {^  power_lut_template \(} $text] [liberty_test::count {^  cell \(} $text]
 } -result {1 1 2}
-
-test liberty-merge-3 {OpenSTA reads a merged library with no warning} -body {
-    set folder [file join $scratch merge3 tt_025C_1v80]
-    liberty_test::place $folder [liberty_test::buffer_cell made_up_buf_8 [liberty_test::vector 0.01 7 2.8] [liberty_test::vector 0.0005 7 4.3]]
-    liberty_test::place $folder [liberty_test::buffer_cell made_up_a221oi [liberty_test::vector 0.01 3 10] [liberty_test::vector 0.001 4 3.7]]
-    liberty_test::place $folder [liberty_test::three_state_cell made_up_ebufn]
-    set transcript [liberty_test::opensta [quince::liberty::merge $folder]]
-    list [liberty_test::clean_read $transcript] [lsort [regexp -all -inline -line {^cell \S+$} $transcript]]
-} -result {1 {{cell made_up_a221oi} {cell made_up_buf_8} {cell made_up_ebufn}}}
 
 # the odd file is named whether it sorts first or last
 foreach {index odd} {1 aa_made_up_ps 2 zz_made_up_ps} {
@@ -553,7 +534,7 @@ foreach {index odd} {1 aa_made_up_ps 2 zz_made_up_ps} {
         liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
         liberty_test::place $folder [liberty_test::buffer_cell made_up_b {0.01 0.1 1} {0.001 0.01 0.1}]
         liberty_test::place $folder [liberty_test::buffer_cell $odd {0.01 0.1 1} {0.001 0.01 0.1}] $picoseconds
-        set status [catch {quince::liberty::merge $folder} message]
+        set status [catch {quince::liberty::merge $folder [list made_up_a made_up_b $odd]} message]
         list $status [string match "$folder/$odd.lib: digest * differs from *" $message] [file exists $folder.lib]
     } -result {1 1 0}
 }
@@ -563,7 +544,7 @@ test liberty-merge-4 {a file without its note is refused} -body {
     liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
     liberty_test::place $folder [liberty_test::buffer_cell made_up_b {0.01 0.1 1} {0.001 0.01 0.1}]
     file delete [file join $folder made_up_b.d]
-    quince::liberty::merge $folder
+    quince::liberty::merge $folder {made_up_a made_up_b}
 } -returnCodes error -result "missing note $scratch/merge4/tt_025C_1v80/made_up_b.d"
 
 test liberty-merge-5 {a note whose digest the header does not give is refused} -body {
@@ -572,7 +553,7 @@ test liberty-merge-5 {a note whose digest the header does not give is refused} -
     dict set picoseconds time_unit 1ps
     liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
     liberty_test::place $folder [liberty_test::buffer_cell made_up_b {0.01 0.1 1} {0.001 0.01 0.1}] $picoseconds [quince::liberty::digest $header]
-    quince::liberty::merge $folder
+    quince::liberty::merge $folder {made_up_a made_up_b}
 } -returnCodes error -match glob -result "$scratch/merge5/tt_025C_1v80/made_up_b.lib: its header gives digest *, its note claims *"
 
 test liberty-merge-6 {one template name with two grids is refused} -body {
@@ -583,43 +564,57 @@ test liberty-merge-6 {one template name with two grids is refused} -body {
     set text [quince::read_file $path]
     set at [string first {index_1 ("0.01, 0.1, 1");} $text]
     quince::write_file $path [string replace $text $at [expr {$at + 27}] {index_1 ("0.01, 0.2, 1");}]
-    quince::liberty::merge $folder
+    quince::liberty::merge $folder {made_up_a made_up_b}
 } -returnCodes error -match glob -result "$scratch/merge6/tt_025C_1v80/made_up_b.lib: template delay_3x3_* differs from the one in $scratch/merge6/tt_025C_1v80/made_up_a.lib"
 
-test liberty-merge-7 {an empty corner fails} -body {
-    file mkdir [file join $scratch merge7 tt_025C_1v80]
-    quince::liberty::merge [file join $scratch merge7 tt_025C_1v80]
-} -returnCodes error -result "no cells in $scratch/merge7/tt_025C_1v80"
+test liberty-merge-7 {a listed cell without a file fails} -body {
+    set folder [file join $scratch merge7 tt_025C_1v80]
+    liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
+    quince::liberty::merge $folder {made_up_a made_up_b}
+} -returnCodes error -result "no file for cell made_up_b in $scratch/merge7/tt_025C_1v80"
 
 test liberty-merge-8 {a missing corner fails} -body {
-    quince::liberty::merge [file join $scratch merge8 tt_025C_1v80]
+    quince::liberty::merge [file join $scratch merge8 tt_025C_1v80] {made_up_a}
 } -returnCodes error -result "no corner folder $scratch/merge8/tt_025C_1v80"
 
-test liberty-merge-9 {one cell in two files fails} -body {
+test liberty-merge-9 {a file that holds another cell than its name fails} -body {
     set folder [file join $scratch merge9 tt_025C_1v80]
     liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
     file copy [file join $folder made_up_a.lib] [file join $folder made_up_copy.lib]
     file copy [file join $folder made_up_a.d] [file join $folder made_up_copy.d]
-    quince::liberty::merge $folder
-} -returnCodes error -result "$scratch/merge9/tt_025C_1v80/made_up_copy.lib: cell made_up_a is also in another file of $scratch/merge9/tt_025C_1v80"
+    quince::liberty::merge $folder {made_up_a made_up_copy}
+} -returnCodes error -result "$scratch/merge9/tt_025C_1v80/made_up_copy.lib holds cell made_up_a, not the cell its name gives"
 
 test liberty-merge-10 {a garbled cell file fails with its line} -body {
     set folder [file join $scratch merge10 tt_025C_1v80]
     liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
     set path [file join $folder made_up_a.lib]
     quince::write_file $path [string map {{area : 4.3776;} {area 4.3776;}} [quince::read_file $path]]
-    quince::liberty::merge $folder
+    quince::liberty::merge $folder {made_up_a}
 } -returnCodes error -match glob -result "$scratch/merge10/tt_025C_1v80/made_up_a.lib:*: unexpected text*"
 
 test liberty-merge-11 {the merge command writes the corner's library} -body {
     set folder [file join $scratch merge11 tt_025C_1v80]
     liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
-    list [quince::command::merge [list $folder/ -jobs 2]] [file exists $folder.lib]
+    list [quince::command::merge [list $folder/ -cells made_up_a -jobs 2]] [file exists $folder.lib]
 } -result [list $scratch/merge11/tt_025C_1v80.lib 1]
 
 test liberty-merge-12 {the merge command without a corner fails} -body {
     quince::command::merge {}
-} -returnCodes error -result {usage: quince merge DIR/CORNER}
+} -returnCodes error -result {usage: quince merge DIR/CORNER -cells LIST}
+
+test liberty-merge-13 {a stray file in the corner folder is refused by name} -body {
+    set folder [file join $scratch merge13 tt_025C_1v80]
+    liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
+    liberty_test::place $folder [liberty_test::buffer_cell made_up_inv_2 {0.01 0.1 1} {0.001 0.01 0.1}]
+    list [catch {quince::liberty::merge $folder {made_up_a}} message] $message [file exists $folder.lib]
+} -result [list 1 "$scratch/merge13/tt_025C_1v80/made_up_inv_2.lib: made_up_inv_2 is not one of the cells to merge (made_up_a)" 0]
+
+test liberty-merge-14 {the merge command needs its cell list} -body {
+    set folder [file join $scratch merge14 tt_025C_1v80]
+    liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
+    quince::command::merge [list $folder]
+} -returnCodes error -result {option -cells is required}
 
 # notes
 

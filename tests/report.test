@@ -50,17 +50,60 @@ test report-missing-2 {a report without a median fails} -body {
     quince::report::signoff $path
 } -returnCodes error -match glob -result "* gives no kit median figure"
 
-test report-parts-1 {part times are summed} -body {
+proc report_test::record {text} {
     set path [file join $report_test::scratch parts.tsv]
-    quince::write_file $path "tests\t40\t0\nsignoff\t300\t0\n"
-    lindex [split [quince::report::parts $path] \n] end
-} -result {| all | 340 | |}
+    quince::write_file $path $text
+    return $path
+}
+
+test report-parts-1 {part times are summed and the run is named} -body {
+    set record [quince::report::record [report_test::record "run\t0123456789ab+changes\t2026-12-20\t1800000000\ntests\t40\t0\nsignoff\t300\t0\n"]]
+    list [lindex [split [quince::report::parts $record] \n] end] [quince::report::made_by $record]
+} -result {{| all | 340 | |} {`make check` at commit 0123456789ab+changes, 2026-12-20}}
 
 test report-parts-2 {a garbled part line fails} -body {
-    set path [file join $report_test::scratch parts.tsv]
-    quince::write_file $path "tests\tforty\t0\n"
-    quince::report::parts $path
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\tforty\t0\n"]
 } -returnCodes error -match glob -result "*cannot read 'tests*"
+
+test report-parts-3 {a record without its run line fails} -body {
+    quince::report::record [report_test::record "tests\t40\t0\n"]
+} -returnCodes error -match glob -result "*: the first line is not the run's commit, date and start"
+
+test report-parts-4 {a run line with a garbled date fails} -body {
+    quince::report::record [report_test::record "run\t0123456789ab\t20.12.2026\t1800000000\ntests\t40\t0\n"]
+} -returnCodes error -match glob -result "*: the first line is not the run's commit, date and start"
+
+test report-parts-5 {a record without parts fails} -body {
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\n"]
+} -returnCodes error -match glob -result "* holds no part"
+
+test report-run-1 {a signoff report older than the make check is refused} -body {
+    set path [report_test::report 98.0 190.0]
+    file mtime $path 1799999999
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\n"]]
+    quince::report::same_run $record $path
+} -returnCodes error -match glob -result "* is older than the make check of abc, so no figure of it can name that run"
+
+test report-run-2 {a signoff report just after the start of the make check is taken} -body {
+    set path [report_test::report 98.0 190.0]
+    file mtime $path 1800000000
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\n"]]
+    quince::report::same_run $record $path
+} -result {}
+
+test report-run-3 {a make check without a signoff part is refused} -body {
+    set path [report_test::report 98.0 190.0]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\n"]]
+    quince::report::same_run $record $path
+} -returnCodes error -result {the make check of abc has no signoff part}
+
+test report-ps-1 {a slew in a 1ps library gives the same ps figure as in a 1ns one} -body {
+    lmap value [list [quince::report::picoseconds {time_unit 1ns} 0.01] [quince::report::picoseconds {time_unit 1ps} 10]] {format %.6g $value}
+} -result {10 10}
+
+test report-ps-2 {a garbled time unit fails} -body {
+    quince::report::picoseconds {time_unit 1parsec} 10
+} -returnCodes error -result {cannot read the time unit '1parsec'}
 
 cleanupTests
 namespace delete report_test

@@ -192,6 +192,34 @@ proc quince::discover::components {devices rails} {
     return [dict values $groups]
 }
 
+# The rails that the stage driving a net reaches through its channels,
+# as power and ground port lists. A port on both sides, or none, is left
+# for the caller to refuse.
+proc quince::discover::driving_rails {kit cell path net} {
+    set circuit [netlist $kit $cell $path]
+    set devices [dict get $circuit devices]
+    set power [dict get $circuit power]
+    set ground [dict get $circuit ground]
+    set result [dict create power {} ground {}]
+    foreach group [components $devices [concat $power $ground]] {
+        set terminals {}
+        foreach index $group {
+            lappend terminals {*}[dict values [dict filter [lindex $devices $index] key s d]]
+        }
+        if {[lsearch -exact -nocase $terminals $net] < 0} {
+            continue
+        }
+        foreach side {power ground} {
+            foreach rail [set $side] {
+                if {$rail in $terminals && $rail ni [dict get $result $side]} {
+                    dict lappend result $side $rail
+                }
+            }
+        }
+    }
+    return $result
+}
+
 # input and output of a plain inverter, or nothing
 proc quince::discover::inverter {devices group power ground} {
     set gates {}

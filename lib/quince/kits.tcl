@@ -200,10 +200,50 @@ proc quince::read_file {path} {
 
 # writes through a temporary file, so a reader never sees half a file
 proc quince::write_file {path text} {
-    file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    if {[catch {
+        file mkdir [file dirname $path]
+        set channel [open $temporary w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $path
+    } message]} {
+        catch {file delete $temporary}
+        quince::fail "cannot write $path: $message"
+    }
+}
+
+# Fails unless files can be written into the folder, so that a command
+# stops before its first ngspice run rather than after its last.
+proc quince::writable {folder} {
+    set probe [file join $folder .quince-probe.[pid]]
+    quince::write_file $probe ""
+    file delete $probe
+}
+
+# Supplies and temperatures of a grid as numbers in one form. A supply at
+# or below zero and a value given twice are refused before any run.
+proc quince::kits::conditions {vdds temps} {
+    set result {}
+    foreach what {supply temperature} values [list $vdds $temps] {
+        if {![llength $values]} {
+            quince::fail "no $what given"
+        }
+        set seen {}
+        foreach value $values {
+            if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+                quince::fail "$what $value is not a number"
+            }
+            if {$what eq "supply" && $value <= 0} {
+                quince::fail "supply $value V is not above zero"
+            }
+            set value [quince::sweep::number $value]
+            if {$value in $seen} {
+                quince::fail "$what $value is given twice"
+            }
+            lappend seen $value
+        }
+        lappend result $seen
+    }
+    return $result
 }

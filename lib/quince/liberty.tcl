@@ -16,7 +16,7 @@ namespace eval quince::liberty {
 
     # attributes that stay quoted even when they look like a number
     variable strings {
-        function three_state when sdf_cond related_pin related_power_pin related_ground_pin
+        function three_state when sdf_cond related_pin related_power_pin related_ground_pin related_pg_pin
         voltage_name pg_type direction timing_sense timing_type default_operating_conditions
         time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
         cell_footprint comment date revision power_down_function
@@ -665,13 +665,15 @@ proc quince::liberty::write_cell {header cell} {
 
     # leakage
     foreach state [optional $cell leakage] {
-        check_keys $state {when value} "$name leakage_power"
+        check_keys $state {when value related_pg_pin} "$name leakage_power"
         if {![dict exists $state value]} {
             quince::fail "$name: a leakage_power has no value"
         }
         set values {}
-        if {[dict exists $state when] && [dict get $state when] ne ""} {
-            dict set values when [dict get $state when]
+        foreach key {when related_pg_pin} {
+            if {[dict exists $state $key] && [dict get $state $key] ne ""} {
+                dict set values $key [dict get $state $key]
+            }
         }
         dict set values value [number [dict get $state value] "$name leakage_power"]
         lappend groups [group leakage_power {} $values]
@@ -769,7 +771,8 @@ proc quince::liberty::cell_dict {tree name} {
     }
     dict set result pins $pins
     dict set result leakage [lmap state [groups $cell leakage_power] {
-        dict create when [attribute $state when] value [attribute $state value]
+        dict create when [attribute $state when] value [attribute $state value] \
+            related_pg_pin [attribute $state related_pg_pin]
     }]
     dict set result cell_leakage_power [attribute $cell cell_leakage_power]
     return $result
@@ -818,14 +821,28 @@ proc quince::liberty::read_note {path} {
     return $note
 }
 
-proc quince::liberty::merge {corner} {
+# Joins the files of the listed cells in a corner folder. A file of a cell
+# that is not listed, such as one written by hand, is refused by name
+# rather than taken into the library.
+proc quince::liberty::merge {corner cells} {
     set corner [string trimright $corner /]
     if {![file isdirectory $corner]} {
         quince::fail "no corner folder $corner"
     }
+    if {![llength $cells]} {
+        quince::fail "no cells listed to merge into $corner"
+    }
     set files [lsort [glob -nocomplain -directory $corner -types f *.lib]]
-    if {![llength $files]} {
-        quince::fail "no cells in $corner"
+    foreach path $files {
+        set name [file rootname [file tail $path]]
+        if {$name ni $cells} {
+            quince::fail "$path: $name is not one of the cells to merge ([join $cells {, }])"
+        }
+    }
+    foreach name $cells {
+        if {[file join $corner $name.lib] ni $files} {
+            quince::fail "no file for cell $name in $corner"
+        }
     }
 
     set entries {}
@@ -857,7 +874,7 @@ proc quince::liberty::merge {corner} {
     }
 
     set templates {}
-    set cells {}
+    set merged {}
     set flags {}
     foreach entry $entries {
         lassign $entry path note tree
@@ -876,13 +893,16 @@ proc quince::liberty::merge {corner} {
         }
         foreach cell [groups $tree cell] {
             set name [lindex [dict get $cell names] 0]
-            if {[dict exists $cells $name]} {
+            if {$name ne [file rootname [file tail $path]]} {
+                quince::fail "$path holds cell $name, not the cell its name gives"
+            }
+            if {[dict exists $merged $name]} {
                 quince::fail "$path: cell $name is also in another file of $corner"
             }
             if {![llength [groups $cell pin]]} {
                 quince::fail "$path: cell $name has no pins"
             }
-            dict set cells $name $cell
+            dict set merged $name $cell
             if {[dict get $note extrapolated] eq "yes"} {
                 lappend flags "$name is extrapolated"
             }
@@ -899,12 +919,12 @@ proc quince::liberty::merge {corner} {
     foreach name [lsort [dict keys $templates]] {
         lappend kept [lindex [dict get $templates $name] 0]
     }
-    foreach name [lsort [dict keys $cells]] {
-        lappend kept [dict get $cells $name]
+    foreach name [lsort [dict keys $merged]] {
+        lappend kept [dict get $merged $name]
     }
     dict set first groups $kept
 
-    set comments [list "[file tail $corner]: [dict size $cells] cells, digest $digest" {*}$flags]
+    set comments [list "[file tail $corner]: [dict size $merged] cells, digest $digest" {*}$flags]
     set target $corner.lib
     quince::write_file $target "[comment_lines $comments][emit $first]\n"
     return $target
@@ -912,11 +932,10 @@ proc quince::liberty::merge {corner} {
 
 proc quince::command::merge {arguments} {
     if {![llength $arguments] || [string match -* [lindex $arguments 0]]} {
-        quince::fail "usage: quince merge DIR/CORNER"
+        quince::fail "usage: quince merge DIR/CORNER -cells LIST"
     }
-    quince::options [lrange $arguments 1 end] {jobs 2 cache build/cache}
-    set target [quince::liberty::merge [lindex $arguments 0]]
-    return $target
+    set options [quince::options [lrange $arguments 1 end] {cells "" jobs 2 cache build/cache} {cells}]
+    return [quince::liberty::merge [lindex $arguments 0] [dict get $options cells]]
 }
 
 # LEF

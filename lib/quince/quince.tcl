@@ -5,7 +5,7 @@ namespace eval quince {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable library [file dirname [file normalize [info script]]]
     variable sources {
-        kits.tcl spice.tcl boolean.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
+        kits.tcl spice.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
         units.tcl taper.tcl sweep.tcl scale.tcl extract.tcl gates.tcl report.tcl bench.tcl
     }
 }
@@ -20,15 +20,19 @@ proc quince::root {} {
     return $root
 }
 
-proc quince::sources {} {
+proc quince::sources {{names ""}} {
     variable library
     variable sources
+    if {$names eq ""} {
+        set names $sources
+    }
     set files {}
-    foreach name [concat quince.tcl $sources] {
+    foreach name [concat quince.tcl $names] {
         set path [file join $library $name]
-        if {[file exists $path]} {
-            lappend files $path
+        if {![file isfile $path]} {
+            quince::fail "missing source $path"
         }
+        lappend files $path
     }
     return $files
 }
@@ -61,7 +65,7 @@ proc quince::usage {} {
         "  units     -kit K -vdd LIST -temp LIST \[-process P\]"
         "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
         "  extract   -kit K -cell C"
-        "  merge     DIR/CORNER"
+        "  merge     DIR/CORNER -cells LIST"
         "  gates     -kit K -corner CORNER -lib DIR"
         "  pending   \[-file signoff/pending\]"
         "  report    -kit K -signoff REPORT.json -parts PARTS.tsv"

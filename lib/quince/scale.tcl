@@ -82,6 +82,54 @@ proc quince::scale::pg_pins {kit context} {
     return $pins
 }
 
+# The rails of a signal pin by the kit's pg types: an input takes the
+# cell's primary power and ground, an output those that the stage driving
+# it reaches in the netlist.
+proc quince::scale::pin_rails {kit context pin direction} {
+    set types [quince::kits::get $kit pg_types]
+    if {$direction eq "input"} {
+        set reached [dict create power [dict get $context power] ground [dict get $context ground]]
+    } else {
+        set reached [quince::discover::driving_rails $kit [dict get $context cell] [dict get $context netlist] $pin]
+    }
+    set rails {}
+    foreach {side type key} {power primary_power related_power_pin ground primary_ground related_ground_pin} {
+        set found {}
+        foreach port [dict get $reached $side] {
+            dict for {name pg_type} $types {
+                if {[string equal -nocase $name $port] && $pg_type eq $type} {
+                    lappend found $name
+                }
+            }
+        }
+        if {[llength $found] != 1} {
+            quince::fail "[dict get $context cell] pin $pin reaches [llength $found] $type rails in the netlist, not one (its stage reaches [join [dict get $reached $side] {, }])"
+        }
+        dict set rails $key [lindex $found 0]
+    }
+    return $rails
+}
+
+# The largest load of the output's own tables, which is as far as the
+# written model was characterised.
+proc quince::scale::largest_load {timing} {
+    set largest ""
+    foreach arc $timing {
+        dict for {name table} [dict get $arc tables] {
+            if {[dict exists $table index_2]} {
+                set last [lindex [dict get $table index_2] end]
+                if {$largest eq "" || $last > $largest} {
+                    set largest $last
+                }
+            }
+        }
+    }
+    if {$largest eq ""} {
+        quince::fail "an output has no table with a load index"
+    }
+    return $largest
+}
+
 # Direct characterisation of one cell at one corner: NLDM tables on the kit
 # cell's own index vectors with points added by the refinement rule,
 # internal energy from the same runs, input capacitance, and leakage.
@@ -95,6 +143,14 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     set logic [chain_arcs $chain]
     dict set context inputs [list [dict get $chain input]]
     set path [path $kit $chain]
+
+    # rails before any run, so a cell that cannot be written costs nothing
+    set output [dict get $chain output]
+    set rails [pin_rails $kit $context $output output]
+    set input_rails {}
+    foreach pin [dict get $context inputs] {
+        dict set input_rails $pin [pin_rails $kit $context $pin input]
+    }
 
     set vectors [quince::liberty::index_vectors \
         [quince::liberty::read [quince::kits::liberty $kit [quince::kits::nominal $kit]]] $cell]
@@ -144,11 +200,14 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     set pins {}
     foreach pin [dict get $context inputs] {
         lassign [dict get $capacitance $pin] rise fall
-        lappend pins [dict create name $pin direction input capacitance [expr {($rise + $fall) / 2.0}] \
-            rise_capacitance $rise fall_capacitance $fall]
+        lappend pins [dict merge [dict create name $pin direction input capacitance [expr {($rise + $fall) / 2.0}] \
+            rise_capacitance $rise fall_capacitance $fall] [dict get $input_rails $pin]]
     }
-    lappend pins [dict create name [dict get $chain output] direction output function [dict get $logic function] \
-        three_state "" timing $timing internal_power $power]
+    lappend pins [dict merge [dict create name $output direction output function [dict get $logic function] \
+        three_state "" max_capacitance [largest_load $timing] timing $timing internal_power $power] $rails]
+    set leakage [lmap state $leakage {
+        dict merge $state [dict create related_pg_pin [dict get $rails related_power_pin]]
+    }]
 
     set cell_dict [dict create name $cell area [quince::liberty::lef_area [quince::kits::path $kit lef] $cell] \
         pg_pins [pg_pins $kit $context] pins $pins leakage $leakage \
@@ -156,16 +215,18 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     return [dict create cell $cell_dict context $context refinements $refinements chain $chain]
 }
 
-# make dependencies of a written cell
+# Make dependencies of a written cell. The prepared model file under build/
+# has no rule of its own, so the note names the kit's model library that
+# it is cut from, and the files it includes.
 proc quince::scale::note {target context} {
-    set files [list [dict get $context netlist] [dict get $context models]]
+    set kit [dict get $context kit]
+    set files [list [dict get $context netlist] [quince::kits::path $kit models]]
     lappend files {*}[quince::engine::includes [quince::read_file [dict get $context models]] \
         [file dirname [dict get $context models]]]
     foreach template [lsort [glob -directory [file join [quince::root] decks] *.sp]] {
         lappend files $template
     }
     lappend files {*}[quince::sources]
-    set kit [dict get $context kit]
     lappend files [quince::kits::liberty $kit [quince::kits::nominal $kit]] [quince::kits::path $kit lef]
     set relative {}
     set here [file normalize [pwd]]
@@ -191,8 +252,7 @@ proc quince::command::scale {argv} {
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set cell [dict get $options cell]
-    set vdd [quince::measure::number [dict get $options vdd] supply]
-    set temp [quince::measure::number [dict get $options temp] temperature]
+    lassign [quince::kits::conditions [list [dict get $options vdd]] [list [dict get $options temp]]] vdd temp
     set process [dict get $options process]
     set nominal [quince::kits::get $kit nominal]
     if {$process eq ""} {
@@ -202,6 +262,9 @@ proc quince::command::scale {argv} {
     if {$corner ne [quince::kits::nominal $kit]} {
         quince::fail "$corner is not the anchor corner [quince::kits::nominal $kit], and scaling to other corners is not built yet"
     }
+
+    set folder [file join [dict get $options lib] $corner]
+    quince::writable $folder
 
     set extrapolated [expr {$temp < -40 || $temp > 125}]
     if {$extrapolated} {
@@ -231,7 +294,6 @@ proc quince::command::scale {argv} {
     }
     dict set header comments $comments
 
-    set folder [file join [dict get $options lib] $corner]
     set target [file join $folder $cell.lib]
     set text [quince::liberty::write_cell $header [dict get $result cell]]
     set note [quince::scale::note $target [dict get $result context]]

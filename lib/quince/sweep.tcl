@@ -5,14 +5,30 @@ namespace eval quince::sweep {
     variable refine_limit 8
     variable start 1e-10
     variable settle_share 0.01
+
+    # what every point of decks/arc_point.sp prints
+    variable point_names {delay tlow thigh tmid settle charge input settled}
 }
 
 proc quince::sweep::template {name} {
     return [quince::read_file [file join [quince::root] decks $name]]
 }
 
+# Every number goes into a deck in one form, so that a supply typed as 1.8
+# or 1.80 gives the same deck and the same cache key.
+proc quince::sweep::number {value} {
+    return [format %.12g $value]
+}
+
 proc quince::sweep::fill {text fields} {
-    return [string map $fields $text]
+    set map {}
+    foreach {name value} $fields {
+        if {[string is double -strict $value]} {
+            set value [number $value]
+        }
+        lappend map $name $value
+    }
+    return [string map $map $text]
 }
 
 proc quince::sweep::unit_scale {text what} {
@@ -71,7 +87,7 @@ proc quince::sweep::context {kit cell process vdd temp {netlist ""} {build build
         quince::fail "$cell has no power or ground port of kit $kit in [dict get $subckt ports]"
     }
 
-    return [dict create kit $kit cell $cell process $process vdd $vdd temp $temp \
+    return [dict create kit $kit cell $cell process $process vdd [number $vdd] temp [number $temp] \
         netlist $netlist models [quince::kits::models $kit $process $build] \
         ports [dict get $subckt ports] pins $pins power $power ground $ground \
         header $header time_scale $time_scale cap_scale $cap_scale leak_scale $leak_scale \
@@ -124,12 +140,35 @@ proc quince::sweep::port_list {context map} {
     return [join [lmap port [dict get $context ports] {dict get $map $port}] " "]
 }
 
-# One deck for one arc and output edge over many points. An arc is a dict
-# with input, output, input_edge, output_edge, side (pin level pairs) and
-# final_current, the supply current in the state after the edge.
-proc quince::sweep::arc_job {context arc points path} {
+# One point of decks/arc_point.sp, for the arc and the unit benches alike.
+# An edge is a dict of the input and output nets (in, out), input_edge,
+# output_edge and final_current, the supply current in the state after the
+# edge, which sets the settling band.
+proc quince::sweep::point_text {context index edge slew load step stop} {
     variable start
     variable settle_share
+    set vdd [dict get $context vdd]
+    set input_edge [dict get $edge input_edge]
+    set output_edge [dict get $edge output_edge]
+    set fields [list %POINT% $index %SLEW% $slew %LOAD% $load %STEP% $step %STOP% $stop \
+        %SUPPLY% [supply_current $context v_] %FINAL_CURRENT% [dict get $edge final_current] \
+        %IN% [dict get $edge in] %OUT% [dict get $edge out] \
+        %IN_MID% [expr {[threshold $context input_threshold_pct_$input_edge] * $vdd}] \
+        %OUT_MID% [expr {[threshold $context output_threshold_pct_$output_edge] * $vdd}] \
+        %OUT_LOW% [expr {[threshold $context slew_lower_threshold_pct_$output_edge] * $vdd}] \
+        %OUT_HIGH% [expr {[threshold $context slew_upper_threshold_pct_$output_edge] * $vdd}] \
+        %IN_EDGE% $input_edge %OUT_EDGE% $output_edge \
+        %SETTLE_SHARE% $settle_share %SETTLE_FLOOR% [dict get $context settle_floor] %START% $start]
+    return [fill [template arc_point.sp] $fields]
+}
+
+# One deck for one arc and output edge over many points. An arc is a dict
+# with input, output, input_edge, output_edge, side (pin level pairs) and
+# the supply currents before and after the edge (initial_current,
+# final_current).
+proc quince::sweep::arc_job {context arc points path} {
+    variable start
+    variable point_names
     set vdd [dict get $context vdd]
     set input [dict get $arc input]
     set output [dict get $arc output]
@@ -139,15 +178,12 @@ proc quince::sweep::arc_job {context arc points path} {
 
     set sides {}
     dict for {pin level} [dict get $arc side] {
-        lappend sides "vside_[net $pin] [net $pin] 0 [expr {$level ? $vdd : 0}]"
+        lappend sides "vside_[net $pin] [net $pin] 0 [number [expr {$level ? $vdd : 0}]]"
     }
 
-    set low [threshold $context slew_lower_threshold_pct_[dict get $arc output_edge]]
-    set high [threshold $context slew_upper_threshold_pct_[dict get $arc output_edge]]
-    set in_mid [threshold $context input_threshold_pct_[dict get $arc input_edge]]
-    set out_mid [threshold $context output_threshold_pct_[dict get $arc output_edge]]
+    set edge [dict merge [dict filter $arc key input_edge output_edge final_current] \
+        [dict create in [net $input] out [net $output]]]
     set ramp_share [ramp_share $context [dict get $arc input_edge]]
-
     set body ""
     set expect {}
     set describe {}
@@ -157,18 +193,8 @@ proc quince::sweep::arc_job {context arc points path} {
         set slew_s [expr {$slew * [dict get $context time_scale]}]
         set load_f [expr {$load * [dict get $context cap_scale]}]
         lassign [window $context $slew_s $ramp_share $load_f $path] step stop
-        set fields [list %POINT% $index %SLEW% [quince::measure::spice $slew_s] \
-            %LOAD% [quince::measure::spice $load_f] %STEP% [quince::measure::spice $step] \
-            %STOP% [quince::measure::spice $stop] %SUPPLY% [supply_current $context v_] \
-            %FINAL_CURRENT% [quince::measure::spice [dict get $arc final_current]] \
-            %IN% [net $input] %OUT% [net $output] \
-            %IN_MID% [expr {$in_mid * $vdd}] %OUT_MID% [expr {$out_mid * $vdd}] \
-            %OUT_LOW% [expr {$low * $vdd}] %OUT_HIGH% [expr {$high * $vdd}] \
-            %IN_EDGE% [dict get $arc input_edge] %OUT_EDGE% [dict get $arc output_edge] \
-            %SETTLE_SHARE% $settle_share %SETTLE_FLOOR% [dict get $context settle_floor] \
-            %START% $start]
-        append body [fill [template arc_point.sp] $fields]
-        foreach name {delay tlow thigh settle charge input leak_before leak_after settled} {
+        append body [point_text $context $index $edge $slew_s $load_f $step $stop]
+        foreach name $point_names {
             lappend expect [list $index $name]
         }
         dict set describe $index "slew $slew, load $load"
@@ -185,11 +211,26 @@ proc quince::sweep::arc_job {context arc points path} {
     return [dict create label $title deck [fill [template arc.sp] $fields] expect $expect describe $describe]
 }
 
-# the input ramp's full length as a share of the table's slew
+# The input ramp's length from rail to rail over the table's slew. A
+# Liberty slew times slew_derate_from_library is the time between the slew
+# thresholds, so the ramp lasts slew * derate / (upper - lower).
 proc quince::sweep::ramp_share {context edge} {
+    set derate [derate $context]
+    return [expr {([threshold $context slew_upper_threshold_pct_$edge] \
+        - [threshold $context slew_lower_threshold_pct_$edge]) / $derate}]
+}
+
+proc quince::sweep::derate {context} {
     set derate [dict get $context header slew_derate_from_library]
-    return [expr {$derate * ([threshold $context slew_upper_threshold_pct_$edge] \
-        - [threshold $context slew_lower_threshold_pct_$edge])}]
+    if {![string is double -strict $derate] || $derate <= 0} {
+        quince::fail "slew_derate_from_library must be a positive number, not $derate"
+    }
+    return $derate
+}
+
+# a measured time between the slew thresholds as a Liberty transition, in s
+proc quince::sweep::transition {context raw} {
+    return [expr {abs([dict get $raw thigh] - [dict get $raw tlow]) / [derate $context]}]
 }
 
 # The transient runs until every stage has long settled. Its length sums
@@ -229,17 +270,18 @@ proc quince::sweep::window {context slew ramp_share load path} {
     return [list $step $stop]
 }
 
-# The supply charge of a settled window less leakage: the state before
-# the edge until the output's midpoint, the state after it from there.
-proc quince::sweep::window_charge {raw} {
+# The supply charge of a settled window less leakage: the current of the
+# state before the edge until the output's midpoint (tmid), that of the
+# state after it from there to the window's end, both from the leakage
+# bench.
+proc quince::sweep::window_charge {raw initial final} {
     variable start
     if {[dict get $raw settled] != 1} {
         quince::fail "supply current did not settle"
     }
-    set middle [expr {$start + [dict get $raw delay]}]
+    set middle [dict get $raw tmid]
     set settle [dict get $raw settle]
-    set leak [expr {[dict get $raw leak_before] * max(0.0, $middle - $start) \
-        + [dict get $raw leak_after] * max(0.0, $settle - $middle)}]
+    set leak [expr {$initial * max(0.0, $middle - $start) + $final * max(0.0, $settle - $middle)}]
     return [expr {[dict get $raw charge] - $leak}]
 }
 
@@ -248,10 +290,9 @@ proc quince::sweep::point_figures {context arc point raw} {
     lassign $point slew load
     set vdd [dict get $context vdd]
     set time_scale [dict get $context time_scale]
-    set derate [dict get $context header slew_derate_from_library]
-    set charge [window_charge $raw]
+    set charge [window_charge $raw [dict get $arc initial_current] [dict get $arc final_current]]
     set delay [expr {[dict get $raw delay] / $time_scale}]
-    set transition [expr {abs([dict get $raw thigh] - [dict get $raw tlow]) * $derate / $time_scale}]
+    set transition [expr {[transition $context $raw] / $time_scale}]
     set load_f [expr {$load * [dict get $context cap_scale]}]
     set energy [expr {$vdd * $charge}]
     if {[dict get $arc output_edge] eq "rise"} {
@@ -320,123 +361,27 @@ proc quince::sweep::key {slew load} {
 # evaluate command takes a list of {slew load} points and returns a dict
 # from key to a dict of figures; quantities names the figures judged.
 proc quince::sweep::refine {slews loads evaluate quantities time_scale} {
-    variable refine_percent
-    variable refine_ps
-    variable refine_limit
-    set absolute [expr {$refine_ps * 1e-12 / $time_scale}]
     set known {}
     set added {slew 0 load 0}
     set order {}
-    set worst {}
-
     while 1 {
-        # grid points, edge midpoints in both axes, and cell centres
-        set wanted {}
-        set slew_mids [lmap a [lrange $slews 0 end-1] b [lrange $slews 1 end] {midpoint $a $b}]
-        set load_mids [lmap a [lrange $loads 0 end-1] b [lrange $loads 1 end] {midpoint $a $b}]
-        foreach slew [concat $slews $slew_mids] {
-            foreach load [concat $loads $load_mids] {
-                set point [key $slew $load]
-                if {![dict exists $known $point]} {
-                    lappend wanted $point
-                }
-            }
-        }
-        if {[llength $wanted]} {
-            set values [{*}$evaluate $wanted]
-            foreach point $wanted {
-                if {![dict exists $values $point]} {
-                    quince::fail "refinement got no value at slew [lindex $point 0], load [lindex $point 1]"
-                }
-                dict set known $point [dict get $values $point]
-            }
-        }
-
-        # error of every midpoint, the worst over the quantities
-        set errors {}
-        set worst {excess 0.0}
-        foreach quantity $quantities {
-            set table [lmap slew $slews {lmap load $loads {dict get $known [key $slew $load] $quantity}}]
-            foreach slew [concat $slews $slew_mids] {
-                foreach load [concat $loads $load_mids] {
-                    if {$slew ni $slew_mids && $load ni $load_mids} {
-                        continue
-                    }
-                    set point [key $slew $load]
-                    set direct [dict get $known $point $quantity]
-                    set guess [interpolate $slews $loads $table $slew $load]
-                    set error [excess $guess $direct $refine_percent $absolute]
-                    if {![dict exists $errors $point] || $error > [dict get $errors $point]} {
-                        dict set errors $point $error
-                    }
-                    if {$error > [dict get $worst excess]} {
-                        set worst [dict create excess $error quantity $quantity slew $slew load $load \
-                            direct $direct interpolated $guess]
-                    }
-                }
-            }
-        }
-        if {[dict get $worst excess] <= 1.0} {
+        set known [refine_evaluate $slews $loads $evaluate $known]
+        set judged [refine_judge $slews $loads $known $quantities $time_scale]
+        if {[dict get $judged worst excess] <= 1.0} {
             break
         }
-
-        # An edge midpoint belongs to its interval. A cell centre belongs to
-        # the axis whose edge midpoints around it miss more, because
-        # bilinear interpolation is exact for the twist between the axes.
-        set slew_error {}
-        foreach mid $slew_mids {
-            lappend slew_error [tcl::mathfunc::max {*}[lmap load $loads {dict get $errors [key $mid $load]}]]
-        }
-        set load_error {}
-        foreach mid $load_mids {
-            lappend load_error [tcl::mathfunc::max {*}[lmap slew $slews {dict get $errors [key $slew $mid]}]]
-        }
-        for {set i 0} {$i < [llength $slew_mids]} {incr i} {
-            for {set j 0} {$j < [llength $load_mids]} {incr j} {
-                set s_mid [lindex $slew_mids $i]
-                set l_mid [lindex $load_mids $j]
-                set centre [dict get $errors [key $s_mid $l_mid]]
-                set across_slew [expr {max([dict get $errors [key $s_mid [lindex $loads $j]]], \
-                    [dict get $errors [key $s_mid [lindex $loads $j+1]]])}]
-                set across_load [expr {max([dict get $errors [key [lindex $slews $i] $l_mid]], \
-                    [dict get $errors [key [lindex $slews $i+1] $l_mid]])}]
-                if {$across_slew >= $across_load} {
-                    lset slew_error $i [expr {max([lindex $slew_error $i], $centre)}]
-                } else {
-                    lset load_error $j [expr {max([lindex $load_error $j], $centre)}]
-                }
-            }
-        }
-
-        # split the worst interval of an axis that may still grow
-        set best ""
-        set best_error 1.0
-        foreach axis {slew load} errors [list $slew_error $load_error] {
-            if {[dict get $added $axis] >= $refine_limit} {
-                continue
-            }
-            set k 0
-            foreach error $errors {
-                if {$error > $best_error} {
-                    set best_error $error
-                    set best [list $axis $k]
-                }
-                incr k
-            }
-        }
-        if {$best eq ""} {
+        set split [refine_split $slews $loads [dict get $judged errors] $added]
+        if {$split eq ""} {
             break
         }
-        lassign $best axis k
+        lassign $split axis value
         if {$axis eq "slew"} {
-            set value [lindex $slew_mids $k]
             set slews [lsort -real [concat $slews $value]]
         } else {
-            set value [lindex $load_mids $k]
             set loads [lsort -real [concat $loads $value]]
         }
         dict incr added $axis
-        lappend order [list $axis $value]
+        lappend order $split
     }
 
     set tables {}
@@ -444,7 +389,119 @@ proc quince::sweep::refine {slews loads evaluate quantities time_scale} {
         dict set tables $quantity [lmap slew $slews {lmap load $loads {dict get $known [key $slew $load] $quantity}}]
     }
     return [dict create slews $slews loads $loads tables $tables added $added order $order \
-        worst $worst runs [dict size $known]]
+        worst [dict get $judged worst] runs [dict size $known]]
+}
+
+proc quince::sweep::midpoints {axis} {
+    return [lmap a [lrange $axis 0 end-1] b [lrange $axis 1 end] {midpoint $a $b}]
+}
+
+# grid points, edge midpoints in both axes and cell centres not yet known
+proc quince::sweep::refine_evaluate {slews loads evaluate known} {
+    set wanted {}
+    foreach slew [concat $slews [midpoints $slews]] {
+        foreach load [concat $loads [midpoints $loads]] {
+            set point [key $slew $load]
+            if {![dict exists $known $point]} {
+                lappend wanted $point
+            }
+        }
+    }
+    if {![llength $wanted]} {
+        return $known
+    }
+    set values [{*}$evaluate $wanted]
+    foreach point $wanted {
+        if {![dict exists $values $point]} {
+            quince::fail "refinement got no value at slew [lindex $point 0], load [lindex $point 1]"
+        }
+        dict set known $point [dict get $values $point]
+    }
+    return $known
+}
+
+# error of every midpoint as a share of the bound, the worst over the
+# quantities, and the worst midpoint of all
+proc quince::sweep::refine_judge {slews loads known quantities time_scale} {
+    variable refine_percent
+    variable refine_ps
+    set absolute [expr {$refine_ps * 1e-12 / $time_scale}]
+    set slew_mids [midpoints $slews]
+    set load_mids [midpoints $loads]
+    set errors {}
+    set worst {excess 0.0}
+    foreach quantity $quantities {
+        set table [lmap slew $slews {lmap load $loads {dict get $known [key $slew $load] $quantity}}]
+        foreach slew [concat $slews $slew_mids] {
+            foreach load [concat $loads $load_mids] {
+                if {$slew ni $slew_mids && $load ni $load_mids} {
+                    continue
+                }
+                set point [key $slew $load]
+                set direct [dict get $known $point $quantity]
+                set guess [interpolate $slews $loads $table $slew $load]
+                set error [excess $guess $direct $refine_percent $absolute]
+                if {![dict exists $errors $point] || $error > [dict get $errors $point]} {
+                    dict set errors $point $error
+                }
+                if {$error > [dict get $worst excess]} {
+                    set worst [dict create excess $error quantity $quantity slew $slew load $load \
+                        direct $direct interpolated $guess]
+                }
+            }
+        }
+    }
+    return [dict create errors $errors worst $worst]
+}
+
+# The interval to split, as {axis midpoint}, or nothing when no interval
+# of an axis that may still grow misses. An edge midpoint belongs to its
+# interval. A cell centre belongs to the axis whose edge midpoints around
+# it miss more, because bilinear interpolation is exact for the twist
+# between the axes.
+proc quince::sweep::refine_split {slews loads errors added} {
+    variable refine_limit
+    set slew_mids [midpoints $slews]
+    set load_mids [midpoints $loads]
+    set slew_error {}
+    foreach mid $slew_mids {
+        lappend slew_error [tcl::mathfunc::max {*}[lmap load $loads {dict get $errors [key $mid $load]}]]
+    }
+    set load_error {}
+    foreach mid $load_mids {
+        lappend load_error [tcl::mathfunc::max {*}[lmap slew $slews {dict get $errors [key $slew $mid]}]]
+    }
+    for {set i 0} {$i < [llength $slew_mids]} {incr i} {
+        for {set j 0} {$j < [llength $load_mids]} {incr j} {
+            set s_mid [lindex $slew_mids $i]
+            set l_mid [lindex $load_mids $j]
+            set centre [dict get $errors [key $s_mid $l_mid]]
+            set across_slew [expr {max([dict get $errors [key $s_mid [lindex $loads $j]]], \
+                [dict get $errors [key $s_mid [lindex $loads $j+1]]])}]
+            set across_load [expr {max([dict get $errors [key [lindex $slews $i] $l_mid]], \
+                [dict get $errors [key [lindex $slews $i+1] $l_mid]])}]
+            if {$across_slew >= $across_load} {
+                lset slew_error $i [expr {max([lindex $slew_error $i], $centre)}]
+            } else {
+                lset load_error $j [expr {max([lindex $load_error $j], $centre)}]
+            }
+        }
+    }
+
+    set best ""
+    set best_error 1.0
+    foreach axis {slew load} axis_errors [list $slew_error $load_error] mids [list $slew_mids $load_mids] {
+        if {[dict get $added $axis] >= $refine_limit} {
+            continue
+        }
+        foreach error $axis_errors mid $mids {
+            if {$error > $best_error} {
+                set best_error $error
+                set best [list $axis $mid]
+            }
+        }
+    }
+    return $best
 }
 
 # supply current in every state of the cell's inputs
@@ -520,11 +577,16 @@ proc quince::sweep::state {context levels} {
     return [join $terms &]
 }
 
-# the supply current after an arc's edge, from the leakage bench
-proc quince::sweep::final_current {context arc currents} {
+# supply currents in the states before and after an arc's edge, from the
+# leakage bench
+proc quince::sweep::edge_currents {context arc currents} {
     set levels [dict get $arc side]
-    dict set levels [dict get $arc input] [expr {[dict get $arc input_edge] eq "rise"}]
-    return [dict get $currents [state $context $levels]]
+    set rising [expr {[dict get $arc input_edge] eq "rise"}]
+    dict set levels [dict get $arc input] [expr {!$rising}]
+    set initial [dict get $currents [state $context $levels]]
+    dict set levels [dict get $arc input] $rising
+    set final [dict get $currents [state $context $levels]]
+    return [dict create initial_current $initial final_current $final]
 }
 
 # Runs a batch of points of one arc, both output edges, and returns each
@@ -535,7 +597,7 @@ proc quince::sweep::evaluate {context arc path chunk points} {
     set currents [leak_currents $context]
     foreach edge {rise fall} {
         set edge_arc [edge_arc $arc $edge]
-        dict set edge_arc final_current [final_current $context $edge_arc $currents]
+        set edge_arc [dict merge $edge_arc [edge_currents $context $edge_arc $currents]]
         for {set first 0} {$first < [llength $points]} {incr first $chunk} {
             set part [lrange $points $first [expr {$first + $chunk - 1}]]
             lappend jobs [arc_job $context $edge_arc $part $path]

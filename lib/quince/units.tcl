@@ -59,7 +59,10 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
     set from [expr {$ramp_edge eq "rise" ? 0 : $vdd}]
     set to [expr {$ramp_edge eq "rise" ? $vdd : 0}]
     set currents [quince::sweep::leak_currents $context]
-    set final_current [dict get $currents [quince::sweep::state $context [list $input [expr {$input_edge eq "rise"}]]]]
+    set rising [expr {$input_edge eq "rise"}]
+    set edge_info [dict create in $in out $out input_edge $input_edge output_edge $edge \
+        initial_current [dict get $currents [quince::sweep::state $context [list $input [expr {!$rising}]]]] \
+        final_current [dict get $currents [quince::sweep::state $context [list $input $rising]]]]
 
     set load {}
     set driver {}
@@ -87,12 +90,7 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
     set driver_line [expr {$driven ? "xdriver [quince::sweep::port_list $context $driver] $unit" : ""}]
 
     set ramp_share [quince::sweep::ramp_share $context $ramp_edge]
-    set low [quince::sweep::threshold $context slew_lower_threshold_pct_$edge]
-    set high [quince::sweep::threshold $context slew_upper_threshold_pct_$edge]
-    set in_mid [quince::sweep::threshold $context input_threshold_pct_$input_edge]
-    set out_mid [quince::sweep::threshold $context output_threshold_pct_$edge]
     set start $quince::sweep::start
-
     set body ""
     set expect {}
     set describe {}
@@ -101,17 +99,8 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
         set slew_s [expr {$slew * [dict get $context time_scale]}]
         set load_f [expr {($loads + 2 * $driven) * 3e-15}]
         lassign [quince::sweep::window $context $slew_s $ramp_share $load_f {{drive 1 gate 0}}] step stop
-        set fields [list %POINT% $index %SLEW% [quince::measure::spice $slew_s] %LOAD% 0 \
-            %STEP% [quince::measure::spice $step] %STOP% [quince::measure::spice $stop] \
-            %SUPPLY% [quince::sweep::supply_current $context v_] \
-            %FINAL_CURRENT% [quince::measure::spice $final_current] %IN% $in %OUT% $out \
-            %IN_MID% [expr {$in_mid * $vdd}] %OUT_MID% [expr {$out_mid * $vdd}] \
-            %OUT_LOW% [expr {$low * $vdd}] %OUT_HIGH% [expr {$high * $vdd}] \
-            %IN_EDGE% $input_edge %OUT_EDGE% $edge \
-            %SETTLE_SHARE% $quince::sweep::settle_share \
-            %SETTLE_FLOOR% [dict get $context settle_floor] %START% $start]
-        append body [quince::sweep::fill [quince::sweep::template arc_point.sp] $fields]
-        foreach name {delay tlow thigh settle charge settled leak_before leak_after} {
+        append body [quince::sweep::point_text $context $index $edge_info $slew_s 0 $step $stop]
+        foreach name $quince::sweep::point_names {
             lappend expect [list $index $name]
         }
         dict set describe $index "slew $slew"
@@ -128,7 +117,7 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
         %DUT_PORTS% [quince::sweep::port_list $context [quince::sweep::plain_map $context]] \
         %CELL% $unit %LOADS% [join $lines \n] %POINTS% $body]
     return [dict create label $title deck [quince::sweep::fill [quince::sweep::template unit.sp] $fields] \
-        expect $expect describe $describe]
+        expect $expect describe $describe edge $edge_info]
 }
 
 # the switching threshold from a DC sweep, or again from a 10 us ramp
@@ -150,10 +139,10 @@ proc quince::units::vm_job {context {template vm.sp}} {
 }
 
 # charge of one edge less leakage, and its times, from what a bench printed
-proc quince::units::edge_figures {context raw} {
-    return [dict create charge [quince::sweep::window_charge $raw] \
-        transition [expr {abs([dict get $raw thigh] - [dict get $raw tlow]) * [dict get $context header slew_derate_from_library]}] \
-        delay [dict get $raw delay]]
+proc quince::units::edge_figures {context edge raw} {
+    return [dict create \
+        charge [quince::sweep::window_charge $raw [dict get $edge initial_current] [dict get $edge final_current]] \
+        transition [quince::sweep::transition $context $raw] delay [dict get $raw delay]]
 }
 
 # Unit figures at one supply and temperature, one dict for each slew. Times
@@ -178,9 +167,9 @@ proc quince::units::point {kit process vdd temp slews {build build} {driven 0}} 
     foreach slew $slews {
         set row [dict create vdd $vdd temp $temp slew $slew Vm $vm]
         set bench {}
-        foreach part $shape result [lrange $results 0 end-1] {
+        foreach part $shape result [lrange $results 0 end-1] job [lrange $jobs 0 end-1] {
             lassign $part loads edge
-            if {[catch {edge_figures $context [dict get $result $index]} measured]} {
+            if {[catch {edge_figures $context [dict get $job edge] [dict get $result $index]} measured]} {
                 quince::fail "unit bench with $loads loads, output $edge, slew $slew: $measured"
             }
             dict set bench $loads $edge $measured
@@ -290,9 +279,9 @@ proc quince::command::units {argv} {
     if {$process eq ""} {
         set process [dict get [quince::kits::get $kit nominal] process]
     }
-    foreach value [concat [dict get $options vdd] [dict get $options temp]] {
-        quince::measure::number $value "supply or temperature"
-    }
-    set path [quince::units::measure $kit $process [dict get $options vdd] [dict get $options temp]]
+    lassign [quince::kits::conditions [dict get $options vdd] [dict get $options temp]] vdds temps
+    quince::kits::section $kit $process
+    quince::writable [file join build units $kit]
+    set path [quince::units::measure $kit $process $vdds $temps]
     return "wrote $path ([quince::engine::summary])"
 }

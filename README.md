@@ -29,19 +29,21 @@ Set up and pass the tests, the library build, the own gates and sign-off (this i
 
 ## Commands
 
+`-kit` takes sky130A, the one kit built so far. ihp-sg13g2 and asap7 stand on `signoff/pending` until their kit tables and benches are built.
+
 | command | writes |
 |---|---|
-| `quince discover -kit K -cell C [-netlist F] [-format tcl]` | the chain structure on stdout (full discovery follows) |
+| `quince discover -kit sky130A -cell C [-netlist F] [-format tcl]` | the chain structure on stdout (full discovery follows) |
 | `quince extract -kit sky130A -cell C` | `build/extracted/C.spice` |
-| `quince units -kit K -vdd LIST -temp LIST [-process P]` | `build/units/K/P-GRID.tsv` |
-| `quince scale -kit K -cell C -vdd V -temp T [-process P] -lib DIR` | `DIR/CORNER/C.lib` and its note `DIR/CORNER/C.d` |
-| `quince merge DIR/CORNER` | `DIR/CORNER.lib` |
-| `quince gates -kit K -corner CORNER -lib DIR` | the own gates at a corner |
+| `quince units -kit sky130A -vdd LIST -temp LIST [-process P]` | `build/units/sky130A/P-GRID.tsv` |
+| `quince scale -kit sky130A -cell C -vdd V -temp T [-process P] -lib DIR` | `DIR/CORNER/C.lib` and its note `DIR/CORNER/C.d`, at the nominal corner only until the scaling to other supplies and temperatures is built |
+| `quince merge DIR/CORNER -cells LIST` | `DIR/CORNER.lib` from the listed cells, refusing any other file in the folder |
+| `quince gates -kit sky130A -corner CORNER -lib DIR` | the own gates at a corner |
 | `quince pending [-file signoff/pending]` | the list of what is not met, refused when an accuracy gate stands on it |
-| `quince report -kit K -signoff REPORT.json` | the kit's report, on stdout |
-| `quince bench -kit K -cell C` | model load times and a sweep from an empty cache |
+| `quince report -kit sky130A -signoff REPORT.json -parts PARTS.tsv` | the kit's report on stdout, from signoff's report and the part times of one `make check` |
+| `quince bench -kit sky130A -cell C` | model load times and a sweep from an empty cache |
 
-Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR` (`build/cache`). A site can run ngspice through a scheduler by setting `QUINCE_LAUNCH`, for example `QUINCE_LAUNCH="srun -n1 -c1"`.
+Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR` (`build/cache`). Supplies must be above zero and no value may be given twice, and the output folder must be writable, all checked before the first ngspice run. Progress on stderr names the cell and phase and counts the decks of the whole command, on one line in a terminal and in whole lines otherwise. A failed ngspice run leaves its folder under `build/run/` for inspection and names it in the error, and the next run of the same worker removes it. A site can run ngspice through a scheduler by setting `QUINCE_LAUNCH`, for example `QUINCE_LAUNCH="srun -n1 -c1"`.
 
 | make target | does |
 |---|---|
@@ -51,7 +53,8 @@ Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR
 | `signoff` | `signoff run signoff/sky130.toml` |
 | `pending` | prints `signoff/pending`, the list of what is not met |
 | `bench` | ngspice runs, processes, table entries and wall time of buf_8's sweep |
-| `report` | the sky130A report under `reports/` |
+| `report` | the sky130A report under `reports/`, from the last `make check` in this build folder |
+| `cells` | prints the cells of the corner's library |
 
 ## Documents
 
