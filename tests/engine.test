@@ -18,6 +18,24 @@ namespace eval engine_test {
         return [dict create label "engine test" deck $text expect {{0 current}}]
     }
 
+    # runs a script in a second tclsh, which exits before this returns
+    proc child {name lines} {
+        variable scratch
+        set top [quince::root]
+        set script [join [concat [list [list lappend auto_path [file join $top lib]] {package require quince} \
+            [list quince::engine::configure -cache [file join $scratch cache] -build [file join $scratch build] -jobs 1]] \
+            $lines] \n]
+        quince::write_file [file join $scratch $name.tcl] $script
+        set output [exec [info nameofexecutable] [file join $scratch $name.tcl] 2> [file join $scratch $name.err]]
+        return $output
+    }
+
+    proc entry_of {deck} {
+        variable scratch
+        return [quince::engine::entry [quince::engine::key $deck [file join $scratch build run]]]
+    }
+
+    variable cases [file join [quince::root] tests cases engine]
     variable model [file join $scratch models.spice]
     quince::write_file $model "* empty model file\n.param unused=1\n"
 }
@@ -62,10 +80,10 @@ test engine-cache-4 {a corrupt cache entry is an error, not a miss} -body {
 } -returnCodes error -match glob -result "corrupt cache entry *"
 
 test engine-cache-5 {a garbled line in a cache entry is an error} -body {
-    set deck [engine_test::deck $engine_test::model "* second"]
+    set deck [engine_test::deck $engine_test::model "set tag = second"]
     quince::engine::run [list [engine_test::job $deck]]
     set key [quince::engine::key $deck [file join $engine_test::scratch build run]]
-    quince::write_file [quince::engine::entry $key] "0 current not-a-number\nend $key\n"
+    quince::write_file [quince::engine::entry $key] "0 current not-a-number\nend $key [quince::engine::sha256 "0 current not-a-number\n"]\n"
     quince::engine::run [list [engine_test::job $deck]]
 } -returnCodes error -match glob -result "corrupt cache entry *"
 
@@ -83,7 +101,7 @@ test engine-fail-2 {a missing included file fails before anything runs} -body {
 
 test engine-launch-1 {QUINCE_LAUNCH goes in front of ngspice} -body {
     set ::env(QUINCE_LAUNCH) "env QUINCE_TEST=1"
-    set deck [engine_test::deck $engine_test::model "* launch"]
+    set deck [engine_test::deck $engine_test::model "set tag = launch"]
     set values [lindex [quince::engine::run [list [engine_test::job $deck]]] 0]
     unset ::env(QUINCE_LAUNCH)
     format %.4g [dict get $values 0 current]
@@ -91,7 +109,7 @@ test engine-launch-1 {QUINCE_LAUNCH goes in front of ngspice} -body {
 
 test engine-launch-2 {a launcher that fails fails the run} -body {
     set ::env(QUINCE_LAUNCH) "false"
-    set deck [engine_test::deck $engine_test::model "* failing launch"]
+    set deck [engine_test::deck $engine_test::model "set tag = failing"]
     catch {quince::engine::run [list [engine_test::job $deck]]} message
     unset ::env(QUINCE_LAUNCH)
     string match "engine test: ngspice exited with an error*" $message
@@ -105,16 +123,160 @@ test engine-jobs-2 {many jobs on two workers keep their order} -body {
     quince::engine::configure -jobs 2
     set jobs {}
     foreach ohms {1k 2k 4k 8k 5k} {
-        set deck [string map [list "r1 a 0 1k" "r1 a 0 $ohms"] [engine_test::deck $engine_test::model "* order"]]
+        set deck [string map [list "r1 a 0 1k" "r1 a 0 $ohms"] [engine_test::deck $engine_test::model "set tag = order"]]
         lappend jobs [engine_test::job $deck]
     }
     lmap values [quince::engine::run $jobs] {format %.4g [dict get $values 0 current]}
 } -result {0.001 0.0005 0.00025 0.000125 0.0002}
 
-test engine-spiceinit-1 {run folders hold the settings of signoff's own run folders} -body {
-    set lines [split [string trim $quince::engine::spiceinit] \n]
-    lsort $lines
-} -result [lsort {{set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set numdgt=10} {set ngbehavior=hsa}}]
+test engine-cache-6 {an entry with one digit changed is refused, and nothing runs again} -body {
+    set deck [engine_test::deck $engine_test::model "set tag = digit"]
+    quince::engine::run [list [engine_test::job $deck]]
+    set entry [engine_test::entry_of $deck]
+    set text [quince::read_file $entry]
+    if {![regsub {^(0 current \S*)1\n} $text "\\12\n" edited]} {
+        error "unexpected entry: $text"
+    }
+    quince::write_file $entry $edited
+    set before [dict get [quince::engine::statistics] processes]
+    set code [catch {quince::engine::run [list [engine_test::job $deck]]} message]
+    list $code [expr {$message eq "corrupt cache entry $entry (its digest does not match its values)"}] \
+        [expr {[dict get [quince::engine::statistics] processes] - $before}] [expr {[quince::read_file $entry] eq $edited}]
+} -result {1 1 0 1}
+
+test engine-cache-7 {an entry without its end line is refused} -body {
+    set deck [engine_test::deck $engine_test::model "set tag = unended"]
+    quince::engine::run [list [engine_test::job $deck]]
+    set entry [engine_test::entry_of $deck]
+    set lines [split [string trimright [quince::read_file $entry] \n] \n]
+    quince::write_file $entry "[join [lrange $lines 0 end-1] \n]\n"
+    set code [catch {quince::engine::run [list [engine_test::job $deck]]} message]
+    list $code [expr {$message eq "corrupt cache entry $entry (no end line with its key and digest)"}]
+} -result {1 1}
+
+test engine-cache-8 {an end line without its digest is refused} -body {
+    set deck [engine_test::deck $engine_test::model "set tag = undigested"]
+    quince::engine::run [list [engine_test::job $deck]]
+    set entry [engine_test::entry_of $deck]
+    quince::write_file $entry [regsub {(end \S+) \S+\n$} [quince::read_file $entry] "\\1\n"]
+    set code [catch {quince::engine::run [list [engine_test::job $deck]]} message]
+    list $code [expr {$message eq "corrupt cache entry $entry (no end line with its key and digest)"}]
+} -result {1 1}
+
+test engine-key-1 {an edit to a comment line keeps the key} -body {
+    set folder [file join $engine_test::scratch build run]
+    set deck [engine_test::deck $engine_test::model]
+    set edited [string map [list "* engine test\n" "* engine test, second title\n" "v1 a 0 1\n" "v1 a 0 1\n  * supply\n"] $deck]
+    list [expr {$edited ne $deck}] [expr {[quince::engine::key $deck $folder] eq [quince::engine::key $edited $folder]}]
+} -result {1 1}
+
+test engine-key-2 {a changed value changes the key, a star inside a line too} -body {
+    set folder [file join $engine_test::scratch build run]
+    set deck [engine_test::deck $engine_test::model ".param scale={2*3}"]
+    set resistor [string map [list "r1 a 0 1k" "r1 a 0 1.1k"] $deck]
+    set product [string map [list "{2*3}" "{2*4}"] $deck]
+    set keys [lmap text [list $deck $resistor $product] {quince::engine::key $text $folder}]
+    llength [lsort -unique $keys]
+} -result 3
+
+test engine-cards-1 {an included capacitor card short of a node is refused with its line} -body {
+    set deck [engine_test::deck [file join $engine_test::cases missing_node.spice]]
+    set code [catch {quince::engine::run [list [engine_test::job $deck]]} message]
+    list $code [string match "engine test: ngspice ignored a card or found no model, instance or subcircuit: Warning: 'c0 a 0.04571f' is not a valid capacitor instance line, ignored! (deck */deck.sp, run folder *)*" $message] \
+        [file exists [engine_test::entry_of $deck]]
+} -result {1 1 0}
+
+test engine-cards-2 {a transistor of an unknown model is refused with its card} -body {
+    set deck [engine_test::deck [file join $engine_test::cases unknown_model.spice]]
+    set code [catch {quince::engine::run [list [engine_test::job $deck]]} message]
+    list $code [string match "engine test: ngspice ignored a card or found no model, instance or subcircuit: warning, can't find model 'nosuch_nfet' from line m0 a a 0 0 nosuch_nfet w=1 l=0.15 (deck *" $message]
+} -result {1 1}
+
+test engine-cards-3 {an instance of an unknown subcircuit is refused with its card} -body {
+    set deck [engine_test::deck [file join $engine_test::cases unknown_subcircuit.spice]]
+    set code [catch {quince::engine::run [list [engine_test::job $deck]]} message]
+    list $code [string match "engine test: ngspice ignored a card or found no model, instance or subcircuit: Error: unknown subckt: x0 a 0 nosuch_cell in line no. * (deck *" $message]
+} -result {1 1}
+
+test engine-spiceinit-1 {ngspice runs with the settings of the run folder's .spiceinit} -body {
+    set extra {echo "quince 0 threads $num_threads"
+echo "quince 0 digits $numdgt"
+echo "quince 0 nomodcheck $?ng_nomodcheck"
+echo "quince 0 norefvalue $?norefvalue"
+strcmp behavior $ngbehavior "hsa"
+echo "quince 0 behavior $behavior"
+strcmp other $ngbehavior "ps"
+echo "quince 0 other $other"}
+    set job [dict create label "settings" deck [engine_test::deck $engine_test::model $extra] \
+        expect {{0 threads} {0 digits} {0 nomodcheck} {0 norefvalue} {0 behavior} {0 other}}]
+    set values [dict get [lindex [quince::engine::run [list $job]] 0] 0]
+    list [dict get $values threads] [dict get $values digits] [dict get $values nomodcheck] \
+        [dict get $values norefvalue] [dict get $values behavior] [expr {[dict get $values other] != 0}]
+} -result {1 10 1 1 0 1}
+
+# the compatibility note is only in the log, which a failed run keeps
+test engine-spiceinit-2 {ngspice reports the hsa compatibility modes} -body {
+    set job [dict create label "modes" deck [engine_test::deck $engine_test::model "set tag = modes"] expect {{0 never}}]
+    catch {quince::engine::run [list $job]} message
+    if {![regexp {run folder (\S+)\)} $message -> place]} {
+        error "no run folder in: $message"
+    }
+    regexp -line {^Note: Compatibility modes selected: .*$} [quince::read_file [file join $place deck.log]] line
+    set line
+} -result {Note: Compatibility modes selected: hs a}
+
+test engine-folder-1 {a failed job names its run folder, which is kept} -body {
+    set deck [string map [list {let current = -i(v1)} {meas dc never when v(a)=5}] [engine_test::deck $engine_test::model "set tag = kept"]]
+    set job [dict create label "kept folder" deck $deck expect {{0 current}}]
+    catch {quince::engine::run [list $job]} message
+    if {![regexp {run folder (\S+)\)} $message -> place]} {
+        error "no run folder in: $message"
+    }
+    list [file tail $place] [file isfile [file join $place deck.log]] [file isfile [file join $place deck.sp]]
+} -result [list [pid]-1 1 1]
+
+test engine-folder-2 {the next run of a slot removes a failed folder of a finished process} -body {
+    set deck [string map [list {let current = -i(v1)} {meas dc never when v(a)=5}] [engine_test::deck $engine_test::model "set tag = finished"]]
+    set job [dict create label "finished process" deck $deck expect {{0 current}}]
+    set output [engine_test::child finished [list {puts [pid]} [list catch [list quince::engine::run [list $job]] message] {puts $message}]]
+    set owner [lindex [split $output \n] 0]
+    set place [file join $engine_test::scratch build run $owner-1]
+    set before [list [string match "*run folder $place)*" $output] [file isdirectory $place] [file exists /proc/$owner]]
+    quince::engine::configure -jobs 1
+    quince::engine::run [list [engine_test::job [engine_test::deck $engine_test::model "set tag = cleaner"]]]
+    quince::engine::configure -jobs 2
+    list {*}$before [file exists $place]
+} -result {1 1 0 0}
+
+test engine-folder-3 {a folder of a live process stays} -body {
+    set place [file join $engine_test::scratch build run [pid]-1]
+    file mkdir $place
+    quince::write_file [file join $place marker] "live\n"
+    set job [engine_test::job [engine_test::deck $engine_test::model "set tag = neighbour"]]
+    set ran [engine_test::child neighbour [list [list quince::engine::run [list $job]] {puts [dict get [quince::engine::statistics] processes]}]]
+    list $ran [file isfile [file join $place marker]]
+} -cleanup {
+    file delete -force $place
+} -result {1 1}
+
+test engine-progress-1 {progress into a file is whole lines with the phase, and no carriage return} -body {
+    set first [engine_test::job [engine_test::deck $engine_test::model "set tag = progress"]]
+    set second [engine_test::job [engine_test::deck $engine_test::model "set tag = progress two"]]
+    engine_test::child progress [list \
+        [list quince::engine::configure -cache [file join $engine_test::scratch progress-cache] -jobs 2] \
+        [list quince::engine::phase "sky130_fd_sc_hd__inv_1 A-Y refinement round 3"] \
+        [list quince::engine::run [list $first]] \
+        [list quince::engine::run [list $first $second]] \
+        [list quince::engine::phase "sky130_fd_sc_hd__inv_1 leakage"] \
+        [list quince::engine::run [list $first $second]]]
+    set text [quince::read_file [file join $engine_test::scratch progress.err]]
+    list [string first \r $text] [regsub -all {in [0-9.]+ s} $text {in S s}]
+} -result [list -1 "quince: sky130_fd_sc_hd__inv_1 A-Y refinement round 3: 1 deck to run, 0 cached
+quince: sky130_fd_sc_hd__inv_1 A-Y refinement round 3: finished in S s, 1 deck run and 0 cached in all
+quince: sky130_fd_sc_hd__inv_1 A-Y refinement round 3: 1 deck to run, 1 cached
+quince: sky130_fd_sc_hd__inv_1 A-Y refinement round 3: finished in S s, 2 decks run and 1 cached in all
+quince: sky130_fd_sc_hd__inv_1 leakage: 0 decks to run, 2 cached
+"]
 
 test measure-parse-1 {an ngspice error line names its point} -body {
     quince::measure::parse "quince 0 begin\nquince 0 delay 1e-12\nquince 1 begin\nError: measure  delay  when(WHEN) : out of interval\n"
@@ -128,11 +290,24 @@ test measure-expect-1 {a missing figure names its point} -body {
     quince::measure::expect {0 {delay 1}} {{0 delay} {0 slew}} "arc" {0 "slew 0.01, load 0.005"}
 } -returnCodes error -result "arc: point 0 (slew 0.01, load 0.005) gave no slew"
 
+test measure-cards-1 {the models' scale note passes} -body {
+    quince::measure::parse "option SCALE: Scale is set to 1e-06 for instance and model parameters\nquince 0 begin\nquince 0 delay 1e-12\n"
+} -result {0 {delay 1e-12}}
+
+test measure-cards-2 {a device that a print cannot find is refused} -body {
+    quince::measure::parse "quince 0 begin\nError: no such device or model name m.x1.m0\nquince 0 delay 1e-12\n"
+} -returnCodes error -result "ngspice ignored a card or found no model, instance or subcircuit: Error: no such device or model name m.x1.m0"
+
+test measure-cards-3 {an ignored card is refused with the card's place} -body {
+    quince::measure::cards "Error on card 4 : unrecognized parameter (badparam) - ignored\n    r1 a 0 1k badparam=3\n\nquince 0 begin\n"
+} -returnCodes error -result "ngspice ignored a card or found no model, instance or subcircuit: Error on card 4 : unrecognized parameter (badparam) - ignored r1 a 0 1k badparam=3"
+
 test display-path-1 {paths in output files are the project's or under $PDK_ROOT} -body {
     list [quince::display_path [file join [pwd] build extracted x.spice]] \
         [quince::display_path [file join $::env(PDK_ROOT) sky130A libs.ref x.lef]]
 } -result {build/extracted/x.spice {$PDK_ROOT/sky130A/libs.ref/x.lef}}
 
 quince::engine::configure -cache build/cache -build build -jobs 2
+quince::engine::phase ""
 cleanupTests
 namespace delete engine_test

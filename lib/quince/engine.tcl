@@ -5,6 +5,9 @@ namespace eval quince::engine {
     variable version ""
     variable hashes {}
     variable statistics {runs 0 points 0 hits 0 processes 0 seconds 0.0}
+    variable label ""
+    variable terminal ""
+    variable shown 0
 
     # the settings that signoff's own run folders show, so both simulate alike
     variable spiceinit {set num_threads=1
@@ -127,20 +130,32 @@ proc quince::engine::includes {text folder {seen {}}} {
     return $found
 }
 
-proc quince::engine::key {deck folder} {
-    variable spiceinit
-    set files [lsort [includes $deck $folder]]
-    set text "deck\n$deck\nngspice\n[version]\nspiceinit\n$spiceinit\n"
-    foreach path $files sum [file_hashes $files] {
-        append text "file $sum\n"
-    }
+proc quince::engine::sha256 {text} {
     set channel [file tempfile scratch]
     fconfigure $channel -translation binary
     puts -nonewline $channel $text
     close $channel
-    set sum [lindex [exec sha256sum -- $scratch] 0]
+    set status [catch {exec sha256sum -- $scratch} result]
     file delete $scratch
-    return $sum
+    if {$status || ![regexp {^[0-9a-f]{64}$} [lindex $result 0]]} {
+        quince::fail "sha256sum failed: [lindex [split $result \n] 0]"
+    }
+    return [lindex $result 0]
+}
+
+# comment lines, the title among them, stay out of the key
+proc quince::engine::key {deck folder} {
+    variable spiceinit
+    set kept [lmap line [split $deck \n] {
+        if {[regexp {^\s*\*} $line]} continue
+        set line
+    }]
+    set files [lsort [includes $deck $folder]]
+    set text "deck\n[join $kept \n]\nngspice\n[version]\nspiceinit\n$spiceinit\n"
+    foreach path $files sum [file_hashes $files] {
+        append text "file $sum\n"
+    }
+    return [sha256 $text]
 }
 
 proc quince::engine::entry {key} {
@@ -148,22 +163,28 @@ proc quince::engine::entry {key} {
     return [file join $cache [string range $key 0 1] $key.txt]
 }
 
-# a cache entry holds the printed measurements and ends with its key
+# an entry holds the printed measurements, then "end KEY DIGEST", where the
+# digest is the sha256 of every line above the end line
 proc quince::engine::load {key} {
     set path [entry $key]
     if {![file exists $path]} {
         return ""
     }
     set lines [split [string trimright [quince::read_file $path] \n] \n]
-    if {[lindex $lines end] ne "end $key"} {
-        quince::fail "corrupt cache entry $path (no end line)"
+    if {![regexp {^end (\S+) ([0-9a-f]{64})$} [lindex $lines end] -> found digest] || $found ne $key} {
+        quince::fail "corrupt cache entry $path (no end line with its key and digest)"
     }
+    set payload [lrange $lines 0 end-1]
+    set text [expr {[llength $payload] ? "[join $payload \n]\n" : ""}]
+    if {[sha256 $text] ne $digest} {
+        quince::fail "corrupt cache entry $path (its digest does not match its values)"
+    }
+
     set values {}
-    foreach line [lrange $lines 0 end-1] {
-        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
+    foreach line $payload {
+        if {![regexp {^(\S+) (\S+) (\S+)$} $line -> point name value] || ![string is double -strict $value]} {
             quince::fail "corrupt cache entry $path: $line"
         }
-        lassign $line point name value
         dict set values $point $name $value
     }
     return $values
@@ -176,7 +197,7 @@ proc quince::engine::store {key values} {
             append text "$point $name $value\n"
         }
     }
-    append text "end $key\n"
+    append text "end $key [sha256 $text]\n"
     quince::write_file [entry $key] $text
 }
 
@@ -187,19 +208,97 @@ proc quince::engine::launcher {} {
     return ""
 }
 
-proc quince::engine::progress {done running left} {
-    puts -nonewline stderr "\rquince: $done done, $running running, $left left   "
+# callers name the cell and step that the next batches belong to
+proc quince::engine::phase {text} {
+    variable label $text
+}
+
+proc quince::engine::terminal {} {
+    variable terminal
+    if {$terminal eq ""} {
+        set terminal [expr {![catch {exec test -t 2 2>@stderr}]}]
+    }
+    return $terminal
+}
+
+proc quince::engine::heading {} {
+    variable label
+    if {$label eq ""} {
+        return "quince:"
+    }
+    return "quince: $label:"
+}
+
+proc quince::engine::decks {count} {
+    return [expr {$count == 1 ? "1 deck" : "$count decks"}]
+}
+
+# whole lines when stderr is a log, so a CI log never holds a carriage return
+proc quince::engine::announce {text} {
+    if {![terminal]} {
+        puts stderr "[heading] $text"
+        flush stderr
+    }
+}
+
+proc quince::engine::progress {running left} {
+    variable statistics
+    variable shown
+    if {![terminal]} {
+        return
+    }
+    set runs [dict get $statistics runs]
+    set hits [dict get $statistics hits]
+    set text "[heading] [expr {$runs + $hits}] done ($runs run, $hits cached), $running running, $left left"
+    set padding [string repeat " " [expr {max(0, $shown - [string length $text])}]]
+    set shown [string length $text]
+    puts -nonewline stderr "\r$text$padding"
     flush stderr
+}
+
+proc quince::engine::progress_end {} {
+    variable shown
+    if {[terminal] && $shown} {
+        puts stderr ""
+    }
+    set shown 0
+}
+
+# Worker slot N of this process runs in PID-N. Earlier folders of slot N are
+# removed when their process is gone, and a live process's folder is left
+# alone, because two commands can share a build folder under make -j.
+proc quince::engine::slot {folder worker} {
+    set processes [file isdirectory /proc/[pid]]
+    foreach path [glob -nocomplain -types d -directory $folder *-$worker] {
+        if {![regexp {^([0-9]+)-([0-9]+)$} [file tail $path] -> owner number] || $number != $worker} {
+            continue
+        }
+
+        # without /proc no other process can be judged dead, so only our own goes
+        if {$owner != [pid] && !($processes && ![file exists /proc/$owner])} {
+            continue
+        }
+
+        # another command may be removing the same folder, so a failed
+        # removal is left for a later run rather than ending this one
+        catch {file delete -force $path}
+    }
+    set place [file join $folder [pid]-$worker]
+    file mkdir $place
+    quince::write_file [file join $place .spiceinit] $quince::engine::spiceinit
+    return $place
 }
 
 # Runs every job and returns their measurements in the same order. A job is
 # a dict with deck (the text), label, and expect (point name pairs that must
-# have a value). A failed job ends the command, after the running ones end.
+# have a value). A failed job ends the command, after the running ones end,
+# and its run folder is kept for inspection.
 proc quince::engine::run {batch} {
     variable build
     variable jobs
     variable statistics
     variable state
+    set started [clock milliseconds]
     set folder [file normalize [file join $build run]]
     file mkdir $folder
 
@@ -207,6 +306,7 @@ proc quince::engine::run {batch} {
     set state(results) [lrepeat [llength $batch] {}]
     set state(queue) {}
     set index 0
+    set cached 0
     foreach job $batch {
         set key [key [dict get $job deck] $folder]
         set values [load $key]
@@ -214,11 +314,13 @@ proc quince::engine::run {batch} {
             quince::measure::expect $values [dict get $job expect] "cached [dict get $job label]" [describe $job]
             lset state(results) $index $values
             dict incr statistics hits
+            incr cached
         } else {
             lappend state(queue) [list $index $key]
         }
         incr index
     }
+    announce "[decks [llength $state(queue)]] to run, $cached cached"
     if {[llength $state(queue)] == 0} {
         return $state(results)
     }
@@ -226,15 +328,11 @@ proc quince::engine::run {batch} {
     set state(batch) $batch
     set state(folder) $folder
     set state(running) {}
-    set state(done) 0
     set state(failure) ""
     set state(free) {}
     set workers [expr {min($jobs, [llength $state(queue)])}]
     for {set worker 1} {$worker <= $workers} {incr worker} {
-        set place [file join $folder [pid]-$worker]
-        file mkdir $place
-        quince::write_file [file join $place .spiceinit] $quince::engine::spiceinit
-        lappend state(free) $place
+        lappend state(free) [slot $folder $worker]
     }
 
     while {[llength $state(free)] && [llength $state(queue)]} {
@@ -243,14 +341,18 @@ proc quince::engine::run {batch} {
     while {[dict size $state(running)]} {
         vwait quince::engine::state(event)
     }
-    puts stderr ""
+    progress_end
 
-    if {$state(failure) ne ""} {
-        quince::fail $state(failure)
-    }
     foreach place $state(free) {
         file delete -force $place
     }
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set totals "[decks [dict get $statistics runs]] run and [dict get $statistics hits] cached in all"
+    if {$state(failure) ne ""} {
+        announce "failed after $seconds s, $totals"
+        quince::fail $state(failure)
+    }
+    announce "finished in $seconds s, $totals"
     return $state(results)
 }
 
@@ -275,7 +377,7 @@ proc quince::engine::launch {} {
     fileevent $channel readable [list quince::engine::finished $channel]
     dict set state(running) $channel [list $index $key $place [clock milliseconds] $output]
     dict incr statistics processes
-    progress $state(done) [dict size $state(running)] [llength $state(queue)]
+    progress [dict size $state(running)] [llength $state(queue)]
 }
 
 proc quince::engine::finished {channel} {
@@ -291,15 +393,18 @@ proc quince::engine::finished {channel} {
     set status [catch {close $channel} message]
     set state(running) [dict remove $state(running) $channel]
     dict set statistics seconds [expr {[dict get $statistics seconds] + ([clock milliseconds] - $started) / 1000.0}]
-    incr state(done)
 
+    # a dropped card can come with a zero or a failing exit, and names the fault best
     set job [lindex $state(batch) $index]
     set deck [file join $place deck.sp]
     set log [file join $place deck.log]
+    set text [expr {[file exists $log] ? [quince::read_file $log] : ""}]
     set problem ""
-    if {$status} {
+    if {[catch {quince::measure::cards $text} card]} {
+        set problem $card
+    } elseif {$status} {
         set problem "ngspice exited with an error ($message)"
-    } elseif {[catch {quince::measure::parse [quince::read_file $log]} values]} {
+    } elseif {[catch {quince::measure::parse $text} values]} {
         set problem $values
     } elseif {[catch {quince::measure::expect $values [dict get $job expect] [dict get $job label] [describe $job]} message]} {
         set problem $message
@@ -315,17 +420,16 @@ proc quince::engine::finished {channel} {
             launch
         }
     } elseif {$state(failure) eq ""} {
-        set tail ""
-        if {[file exists $log]} {
-            set tail [join [lrange [split [string trim [quince::read_file $log]] \n] end-5 end] "\n    "]
-        }
+        set tail [join [lrange [split [string trim $text] \n] end-5 end] "\n    "]
         if {![string match "[dict get $job label]:*" $problem]} {
             set problem "[dict get $job label]: $problem"
         }
-        set state(failure) "$problem (deck $deck)\n    $tail"
+        set state(failure) "$problem (deck $deck, run folder $place)\n    $tail"
         set state(queue) {}
+    } else {
+        lappend state(free) $place
     }
-    progress $state(done) [dict size $state(running)] [llength $state(queue)]
+    progress [dict size $state(running)] [llength $state(queue)]
     set state(event) 1
 }
 
