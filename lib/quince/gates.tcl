@@ -96,6 +96,7 @@ proc quince::gates::cross_checks {kit process vdd temp library} {
 
     set slews [dict get [output_table $tree $unit rise_transition] index_1]
     set row [lindex [quince::units::point $kit $process $vdd $temp [lrange $slews 0 0]] 0]
+    quince::engine::phase "$unit Vm from a slow ramp"
     set ramp [quince::engine::run [list [quince::units::vm_job $context vm_ramp.sp]]]
 
     set capacitance [pin_attribute $tree $unit [dict get $context input] rise_capacitance]

@@ -102,6 +102,10 @@ proc quince::sweep::options {} {
     return "method=gear reltol=1e-4 gmin=1e-15"
 }
 
+proc quince::sweep::corner_text {context} {
+    return "[dict get $context process] [dict get $context vdd] V [dict get $context temp] C"
+}
+
 proc quince::sweep::threshold {context name} {
     return [expr {[dict get $context header $name] / 100.0}]
 }
@@ -547,6 +551,7 @@ proc quince::sweep::leak_job {context} {
 
 # supply current by input state, keyed by the state's when string
 proc quince::sweep::leak_currents {context} {
+    quince::engine::phase "[dict get $context cell] leakage at [corner_text $context]"
     set job [leak_job $context]
     set values [lindex [quince::engine::run [list $job]] 0]
     set result {}
@@ -595,6 +600,8 @@ proc quince::sweep::evaluate {context arc path chunk points} {
     set jobs {}
     set parts {}
     set currents [leak_currents $context]
+    quince::engine::phase "[dict get $context cell] [dict get $arc input]-[dict get $arc output],\
+        [llength $points] points at [corner_text $context]"
     foreach edge {rise fall} {
         set edge_arc [edge_arc $arc $edge]
         set edge_arc [dict merge $edge_arc [edge_currents $context $edge_arc $currents]]

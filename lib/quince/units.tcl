@@ -159,6 +159,7 @@ proc quince::units::point {kit process vdd temp slews {build build} {driven 0}} 
         }
     }
     lappend jobs [vm_job $context]
+    quince::engine::phase "[dict get $context cell] unit benches[expr {$driven ? " driven" : ""}] at [quince::sweep::corner_text $context]"
     set results [quince::engine::run $jobs]
     set vm [dict get [lindex $results end] 0 vm]
 
