@@ -76,13 +76,26 @@ namespace eval discover_test {
     } -result {0 0 0}
 
     # lengths
+    source [file join $top tests faults long_output.tcl]
     test discover-length-1 {buf_8 with its output stage twice as long is sized by W*L} -body {
         set path [file join $scratch buf_8_long_output.spice]
-        exec [info nameofexecutable] [file join $top tests cases buf_8_long_output.tcl] $path
+        set changed [long_output $spice sky130_fd_sc_hd__buf_8 X $path]
         set chain [quince::discover::chain sky130A sky130_fd_sc_hd__buf_8 $path]
-        list [summary $chain] [dict get $chain sizing] [dict get $chain unequal] \
+        list [llength $changed] [summary $chain] [dict get $chain sizing] [dict get $chain unequal] \
             [lmap stage [dict get $chain stages] {format %.6g [dict get $stage l]}]
-    } -result {{2 {3 16} 5.333 5.333 unequal} area {X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X17 X20 X21} {0.15 0.3}}
+    } -result {16 {2 {3 16} 5.333 5.333 unequal} area {X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X17 X20 X21} {0.15 0.3}}
+    test discover-length-6 {the builder finds the output stage in other case and over continuation lines} -body {
+        set path [file join $scratch output_stage.spice]
+        set changed [long_output [file join $top tests cases spice output_stage.spice] stage y $path]
+        set lengths {}
+        foreach device [dict get [quince::spice::subckt $path stage sky130A] devices] {
+            lappend lengths [dict get $device name] [format %.6g [dict get $device l]]
+        }
+        list $changed $lengths [regexp {\$ l=150000u here is a comment} [quince::read_file $path]]
+    } -result {{x2 X3} {X0 0.15 X1 0.15 x2 0.3 X3 0.3} 1}
+    test discover-length-7 {the builder refuses an output with no transistor on it} -body {
+        long_output [file join $top tests cases spice output_stage.spice] stage VPB [file join $scratch no_stage.spice]
+    } -returnCodes error -match glob -result {no transistor of stage in */output_stage.spice has its drain or source on VPB}
     test discover-length-2 {a length 5e-10 relative from the unit's counts as equal} -body {
         set chain [quince::discover::chain sky130A near_inside $cases/chains.spice]
         list [summary $chain] [dict get $chain unequal] [dict get $chain sizing]

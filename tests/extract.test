@@ -60,6 +60,11 @@ test extract-ports {buf_8 keeps the kit's port order and plain net names} -body 
     list [regexp -line -inline {^\.subckt .*$} $text] [regexp {[#/]} $text]
 } -result {{{.subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X}} 0}
 
+test extract-ports-case {the kit's port order is found without regard to the cell name's case} -body {
+    set spice [quince::kits::path sky130A spice]
+    list [quince::extract::ports $spice SKY130_FD_SC_HD__BUF_8 sky130A] [quince::extract::ports $spice sky130_fd_sc_hd__buf_8]
+} -result {{A VGND VNB VPB VPWR X} {A VGND VNB VPB VPWR X}}
+
 # comparison
 
 test extract-compare-same {the reference agrees with itself} -body {
@@ -69,6 +74,11 @@ test extract-compare-same {the reference agrees with itself} -body {
 test extract-compare-renamed {another net name, card order and value notation agree, both ways} -body {
     list [quince::extract::compare [extract_case renamed] [extract_case reference]] \
         [quince::extract::compare [extract_case reference] [extract_case renamed]]
+} -result {{} {}}
+
+test extract-compare-kit-units {sizes written as the kit's SPICE writes them agree with Magic's, both ways} -body {
+    list [quince::extract::compare [extract_case kit_units] [extract_case reference]] \
+        [quince::extract::compare [extract_case reference] [extract_case kit_units]]
 } -result {{} {}}
 
 foreach name {cap_above_inside cap_below_inside} {
@@ -114,11 +124,11 @@ test extract-compare-extra-net {a net that theirs lacks fails} -body {
 
 test extract-compare-missing-file {a missing file fails} -body {
     extract_failure {quince::extract::compare [file join $extract_cases absent.spice] [extract_case reference]}
-} -match glob -result {missing file */absent.spice}
+} -match glob -result {missing netlist */absent.spice}
 
 test extract-compare-missing-theirs {a missing reference fails} -body {
     extract_failure {quince::extract::compare [extract_case reference] [file join $extract_cases absent.spice]}
-} -match glob -result {missing file */absent.spice}
+} -match glob -result {missing netlist */absent.spice}
 
 test extract-compare-garbled-capacitor {a word after a capacitor's value fails} -body {
     extract_failure {quince::extract::compare [extract_case garbled_capacitor] [extract_case reference]}
@@ -126,11 +136,36 @@ test extract-compare-garbled-capacitor {a word after a capacitor's value fails} 
 
 test extract-compare-garbled-size {a length that is no number fails} -body {
     extract_failure {quince::extract::compare [extract_case reference] [extract_case garbled_size]}
-} -match glob -result {*garbled_size.spice:4: cannot read parameter l=0.1.5}
+} -match glob -result {*garbled_size.spice:4: cannot evaluate 0.1.5}
+
+test extract-compare-garbled-parameter {a device parameter that is no number fails} -body {
+    extract_failure {quince::extract::compare [extract_case garbled_parameter] [extract_case reference]}
+} -match glob -result {*garbled_parameter.spice:5: cannot read parameter ad=0.1.69}
+
+test extract-compare-two-values {a capacitor with two values fails} -body {
+    extract_failure {quince::extract::compare [extract_case reference] [extract_case two_values]}
+} -match glob -result {*two_values.spice:8: C1 has two values}
+
+test extract-compare-capacitor-parameter {a capacitor with a parameter fails} -body {
+    extract_failure {quince::extract::compare [extract_case capacitor_parameter] [extract_case reference]}
+} -match glob -result {*capacitor_parameter.spice:8: cannot read capacitor: C1 mid Y 0.4f m=2}
+
+test extract-compare-instance {an instance of a subcircuit that is no kit device fails} -body {
+    extract_failure {quince::extract::compare [extract_case instance] [extract_case reference]}
+} -match glob -result {*instance.spice:5: cannot read: X2 Y mid VGND VNB tiny_driver w=0.65 l=0.15}
+
+test extract-compare-m-card {a transistor on an M card fails} -body {
+    extract_failure {quince::extract::compare [extract_case reference] [extract_case m_card]}
+} -match glob -result {*m_card.spice:5: cannot read: M2 Y mid VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15}
 
 test extract-compare-resistor {a resistor card fails} -body {
     extract_failure {quince::extract::compare [extract_case resistor] [extract_case reference]}
 } -match glob -result {*resistor.spice:9: cannot read: R2 A VGND 10}
+
+test extract-compare-cell-case {the cell name is matched without regard to case, both ways} -body {
+    list [quince::extract::compare [extract_case cell_case] [extract_case reference]] \
+        [quince::extract::compare [extract_case reference] [extract_case cell_case]]
+} -result {{} {}}
 
 test extract-compare-other-cell {a reference without the cell fails} -body {
     extract_failure {quince::extract::compare [extract_case reference] [extract_case other_cell]}
@@ -147,7 +182,7 @@ test extract-compare-two-cells {ours must hold one cell, theirs may hold more} -
 
 test extract-compare-unterminated {a subcircuit without .ends fails} -body {
     extract_failure {quince::extract::compare [extract_case unterminated] [extract_case reference]}
-} -match glob -result {*unterminated.spice: subcircuit tiny has no .ends}
+} -match glob -result {*unterminated.spice:2: .subckt tiny has no .ends}
 
 test extract-compare-bad-tolerance {a tolerance that is no number fails} -body {
     extract_failure {quince::extract::compare [extract_case reference] [extract_case reference] 1%}
@@ -167,6 +202,10 @@ test extract-clean {a raw magic netlist is written with plain names} -body {
 test extract-clean-collision {two nets that become one name fail} -body {
     extract_failure {quince::extract::clean [extract_case magic_collision] tiny tiny.gds}
 } -result {nets a_27_47# and a_27_47 of tiny both become a_27_47}
+
+test extract-clean-case {two nets that differ only in case fail} -body {
+    extract_failure {quince::extract::clean [extract_case magic_case] tiny tiny.gds}
+} -result {nets Y and y of tiny both become y}
 
 test extract-clean-resistor {a resistor in magic's netlist fails} -body {
     extract_failure {quince::extract::clean [extract_case magic_resistor] tiny tiny.gds}

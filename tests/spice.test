@@ -133,6 +133,11 @@ namespace eval spice_test {
         dict keys [quince::spice::read [write_case ended.spice ".subckt ended a\n.ends\n.end\nthis is not read\n"]]
     } -result ended
 
+    test spice-card-14 {a capacitor with two values or a resistor with two models fails} -body {
+        list [catch {quince::spice::read [write_case twovalues.spice ".subckt twovalues a b\nC1 a b 1f 2f\n.ends\n"]} message] $message \
+            [catch {quince::spice::read [write_case twomodels.spice ".subckt twomodels a b\nR1 a b short open\n.ends\n"]} message] $message
+    } -match glob -result {1 {*twovalues.spice:2: C1 has two values} 1 {*twomodels.spice:2: R1 has two models}}
+
     # .include and .lib
     test spice-include-1 {.include is followed relative to the including file} -body {
         lmap device [dict get [quince::spice::subckt $cases/top.spice inner] devices] {list [dict get $device type] [dict get $device w]}

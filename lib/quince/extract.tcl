@@ -1,31 +1,12 @@
 namespace eval quince::extract {}
 
 # port order of the cell's .subckt line in the kit netlist
-proc quince::extract::ports {spice cell} {
-    set lines [split [quince::read_file $spice] \n]
-    set count [llength $lines]
-    for {set index 0} {$index < $count} {incr index} {
-        set words [regexp -all -inline {\S+} [lindex $lines $index]]
-        if {[string tolower [lindex $words 0]] ne ".subckt" || [lindex $words 1] ne $cell} {
-            continue
-        }
-        while {$index + 1 < $count && [string match +* [string trimleft [lindex $lines $index+1]]]} {
-            incr index
-            lappend words {*}[regexp -all -inline {\S+} [string range [string trimleft [lindex $lines $index]] 1 end]]
-        }
-        set ports {}
-        foreach word [lrange $words 2 end] {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            lappend ports $word
-        }
-        if {![llength $ports]} {
-            quince::fail "subcircuit $cell in $spice has no ports"
-        }
-        return $ports
+proc quince::extract::ports {spice cell {kit ""}} {
+    set ports [dict get [quince::spice::subckt $spice $cell $kit] ports]
+    if {![llength $ports]} {
+        quince::fail "subcircuit $cell in $spice has no ports"
     }
-    quince::fail "no subcircuit $cell in $spice"
+    return $ports
 }
 
 # Runs magic/extract.tcl in FOLDER and returns the raw netlist that Magic
@@ -141,10 +122,12 @@ proc quince::extract::clean {path cell source} {
         set card $head
         foreach net $nets {
             set name [plain $net]
-            if {[dict exists $names $name] && [dict get $names $name] ne $net} {
-                quince::fail "nets [dict get $names $name] and $net of $cell both become $name"
+            # ngspice folds case, so names that differ only in case are one net
+            set key [string tolower $name]
+            if {[dict exists $names $key] && [dict get $names $key] ne $net} {
+                quince::fail "nets [dict get $names $key] and $net of $cell both become $name"
             }
-            dict set names $name $net
+            dict set names $key $net
             lappend card $name
         }
         lappend cards [join [concat $card $tail]]
@@ -164,14 +147,14 @@ proc quince::extract::cell {kit cell {build build}} {
     }
     set gds [quince::kits::path $kit gds]
     set magicrc [quince::kits::path $kit magicrc]
-    set ports [ports [quince::kits::path $kit spice] $cell]
+    set ports [ports [quince::kits::path $kit spice] $cell $kit]
 
     set raw [magic $gds $magicrc $cell $ports [file join $build extract $cell]]
     set text [clean $raw $cell $gds]
     set target [file join $build extracted $cell.spice]
     set check [file join $build extract $cell $cell.spice]
     quince::write_file $check $text
-    set circuit [subcircuit [parse $check] $check $cell]
+    set circuit [circuit $check $cell]
     if {[dict get $circuit ports] ne $ports} {
         quince::fail "extraction of $cell has ports [dict get $circuit ports], not $ports"
     }
@@ -189,148 +172,77 @@ proc quince::command::extract {arguments} {
 
 # comparison of two flat netlists
 
-# a SPICE number with an optional scale suffix, and nothing after it
-proc quince::extract::number {text} {
-    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
-        return ""
-    }
-    set scale [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]
-    return [expr {double($mantissa) * $scale}]
-}
-
-# Reads every subcircuit of a flat netlist into a dict by name, each with
-# its ports, devices (model, w, l, m, d g s b) and capacitors (a b farads).
-proc quince::extract::parse {path} {
-    set lines [split [quince::read_file $path] \n]
-
-    # continuation lines
-    set cards {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [regsub {\s\$.*$} $line {}]
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
-            continue
-        }
-        if {[string index $trimmed 0] eq "+"} {
-            if {![llength $cards]} {
-                quince::fail "$path:$number: continuation with nothing to continue"
-            }
-            lset cards end 1 "[lindex $cards end 1] [string range $trimmed 1 end]"
-            continue
-        }
-        lappend cards [list $number $trimmed]
-    }
-
-    set circuits {}
-    set name ""
-    foreach entry $cards {
-        lassign $entry number card
-        set words [regexp -all -inline {\S+} $card]
-        set first [string tolower [lindex $words 0]]
-        switch -glob -- $first {
-            .subckt {
-                if {$name ne ""} {
-                    quince::fail "$path:$number: subcircuit inside $name"
-                }
-                set name [lindex $words 1]
-                if {$name eq "" || [dict exists $circuits $name]} {
-                    quince::fail "$path:$number: cannot read: $card"
-                }
-                set ports {}
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] >= 0} {
-                        break
-                    }
-                    lappend ports $word
-                }
-                dict set circuits $name [dict create ports $ports devices {} capacitors {}]
-            }
-            .ends {
-                if {$name eq "" || ([llength $words] > 1 && [lindex $words 1] ne $name)} {
-                    quince::fail "$path:$number: cannot read: $card"
-                }
-                set name ""
-            }
-            .end {
-                if {$name ne ""} {
-                    quince::fail "$path:$number: .end inside $name"
-                }
-            }
-            x* {
-                if {$name eq ""} {
-                    quince::fail "$path:$number: device outside a subcircuit: $card"
-                }
-                dict with circuits $name {
-                    lappend devices [device $path $number $words]
-                }
-            }
-            c* {
-                if {$name eq ""} {
-                    quince::fail "$path:$number: capacitor outside a subcircuit: $card"
-                }
-                set value [number [lindex $words 3]]
-                if {[llength $words] != 4 || $value eq "" || $value < 0} {
-                    quince::fail "$path:$number: cannot read capacitor: $card"
-                }
-                dict with circuits $name {
-                    lappend capacitors [list {*}[lrange $words 1 2] $value]
-                }
-            }
-            default {
-                quince::fail "$path:$number: cannot read: $card"
-            }
-        }
-    }
-    if {$name ne ""} {
-        quince::fail "$path: subcircuit $name has no .ends"
-    }
-    return $circuits
-}
-
-proc quince::extract::device {path number words} {
-    set nets {}
-    set parameters {}
-    foreach word [lrange $words 1 end] {
-        if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-            set value [number $value]
-            if {$value eq ""} {
-                quince::fail "$path:$number: cannot read parameter $word"
-            }
-            dict set parameters [string tolower $key] $value
-        } elseif {[llength $parameters]} {
-            quince::fail "$path:$number: cannot read device: [join $words]"
-        } else {
-            lappend nets $word
-        }
-    }
-    if {[llength $nets] != 5 || ![dict exists $parameters w] || ![dict exists $parameters l]} {
-        quince::fail "$path:$number: cannot read device: [join $words]"
-    }
-    set multiple 1
-    if {[dict exists $parameters m]} {
-        set multiple [dict get $parameters m]
-    }
-    return [list [lindex $nets 4] [dict get $parameters w] [dict get $parameters l] $multiple {*}[lrange $nets 0 3]]
-}
-
-proc quince::extract::subcircuit {circuits path {cell ""}} {
+# One cell of a flat netlist as spice.tcl reads it. The file must hold
+# exactly one cell when none is named.
+proc quince::extract::circuit {path {cell ""}} {
+    set cells [quince::spice::read $path]
     if {$cell eq ""} {
-        if {[dict size $circuits] != 1} {
-            quince::fail "$path holds [dict size $circuits] subcircuits, not one"
+        if {[dict size $cells] != 1} {
+            quince::fail "$path holds [dict size $cells] subcircuits, not one"
         }
-        set cell [lindex [dict keys $circuits] 0]
+        set cell [lindex [dict keys $cells] 0]
     }
-    if {![dict exists $circuits $cell]} {
-        quince::fail "no subcircuit $cell in $path"
+    dict for {name entry} $cells {
+        check $entry
     }
-    return [dict get $circuits $cell]
+    return [quince::spice::subckt $path $cell]
+}
+
+# Refuses what spice.tcl takes but a capacitance-only extraction never
+# holds: resistors, diodes, instances, M cards, a capacitor with a model
+# or a parameter, and a device parameter that is no plain number.
+proc quince::extract::check {entry} {
+    foreach group {resistors diodes instances} {
+        foreach element [dict get $entry $group] {
+            quince::fail "[where $element]: cannot read: [card $element]"
+        }
+    }
+    foreach device [dict get $entry devices] {
+        if {![string match -nocase x* [dict get $device name]]} {
+            quince::fail "[where $device]: cannot read: [card $device]"
+        }
+        dict for {key text} [dict get $device params] {
+            if {[catch {quince::spice::number $text}]} {
+                quince::fail "[where $device]: cannot read parameter $key=$text"
+            }
+        }
+    }
+    foreach capacitor [dict get $entry capacitors] {
+        set value [dict get $capacitor value]
+        if {$value eq "" || $value < 0 || [dict get $capacitor model] ne ""
+                || [dict size [dict get $capacitor params]]} {
+            quince::fail "[where $capacitor]: cannot read capacitor: [card $capacitor]"
+        }
+    }
+}
+
+proc quince::extract::where {element} {
+    return [dict get $element file]:[dict get $element line]
+}
+
+# the card's text, continuation lines joined, for messages
+proc quince::extract::card {element} {
+    set path [dict get $element file]
+    foreach {line card} [quince::spice::cards $path [quince::read_file $path]] {
+        if {$line == [dict get $element line]} {
+            return $card
+        }
+    }
+    return [dict get $element name]
 }
 
 # sizes as text that a small rounding difference does not split
 proc quince::extract::size {value} {
     return [format %.6g $value]
+}
+
+# model and sizes of a transistor, W and L in microns
+proc quince::extract::kind {device} {
+    return [list [dict get $device model] [size [dict get $device w]] [size [dict get $device l]] [size [dict get $device m]]]
+}
+
+proc quince::extract::terminals {device} {
+    return [list [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]]
 }
 
 # Pairs the nets of two circuits. Ports pair by name and keep their
@@ -343,12 +255,12 @@ proc quince::extract::pair {ours theirs} {
     foreach side {ours theirs} {
         set circuit [dict get $sides $side]
         foreach device [dict get $circuit devices] {
-            foreach net [lrange $device 4 7] {
+            foreach net [terminals $device] {
                 dict set colours $side $net net
             }
         }
         foreach capacitor [dict get $circuit capacitors] {
-            foreach net [lrange $capacitor 0 1] {
+            foreach net [dict get $capacitor nets] {
                 dict set colours $side $net net
             }
         }
@@ -365,8 +277,8 @@ proc quince::extract::pair {ours theirs} {
             set ports [dict get $sides $side ports]
             set entries {}
             foreach device [dict get $sides $side devices] {
-                lassign $device model width length multiple drain gate source bulk
-                set kind [list $model [size $width] [size $length] [size $multiple]]
+                lassign [terminals $device] drain gate source bulk
+                set kind [kind $device]
                 set around [list [dict get $old $gate] [dict get $old $bulk] \
                     [lsort [list [dict get $old $drain] [dict get $old $source]]]]
                 dict lappend entries $gate [list $kind g $around]
@@ -459,8 +371,8 @@ proc quince::extract::pair {ours theirs} {
 proc quince::extract::totals {circuit} {
     set totals {}
     foreach capacitor [dict get $circuit capacitors] {
-        lassign $capacitor first second value
-        foreach net [lsort -unique [list $first $second]] {
+        set value [dict get $capacitor value]
+        foreach net [lsort -unique [dict get $capacitor nets]] {
             set total $value
             if {[dict exists $totals $net]} {
                 set total [expr {[dict get $totals $net] + $value}]
@@ -473,10 +385,8 @@ proc quince::extract::totals {circuit} {
 
 # both circuits and the pairing of their nets
 proc quince::extract::match {ours theirs} {
-    set circuits [parse $ours]
-    set mine [subcircuit $circuits $ours]
-    set cell [lindex [dict keys $circuits] 0]
-    set yours [subcircuit [parse $theirs] $theirs $cell]
+    set mine [circuit $ours]
+    set yours [circuit $theirs [dict get $mine name]]
     lassign [pair $mine $yours] map unmatched
     return [dict create ours $mine theirs $yours map $map unmatched $unmatched]
 }
@@ -514,9 +424,9 @@ proc quince::extract::compare {ours theirs {tolerance 0.01}} {
     set counts {}
     foreach side {ours theirs} {
         foreach device [dict get $match $side devices] {
-            lassign $device model width length multiple drain gate source bulk
+            lassign [kind $device] model width length multiple
             set nets {}
-            foreach net [list $drain $gate $source $bulk] {
+            foreach net [terminals $device] {
                 if {$side eq "ours"} {
                     if {[dict exists $map $net]} {
                         set net [dict get $map $net]
@@ -527,7 +437,7 @@ proc quince::extract::compare {ours theirs {tolerance 0.01}} {
                 lappend nets $net
             }
             lassign $nets drain gate source bulk
-            set key "$model w=[size $width] l=[size $length] m=[size $multiple] g=$gate b=$bulk sd=[join [lsort [list $drain $source]] ,]"
+            set key "$model w=$width l=$length m=$multiple g=$gate b=$bulk sd=[join [lsort [list $drain $source]] ,]"
             dict update counts $key entry {
                 dict incr entry $side
             }

@@ -454,8 +454,14 @@ proc quince::spice::raw {letter words} {
             set model ""
             foreach word [lrange $positional 2 end] {
                 if {[regexp {^[-+.0-9\{'"]} $word]} {
+                    if {$amount ne ""} {
+                        quince::fail "$name has two values"
+                    }
                     set amount $word
                 } else {
+                    if {$model ne ""} {
+                        quince::fail "$name has two models"
+                    }
                     set model $word
                 }
             }
@@ -562,7 +568,7 @@ proc quince::spice::finish {kit} {
 proc quince::spice::sorted_element {rules scope element} {
     set params [dict get $element params]
     set nets [dict get $element nets]
-    set base [dict create name [dict get $element name]]
+    set base [dict create name [dict get $element name] file [dict get $element file] line [dict get $element line]]
     switch -- [dict get $element kind] {
         mos - x {
             set model [dict get $element model]

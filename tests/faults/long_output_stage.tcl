@@ -1,37 +1,26 @@
 # Deliberate test bug: builds buf_8's Liberty from a copy of its extracted
 # netlist in which every device of the output stage is twice as long, so
-# that signoff's arcs check against the kit's own layout must fail.
+# that signoff's arcs check, which simulates the kit's own layout, is
+# expected to fail.
 
 set top [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $top
 lappend auto_path [file join $top lib]
 package require quince
+source [file join $top tests faults long_output.tcl]
 
 set cell sky130_fd_sc_hd__buf_8
 set source [quince::kits::netlist sky130A $cell]
 set chain [quince::discover::chain sky130A $cell $source]
 set output [dict get $chain output]
 
-# the output stage's devices are those with a terminal on the output port
-set lines {}
-set changed 0
-foreach line [split [quince::read_file $source] \n] {
-    set words [regexp -all -inline {\S+} $line]
-    if {[string match -nocase {[xm]*} [lindex $words 0]] && [llength $words] > 5
-            && ([string equal -nocase [lindex $words 1] $output] || [string equal -nocase [lindex $words 3] $output])} {
-        if {[regsub -nocase {(\s)l=([0-9.eE+-]+)} $line "\\1l=[expr {2 * [lindex [regexp -inline -nocase {\sl=([0-9.eE+-]+)} $line] 1]}]" line]} {
-            incr changed
-        }
-    }
-    lappend lines $line
-}
-if {$changed == 0} {
-    puts stderr "long_output_stage: no output-stage device found in $source"
+# the output stage is every device with its drain or source on the output
+set copy [file join build faults $cell.spice]
+if {[catch {long_output $source $cell $output $copy} changed]} {
+    puts stderr "long_output_stage: $changed"
     exit 1
 }
-set copy [file join build faults $cell.spice]
-quince::write_file $copy [join $lines \n]
-puts "long_output_stage: $changed devices of $cell made twice as long in $copy"
+puts "long_output_stage: [llength $changed] devices of $cell made twice as long in $copy"
 
 foreach command [list \
         [list bin/quince scale -kit sky130A -cell $cell -vdd 1.80 -temp 25 -lib out -netlist $copy] \
