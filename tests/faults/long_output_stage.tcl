@@ -22,9 +22,10 @@ if {[catch {long_output $source $cell $output $copy} changed]} {
 }
 puts "long_output_stage: [llength $changed] devices of $cell made twice as long in $copy"
 
+set cells [exec make -s --no-print-directory cells]
 foreach command [list \
         [list bin/quince scale -kit sky130A -cell $cell -vdd 1.80 -temp 25 -lib out -netlist $copy] \
-        [list bin/quince merge out/tt_025C_1v80]] {
+        [list bin/quince merge out/tt_025C_1v80 -cells $cells]] {
     if {[catch {exec {*}$command >@stdout 2>@stderr}]} {
         puts stderr "long_output_stage: [join $command] failed"
         exit 1
