@@ -189,4 +189,109 @@ The changes 17 to 22 and the unit benches were given to a reviewer with only the
      - A capacitance bench with TE_B = 1 comes with ebufn_2, with a one-point second simulation.
      - ebufn_2's pending row.
 
-The reviewer could not break the model loading (17), the leakage from the leakage bench (19), the step rule (within 0.8 % on transition and 0.2 % on delay and charge for inv_1 at 1.5 and 5 ns), or the accuracy of the refined grid (524 quarter points of buf_8 within 0.42 of the arc bound).
+The reviewer could not break the model loading (17), the leakage from the leakage bench (19), or the step rule (within 0.8 % on transition and 0.2 % on delay and charge for inv_1 at 1.5 and 5 ns).
+
+Review of the sky130A foundation
+--------------------------------
+
+The foundation as built was run on a clean clone with an empty HOME, used as a new user would use it, and read whole. The figures that signoff does not simulate again were compared with separately written ngspice decks at one point each (input capacitance, rise and fall power, leakage in both states, two delay and transition points off the grid, and Qi, Qe1, tfri and tfre1 of inv_1), and agreed within 2 %. Each row below is a case that failed. Severity is that of the fault in the foundation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 27
+     - One cached delay of inv_1 edited by 0.8 % was served, and ``quince scale`` wrote the edited ``cell_rise``, because an entry's end line repeated the key and nothing checked the values.
+     - serious
+     - The end line carries a sha256 of the values above it. An entry whose digest is missing or differs is refused with its path.
+     - ``engine-cache-6`` (one digit changed), ``engine-cache-7`` (end line removed) and ``engine-cache-8`` (end line without a digest) in ``tests/engine.test``.
+   * - 28
+     - A capacitor card without its second node made ngspice ignore the card and go on, and the input capacitance came out 1.9 % low with exit 0.
+     - serious
+     - Any ngspice line that says a card was ignored, or a model or subcircuit was not found, fails the run with that line and the deck.
+     - ``engine-cards-1`` to ``engine-cards-3`` and ``measure-cards-1`` to ``measure-cards-3``.
+   * - 29
+     - ``-vdd 1.8 -temp 25.0`` re-ran 1,336 runs that ``-vdd 1.80 -temp 25`` had made, and an edit to a comment of ``decks/arc.sp`` re-ran 1,334.
+     - minor
+     - Every number goes into a deck as ``%.12g``, supplies and temperatures are put in that form when a command reads them, and the cache key drops the deck's comment lines.
+     - ``key-spelling-1`` and ``key-spelling-2`` in ``tests/benches.test``; ``engine-key-1`` and ``engine-key-2``.
+   * - 30
+     - ``quince units -vdd 0`` and ``-vdd -1`` ran ngspice for 7 s and ended in a measure error.
+     - minor
+     - A supply at or below zero, a value given twice (in any spelling) and a value that is not a number are refused before any run.
+     - ``conditions-1`` to ``conditions-9`` in ``tests/scale.test``.
+   * - 31
+     - A read-only output folder gave a Tcl stack trace after every run of the sweep had finished.
+     - minor
+     - ``scale`` and ``units`` write a probe file into their output folder before the first run, and every write failure is one line naming the path.
+     - ``writable-1`` (a folder that is a file, refused with no ngspice process started) and ``writable-2``.
+   * - 32
+     - A stray inv_2 written by hand into ``out/tt_025C_1v80/`` went into the merged library that signoff reads.
+     - serious
+     - ``quince merge`` takes the cell list from its caller (``-cells``, which make fills from ``$(CELLS)``) and refuses any other file, a listed cell without a file, and a file whose cell differs from its name.
+     - ``liberty-merge-13`` (stray file refused by name), ``liberty-merge-7``, ``liberty-merge-9`` and ``liberty-merge-14``.
+   * - 33
+     - After ``rm -rf build``, ``make lib`` stopped with no rule for ``build/kits/sky130A/models-tt.spice``, which every note named.
+     - minor
+     - A note names the kit's model library and the files it includes in place of the prepared copy, so every file it names has a rule or is a source.
+     - ``make-2`` in ``tests/scale.test`` (notes of a built copy, its ``build/`` removed, then ``make -n lib``) and ``note-1``.
+   * - 34
+     - ``boolean.tcl`` stood in the source list but did not exist, and was silently left out of loading and of the notes.
+     - minor
+     - A missing source is an error, and the unbuilt name is out of the list until discovery adds the file.
+     - ``sources-1`` and ``sources-2``.
+   * - 35
+     - ``slew_derate_from_library`` was applied inverted: at 30 and 70 % and a derate of 0.5 a table slew of 0.1 ns drove a ramp of 0.5 ns where 0.125 ns is right, and 0.05 ns between thresholds was written as 0.025 ns where 0.1 ns is right. The kits ship a derate of 1, so no written figure was wrong.
+     - serious
+     - The ramp lasts slew times derate over the threshold span, and a measured time between thresholds is divided by the derate, in one place for the NLDM and unit benches.
+     - ``derate-1`` to ``derate-4`` in ``tests/benches.test``, with the two hand-calculated figures.
+   * - 36
+     - The leakage of the charge window switched states at the ramp's start plus the delay, 4.2 ns before the output's midpoint at the 5 ns slew, and the leakage before the edge was read from the transient's first point, while the manual gave the output's midpoint and the leakage bench.
+     - minor
+     - The window switches at the measured output midpoint (``tmid``), and both leakages come from the leakage bench.
+     - ``leak-share-1`` (a hand figure of 0.51127 aC at the 5 ns slew), ``leak-share-2`` and ``leak-share-3`` (inv_1 at 5 ns, where the midpoint lies 4.1667 ns after the ramp's start plus the delay).
+   * - 37
+     - Written pins carried no ``related_power_pin`` or ``related_ground_pin``, ``leakage_power`` no ``related_pg_pin``, and outputs no ``max_capacitance``.
+     - minor
+     - Rails by the kit's pg types, an output's from the stage that drives it in the netlist, found before any run. ``max_capacitance`` is the largest load of the output's written tables.
+     - ``rails-1`` to ``rails-4`` (a cell whose output stage reaches only the n-well is refused), ``largest-load-1`` and ``largest-load-2``, ``liberty-write-rails-1``, and ``sample-1`` on the committed sample.
+   * - 38
+     - ``report.tcl`` turned a slew into ps by multiplying by 1000, which is wrong in a library whose time unit is not 1ns.
+     - minor
+     - The header's ``time_unit`` sets the factor.
+     - ``report-ps-1`` (a 1ps header gives the same ps figure) and ``report-ps-2``.
+   * - 39
+     - The kit median, worst arc error and part times in the report named the commit of ``make report``, not the ``make check`` and signoff run that made them, and the design review and manual gave figures without a run.
+     - minor
+     - ``make check`` writes its commit (with ``+changes`` when the tree differs), date and start time at the head of ``build/parts.tsv``, the report names that run beside every figure that came from it, and it refuses a signoff report older than the run. Figures without a run were dated or removed.
+     - ``report-parts-1`` to ``report-parts-5`` and ``report-run-1`` to ``report-run-3``.
+   * - 40
+     - The Qe1 cross-check was moved to the smallest slew after it missed at 5 ns (1.59 against 1.25), so the failing case was swapped for one that passes.
+     - minor
+     - The 5 ns case is back as a test and stands on the pending list as a listed miss with its figure, beside the case at the smallest slew.
+     - ``qe1-slow-1`` (a listed miss) and ``cross-1``.
+   * - 41
+     - ``engine-spiceinit-1`` compared a constant with the same lines typed again, ``energy-1`` was named as a second simulation but was one evaluation, and three tests in ``tests/liberty.test`` ran OpenSTA to repeat signoff's liberty check.
+     - minor
+     - ``engine-spiceinit-1`` reads the settings back from ngspice in a run folder the engine made, ``energy-1`` is ``load-charge-1``, and the OpenSTA tests are removed.
+     - ``engine-spiceinit-1`` and ``engine-spiceinit-2``.
+   * - 42
+     - The references index cited two files that the project does not hold.
+     - minor
+     - The index names the project's own documents by title.
+     - Read once more after the change.
+   * - 43
+     - ``extract.tcl`` carried two SPICE readers of its own, the fault build and the discovery test doubled buf_8's output stage by two different rules, ``units.tcl`` and ``sweep.tcl`` each filled ``decks/arc_point.sp``, and ``sweep::refine`` was 129 lines.
+     - minor
+     - ``extract.tcl`` reads through ``spice.tcl``, one builder (``tests/faults/long_output.tcl``) doubles the output stage for both, one filler (``sweep::point_text``) fills the point template, and the refinement is split into its evaluate, judge and split steps.
+     - ``tests/extract.test`` (including ``extract-compare-kit-units`` and ``extract-compare-cell-case``), ``discover-length-1``, ``discover-length-6`` and ``discover-length-7``, and ``refine-1`` to ``refine-7``.
+   * - 44
+     - Progress counted each batch on its own and wrote carriage returns into CI logs, the README gave ``report`` without ``-parts`` and ``-kit`` as any kit, and a failed run's folder was neither named nor cleaned up.
+     - minor
+     - Progress names the cell and phase and counts the decks of the whole command, in whole lines when stderr is not a terminal. A failed run names its folder, which the next run of the same worker slot removes. The README is corrected.
+     - ``engine-progress-1`` and ``engine-folder-1`` to ``engine-folder-3``.

@@ -21,7 +21,7 @@ Units, thresholds, ``slew_derate_from_library``, the voltage map and each cell's
 Engine
 ------
 
-A job is one ngspice deck. The pool runs at most ``-jobs`` ngspice processes (two by default), each in its own run folder under ``build/run/``, with one thread (``set num_threads=1`` in the folder's ``.spiceinit`` and ``OMP_NUM_THREADS=1``). The ``.spiceinit`` holds the settings of signoff's own run folders. A job has no time-out and is never retried. ``QUINCE_LAUNCH`` is put in front of ngspice, so that a site can run the pool through its scheduler.
+A job is one ngspice deck. The pool runs at most ``-jobs`` ngspice processes (two by default), each in its own run folder under ``build/run/``, with one thread (``set num_threads=1`` in the folder's ``.spiceinit`` and ``OMP_NUM_THREADS=1``). The ``.spiceinit`` holds the settings of signoff's own run folders. A job has no time-out and is never retried. ``QUINCE_LAUNCH`` is put in front of ngspice, so that a site can run the pool through its scheduler. Progress on stderr names the cell and phase of each batch and counts the decks run and cached since the command started, on one line in a terminal and in whole lines (a start and an end line for each batch) when stderr is a file or pipe.
 
 Results are cached in ``build/cache`` under the sha256 of the deck text with its comment lines dropped, the ngspice version line, the ``.spiceinit`` and every file that the deck includes, followed through ``.include``, ``.lib`` and ``osdi``. Every number goes into a deck in one form (``%.12g``), so that a supply typed as 1.8 or 1.80 gives the same deck, and an edit to a comment of a template keeps every key. An entry holds the printed measurements and ends with its own key and a digest of what it holds. Only successful runs are stored, and an entry that is cut short, garbled or edited is an error that names its path.
 

@@ -344,6 +344,20 @@ test liberty-write-rails-1 {pin rails, leakage rail and max_capacitance are writ
         [dict get $x max_capacitance] [lsort -unique [lmap state [dict get $back leakage] {dict get $state related_pg_pin}]]
 } -result {VPWR VGND 0.1 VPWR}
 
+# the committed sample, as quince scale writes it
+test sample-1 {the sample library carries pin rails, leakage rails and max_capacitance} -body {
+    set path [file join [quince::root] reports samples sky130_fd_sc_hd__buf_8.tt_025C_1v80.lib]
+    set back [quince::liberty::cell_dict [quince::liberty::read $path] sky130_fd_sc_hd__buf_8]
+    set result {}
+    foreach pin [dict get $back pins] {
+        lappend result [dict get $pin name] [dict get $pin related_power_pin] [dict get $pin related_ground_pin]
+        if {[dict get $pin direction] eq "output"} {
+            lappend result [dict get $pin max_capacitance]
+        }
+    }
+    lappend result [lsort -unique [lmap state [dict get $back leakage] {dict get $state related_pg_pin}]]
+} -result {A VPWR VGND X VPWR VGND 5 VPWR}
+
 test liberty-write-6 {templates are named after their vectors} -body {
     set text [quince::liberty::write_cell $header [liberty_test::buffer_cell made_up_buf [liberty_test::vector 0.01 7 2.8] [liberty_test::vector 0.0005 9 3.2]]]
     list [regexp -all -line {^  lu_table_template \("delay_7x9_[0-9a-f]{8}"\) \{$} $text] \
