@@ -124,7 +124,7 @@ Changes made while building
      - fix
      - test or run
    * - 17
-     - Loading sky130A's tt section through ``.lib`` takes 7.5 s an ngspice process.
+     - Loading sky130A's tt section through ``.lib`` took 5.16 s an ngspice process, against 0.23 s for the same files as plain includes (``make bench`` at commit 6ab531e172d5, 2026-12-20).
      - minor
      - The section's files are included one by one from a prepared file under ``build/kits/``; ``make bench`` prints both load times.
      - The engine's cache key follows the includes (``engine-cache-2`` and ``engine-cache-3``).
@@ -181,7 +181,7 @@ The changes 17 to 22 and the unit benches were given to a reviewer with only the
    * - 25
      - At the 5 ns slew the unit inverter's Qe1 per cycle is 2.75 fC against Cin VDD of 4.36 fC (a factor of 1.59), and the falling output's effort charge is negative from about 0.5 ns, so h = C_L VDD / (kn Qe1) is unbounded on that edge.
      - serious
-     - The Qe1 cross-check is judged at the smallest slew (a factor of 1.07 there). The scaling is to take h from the rising output's effort charge at the smallest slew and use the per-slew, per-edge Qe1 in the energy sum only.
+     - The Qe1 cross-check is judged at the smallest slew, where it gave a factor of 1.068 (``make gates`` in ``make check`` at commit 8e4eb6df5e55, 2026-12-20). The scaling is to take h from the rising output's effort charge at the smallest slew and use the per-slew, per-edge Qe1 in the energy sum only.
      - ``quince gates`` at tt_025C_1v80; the scaling (later part).
    * - 26
      - Dropping ``decks/cap.sp`` leaves ebufn_2's Z without a capacitance measured with the driver off.
@@ -271,7 +271,7 @@ The foundation as built was run on a clean clone with an empty HOME, used as a n
      - ``make check`` writes its commit (with ``+changes`` when the tree differs), date and start time at the head of ``build/parts.tsv``, the report names that run beside every figure that came from it, and it refuses a signoff report older than the run. Figures without a run were dated or removed.
      - ``report-parts-1`` to ``report-parts-5`` and ``report-run-1`` to ``report-run-3``.
    * - 40
-     - The Qe1 cross-check was moved to the smallest slew after it missed at 5 ns (1.59 against 1.25), so the failing case was swapped for one that passes.
+     - The Qe1 cross-check was moved to the smallest slew after it missed at 5 ns (a factor of 1.585 against 1.25 in ``make check`` at commit 8e4eb6df5e55, 2026-12-20), so the failing case was swapped for one that passes.
      - minor
      - The 5 ns case is back as a test and stands on the pending list as a listed miss with its figure, beside the case at the smallest slew.
      - ``qe1-slow-1`` (a listed miss) and ``cross-1``.

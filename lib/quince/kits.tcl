@@ -107,9 +107,9 @@ proc quince::kits::section {kit process} {
     return [dict get $sections $process]
 }
 
-# The models are included file by file from the library section. ngspice
-# takes about 7 s to load sky130A's tt section through .lib and 0.35 s
-# through the same files as plain includes.
+# The models are included file by file from the library section, because
+# ngspice loads sky130A's tt section through .lib many times slower than
+# the same files as plain includes (make bench prints both).
 proc quince::kits::models {kit process {build build}} {
     set library [path $kit models]
     set section [section $kit $process]
