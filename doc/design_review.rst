@@ -231,7 +231,7 @@ The foundation as built was run on a clean clone with an empty HOME, used as a n
      - ``scale`` and ``units`` write a probe file into their output folder before the first run, and every write failure is one line naming the path.
      - ``writable-1`` (a folder that is a file, refused with no ngspice process started) and ``writable-2``.
    * - 32
-     - A stray inv_2 written by hand into ``out/tt_025C_1v80/`` went into the merged library that signoff reads.
+     - A stray inv_2 file placed in ``out/tt_025C_1v80/`` from outside the build went into the merged library that signoff reads.
      - serious
      - ``quince merge`` takes the cell list from its caller (``-cells``, which make fills from ``$(CELLS)``) and refuses any other file, a listed cell without a file, and a file whose cell differs from its name.
      - ``liberty-merge-13`` (stray file refused by name), ``liberty-merge-7``, ``liberty-merge-9`` and ``liberty-merge-14``.

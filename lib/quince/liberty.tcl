@@ -822,7 +822,7 @@ proc quince::liberty::read_note {path} {
 }
 
 # Joins the files of the listed cells in a corner folder. A file of a cell
-# that is not listed, such as one written by hand, is refused by name
+# that is not listed, such as one placed there from outside the build, is refused by name
 # rather than taken into the library.
 proc quince::liberty::merge {corner cells} {
     set corner [string trimright $corner /]
