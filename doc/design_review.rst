@@ -194,7 +194,7 @@ The reviewer could not break the model loading (17), the leakage from the leakag
 Review of the sky130A foundation
 --------------------------------
 
-The foundation as built was run on a clean clone with an empty HOME, used as a new user would use it, and read whole. The figures that signoff does not simulate again were compared with separately written ngspice decks at one point each (input capacitance, rise and fall power, leakage in both states, two delay and transition points off the grid, and Qi, Qe1, tfri and tfre1 of inv_1), and agreed within 2 %. Each row below is a case that failed. Severity is that of the fault in the foundation.
+The foundation as built was run on a clean clone with an empty HOME, used as a new user would use it, and read whole, and the figures that signoff does not simulate again were compared at one point each with separately written ngspice decks. Each row below is a case that failed in that review. Severity is that of the fault in the foundation.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,7 @@ The foundation as built was run on a clean clone with an empty HOME, used as a n
      - The references index cited two files that the project does not hold.
      - minor
      - The index names the project's own documents by title.
-     - Read once more after the change.
+     - No test; the index was corrected.
    * - 43
      - ``extract.tcl`` carried two SPICE readers of its own, the fault build and the discovery test doubled buf_8's output stage by two different rules, ``units.tcl`` and ``sweep.tcl`` each filled ``decks/arc_point.sp``, and ``sweep::refine`` was 129 lines.
      - minor
