@@ -71,8 +71,3 @@ proc quince::measure::number {value {what value}} {
     }
     return $value
 }
-
-# engineering notation for decks, never locale dependent
-proc quince::measure::spice {value} {
-    return [format %.6e $value]
-}

@@ -59,10 +59,8 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
     set from [expr {$ramp_edge eq "rise" ? 0 : $vdd}]
     set to [expr {$ramp_edge eq "rise" ? $vdd : 0}]
     set currents [quince::sweep::leak_currents $context]
-    set rising [expr {$input_edge eq "rise"}]
-    set edge_info [dict create in $in out $out input_edge $input_edge output_edge $edge \
-        initial_current [dict get $currents [quince::sweep::state $context [list $input [expr {!$rising}]]]] \
-        final_current [dict get $currents [quince::sweep::state $context [list $input $rising]]]]
+    set edge_info [dict merge [dict create in $in out $out input_edge $input_edge output_edge $edge] \
+        [quince::sweep::edge_currents $context [dict create input $input input_edge $input_edge side {}] $currents]]
 
     set load {}
     set driver {}
