@@ -29,8 +29,8 @@ namespace eval discover_test {
             [expr {[dict get $chain f] eq "" ? "" : [format %.4g [dict get $chain f]]}] [dict get $chain lengths]
     }
 
-    # hand counts of the kit netlist: 3 NMOS of 0.65 um and 3 PMOS of 1.0 um
-    # in the first stage, 8 of each in the second
+    # counts read from the kit netlist: 3 NMOS of 0.65 um and 3 PMOS of
+    # 1.0 um in the first stage, 8 of each in the second
     test discover-buf8-1 {buf_8 from the kit's SPICE} -body {
         set chain [quince::discover::chain sky130A sky130_fd_sc_hd__buf_8]
         list [dict get $chain n] [sizes $chain] [widths $chain] [within [dict get $chain f] 2.67 0.01] \
@@ -172,6 +172,157 @@ namespace eval discover_test {
         quince::discover::chain sky130A sky130_fd_sc_hd__buf_99
     } -returnCodes error -result "no subcircuit sky130_fd_sc_hd__buf_99 in $spice"
 
+    # logic
+    proc logic {cell {path ""}} {
+        variable spice
+        if {$path eq ""} {
+            set path $spice
+        }
+        quince::discover::logic sky130A $cell $path
+    }
+
+    proc arc {logic input {type combinational}} {
+        foreach arc [dict get $logic arcs] {
+            if {[dict get $arc input] eq $input && [dict get $arc timing_type] eq $type} {
+                return [list [dict get $arc sense] [lmap state [dict get $arc states] {
+                    list [dict get $state when] [dict get $state sense]
+                }]]
+            }
+        }
+        return none
+    }
+
+    test discover-logic-1 {a221oi_1's A1 arc has the three states of B1 and B2 with A2 = 1 and C1 = 0} -body {
+        set logic [logic sky130_fd_sc_hd__a221oi_1]
+        list [dict get $logic pins Y function] [arc $logic A1]
+    } -result {{(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)} {negative_unate {{A2&!B1&!B2&!C1 negative_unate} {A2&B1&!B2&!C1 negative_unate} {A2&!B1&B2&!C1 negative_unate}}}}
+    test discover-logic-2 {ebufn_2 floats at TE_B and has enable and disable arcs} -body {
+        set logic [logic sky130_fd_sc_hd__ebufn_2]
+        list [dict get $logic pins Z function] [dict get $logic pins Z three_state] [arc $logic A] \
+            [arc $logic TE_B three_state_enable] [arc $logic TE_B three_state_disable]
+    } -result {A TE_B {positive_unate {{!TE_B positive_unate}}} {negative_unate {{!A negative_unate} {A negative_unate}}} {positive_unate {{!A positive_unate} {A positive_unate}}}}
+    test discover-logic-3 {an enable that is high when driving gives the opposite senses} -body {
+        set logic [logic tristate $cases/logic.spice]
+        list [dict get $logic pins Z function] [dict get $logic pins Z three_state] \
+            [lindex [arc $logic EN three_state_enable] 0] [lindex [arc $logic EN three_state_disable] 0]
+    } -result {!A !EN positive_unate negative_unate}
+    test discover-logic-4 {pass gates from two inputs reduce to a multiplexer} -body {
+        set logic [logic tgmux $cases/logic.spice]
+        list [dict get $logic inputs] [dict get $logic pins Y function] [arc $logic S] \
+            [lsort -unique [lmap stage [dict get $logic stages] {dict get $stage method}]]
+    } -result {{A B S} {(A&!S) | (B&S)} {non_unate {{A&!B negative_unate} {!A&B positive_unate}}} series-parallel}
+    test discover-logic-5 {pass gates fed by an inverter of their own input make an XNOR} -body {
+        set logic [logic tgxnor $cases/logic.spice]
+        list [dict get $logic inputs] [dict get $logic outputs] [dict get $logic pins Y function]
+    } -result {{A B} Y {(!A&!B) | (A&B)}}
+    test discover-logic-6 {a bridge pull-down is enumerated by paths} -body {
+        set logic [logic bridge $cases/logic.spice]
+        set expected [quince::boolean::function {!((A & D) | (B & E) | (A & C & E) | (B & C & D))} {A B C D E}]
+        set found [quince::boolean::function [dict get $logic pins Y function] {A B C D E}]
+        list [quince::boolean::same $expected $found] [dict get [lindex [dict get $logic stages] 0] method]
+    } -result {1 paths}
+    test discover-logic-7 {both networks conducting fails and prints the input} -body {
+        logic fight $cases/logic.spice
+    } -returnCodes error -result {fight: pull-up and pull-down of Y both conduct at A=1, B=0}
+    test discover-logic-8 {a latch that holds its state fails} -body {
+        logic latch $cases/logic.spice
+    } -returnCodes error -result {latch: net Q does not settle at SB=1, RB=1}
+    test discover-logic-9 {a floating net that drives a gate fails} -body {
+        logic floatgate $cases/logic.spice
+    } -returnCodes error -result {floatgate: net m floats at A=0, EN=0 and drives a gate}
+    test discover-logic-10 {a port on no transistor fails} -body {
+        logic unused $cases/logic.spice
+    } -returnCodes error -result {unused: port B connects to no transistor}
+    test discover-logic-11 {the SPICE and the CDL give the same logic on every cell that discovery reads} -body {
+        set differ {}
+        set count 0
+        foreach cell [dict keys [quince::spice::read $spice sky130A]] {
+            if {[catch {logic $cell} first]} {
+                continue
+            }
+            set second [logic $cell $cdl]
+            incr count
+            foreach key {inputs outputs pins arcs} {
+                if {[dict get $first $key] ne [dict get $second $key]} {
+                    lappend differ $cell
+                    break
+                }
+            }
+        }
+        list [expr {$count > 300}] $differ
+    } -result {1 {}}
+    test discover-logic-12 {one record an arc and state for the sweeps} -body {
+        lmap record [quince::discover::timing_arcs [logic sky130_fd_sc_hd__nand2_1]] {
+            dict with record {list $input $output $sense $timing_type $when $side}
+        }
+    } -result {{A Y negative_unate combinational B {B 1}} {B Y negative_unate combinational A {A 1}}}
+
+    # the comparison with the shipped Liberty
+    proc shipped_cell {function timing {three_state ""}} {
+        dict create pins [dict create A [dict create direction input function "" three_state "" timing {}] \
+            S [dict create direction input function "" three_state "" timing {}] \
+            B [dict create direction input function "" three_state "" timing {}] \
+            Y [dict create direction output function $function three_state $three_state timing $timing]]
+    }
+
+    proc timing {related sense {when ""} {type combinational}} {
+        dict create related_pin $related timing_sense $sense timing_type $type when $when
+    }
+
+    proc compare {shipped} {
+        variable cases
+        set result [quince::discover::differences [logic tgmux $cases/logic.spice] $shipped]
+        list [dict get $result matched]/[dict get $result arcs] {*}[dict get $result differences]
+    }
+
+    variable mux_arcs [list [timing A positive_unate] [timing B positive_unate] [timing S non_unate]]
+    test discover-compare-1 {a multiplexer that matches} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} $mux_arcs]
+    } -result 3/3
+    test discover-compare-2 {a function that differs names both} -body {
+        compare [shipped_cell {(S&A)|(!S&B)} $mux_arcs]
+    } -result {3/3 {pin Y: function shipped "(S&A)|(!S&B)", discovered "(A&!S) | (B&S)"}}
+    test discover-compare-3 {a sense that differs names timing_sense and both values} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} [list [timing A negative_unate] [timing B positive_unate] [timing S non_unate]]]
+    } -result {2/3 {arc A -> Y combinational: timing_sense shipped negative_unate, discovered !B&!S positive_unate; B&!S positive_unate}}
+    test discover-compare-4 {states under a when, in both senses} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} [list [timing A positive_unate] [timing B positive_unate] \
+            [timing S positive_unate {!A&B}] [timing S negative_unate {A&!B}]]]
+    } -result 4/4
+    test discover-compare-5 {a when whose state has the other sense} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} [list [timing A positive_unate] [timing B positive_unate] \
+            [timing S negative_unate {!A&B}]]]
+    } -result {2/3 {arc S -> Y combinational when "!A&B": timing_sense shipped negative_unate, discovered !A&B positive_unate}}
+    test discover-compare-6 {a non_unate arc needs states of both senses} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} [list [timing A non_unate] [timing B positive_unate] [timing S non_unate]]]
+    } -result {2/3 {arc A -> Y combinational: timing_sense shipped non_unate, discovered positive_unate in every state}}
+    test discover-compare-7 {a positive and a negative group without when cover their own states} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} [list [timing A positive_unate] [timing B positive_unate] \
+            [timing S positive_unate] [timing S negative_unate]]]
+    } -result 4/4
+    test discover-compare-8 {one unate group without when covers every state} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} [list [timing A positive_unate] [timing B positive_unate] [timing S positive_unate]]]
+    } -result {2/3 {arc S -> Y combinational: timing_sense shipped positive_unate, discovered A&!B negative_unate}}
+    test discover-compare-9 {a shipped arc that discovery lacks, and the reverse} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} [list [timing A positive_unate] [timing B positive_unate] \
+            [timing A negative_unate {} three_state_enable]]]
+    } -result {2/3 {arc A -> Y three_state_enable: shipped negative_unate, discovered no such arc} {arc S -> Y combinational: shipped none, discovered non_unate}}
+    test discover-compare-10 {a three_state where discovery finds none} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} $mux_arcs S]
+    } -result {3/3 {pin Y: three_state shipped "S", discovered ""}}
+    test discover-compare-11 {a garbled shipped function is a difference} -body {
+        compare [shipped_cell {(!S&A)|(S&} $mux_arcs]
+    } -result {3/3 {pin Y: function "(!S&A)|(S&" cannot be read (Boolean expression "(!S&A)|(S&" ends early)}}
+    test discover-compare-12 {a when that discovery's states never meet} -body {
+        compare [shipped_cell {(!S&A)|(S&B)} [list [timing A positive_unate] [timing B positive_unate] \
+            [timing S positive_unate {A&B}]]]
+    } -result {2/3 {arc S -> Y combinational when "A&B": shipped positive_unate, discovered no sensitising state that the when allows}}
+    test discover-compare-13 {a pin that discovery finds no direction for} -body {
+        set shipped [shipped_cell {(!S&A)|(S&B)} $mux_arcs]
+        dict set shipped pins C [dict create direction input function "" three_state "" timing {}]
+        compare $shipped
+    } -result {3/3 {inputs: shipped A, B, C, S, discovered A, B, S}}
+
     # the command
     proc quince_command {args} {
         variable top
@@ -190,11 +341,45 @@ namespace eval discover_test {
         quince_command discover -kit nokit -cell sky130_fd_sc_hd__buf_8
     } -match glob -result {1 {quince: unknown kit nokit (known: *sky130A*)}}
     test discover-command-4 {quince discover says when a cell is not a chain} -body {
-        quince_command discover -kit sky130A -cell sky130_fd_sc_hd__nand2_1
+        lassign [quince_command discover -kit sky130A -cell sky130_fd_sc_hd__nand2_1] code output
+        list $code [lindex [split $output \n] end]
     } -result {0 {chain: none, sky130_fd_sc_hd__nand2_1 is not an inverter chain}}
+    test discover-command-6 {quince discover prints the function and each arc} -body {
+        lassign [quince_command discover -kit sky130A -cell sky130_fd_sc_hd__nand2_1] code output
+        list $code {*}[lrange [split $output \n] 1 3]
+    } -result {0 {pin Y: function "!A | !B"} {arc A -> Y combinational negative_unate: B} {arc B -> Y combinational negative_unate: A}}
+    test discover-command-7 {quince discover -format tcl carries arcs and pins} -body {
+        lassign [quince_command discover -kit sky130A -cell sky130_fd_sc_hd__ebufn_2 -format tcl] code output
+        list $code [dict get $output inputs] [dict get $output pins Z three_state] \
+            [lmap arc [dict get $output arcs] {dict get $arc timing_type}] [dict get $output chain]
+    } -result {0 {A TE_B} TE_B {combinational three_state_enable three_state_disable} {}}
     test discover-command-5 {an unknown format fails} -body {
         quince_command discover -kit sky130A -cell sky130_fd_sc_hd__buf_8 -format json
     } -result {1 {quince: unknown format json (known: text, tcl)}}
+
+    test discover-command-8 {quince compare prints its table and passes on a match} -body {
+        lassign [quince_command compare -kit sky130A -cells "sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__ebufn_2"] code output
+        list $code [lrange [split $output \n] 1 end]
+    } -result {0 {{cell                      function  three_state  arcs  result} {sky130_fd_sc_hd__inv_1    equal     equal        1/1   match} {sky130_fd_sc_hd__ebufn_2  equal     equal        3/3   match}}}
+    test discover-command-9 {a cell that differs fails the comparison and prints both senses} -body {
+        lassign [quince_command compare -kit sky130A -cells sky130_fd_sc_hd__inv_1 -netlist $cases/wrong.spice] code output
+        list $code [lrange [split $output \n] 2 end]
+    } -result {1 {{sky130_fd_sc_hd__inv_1  differs   equal        0/1   differs} {sky130_fd_sc_hd__inv_1: pin Y: function shipped "(!A)", discovered "A"} {sky130_fd_sc_hd__inv_1: arc A -> Y combinational: timing_sense shipped negative_unate, discovered always positive_unate} {quince: discovery differs from the shipped Liberty, or a listed miss now matches: sky130_fd_sc_hd__inv_1}}}
+    test discover-command-10 {a listed cell that differs passes as a listed miss} -body {
+        set pending [file join $scratch pending]
+        quince::write_file $pending "quince:discovery:sky130_fd_sc_hd__inv_1  drawn as a buffer\n"
+        lassign [quince_command compare -kit sky130A -cells sky130_fd_sc_hd__inv_1 -netlist $cases/wrong.spice -pending $pending] code output
+        list $code [lindex [split $output \n] 2]
+    } -result {0 {sky130_fd_sc_hd__inv_1  differs   equal        0/1   listed miss}}
+    test discover-command-11 {a listed cell that matches fails} -body {
+        set pending [file join $scratch pending]
+        quince::write_file $pending "quince:discovery:sky130_fd_sc_hd__inv_1  drawn as a buffer\n"
+        lassign [quince_command compare -kit sky130A -cells sky130_fd_sc_hd__inv_1 -pending $pending] code output
+        list $code [lindex [split $output \n] end]
+    } -result {1 {quince: discovery differs from the shipped Liberty, or a listed miss now matches: sky130_fd_sc_hd__inv_1}}
+    test discover-command-12 {a cell missing from the shipped Liberty fails with one line} -body {
+        quince_command compare -kit sky130A -cells tgmux -netlist $cases/logic.spice
+    } -match glob -result {1 {quince: no cell tgmux in library *}}
 
     file delete -force $scratch
 }

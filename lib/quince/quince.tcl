@@ -5,7 +5,7 @@ namespace eval quince {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable library [file dirname [file normalize [info script]]]
     variable sources {
-        kits.tcl spice.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
+        kits.tcl spice.tcl boolean.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
         units.tcl taper.tcl sweep.tcl scale.tcl extract.tcl gates.tcl report.tcl bench.tcl
     }
 }
@@ -62,6 +62,7 @@ proc quince::usage {} {
     return [join {
         "usage: quince COMMAND OPTIONS"
         "  discover  -kit K -cell C \[-netlist F\] \[-format text|tcl\]"
+        "  compare   -kit K -cells LIST \[-corner C\] \[-netlist F\] \[-pending FILE\]"
         "  units     -kit K -vdd LIST -temp LIST \[-process P\]"
         "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
         "  extract   -kit K -cell C"
@@ -81,7 +82,7 @@ proc quince::main {argv} {
     }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    set commands {discover units scale extract merge gates report pending bench}
+    set commands {discover compare units scale extract merge gates report pending bench}
     if {$command ni $commands} {
         puts stderr "quince: unknown command $command (known: [join $commands {, }])"
         return 1

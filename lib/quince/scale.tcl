@@ -12,21 +12,6 @@ proc quince::scale::commit {} {
     return $hash
 }
 
-# arcs of a cell from its chain structure; full discovery replaces this
-proc quince::scale::chain_arcs {chain} {
-    set input [dict get $chain input]
-    set output [dict get $chain output]
-    if {[dict get $chain n] % 2} {
-        set sense negative_unate
-        set function "!$input"
-    } else {
-        set sense positive_unate
-        set function $input
-    }
-    return [dict create function $function arcs [list [dict create input $input output $output \
-        sense $sense timing_type combinational when "" side {}]]]
-}
-
 # The chain's stages as simulation windows see them: each stage's drive in
 # unit inverters by W/L and the next stage's gate by W*L. A stage drawn
 # long is weaker and heavier than equation (5)'s size says.
@@ -140,12 +125,18 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     if {![dict size $chain]} {
         quince::fail "$cell is not an inverter chain, and only chain cells are characterised yet"
     }
-    set logic [chain_arcs $chain]
-    dict set context inputs [list [dict get $chain input]]
+    set discovered [quince::discover::logic $kit $cell [dict get $context netlist]]
+    set output [dict get $chain output]
+    if {[dict get $discovered outputs] ne [list $output] || [dict get $discovered inputs] ne [list [dict get $chain input]]} {
+        quince::fail "$cell: discovery finds inputs [dict get $discovered inputs] and outputs [dict get $discovered outputs],\
+            not the chain's [dict get $chain input] and $output"
+    }
+    set logic [dict create function [dict get $discovered pins $output function] \
+        arcs [quince::discover::timing_arcs $discovered]]
+    dict set context inputs [dict get $discovered inputs]
     set path [path $kit $chain]
 
     # rails before any run, so a cell that cannot be written costs nothing
-    set output [dict get $chain output]
     set rails [pin_rails $kit $context $output output]
     set input_rails {}
     foreach pin [dict get $context inputs] {
