@@ -14,12 +14,18 @@ PACKAGES := tcl8.6 tcllib
 
 LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 
+# the first-release cells of every kit, compared with the shipped Liberty
+DISCOVERY := sky130A:sky130_fd_sc_hd__buf_8 sky130A:sky130_fd_sc_hd__a221oi_1 \
+	sky130A:sky130_fd_sc_hd__ebufn_2 sky130A:sky130_fd_sc_hd__inv_1 sky130A:sky130_fd_sc_hd__nand2_1 \
+	ihp-sg13g2:sg13g2_buf_16 ihp-sg13g2:sg13g2_mux2_1 ihp-sg13g2:sg13g2_inv_1 ihp-sg13g2:sg13g2_nand2_1 \
+	asap7:BUFx12f_ASAP7_75t_R asap7:INVx1_ASAP7_75t_R asap7:NAND2xp33_ASAP7_75t_R
+
 # each part of a CI run prints its wall time and keeps it for the report
 part = @echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); echo "== $(1): $$seconds s, exit $$status"; \
 	mkdir -p build; printf '%s\t%s\t%s\n' "$(1)" $$seconds $$status >> build/parts.tsv; exit $$status
 
-.PHONY: setup check ci test lib demo units gates signoff pending bench report clean cells
+.PHONY: setup check ci test discovery lib demo units gates signoff pending bench report clean cells
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
@@ -35,6 +41,7 @@ check ci: setup
 	[ -z "$$(git status --porcelain --untracked-files=no 2>/dev/null)" ] || commit=$$commit+changes; \
 	printf 'run\t%s\t%s\t%s\n' $$commit $$(date -u +%Y-%m-%d) $$(date +%s) > build/parts.tsv
 	$(call part,tests,tclsh tests/all.tcl)
+	$(call part,discovery against the shipped Liberty,$(MAKE) --no-print-directory discovery)
 	$(call part,extraction and library $(CORNER),$(MAKE) --no-print-directory lib)
 	$(call part,unit benches,$(MAKE) --no-print-directory units)
 	$(call part,own gates,$(MAKE) --no-print-directory gates)
@@ -43,6 +50,9 @@ check ci: setup
 
 test:
 	tclsh tests/all.tcl
+
+discovery:
+	$(QUINCE) compare -cells "$(DISCOVERY)" -pending signoff/pending
 
 demo: setup
 	$(MAKE) --no-print-directory $(OUT)/$(CORNER)/sky130_fd_sc_hd__buf_8.lib
@@ -73,9 +83,11 @@ signoff: lib
 pending:
 	$(QUINCE) pending -file signoff/pending
 
-# model load both ways, and buf_8's sweep from an empty cache
+# discovery of the first-release cells in one process, model load both
+# ways, and buf_8's sweep from an empty cache
 bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spice
 	rm -rf build/bench
+	$(QUINCE) bench -discover "$(DISCOVERY)"
 	$(QUINCE) bench -kit $(KIT) -cell sky130_fd_sc_hd__buf_8 -jobs $(JOBS)
 
 report:

@@ -18,6 +18,19 @@ The device models of a process are the files of the kit's library section (``lib
 
 Units, thresholds, ``slew_derate_from_library``, the voltage map and each cell's index vectors are read from the kit's Liberty at the nominal corner. No table value of a shipped Liberty enters a written model.
 
+Discovery
+---------
+
+``quince discover -kit K -cell C`` reads the cell from the kit's netlist (or from ``-netlist F``) and nothing else. Resistors are shorted, instances are expanded, and power and ground are the ports that the kit table names, checked against every device's bulk. A port on no channel is an input. A port on channels and on no gate is an output when it reaches a rail through channels without passing another port, and otherwise an input that feeds pass gates. A port on both is an output only where a transistor joins it straight to a rail.
+
+Transistors are grouped into channel-connected components, cut at the rails and at the inputs. For each net of a component that drives a gate or is an output, the condition that a channel path joins it to each rail, or to an input that feeds a pass gate, is found by series and parallel reduction. A network that does not reduce, such as a bridge, is finished by enumerating its simple paths. Every input vector is then evaluated in three-valued logic until no net changes. Discovery fails, naming the net and the input vector, when both networks of a net conduct, when a net never settles (a latch that holds its state), or when a net floats and drives a gate. An output that floats for some vector gets that condition as its ``three_state``, and its function is printed from prime implicants, with the floating rows free.
+
+Each input's arcs come from the Boolean difference. A side state is one assignment of the other inputs in which the output follows the input, and it is written as a ``when`` string with its own sense. An arc is positive or negative unate where every state has the same sense, and non-unate otherwise. An input that switches the output between floating and driven gets a ``three_state_enable`` and a ``three_state_disable`` arc, one state for each level of the other inputs, with the sense of the edge that enables or disables.
+
+A cell whose components are all plain inverters in a line from one input to one output is also reported as a chain, with each stage's size in unit inverters by equation (5)'s width ratio (Wp + Wn), and by gate area W·L where a length differs from the unit inverter's.
+
+``quince compare -cells "KIT:CELL ..."`` holds discovery against the shipped Liberty at each kit's nominal corner and prints a table with a row a cell and a line for each difference. Inputs and outputs must be the same. Functions must be equal by truth table where the output is driven, and ``three_state`` conditions must be equal. Every shipped timing group must be matched by an arc of the same related pin and timing type, with its sense in each side state that its ``when`` allows. A group without ``when`` covers every state, a ``non_unate`` group is matched by states of both senses, and where a kit splits a non-unate arc into a positive and a negative group without ``when`` (sky130A's XOR and multiplexer cells), each group covers the states of its own sense. An arc that discovery finds and the Liberty lacks is a difference too. A cell that differs fails the command unless ``signoff/pending`` lists it as ``quince:discovery:CELL``, and a listed cell that matches fails it as well. ``make discovery`` runs the twelve first-release cells, and ``make check`` runs it.
+
 Engine
 ------
 

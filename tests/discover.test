@@ -360,26 +360,44 @@ namespace eval discover_test {
     test discover-command-8 {quince compare prints its table and passes on a match} -body {
         lassign [quince_command compare -kit sky130A -cells "sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__ebufn_2"] code output
         list $code [lrange [split $output \n] 1 end]
-    } -result {0 {{cell                      function  three_state  arcs  result} {sky130_fd_sc_hd__inv_1    equal     equal        1/1   match} {sky130_fd_sc_hd__ebufn_2  equal     equal        3/3   match}}}
+    } -result {0 {{kit      cell                      function  three_state  arcs  result} {sky130A  sky130_fd_sc_hd__inv_1    equal     equal        1/1   match} {sky130A  sky130_fd_sc_hd__ebufn_2  equal     equal        3/3   match}}}
     test discover-command-9 {a cell that differs fails the comparison and prints both senses} -body {
         lassign [quince_command compare -kit sky130A -cells sky130_fd_sc_hd__inv_1 -netlist $cases/wrong.spice] code output
         list $code [lrange [split $output \n] 2 end]
-    } -result {1 {{sky130_fd_sc_hd__inv_1  differs   equal        0/1   differs} {sky130_fd_sc_hd__inv_1: pin Y: function shipped "(!A)", discovered "A"} {sky130_fd_sc_hd__inv_1: arc A -> Y combinational: timing_sense shipped negative_unate, discovered always positive_unate} {quince: discovery differs from the shipped Liberty, or a listed miss now matches: sky130_fd_sc_hd__inv_1}}}
+    } -result {1 {{sky130A  sky130_fd_sc_hd__inv_1  differs   equal        0/1   differs} {sky130_fd_sc_hd__inv_1: pin Y: function shipped "(!A)", discovered "A"} {sky130_fd_sc_hd__inv_1: arc A -> Y combinational: timing_sense shipped negative_unate, discovered always positive_unate} {quince: discovery differs from the shipped Liberty, or a listed miss now matches: sky130_fd_sc_hd__inv_1}}}
     test discover-command-10 {a listed cell that differs passes as a listed miss} -body {
         set pending [file join $scratch pending]
         quince::write_file $pending "quince:discovery:sky130_fd_sc_hd__inv_1  drawn as a buffer\n"
         lassign [quince_command compare -kit sky130A -cells sky130_fd_sc_hd__inv_1 -netlist $cases/wrong.spice -pending $pending] code output
         list $code [lindex [split $output \n] 2]
-    } -result {0 {sky130_fd_sc_hd__inv_1  differs   equal        0/1   listed miss}}
+    } -result {0 {sky130A  sky130_fd_sc_hd__inv_1  differs   equal        0/1   listed miss}}
     test discover-command-11 {a listed cell that matches fails} -body {
         set pending [file join $scratch pending]
         quince::write_file $pending "quince:discovery:sky130_fd_sc_hd__inv_1  drawn as a buffer\n"
         lassign [quince_command compare -kit sky130A -cells sky130_fd_sc_hd__inv_1 -pending $pending] code output
         list $code [lindex [split $output \n] end]
     } -result {1 {quince: discovery differs from the shipped Liberty, or a listed miss now matches: sky130_fd_sc_hd__inv_1}}
+    test discover-command-13 {a cell with no kit fails with one line} -body {
+        quince_command compare -cells sky130_fd_sc_hd__inv_1
+    } -result {1 {quince: cell sky130_fd_sc_hd__inv_1 names no kit (write KIT:CELL, or give -kit)}}
+    test discover-command-14 {a netlist given for cells of two kits fails} -body {
+        quince_command compare -cells "sky130A:sky130_fd_sc_hd__inv_1 nokit:inv" -netlist $cases/wrong.spice
+    } -result {1 {quince: unknown kit nokit (known: sky130A)}}
     test discover-command-12 {a cell missing from the shipped Liberty fails with one line} -body {
         quince_command compare -kit sky130A -cells tgmux -netlist $cases/logic.spice
     } -match glob -result {1 {quince: no cell tgmux in library *}}
+
+    # the discovery bench
+    test discover-bench-1 {a second a cell is within the budget, a little more is not} -body {
+        list [quince::bench::in_budget 12.0 12] [quince::bench::in_budget 12.01 12] [quince::bench::in_budget 0.5 1]
+    } -result {1 0 1}
+    test discover-bench-2 {a garbled time or count fails} -body {
+        list [catch {quince::bench::in_budget fast 12} first] $first [catch {quince::bench::in_budget 1.0 0} second] $second
+    } -result {1 {cannot judge fast s for 12 cells} 1 {cannot judge 1.0 s for 0 cells}}
+    test discover-bench-3 {quince bench -discover times the cells in one process} -body {
+        lassign [quince_command bench -discover "sky130A:sky130_fd_sc_hd__inv_1 sky130A:sky130_fd_sc_hd__nand2_1"] code output
+        list $code [regexp {discovery of 2 cells in one process: [0-9.]+ s, [0-9.]+ s a cell} $output]
+    } -result {0 1}
 
     file delete -force $scratch
 }

@@ -12,8 +12,50 @@ proc quince::bench::load_seconds {folder name models_line} {
     return [expr {([clock milliseconds] - $started) / 1000.0}]
 }
 
+# Discovery of every named cell, netlist reads included, in this one
+# process. It fails past a second a cell on average.
+proc quince::bench::discovery {cells} {
+    if {![llength $cells]} {
+        quince::fail "no cells to discover"
+    }
+    set lines {}
+    set started [clock milliseconds]
+    foreach item $cells {
+        if {![regexp {^([^:]+):(.+)$} $item -> kit cell]} {
+            quince::fail "cell $item names no kit (write KIT:CELL)"
+        }
+        set before [clock milliseconds]
+        set path [quince::kits::path $kit spice]
+        quince::discover::logic $kit $cell $path
+        quince::discover::chain $kit $cell $path
+        lappend lines [format "discover %s %s: %.2f s" $kit $cell [expr {([clock milliseconds] - $before) / 1000.0}]]
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    lappend lines [format "discovery of %d cells in one process: %.2f s, %.2f s a cell" \
+        [llength $cells] $seconds [expr {$seconds / [llength $cells]}]]
+    if {![quince::bench::in_budget $seconds [llength $cells]]} {
+        quince::fail "[join $lines {; }], over a second a cell"
+    }
+    return [join $lines \n]
+}
+
+proc quince::bench::in_budget {seconds cells} {
+    if {![string is double -strict $seconds] || ![string is integer -strict $cells] || $cells < 1} {
+        quince::fail "cannot judge $seconds s for $cells cells"
+    }
+    return [expr {$seconds <= $cells}]
+}
+
 proc quince::command::bench {argv} {
-    set options [quince::options $argv {kit "" cell "" jobs 2 cache build/bench/cache lib build/bench} {kit cell}]
+    set options [quince::options $argv {kit "" cell "" discover "" jobs 2 cache build/bench/cache lib build/bench}]
+    if {[dict get $options discover] ne ""} {
+        return [quince::bench::discovery [dict get $options discover]]
+    }
+    foreach name {kit cell} {
+        if {[dict get $options $name] eq ""} {
+            quince::fail "option -$name is required"
+        }
+    }
     set kit [dict get $options kit]
     set cell [dict get $options cell]
     set nominal [quince::kits::get $kit nominal]

@@ -1284,28 +1284,43 @@ proc quince::discover::listed {path} {
     return $listed
 }
 
-# Discovery against the shipped Liberty, a table row a cell. A cell that
-# differs fails the command unless the pending file lists it, and a listed
-# cell that matches fails it too, so the list stays current.
+# Discovery against the shipped Liberty, a table row a cell. Cells are
+# named KIT:CELL, or plain with -kit. A cell that differs fails the command
+# unless the pending file lists it, and a listed cell that matches fails
+# it too, so the list stays current.
 proc quince::command::compare {argv} {
-    set options [quince::options $argv {kit "" cells "" corner "" netlist "" pending "" jobs 2 cache build/cache} {kit cells}]
+    set options [quince::options $argv {kit "" cells "" corner "" netlist "" pending "" jobs 2 cache build/cache} {cells}]
     dict with options {}
-    quince::kits::get $kit
-    if {$corner eq ""} {
-        set corner [quince::kits::nominal $kit]
+    set pairs {}
+    foreach item $cells {
+        if {[regexp {^([^:]+):(.+)$} $item -> named cell]} {
+            lappend pairs $named $cell
+        } elseif {$kit ne ""} {
+            lappend pairs $kit $item
+        } else {
+            quince::fail "cell $item names no kit (write KIT:CELL, or give -kit)"
+        }
     }
-    set netlist [quince::discover::netlist_option $kit $netlist]
+    set kits [lsort -unique [dict keys $pairs]]
+    foreach name $kits {
+        quince::kits::get $name
+    }
+    if {($corner ne "" || $netlist ne "") && [llength [lsort -unique [lmap {name cell} $pairs {set name}]]] > 1} {
+        quince::fail "-corner and -netlist apply to one kit, and the cells name [join $kits {, }]"
+    }
     set listed {}
     if {$pending ne ""} {
         set listed [quince::discover::listed $pending]
     }
 
-    set rows [list [list cell function three_state arcs result]]
+    set rows [list [list kit cell function three_state arcs result]]
     set notes {}
     set failed {}
-    foreach cell $cells {
-        set logic [quince::discover::logic $kit $cell $netlist]
-        set shipped [quince::discover::shipped $kit $corner $cell]
+    foreach {name cell} $pairs {
+        set where [expr {$corner eq "" ? [quince::kits::nominal $name] : $corner}]
+        set path [quince::discover::netlist_option $name $netlist]
+        set logic [quince::discover::logic $name $cell $path]
+        set shipped [quince::discover::shipped $name $where $cell]
         set result [quince::discover::differences $logic $shipped]
         set differences [dict get $result differences]
         set columns {}
@@ -1323,7 +1338,7 @@ proc quince::command::compare {argv} {
             set verdict "matches, but listed"
             lappend failed $cell
         }
-        lappend rows [list $cell {*}$columns "[dict get $result matched]/[dict get $result arcs]" $verdict]
+        lappend rows [list $name $cell {*}$columns "[dict get $result matched]/[dict get $result arcs]" $verdict]
         foreach difference $differences {
             lappend notes "$cell: $difference"
         }
@@ -1340,7 +1355,7 @@ proc quince::command::compare {argv} {
             incr index
         }
     }
-    set lines [list "discovery against the shipped Liberty of $kit at $corner"]
+    set lines [list "discovery against the shipped Liberty at [expr {$corner eq "" ? "each kit's nominal corner" : $corner}]"]
     foreach row $rows {
         set line ""
         foreach field $row width $widths {

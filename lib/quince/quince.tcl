@@ -62,7 +62,7 @@ proc quince::usage {} {
     return [join {
         "usage: quince COMMAND OPTIONS"
         "  discover  -kit K -cell C \[-netlist F\] \[-format text|tcl\]"
-        "  compare   -kit K -cells LIST \[-corner C\] \[-netlist F\] \[-pending FILE\]"
+        "  compare   -cells \"KIT:CELL ...\" \| -kit K -cells LIST \[-corner C\] \[-netlist F\] \[-pending FILE\]"
         "  units     -kit K -vdd LIST -temp LIST \[-process P\]"
         "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
         "  extract   -kit K -cell C"
@@ -70,7 +70,7 @@ proc quince::usage {} {
         "  gates     -kit K -corner CORNER -lib DIR"
         "  pending   \[-file signoff/pending\]"
         "  report    -kit K -signoff REPORT.json -parts PARTS.tsv"
-        "  bench     -kit K -cell C"
+        "  bench     -kit K -cell C | -discover \"KIT:CELL ...\""
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
     } \n]
 }
