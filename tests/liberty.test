@@ -664,6 +664,77 @@ test liberty-note-6 {an extrapolation flag other than yes or no fails} -body {
     liberty_test::note "out/c.lib: a.spice\n# digest $good_digest\n# extrapolated maybe\n"
 } -returnCodes error -result "$scratch/note.d: extrapolated must be yes or no, not maybe"
 
+# arcs as written
+
+proc liberty_test::arcs {tree cell pin} {
+    lmap arc [dict get [quince::liberty::cell_logic $tree $cell] $pin timing] {
+        list [dict get $arc related_pin] [dict get $arc timing_sense] [dict get $arc timing_type] [dict get $arc when]
+    }
+}
+
+test liberty-logic-1 {pins of a mux with when arcs, and a table that is not read} -body {
+    set tree [quince::liberty::read [file join $cases arcs.lib]]
+    set pins [quince::liberty::cell_logic $tree made_up_mux2]
+    list [dict keys $pins] [lmap pin [dict keys $pins] {dict get $pins $pin direction}] \
+        [dict get $pins X function] [dict get $pins X three_state] [liberty_test::arcs $tree made_up_mux2 X] \
+        [dict get $pins S timing]
+} -result {{A0 A1 S X} {input input input output} {(A0&!S) | (A1&S)} {} {{A0 positive_unate combinational {}} {A1 positive_unate combinational {}} {S negative_unate combinational A0&!A1} {S positive_unate combinational !A0&A1}} {}}
+
+test liberty-logic-2 {non_unate arcs, one without a timing_type, and a group of two pins} -body {
+    set tree [quince::liberty::read [file join $cases arcs.lib]]
+    set pins [quince::liberty::cell_logic $tree made_up_xor2]
+    list [dict keys $pins] [dict get $pins B direction] [dict get $pins Y function] [liberty_test::arcs $tree made_up_xor2 Y]
+} -result {{A B Y} input A^B {{A non_unate combinational {}} {B non_unate combinational {}}}}
+
+test liberty-logic-3 {a three_state pin with its enable and disable arcs} -body {
+    set tree [quince::liberty::read [file join $cases arcs.lib]]
+    set pins [quince::liberty::cell_logic $tree made_up_ebufn]
+    list [dict get $pins Z function] [dict get $pins Z three_state] [liberty_test::arcs $tree made_up_ebufn Z]
+} -result {(A) (TE_B) {{A positive_unate combinational {}} {TE_B negative_unate three_state_enable A} {TE_B positive_unate three_state_disable {}}}}
+
+test liberty-logic-4 {the same arcs from a gzipped copy} -body {
+    set path [file join $scratch arcs.lib.gz]
+    set channel [open $path wb]
+    puts -nonewline $channel [zlib gzip [quince::read_file [file join $cases arcs.lib]]]
+    close $channel
+    set plain [quince::liberty::read [file join $cases arcs.lib]]
+    set packed [quince::liberty::read $path]
+    list [liberty_test::arcs $packed made_up_ebufn Z] \
+        [expr {[quince::liberty::cell_logic $packed made_up_mux2] eq [quince::liberty::cell_logic $plain made_up_mux2]}]
+} -result {{{A positive_unate combinational {}} {TE_B negative_unate three_state_enable A} {TE_B positive_unate three_state_disable {}}} 1}
+
+test liberty-logic-5 {a cut gzipped copy fails} -body {
+    set path [file join $scratch cut.lib.gz]
+    set data [zlib gzip [quince::read_file [file join $cases arcs.lib]]]
+    set channel [open $path wb]
+    puts -nonewline $channel [string range $data 0 [expr {[string length $data] / 2}]]
+    close $channel
+    quince::liberty::cell_logic [quince::liberty::read $path] made_up_mux2
+} -returnCodes error -match glob -result "$scratch/cut.lib.gz: not a readable gzip file*"
+
+test liberty-logic-6 {a garbled file fails with its line} -body {
+    quince::liberty::cell_logic [quince::liberty::read [file join $cases garbled.lib]] made_up_inv
+} -returnCodes error -result "$cases/garbled.lib:7: attribute direction is not ended by ;"
+
+test liberty-logic-7 {a cell that the file lacks fails} -body {
+    quince::liberty::cell_logic [quince::liberty::read [file join $cases arcs.lib]] made_up_nand2
+} -returnCodes error -result {no cell made_up_nand2 in library arcs}
+
+foreach {number cell message} {
+    8 made_up_no_direction {cell made_up_no_direction pin A has no direction}
+    9 made_up_sideways {cell made_up_sideways pin A has direction "sideways", not input, output, inout or internal}
+    10 made_up_no_related {cell made_up_no_related pin Y has a timing group without related_pin}
+    11 made_up_bad_sense {cell made_up_bad_sense pin Y has timing_sense "negative" from A}
+    12 made_up_empty_type {cell made_up_empty_type pin Y has an empty timing_type from A}
+    13 made_up_twice {cell made_up_twice has pin A twice}
+    14 made_up_bus {cell made_up_bus has bus groups, which the arc reader does not read}
+    15 made_up_no_pins {cell made_up_no_pins has no pins}
+} {
+    test liberty-logic-$number "$cell fails" -body {
+        quince::liberty::cell_logic [quince::liberty::read [file join $cases arcs.lib]] $cell
+    } -returnCodes error -result $message
+}
+
 # LEF
 
 test liberty-lef-1 {buf_8 and inv_1 areas from the kit's LEF} -body {

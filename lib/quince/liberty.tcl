@@ -228,6 +228,65 @@ proc quince::liberty::cell {tree name} {
     quince::fail "no cell $name in library [lindex [dict get $tree names] 0]"
 }
 
+# Pins of a cell with their logic as written: direction, function and
+# three_state, and for every timing group its related_pin, timing_sense,
+# timing_type and when. No table is read. A timing group without a
+# timing_type is combinational, as Liberty defines it.
+proc quince::liberty::cell_logic {tree name} {
+    set cell [cell $tree $name]
+    foreach type {bus bundle} {
+        if {[llength [groups $cell $type]]} {
+            quince::fail "cell $name has $type groups, which the arc reader does not read"
+        }
+    }
+    set pins {}
+    foreach group [groups $cell pin] {
+        set names [dict get $group names]
+        if {![llength $names]} {
+            quince::fail "cell $name has a pin group without a name"
+        }
+        set label "cell $name pin [join $names {, }]"
+        if {![dict exists $group attributes direction]} {
+            quince::fail "$label has no direction"
+        }
+        set direction [attribute $group direction]
+        if {$direction ni {input output inout internal}} {
+            quince::fail "$label has direction \"$direction\", not input, output, inout or internal"
+        }
+        set arcs {}
+        foreach timing [groups $group timing] {
+            lappend arcs [timing_arc $label $timing]
+        }
+        foreach pin $names {
+            if {[dict exists $pins $pin]} {
+                quince::fail "cell $name has pin $pin twice"
+            }
+            dict set pins $pin [dict create direction $direction \
+                function [attribute $group function] three_state [attribute $group three_state] timing $arcs]
+        }
+    }
+    if {![dict size $pins]} {
+        quince::fail "cell $name has no pins"
+    }
+    return $pins
+}
+
+proc quince::liberty::timing_arc {label timing} {
+    set related [string trim [attribute $timing related_pin]]
+    if {$related eq ""} {
+        quince::fail "$label has a timing group without related_pin"
+    }
+    set sense [attribute $timing timing_sense]
+    if {$sense ni {"" positive_unate negative_unate non_unate}} {
+        quince::fail "$label has timing_sense \"$sense\" from $related"
+    }
+    if {[dict exists $timing attributes timing_type] && [attribute $timing timing_type] eq ""} {
+        quince::fail "$label has an empty timing_type from $related"
+    }
+    return [dict create related_pin $related timing_sense $sense \
+        timing_type [attribute $timing timing_type combinational] when [attribute $timing when]]
+}
+
 proc quince::liberty::numbers {text {what numbers}} {
     set result {}
     foreach word [split $text ,] {
