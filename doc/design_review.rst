@@ -49,7 +49,7 @@ First architecture
      - sg13g2_buf_16 sized with W multiplied by ng: k = 36 and 256 and f = 7.11, against 6, 16 and 2.67.
      - serious
      - W times m on every kit, nfin times m on asap7.
-     - ``tests/discover.test`` on buf_8 from the kit's SPICE and CDL; sg13g2_buf_16 and BUFx12f come with their kits (later part).
+     - ``tests/discover.test`` on buf_8 from the kit's SPICE and CDL, and ``kits-chain-1`` to ``kits-chain-7`` in ``tests/kits.test``: sg13g2_buf_16 gives k = 6 and 16 and f = 2.67 from its SPICE and CDL, and BUFx12f_ASAP7_75t_R gives k = 4 and 12 from 12 and 36 fins against INVx1's 3, with the same stages from the CDL and the .sp.
    * - 8
      - A scaled corner whose chain cells all miss is left out, signoff then has nothing to judge and passes, and the own gates were not in the verdict.
      - serious

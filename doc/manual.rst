@@ -6,13 +6,17 @@ Quince writes Liberty for standard cells from their transistor netlists and its 
 Kits
 ----
 
-``lib/quince/kits.tcl`` holds the kit table, and no other file names a kit path. Paths are built from ``$PDK_ROOT``.
+``lib/quince/kits.tcl`` holds the kit table, and no other file names a kit path. Paths are built from ``$PDK_ROOT``, and the flow's ASAP7 Liberty and LEF from ``$FLOW_HOME``.
 
-========== ============================== ==================== ==============================
-kit        netlist characterised          unit inverter        nominal corner
-========== ============================== ==================== ==============================
-sky130A    Magic extraction, C only       sky130_fd_sc_hd__inv_1  tt, 1.80 V, 25 C
-========== ============================== ==================== ==============================
+=========== ======================================= ======================== ======================= =========================
+kit         netlist characterised                   unit inverter            nominal corner          corner name pattern
+=========== ======================================= ======================== ======================= =========================
+sky130A     Magic extraction, C only                sky130_fd_sc_hd__inv_1   tt, 1.80 V, 25 C        tt_n10C_1v75
+ihp-sg13g2  the kit's sg13g2_stdcell.spice          sg13g2_inv_1             typ, 1.20 V, 25 C       typ_1p11V_100C
+asap7       the kit's asap7sc7p5t_28_R.sp           INVx1_ASAP7_75t_R        tt, 0.70 V, 25 C        tt_0p63V_110C
+=========== ======================================= ======================== ======================= =========================
+
+Only sky130A is simulated so far. ihp-sg13g2 and asap7 are read for discovery, and a command that would simulate them fails in one line naming the kit key it lacks. Widths are W times m on every kit (W is the total over the fingers, and ``ng`` or ``nf`` divides it), and fins (``nfin``) times m on asap7. ``quince::kits::prepare`` writes an asap7 cell for ngspice under ``build/kits/asap7/``, with every M card turned into an N card and its W dropped, because BSIM-CMG takes nfin. ASAP7 ships each corner in several gzipped Liberty files, which are read through Tcl's zlib, and a cell is looked up in the file that holds it.
 
 The device models of a process are the files of the kit's library section (``libs.tech/combined/sky130.lib.spice``, section ``tt``), included one by one from ``build/kits/KIT/models-PROCESS.spice``, because ngspice loads the section through ``.lib`` many times slower than through the same files as plain includes. ``make bench`` prints both load times.
 

@@ -251,11 +251,67 @@ namespace eval discover_test {
         }
         list [expr {$count > 300}] $differ
     } -result {1 {}}
+    test discover-logic-13 {the keep-alive supply KAPWR is a power port, not an input} -body {
+        set logic [logic sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
+        list [dict get $logic inputs] [dict get $logic pins Y function]
+    } -result {A !A}
+    test discover-logic-14 {sg13g2_mux2_1's S arc has two states of opposite sense} -body {
+        set logic [quince::discover::logic ihp-sg13g2 sg13g2_mux2_1 [quince::kits::path ihp-sg13g2 spice]]
+        list [dict get $logic inputs] [dict get $logic pins X function] [arc $logic S]
+    } -result {{A0 A1 S} {(A0&!S) | (A1&S)} {non_unate {{A0&!A1 negative_unate} {!A0&A1 positive_unate}}}}
+    test discover-logic-15 {the CDL and the .sp of BUFx12f give the same arcs and chain} -body {
+        set results {}
+        foreach key {cdl spice} {
+            set path [quince::kits::path asap7 $key]
+            set logic [quince::discover::logic asap7 BUFx12f_ASAP7_75t_R $path]
+            set chain [quince::discover::chain asap7 BUFx12f_ASAP7_75t_R $path]
+            lappend results [list [dict get $logic inputs] [dict get $logic outputs] [dict get $logic pins] \
+                [dict get $logic arcs] [sizes $chain] [dict get $chain f]]
+        }
+        list [expr {[lindex $results 0] eq [lindex $results 1]}] [lindex $results 0 3] [lindex $results 0 4]
+    } -result {1 {{input A output Y timing_type combinational sense positive_unate states {{side {} when {} sense positive_unate}}}} {4 12}}
     test discover-logic-12 {one record an arc and state for the sweeps} -body {
         lmap record [quince::discover::timing_arcs [logic sky130_fd_sc_hd__nand2_1]] {
             dict with record {list $input $output $sense $timing_type $when $side}
         }
     } -result {{A Y negative_unate combinational B {B 1}} {B Y negative_unate combinational A {A 1}}}
+
+    # Every cell of a kit's nominal Liberty that discovery reads, against
+    # that Liberty. Sequential, tie, fill and decap cells fail discovery and
+    # are counted apart. ASAP7's full and half adders carry arcs from their
+    # output CON to SN, which no input-to-output discovery gives.
+    proc library {kit key} {
+        set path [quince::kits::path $kit $key]
+        set corner [quince::kits::nominal $kit]
+        set matched 0
+        set unread 0
+        set differ {}
+        foreach file [quince::kits::liberty_files $kit $corner] {
+            foreach cell [quince::liberty::cell_names [quince::liberty::read $file]] {
+                if {[catch {quince::discover::logic $kit $cell $path} logic]} {
+                    incr unread
+                    continue
+                }
+                set shipped [dict create pins [quince::liberty::cell_logic [quince::liberty::read $file] $cell]]
+                if {[llength [dict get [quince::discover::differences $logic $shipped] differences]]} {
+                    lappend differ $cell
+                } else {
+                    incr matched
+                }
+            }
+        }
+        list $matched [lsort $differ] $unread
+    }
+
+    test discover-library-1 {every sky130A cell that discovery reads matches the shipped Liberty} -body {
+        library sky130A spice
+    } -result {337 {} 91}
+    test discover-library-2 {every ihp-sg13g2 cell that discovery reads matches the shipped Liberty} -body {
+        library ihp-sg13g2 spice
+    } -result {58 {} 26}
+    test discover-library-3 {every asap7 cell but the two adders matches the shipped Liberty} -body {
+        library asap7 spice
+    } -result {149 {FAx1_ASAP7_75t_R HAxp5_ASAP7_75t_R} 18}
 
     # the comparison with the shipped Liberty
     proc shipped_cell {function timing {three_state ""}} {
@@ -381,11 +437,14 @@ namespace eval discover_test {
         quince_command compare -cells sky130_fd_sc_hd__inv_1
     } -result {1 {quince: cell sky130_fd_sc_hd__inv_1 names no kit (write KIT:CELL, or give -kit)}}
     test discover-command-14 {a netlist given for cells of two kits fails} -body {
-        quince_command compare -cells "sky130A:sky130_fd_sc_hd__inv_1 nokit:inv" -netlist $cases/wrong.spice
-    } -result {1 {quince: unknown kit nokit (known: sky130A)}}
+        quince_command compare -cells "sky130A:sky130_fd_sc_hd__inv_1 ihp-sg13g2:sg13g2_inv_1" -netlist $cases/wrong.spice
+    } -result {1 {quince: -corner and -netlist apply to one kit, and the cells name ihp-sg13g2, sky130A}}
+    test discover-command-15 {an unknown kit among the cells fails} -body {
+        quince_command compare -cells "sky130A:sky130_fd_sc_hd__inv_1 nokit:inv"
+    } -result {1 {quince: unknown kit nokit (known: sky130A, ihp-sg13g2, asap7)}}
     test discover-command-12 {a cell missing from the shipped Liberty fails with one line} -body {
         quince_command compare -kit sky130A -cells tgmux -netlist $cases/logic.spice
-    } -match glob -result {1 {quince: no cell tgmux in library *}}
+    } -result {1 {quince: no shipped Liberty of kit sky130A holds tgmux at tt_025C_1v80}}
 
     # the discovery bench
     test discover-bench-1 {a second a cell is within the budget, a little more is not} -body {

@@ -68,7 +68,7 @@ namespace eval kits_test {
         lmap kit [quince::kits::names] {
             lmap key {signoff library unit nand2 chains power ground width scale} {quince::kits::get $kit $key}
         }
-    } -result {{sky130hd sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_8 {VPWR VPB} {VGND VNB} w 1e-6} {ihp-sg13g2 sg13g2_stdcell sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_16 VDD VSS w 1} {asap7 asap7sc7p5t INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R BUFx12f_ASAP7_75t_R VDD VSS nfin 1}}
+    } -result {{sky130hd sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_8 {VPWR VPB KAPWR} {VGND VNB} w 1e-6} {ihp-sg13g2 sg13g2_stdcell sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_16 VDD VSS w 1} {asap7 asap7sc7p5t INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R BUFx12f_ASAP7_75t_R VDD VSS nfin 1}}
     test kits-name-4 {every kit file of the table is on this machine} -body {
         set missing {}
         foreach kit [quince::kits::names] {

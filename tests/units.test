@@ -56,7 +56,7 @@ test units-slews-1 {the kit's slew grid joins the unit inverter's and buf_8's in
 
 test units-kit-1 {an unknown kit fails listing the known ones} -body {
     quince::units::slews nokit
-} -returnCodes error -result "unknown kit nokit (known: sky130A)"
+} -returnCodes error -result "unknown kit nokit (known: sky130A, ihp-sg13g2, asap7)"
 
 test unit-scale-1 {Liberty units read as SI factors} -body {
     lmap text {1ns 1ps pf ff 1nW 1mA 1kohm 1V} {format %.0e [quince::sweep::unit_scale $text unit]}

@@ -465,21 +465,23 @@ proc quince::discover::report {kit cell chain} {
 # logic
 
 # Port directions from the netlist. A port on no channel is an input. A
-# port on channels and on no gate is an output when it reaches a rail
-# without passing another port, else an input into pass gates. A port on
-# both is an output only where a transistor joins it straight to a rail,
-# because an input can reach a rail through a pass gate and the inverter
-# that it drives itself.
+# port on channels is an output when it reaches a rail through channels
+# without passing another port or a transistor that it gates itself, and
+# otherwise an input into pass gates. The second rule keeps an input whose
+# pass gate leads back to the inverter that it drives from counting as
+# driven, and still finds an output that also feeds gates (a mirror
+# adder's carry).
 proc quince::discover::directions {circuit} {
     set devices [dict get $circuit devices]
     set rails [concat [dict get $circuit power] [dict get $circuit ground]]
     set ports [dict get $circuit ports]
-    set neighbours {}
+    set channels {}
     set gates {}
     foreach device $devices {
-        dict lappend neighbours [dict get $device s] [dict get $device d]
-        dict lappend neighbours [dict get $device d] [dict get $device s]
-        dict set gates [dict get $device g] 1
+        set gate [dict get $device g]
+        dict lappend channels [dict get $device s] [list [dict get $device d] $gate]
+        dict lappend channels [dict get $device d] [list [dict get $device s] $gate]
+        dict set gates $gate 1
     }
     set inputs {}
     set outputs {}
@@ -487,21 +489,11 @@ proc quince::discover::directions {circuit} {
         if {$port in $rails} {
             continue
         }
-        if {![dict exists $neighbours $port]} {
+        if {![dict exists $channels $port]} {
             if {![dict exists $gates $port]} {
                 quince::fail "[dict get $circuit name]: port $port connects to no transistor"
             }
             lappend inputs $port
-            continue
-        }
-        if {[dict exists $gates $port]} {
-            set direct 0
-            foreach next [dict get $neighbours $port] {
-                if {$next in $rails} {
-                    set direct 1
-                }
-            }
-            lappend [expr {$direct ? "outputs" : "inputs"}] $port
             continue
         }
         set seen [dict create $port 1]
@@ -509,10 +501,14 @@ proc quince::discover::directions {circuit} {
         set driven 0
         while {[llength $queue] && !$driven} {
             set queue [lassign $queue net]
-            if {![dict exists $neighbours $net]} {
+            if {![dict exists $channels $net]} {
                 continue
             }
-            foreach next [dict get $neighbours $net] {
+            foreach channel [dict get $channels $net] {
+                lassign $channel next gate
+                if {$gate eq $port} {
+                    continue
+                }
                 if {$next in $rails} {
                     set driven 1
                     break
@@ -524,11 +520,7 @@ proc quince::discover::directions {circuit} {
                 lappend queue $next
             }
         }
-        if {$driven} {
-            lappend outputs $port
-        } else {
-            lappend inputs $port
-        }
+        lappend [expr {$driven ? "outputs" : "inputs"}] $port
     }
     if {![llength $outputs]} {
         quince::fail "[dict get $circuit name]: no port is driven from a rail"
@@ -1070,6 +1062,20 @@ proc quince::discover::logic_report {logic} {
 
 # comparison with the shipped Liberty
 
+# A three-state timing type that names its output edge covers the states
+# whose driven level is that edge's: an enable rises from Z to 1, and a
+# disable rises from 0 to Z.
+proc quince::discover::base_type {type} {
+    switch -- $type {
+        three_state_enable_rise {return {three_state_enable 1}}
+        three_state_enable_fall {return {three_state_enable 0}}
+        three_state_disable_rise {return {three_state_disable 0}}
+        three_state_disable_fall {return {three_state_disable 1}}
+        combinational_rise - combinational_fall {return {combinational ""}}
+        default {return [list $type ""]}
+    }
+}
+
 # Differences between discovery and a shipped cell's pins, functions,
 # three_state conditions and arcs. A shipped arc covers the sensitising
 # states that its when allows, all of them when it has none, and a
@@ -1150,10 +1156,11 @@ proc quince::discover::differences {logic shipped} {
             set sense [dict get $timing timing_sense]
             set when [dict get $timing when]
             set label "arc $related -> $output $type[expr {$when eq "" ? "" : " when \"$when\""}]"
+            lassign [base_type $type] base level
             set arc ""
             foreach candidate [dict get $logic arcs] {
                 if {[dict get $candidate input] eq $related && [dict get $candidate output] eq $output
-                        && [dict get $candidate timing_type] eq $type} {
+                        && [dict get $candidate timing_type] eq $base} {
                     set arc $candidate
                 }
             }
@@ -1174,6 +1181,9 @@ proc quince::discover::differences {logic shipped} {
             set covered {}
             foreach state [dict get $arc states] {
                 if {$paired && [dict get $state sense] ne $sense} {
+                    continue
+                }
+                if {$level ne "" && [dict get $state level] != $level} {
                     continue
                 }
                 if {$condition eq "" || [quince::boolean::value $condition [dict get $state side]]} {
@@ -1211,7 +1221,8 @@ proc quince::discover::differences {logic shipped} {
             }
             set any 0
             foreach timing [dict get $entry timing] {
-                if {[dict get $timing related_pin] eq [dict get $arc input] && [dict get $timing timing_type] eq [dict get $arc timing_type]} {
+                if {[dict get $timing related_pin] eq [dict get $arc input]
+                        && [lindex [base_type [dict get $timing timing_type]] 0] eq [dict get $arc timing_type]} {
                     set any 1
                 }
             }
@@ -1225,22 +1236,8 @@ proc quince::discover::differences {logic shipped} {
 
 # a shipped cell's pins and arcs, as the comparison takes them
 proc quince::discover::shipped {kit corner cell} {
-    set tree [quince::liberty::read [quince::kits::liberty $kit $corner]]
-    set group [quince::liberty::cell $tree $cell]
-    set pins {}
-    foreach pin [quince::liberty::groups $group pin] {
-        set timing {}
-        foreach arc [quince::liberty::groups $pin timing] {
-            lappend timing [dict create related_pin [quince::liberty::attribute $arc related_pin] \
-                timing_sense [quince::liberty::attribute $arc timing_sense] \
-                timing_type [quince::liberty::attribute $arc timing_type combinational] \
-                when [quince::liberty::attribute $arc when]]
-        }
-        dict set pins [lindex [dict get $pin names] 0] [dict create direction [quince::liberty::attribute $pin direction] \
-            function [quince::liberty::attribute $pin function] three_state [quince::liberty::attribute $pin three_state] \
-            timing $timing]
-    }
-    return [dict create pins $pins]
+    set tree [quince::liberty::read [quince::kits::cell_liberty $kit $corner $cell]]
+    return [dict create pins [quince::liberty::cell_logic $tree $cell]]
 }
 
 proc quince::discover::netlist_option {kit netlist} {

@@ -18,7 +18,7 @@ namespace eval quince::kits {
             sections {tt tt ss ss ff ff}
             magicrc sky130A/libs.tech/magic/sky130A.magicrc
             netlist extracted
-            power {VPWR VPB}
+            power {VPWR VPB KAPWR}
             ground {VGND VNB}
             unit sky130_fd_sc_hd__inv_1
             nand2 sky130_fd_sc_hd__nand2_1

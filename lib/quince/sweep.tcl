@@ -87,14 +87,11 @@ proc quince::sweep::context {kit cell process vdd temp {netlist ""} {build build
         quince::fail "$cell has no power or ground port of kit $kit in [dict get $subckt ports]"
     }
 
-    return [dict create kit $kit cell $cell process $process vdd [number $vdd] temp [number $temp] \
+    return [dict merge [dict create kit $kit cell $cell process $process vdd [number $vdd] temp [number $temp] \
         netlist $netlist models [quince::kits::models $kit $process $build] \
         ports [dict get $subckt ports] pins $pins power $power ground $ground \
         header $header time_scale $time_scale cap_scale $cap_scale leak_scale $leak_scale \
-        window_ohm [dict get $kitinfo window_ohm] step_ohm [dict get $kitinfo step_ohm] \
-        unit_gate [dict get $kitinfo unit_gate] \
-        settle_floor [dict get $kitinfo settle_floor] \
-        options [quince::sweep::options]]
+        options [quince::sweep::options]] [quince::kits::simulation $kit]]
 }
 
 # simulator options, the same as signoff's [spice] options in signoff/*.toml
