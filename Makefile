@@ -14,6 +14,10 @@ PACKAGES := tcl8.6 tcllib
 
 LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 
+# chain cells scaled from the anchor corner by the tapered-buffer model
+SCALED_CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1
+SCALED_CORNERS := tt_100C_1v65 tt_n10C_1v75
+
 # the first-release cells of every kit, compared with the shipped Liberty
 DISCOVERY := sky130A:sky130_fd_sc_hd__buf_8 sky130A:sky130_fd_sc_hd__a221oi_1 \
 	sky130A:sky130_fd_sc_hd__ebufn_2 sky130A:sky130_fd_sc_hd__inv_1 sky130A:sky130_fd_sc_hd__nand2_1 \
@@ -25,7 +29,7 @@ part = @echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); echo "== $(1): $$seconds s, exit $$status"; \
 	mkdir -p build; printf '%s\t%s\t%s\n' "$(1)" $$seconds $$status >> build/parts.tsv; exit $$status
 
-.PHONY: setup check ci test discovery lib demo units gates signoff pending bench report clean cells
+.PHONY: setup check ci test discovery lib scaled demo units gates signoff pending bench report clean cells
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
@@ -43,6 +47,7 @@ check ci: setup
 	$(call part,tests,tclsh tests/all.tcl)
 	$(call part,discovery against the shipped Liberty,$(MAKE) --no-print-directory discovery)
 	$(call part,extraction and library $(CORNER),$(MAKE) --no-print-directory lib)
+	$(call part,scaled corners $(SCALED_CORNERS),$(MAKE) --no-print-directory scaled)
 	$(call part,unit benches,$(MAKE) --no-print-directory units)
 	$(call part,own gates,$(MAKE) --no-print-directory gates)
 	$(call part,signoff,$(MAKE) --no-print-directory signoff)
@@ -55,7 +60,7 @@ discovery:
 	$(QUINCE) compare -cells "$(DISCOVERY)" -pending signoff/pending
 
 demo: setup
-	$(MAKE) --no-print-directory $(OUT)/$(CORNER)/sky130_fd_sc_hd__buf_8.lib
+	$(MAKE) --no-print-directory $(OUT)/tt_100C_1v65/sky130_fd_sc_hd__buf_8.lib
 
 build/extracted/%.spice: magic/extract.tcl lib/quince/extract.tcl
 	$(QUINCE) extract -kit $(KIT) -cell $*
@@ -66,18 +71,35 @@ $(OUT)/$(CORNER)/%.lib: build/extracted/%.spice build/extracted/$(UNIT).spice
 $(OUT)/$(CORNER).lib: $(LIBS)
 	$(QUINCE) merge $(OUT)/$(CORNER) -cells "$(CELLS)"
 
--include $(wildcard $(OUT)/$(CORNER)/*.d)
+# a scaled corner: its name, supply and temperature
+define scaled_corner
+$(OUT)/$(1)/%.lib: build/extracted/%.spice build/extracted/$(UNIT).spice
+	$(QUINCE) scale -kit $(KIT) -cell $$* -vdd $(2) -temp $(3) -lib $(OUT) -jobs $(JOBS)
+
+$(OUT)/$(1).lib: $(SCALED_CELLS:%=$(OUT)/$(1)/%.lib)
+	$(QUINCE) merge $(OUT)/$(1) -cells "$(SCALED_CELLS)"
+endef
+$(eval $(call scaled_corner,tt_100C_1v65,1.65,100))
+$(eval $(call scaled_corner,tt_n10C_1v75,1.75,-10))
+
+-include $(wildcard $(OUT)/*/*.d)
 
 lib: $(OUT)/$(CORNER).lib
+
+scaled: $(SCALED_CORNERS:%=$(OUT)/%.lib)
 
 units: build/extracted/$(UNIT).spice
 	$(QUINCE) units -kit $(KIT) -vdd $(VDD) -temp $(TEMP) -jobs $(JOBS)
 
-gates: lib
+gates: lib scaled
 	$(QUINCE) gates -kit $(KIT) -corner $(CORNER) -lib $(OUT) -jobs $(JOBS)
+	for corner in $(SCALED_CORNERS); do \
+	  $(QUINCE) gates -kit $(KIT) -corner $$corner -lib $(OUT) -jobs $(JOBS) || exit 1; \
+	done
 
-signoff: lib
+signoff: lib scaled
 	signoff run signoff/sky130.toml
+	signoff run signoff/sky130-scaled.toml
 
 # an accuracy gate never stands on the list
 pending:

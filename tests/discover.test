@@ -114,6 +114,18 @@ namespace eval discover_test {
     } -result {{2 {1 2} 2 2 unequal} {sky130_fd_sc_hd__inv_1/MN sky130_fd_sc_hd__inv_1/MP}}
 
     # chain shapes
+    test discover-skew-1 {a stage with another P/N ratio is reported as skewed, with sizes by output edge} -body {
+        set chain [quince::discover::chain sky130A skewed $cases/chains.spice]
+        list [dict get $chain skewed] [lmap stage [dict get $chain stages] {format %.6g [dict get $stage k_rise]}] \
+            [lmap stage [dict get $chain stages] {format %.6g [dict get $stage k_fall]}] \
+            [lindex [split [quince::discover::report sky130A skewed $chain] \n] end-1]
+    } -result {2 {1 6} {1 2} {skewed against sky130_fd_sc_hd__inv_1 at stage 2: k by output edge, rise 1 6, fall 1 2}}
+    test discover-skew-2 {the first-release chains are not skewed} -body {
+        lmap {kit cell} {sky130A sky130_fd_sc_hd__buf_8 sky130A sky130_fd_sc_hd__inv_1 ihp-sg13g2 sg13g2_buf_16
+                ihp-sg13g2 sg13g2_inv_1 asap7 BUFx12f_ASAP7_75t_R asap7 INVx1_ASAP7_75t_R} {
+            dict get [quince::discover::chain $kit $cell] skewed
+        }
+    } -result {{} {} {} {} {} {}}
     test discover-shape-1 {three stages tapering up} -body {
         summary [quince::discover::chain sky130A up3 $cases/chains.spice]
     } -result {3 {1 4 16} {4 4} 4 equal}

@@ -97,6 +97,36 @@ test refine-6 {an axis stops at eight added points and the miss stays visible} -
     list [dict get $result added] [expr {[dict get $result worst excess] > 1}]
 } -result {{slew 8 load 0} 1}
 
+# two figures whose worst midpoints lie in different intervals, in both orders
+namespace eval sweep_test {
+    proc evaluate_two {first second points} {
+        set values {}
+        foreach point $points {
+            lassign $point s c
+            dict set values $point [dict create delay [expr $first] transition [expr $second]]
+        }
+        return $values
+    }
+}
+
+test refine-8 {each figure keeps its own worst midpoint} -body {
+    set result [quince::sweep::refine {0 1 2} {0 1} \
+        [list sweep_test::evaluate_two {1 + 0.02 * $s * (2 - $s)} {1 + 0.02 * $c * (1 - $c)}] {delay transition} 1e-9]
+    lmap quantity {delay transition} {
+        set worst [dict get $result worst_by $quantity]
+        list $quantity [dict get $worst slew] [dict get $worst load]
+    }
+} -result {{delay 0.5 0} {transition 0 0.5}}
+
+test refine-9 {the same with the figures swapped} -body {
+    set result [quince::sweep::refine {0 1 2} {0 1} \
+        [list sweep_test::evaluate_two {1 + 0.02 * $c * (1 - $c)} {1 + 0.02 * $s * (2 - $s)}] {delay transition} 1e-9]
+    lmap quantity {delay transition} {
+        set worst [dict get $result worst_by $quantity]
+        list $quantity [dict get $worst slew] [dict get $worst load]
+    }
+} -result {{delay 0 0.5} {transition 0.5 0}}
+
 test refine-7 {a point that the evaluation leaves out fails} -body {
     quince::sweep::refine {0 1} {0 1} {apply {{points} {return {}}}} delay 1e-9
 } -returnCodes error -match glob -result "refinement got no value at *"

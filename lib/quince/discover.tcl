@@ -384,14 +384,26 @@ proc quince::discover::chain {kit cell {path ""}} {
     set unequal [lsort -dictionary $unequal]
     set measure [expr {[llength $unequal] ? "area" : "width"}]
 
+    # A stage whose P/N ratio differs from the unit's is skewed: its rising
+    # output is sized by the PMOS against the unit's, its falling output by
+    # the NMOS.
     set base [size [lindex [dict get $unit stages] 0]]
+    lassign [dict get {width {wp wn} area {area_p area_n}} $measure] pkey nkey
     set stages {}
     set sizes {}
+    set skewed {}
+    set number 0
     foreach stage [dict get $found stages] {
+        incr number
         set figures [size $stage]
         set k [rounded [expr {[dict get $figures $measure] / [dict get $base $measure]}]]
+        set rise [rounded [expr {[dict get $figures $pkey] / [dict get $base $pkey]}]]
+        set fall [rounded [expr {[dict get $figures $nkey] / [dict get $base $nkey]}]]
+        if {![same $rise $fall]} {
+            lappend skewed $number
+        }
         lappend sizes $k
-        lappend stages [dict create k $k wp [dict get $figures wp] wn [dict get $figures wn] \
+        lappend stages [dict create k $k k_rise $rise k_fall $fall wp [dict get $figures wp] wn [dict get $figures wn] \
             l [dict get $figures l] area [dict get $figures area] \
             input [dict get $stage input] output [dict get $stage output]]
     }
@@ -407,16 +419,17 @@ proc quince::discover::chain {kit cell {path ""}} {
     return [dict create n $n stages $stages ratios $ratios f $f \
         input [dict get $found input] output [dict get $found output] \
         lengths [expr {[llength $unequal] ? "unequal" : "equal"}] unequal $unequal \
-        sizing $measure unit $unitcell]
+        sizing $measure unit $unitcell skewed $skewed]
 }
 
 proc quince::discover::size {stage} {
-    set figures [dict create wp 0.0 wn 0.0 area 0.0]
+    set figures [dict create wp 0.0 wn 0.0 area 0.0 area_p 0.0 area_n 0.0]
     set lengths {}
-    foreach type {pmos nmos} key {wp wn} {
+    foreach type {pmos nmos} key {wp wn} part {area_p area_n} {
         foreach device [dict get $stage $type] {
             dict set figures $key [expr {[dict get $figures $key] + [dict get $device width]}]
             dict set figures area [expr {[dict get $figures area] + [dict get $device width] * [dict get $device l]}]
+            dict set figures $part [expr {[dict get $figures $part] + [dict get $device width] * [dict get $device l]}]
             lappend lengths [dict get $device l]
         }
     }
@@ -453,6 +466,14 @@ proc quince::discover::report {kit cell chain} {
         lappend lines "stage $number: [dict get $stage input] -> [dict get $stage output],\
             wp = [figure [dict get $stage wp]] $unit, wn = [figure [dict get $stage wn]] $unit,\
             l = [join [lmap length [dict get $stage l] {figure $length}] {, }] um, k = [figure [dict get $stage k]]"
+    }
+    if {[llength [dict get $chain skewed]]} {
+        set base [lindex [dict get $chain stages] 0]
+        lappend lines "skewed against [dict get $chain unit] at stage [join [dict get $chain skewed] {, }]:\
+            k by output edge, rise [join [lmap stage [dict get $chain stages] {figure [dict get $stage k_rise]}]],\
+            fall [join [lmap stage [dict get $chain stages] {figure [dict get $stage k_fall]}]]"
+    } else {
+        lappend lines "not skewed: every stage has the P/N ratio of [dict get $chain unit]"
     }
     if {[dict get $chain lengths] eq "unequal"} {
         lappend lines "lengths unequal ([join [dict get $chain unequal]]), sized by gate area W*L against [dict get $chain unit]"

@@ -120,6 +120,174 @@ proc quince::gates::cross_checks {kit process vdd temp library} {
     return $results
 }
 
+# The points at which the chain playback judges one table: its four grid
+# corners, the middle grid point, the largest slew at the middle load, the
+# midpoints of its last interval in each axis, and the anchor
+# refinement's worst midpoints of that table.
+proc quince::gates::playback_points {slews loads extra} {
+    foreach axis [list $slews $loads] {
+        if {[llength $axis] < 2} {
+            quince::fail "a table needs two points an axis, not [llength $axis]"
+        }
+    }
+    set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
+    set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+    set last_slew [lindex $slews end]
+    set last_load [lindex $loads end]
+    set points [list \
+        [list [lindex $slews 0] [lindex $loads 0]] [list [lindex $slews 0] $last_load] \
+        [list $last_slew [lindex $loads 0]] [list $last_slew $last_load] \
+        [list $middle_slew $middle_load] [list $last_slew $middle_load] \
+        [list [quince::sweep::midpoint [lindex $slews end-1] $last_slew] $last_load] \
+        [list $last_slew [quince::sweep::midpoint [lindex $loads end-1] $last_load]]]
+    lappend points {*}$extra
+    set unique {}
+    foreach point $points {
+        set key [quince::sweep::key {*}$point]
+        if {$key ni $unique} {
+            lappend unique $key
+        }
+    }
+    return $unique
+}
+
+# the anchor refinement's worst midpoints of each table, from a note
+proc quince::gates::worst_midpoints {note} {
+    set names {delay_rise cell_rise delay_fall cell_fall transition_rise rise_transition transition_fall fall_transition}
+    set result {}
+    foreach line [split [quince::read_file $note] \n] {
+        if {[regexp {^# worst midpoint \S+ (\S+) slew (\S+) load (\S+)$} $line -> quantity slew load]} {
+            if {![dict exists $names $quantity]} {
+                quince::fail "$note: unknown table $quantity in \"$line\""
+            }
+            foreach value [list $slew $load] {
+                quince::measure::number $value "$note: worst midpoint"
+            }
+            dict lappend result [dict get $names $quantity] [list $slew $load]
+        }
+    }
+    return $result
+}
+
+# The anchor corner a note says its cell was scaled from, or nothing
+proc quince::gates::scaled_from {note} {
+    foreach line [split [quince::read_file $note] \n] {
+        if {[regexp {^# scaled from (\S+)$} $line -> anchor]} {
+            return $anchor
+        }
+    }
+    return ""
+}
+
+# Scaled chain tables against direct runs at the corner, worst 5 % or
+# 2 ps a table. Each point also gets the model alone and the model with
+# equation (7)'s line in place of the effort tables, for the report.
+proc quince::gates::playback {kit corner lib} {
+    set folder [file join $lib $corner]
+    set results {}
+    set rows {}
+    set judged 0
+    foreach cell [chain_cells $kit $folder] {
+        set note [file join $folder $cell.d]
+        set anchor_corner [scaled_from $note]
+        if {$anchor_corner eq ""} {
+            continue
+        }
+        set library [file join $folder $cell.lib]
+        set tree [quince::liberty::read $library]
+        lassign [conditions $library] vdd temp
+        set process [lindex [split $corner _] 0]
+        set context [quince::sweep::context $kit $cell $process $vdd $temp "" build]
+        set chain [quince::discover::chain $kit $cell [dict get $context netlist]]
+        set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
+        set logic [quince::discover::logic $kit $cell [dict get $context netlist]]
+        set arc [lindex [quince::discover::timing_arcs $logic] 0]
+        dict set context inputs [dict get $logic inputs]
+        set worst [worst_midpoints $note]
+        set time_scale [dict get $context time_scale]
+        set cap_scale [dict get $context cap_scale]
+        set absolute [expr {2e-12 / $time_scale}]
+
+        set nominal [quince::kits::get $kit nominal]
+        set anchor [dict create units [quince::units::efforts $kit $process [dict get $nominal vdd] [dict get $nominal temp]] \
+            context [quince::sweep::context $kit $cell $process [dict get $nominal vdd] [dict get $nominal temp] "" build]]
+        set at_corner [dict create units [quince::units::efforts $kit $process $vdd $temp] context $context]
+        set anchor_tree [quince::liberty::read [file join $lib $anchor_corner $cell.lib]]
+
+        set tables {}
+        set points {}
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            set table [output_table $tree $cell $name]
+            dict set tables $name $table
+            set extra [expr {[dict exists $worst $name] ? [dict get $worst $name] : {}}]
+            set chosen [playback_points [dict get $table index_1] [dict get $table index_2] $extra]
+            dict set tables $name points $chosen
+            foreach point $chosen {
+                if {$point ni $points} {
+                    lappend points $point
+                }
+            }
+        }
+        set direct [quince::sweep::evaluate $context $arc [quince::scale::path $kit $chain] 40 $points]
+
+        set memo {}
+        dict for {name table} $tables {
+            set quantity [dict get {cell_rise delay_rise cell_fall delay_fall rise_transition transition_rise
+                fall_transition transition_fall} $name]
+            set anchor_table [output_table $anchor_tree $cell $name]
+            set worst_point ""
+            foreach point [dict get $table points] {
+                lassign $point slew load
+                set predicted [quince::sweep::interpolate [dict get $table index_1] [dict get $table index_2] \
+                    [dict get $table values] $slew $load]
+                set measured [dict get $direct $point $quantity]
+                set excess [quince::sweep::excess $predicted $measured 5.0 $absolute]
+
+                # the model alone, and equation (7)'s line in place of the tables
+                set output_edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
+                set input_edge [quince::scale::input_edge [dict get $arc sense] $output_edge]
+                set alone [quince::scale::model memo [dict get $at_corner units] $sizes \
+                    [expr {$slew * $time_scale}] [expr {$load * $cap_scale}] $input_edge]
+                set alone [expr {[dict get $alone [expr {[string match cell_* $name] ? "delay" : "transition"}]] / $time_scale}]
+                set anchor_value [quince::sweep::interpolate [dict get $anchor_table index_1] [dict get $anchor_table index_2] \
+                    [dict get $anchor_table values] $slew $load]
+                set single [dict create index_1 [list $slew] index_2 [list $load] values [list [list $anchor_value]]]
+                set line [lindex [dict get [quince::scale::scaled_table $name $single [dict get $arc sense] $sizes \
+                    $anchor $at_corner [list $time_scale $cap_scale] memo line] values] 0 0]
+
+                lappend rows [list $cell $name $slew $load $measured $predicted $alone $line \
+                    [percent $predicted $measured] [percent $alone $measured] [percent $line $measured]]
+                if {$worst_point eq "" || $excess > [dict get $worst_point excess]} {
+                    set worst_point [dict create excess $excess slew $slew load $load predicted $predicted measured $measured]
+                }
+                incr judged
+            }
+            dict with worst_point {
+                lappend results [dict create name "chain playback $cell $name" first $predicted second $measured \
+                    value $excess bound 1.0 pass [expr {$excess <= 1.0}] \
+                    line [format "worst at slew %s, load %s: %.4g against %.4g, %+.2f %%, %.2f of 5 %% or 2 ps" \
+                        $slew $load $predicted $measured [percent $predicted $measured] $excess]]
+            }
+        }
+    }
+    if {!$judged} {
+        quince::fail "corner $corner has no scaled chain cell in $folder, so the chain playback has nothing to judge"
+    }
+    set text "cell\ttable\tslew\tload\tngspice\tscaled\tmodel_alone\tline_scaled\tscaled_pct\tmodel_alone_pct\tline_scaled_pct\n"
+    foreach row $rows {
+        append text [join [lmap value $row {expr {[string is double -strict $value] ? [format %.6g $value] : $value}}] \t]\n
+    }
+    quince::write_file [file join build gates playback-$corner.tsv] $text
+    return $results
+}
+
+proc quince::gates::percent {value reference} {
+    if {$reference == 0} {
+        quince::fail "a direct value of zero cannot be judged in percent"
+    }
+    return [expr {100.0 * ($value - $reference) / abs($reference)}]
+}
+
 proc quince::gates::run {kit corner lib} {
     set folder [file join $lib $corner]
     set library [file join $lib $corner.lib]
@@ -133,7 +301,18 @@ proc quince::gates::run {kit corner lib} {
     lassign [conditions $library] vdd temp
     set process [lindex [split $corner _] 0]
 
-    set results [cross_checks $kit $process $vdd $temp $library]
+    # the unit cross-checks at the anchor, the chain playback where scaled
+    set scaled 0
+    foreach cell $cells {
+        if {[scaled_from [file join $folder $cell.d]] ne ""} {
+            set scaled 1
+        }
+    }
+    if {$scaled} {
+        set results [playback $kit $corner $lib]
+    } else {
+        set results [cross_checks $kit $process $vdd $temp $library]
+    }
     if {![llength $results]} {
         quince::fail "no gate ran at $corner"
     }
@@ -147,6 +326,10 @@ proc quince::gates::format_results {results} {
         set verdict [expr {[dict get $result pass] ? "pass" : "MISS"}]
         if {![dict get $result pass]} {
             incr missed
+        }
+        if {[dict exists $result line]} {
+            lappend lines [format "%-4s %-40s %s" $verdict [dict get $result name] [dict get $result line]]
+            continue
         }
         lappend lines [format "%-4s %-40s %.4g against %.4g, ratio %.3f, bound %.2f" $verdict \
             [dict get $result name] [dict get $result first] [dict get $result second] \

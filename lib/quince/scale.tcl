@@ -170,7 +170,7 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
             rise_power [dict merge $grid [dict create values [dict get $tables energy_rise]]] \
             fall_power [dict merge $grid [dict create values [dict get $tables energy_fall]]]]]
         lappend refinements [dict create arc "[dict get $arc input]-[dict get $arc output]" \
-            added [dict get $result added] worst [dict get $result worst] runs [dict get $result runs]]
+            added [dict get $result added] worst [dict get $result worst] worst_by [dict get $result worst_by] runs [dict get $result runs]]
 
         # capacitance by input edge at the first grid point
         set first [lindex [dict get $tables capacitance_rise] 0 0]
@@ -204,6 +204,170 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
         pg_pins [pg_pins $kit $context] pins $pins leakage $leakage \
         cell_leakage_power [expr {$total / [llength $leakage]}]]
     return [dict create cell $cell_dict context $context refinements $refinements chain $chain]
+}
+
+# The model of a chain at one table point, both output edges kept apart,
+# memoised by corner, slew, load and edge because every table reads it
+proc quince::scale::model {memoVar units sizes slew load input_edge {mode tables}} {
+    upvar 1 $memoVar memo
+    set key [list [dict get $units vdd] [dict get $units temp] $slew $load $input_edge $mode]
+    if {![dict exists $memo $key]} {
+        dict set memo $key [quince::taper::model $units $sizes $load $slew $input_edge $mode]
+    }
+    return [dict get $memo $key]
+}
+
+# the input edge that gives an output edge through an arc
+proc quince::scale::input_edge {sense output_edge} {
+    switch -- $sense {
+        positive_unate {return $output_edge}
+        negative_unate {return [dict get {rise fall fall rise} $output_edge]}
+        default {quince::fail "a chain arc is unate, not $sense"}
+    }
+}
+
+# One table of a chain arc at the corner from the same table at the
+# anchor. Transitions take the model's ratio, internal energy the ratio of
+# the model's internal energies, and a delay the ramp's travel to Vm at
+# the corner plus the anchor's response times the model's response ratio.
+proc quince::scale::scaled_table {name table sense sizes anchor corner scales memoVar {mode tables}} {
+    upvar 1 $memoVar memo
+    lassign $scales time_scale cap_scale
+    set kind [dict get {cell_rise delay cell_fall delay rise_transition transition fall_transition transition
+        rise_power energy fall_power energy} $name]
+    set output_edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
+    set input_edge [input_edge $sense $output_edge]
+    set rows {}
+    foreach slew [dict get $table index_1] row [dict get $table values] {
+        set values {}
+        foreach load [dict get $table index_2] value $row {
+            set slew_s [expr {$slew * $time_scale}]
+            set load_f [expr {$load * $cap_scale}]
+            set at_anchor [model memo [dict get $anchor units] $sizes $slew_s $load_f $input_edge $mode]
+            set at_corner [model memo [dict get $corner units] $sizes $slew_s $load_f $input_edge $mode]
+            foreach figures [list $at_anchor $at_corner] {
+                if {[dict get $figures output_edge] ne $output_edge} {
+                    quince::fail "the model gives a [dict get $figures output_edge] output for $name"
+                }
+            }
+            switch -- $kind {
+                transition {
+                    set scaled [quince::taper::scale_transition $value \
+                        [dict get $at_anchor transition] [dict get $at_corner transition]]
+                }
+                energy {
+                    set scaled [quince::taper::scale_energy $value \
+                        [dict get $at_anchor internal] [dict get $at_corner internal]]
+                }
+                delay {
+                    set travel_anchor [travel $anchor $slew_s $input_edge]
+                    set travel_corner [travel $corner $slew_s $input_edge]
+                    set scaled [expr {[quince::taper::scale_delay [expr {$value * $time_scale}] \
+                        [dict get $at_anchor delay] [dict get $at_corner delay] $travel_anchor $travel_corner] / $time_scale}]
+                }
+            }
+            lappend values [format %.6g $scaled]
+        }
+        lappend rows $values
+    }
+    return [dict replace $table values $rows]
+}
+
+# the ramp's travel from its 50 % point to the unit inverter's Vm
+proc quince::scale::travel {side slew input_edge} {
+    set units [dict get $side units]
+    return [quince::taper::ramp_travel $slew [quince::sweep::ramp_share [dict get $side context] $input_edge] \
+        [dict get $units Vm] [dict get $units vdd] $input_edge]
+}
+
+# leakage of a chain in one input state, in unit inverters: each stage
+# leaks as k unit inverters at its own input level
+proc quince::scale::leakage_model {units sizes level} {
+    set total 0.0
+    foreach k $sizes {
+        set total [expr {$total + $k * [dict get $units leakage $level]}]
+        set level [expr {!$level}]
+    }
+    return $total
+}
+
+# A chain cell at a corner other than the anchor, from its anchor tables
+# and the unit figures measured at both corners. Nothing of the cell is
+# simulated at the corner.
+proc quince::scale::scaled {kit cell process vdd temp netlist build} {
+    set nominal [quince::kits::get $kit nominal]
+    set anchor_vdd [dict get $nominal vdd]
+    set anchor_temp [dict get $nominal temp]
+    set result [characterise $kit $cell $process $anchor_vdd $anchor_temp $netlist $build]
+    set chain [dict get $result chain]
+    if {[llength [dict get $chain skewed]]} {
+        quince::fail "$cell is skewed against the unit inverter at stage [join [dict get $chain skewed] {, }], and skewed chains are not scaled"
+    }
+    set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
+    set context [quince::sweep::context $kit $cell $process $vdd $temp $netlist $build]
+    set anchor [dict create units [quince::units::efforts $kit $process $anchor_vdd $anchor_temp $build] \
+        context [dict get $result context]]
+    set corner [dict create units [quince::units::efforts $kit $process $vdd $temp $build] context $context]
+    set scales [list [dict get $context time_scale] [dict get $context cap_scale]]
+    set memo {}
+
+    set cell_dict [dict get $result cell]
+    set pins {}
+    foreach pin [dict get $cell_dict pins] {
+        if {[dict get $pin direction] eq "input"} {
+            # pin capacitance by the unit's gate charge over VDD, per input edge
+            foreach edge {rise fall} {
+                set ratio [expr {[dict get $corner units gate $edge] / $vdd
+                    / ([dict get $anchor units gate $edge] / $anchor_vdd)}]
+                dict set pin ${edge}_capacitance [format %.6g [expr {[dict get $pin ${edge}_capacitance] * $ratio}]]
+            }
+            dict set pin capacitance [format %.6g [expr {([dict get $pin rise_capacitance] + [dict get $pin fall_capacitance]) / 2.0}]]
+            lappend pins $pin
+            continue
+        }
+        set timing {}
+        foreach arc [dict get $pin timing] {
+            set tables {}
+            dict for {name table} [dict get $arc tables] {
+                dict set tables $name [scaled_table $name $table [dict get $arc timing_sense] $sizes $anchor $corner $scales memo]
+            }
+            lappend timing [dict replace $arc tables $tables]
+        }
+        set power {}
+        foreach group [dict get $pin internal_power] {
+            set sense [dict get [lindex $timing 0] timing_sense]
+            set tables {}
+            dict for {name table} [dict get $group tables] {
+                dict set tables $name [scaled_table $name $table $sense $sizes $anchor $corner $scales memo]
+            }
+            lappend power [dict replace $group tables $tables]
+        }
+        dict set pin timing $timing
+        dict set pin internal_power $power
+        lappend pins $pin
+    }
+    dict set cell_dict pins $pins
+
+    # leakage by the unit inverter's leakage in each stage's state
+    set input [dict get $chain input]
+    set leakage {}
+    set total 0.0
+    foreach state [dict get $cell_dict leakage] {
+        if {[dict get $state when] ni [list $input !$input]} {
+            quince::fail "leakage state [dict get $state when] of $cell is not a level of $input"
+        }
+        set level [expr {[dict get $state when] eq $input}]
+        set ratio [expr {[leakage_model [dict get $corner units] $sizes $level] / [leakage_model [dict get $anchor units] $sizes $level]}]
+        set value [format %.6g [expr {[dict get $state value] * $ratio}]]
+        lappend leakage [dict replace $state value $value]
+        set total [expr {$total + $value}]
+    }
+    dict set cell_dict leakage $leakage
+    dict set cell_dict cell_leakage_power [format %.6g [expr {$total / [llength $leakage]}]]
+
+    return [dict create cell $cell_dict context $context anchor_context [dict get $result context] \
+        refinements [dict get $result refinements] chain $chain \
+        anchor_corner [quince::kits::nominal $kit] units [dict get $corner units] anchor_units [dict get $anchor units]]
 }
 
 # Make dependencies of a written cell. The prepared model file under build/
@@ -250,9 +414,8 @@ proc quince::command::scale {argv} {
         set process [dict get $nominal process]
     }
     set corner [quince::kits::corner_name $kit $process $vdd $temp]
-    if {$corner ne [quince::kits::nominal $kit]} {
-        quince::fail "$corner is not the anchor corner [quince::kits::nominal $kit], and scaling to other corners is not built yet"
-    }
+    set anchor_corner [quince::kits::corner_name $kit $process [dict get $nominal vdd] [dict get $nominal temp]]
+    set scaling [expr {$corner ne $anchor_corner}]
 
     set folder [file join [dict get $options lib] $corner]
     quince::writable $folder
@@ -262,10 +425,18 @@ proc quince::command::scale {argv} {
         puts stderr "quince: $corner lies outside -40 to 125 C and is extrapolated"
     }
 
-    set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build]
+    if {$scaling} {
+        set result [quince::scale::scaled $kit $cell $process $vdd $temp [dict get $options netlist] build]
+    } else {
+        set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build]
+    }
     set header [quince::scale::header $kit $corner $process $vdd $temp]
     set comments [list "written by quince scale from its own ngspice runs, commit [quince::scale::commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
         "[quince::display_path [dict get $result context netlist]] at $process, $vdd V, $temp C"]
+    if {$scaling} {
+        lappend comments "scaled from its tables at $anchor_corner by the tapered-buffer model with effort tables,\
+            with the unit inverter measured at both corners"
+    }
     if {$extrapolated} {
         lappend comments "extrapolated: $temp C lies outside -40 to 125 C"
     }
@@ -291,6 +462,16 @@ proc quince::command::scale {argv} {
     append note "# digest [quince::liberty::digest $header]\n# extrapolated [expr {$extrapolated ? "yes" : "no"}]\n"
     foreach line $report {
         append note "# $line\n"
+    }
+    if {$scaling} {
+        append note "# scaled from $anchor_corner\n"
+    }
+    foreach refinement [dict get $result refinements] {
+        dict for {quantity worst} [dict get $refinement worst_by] {
+            if {[dict exists $worst slew]} {
+                append note "# worst midpoint [dict get $refinement arc] $quantity slew [dict get $worst slew] load [dict get $worst load]\n"
+            }
+        }
     }
     quince::write_file $target $text
     quince::write_file [file join $folder $cell.d] $note

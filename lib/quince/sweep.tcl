@@ -390,7 +390,7 @@ proc quince::sweep::refine {slews loads evaluate quantities time_scale} {
         dict set tables $quantity [lmap slew $slews {lmap load $loads {dict get $known [key $slew $load] $quantity}}]
     }
     return [dict create slews $slews loads $loads tables $tables added $added order $order \
-        worst [dict get $judged worst] runs [dict size $known]]
+        worst [dict get $judged worst] worst_by [dict get $judged worst_by] runs [dict size $known]]
 }
 
 proc quince::sweep::midpoints {axis} {
@@ -431,7 +431,9 @@ proc quince::sweep::refine_judge {slews loads known quantities time_scale} {
     set load_mids [midpoints $loads]
     set errors {}
     set worst {excess 0.0}
+    set worst_by {}
     foreach quantity $quantities {
+        dict set worst_by $quantity {excess 0.0}
         set table [lmap slew $slews {lmap load $loads {dict get $known [key $slew $load] $quantity}}]
         foreach slew [concat $slews $slew_mids] {
             foreach load [concat $loads $load_mids] {
@@ -445,14 +447,18 @@ proc quince::sweep::refine_judge {slews loads known quantities time_scale} {
                 if {![dict exists $errors $point] || $error > [dict get $errors $point]} {
                     dict set errors $point $error
                 }
+                set found [dict create excess $error quantity $quantity slew $slew load $load \
+                    direct $direct interpolated $guess]
                 if {$error > [dict get $worst excess]} {
-                    set worst [dict create excess $error quantity $quantity slew $slew load $load \
-                        direct $direct interpolated $guess]
+                    set worst $found
+                }
+                if {$error > [dict get $worst_by $quantity excess]} {
+                    dict set worst_by $quantity $found
                 }
             }
         }
     }
-    return [dict create errors $errors worst $worst]
+    return [dict create errors $errors worst $worst worst_by $worst_by]
 }
 
 # The interval to split, as {axis midpoint}, or nothing when no interval

@@ -117,3 +117,11 @@ MN Y A VGND VNB nfet_01v8 w=0.65 l=0.15
 MP Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
 R1 VPWR VGND 10
 .ends
+
+* a second stage with three times the unit's P/N ratio
+.subckt skewed A VGND VNB VPB VPWR X
+MN1 n1 A VGND VNB nfet_01v8 w=0.65 l=0.15
+MP1 n1 A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
+MN2 X n1 VGND VNB nfet_01v8 w=0.65 l=0.15 m=2
+MP2 X n1 VPWR VPB pfet_01v8_hvt w=1.0 l=0.15 m=6
+.ends
