@@ -75,5 +75,386 @@ test taper-10 {the load effort needs a positive Qe1} -body {
     quince::taper::load_effort 1e-12 1.8 8 0
 } -returnCodes error -result "load effort needs a positive Qe1 and stage size, not 0 and 8"
 
+
+test effort-qg-1 {the model's load effort divides by Qg} -body {
+    expr {[quince::taper::load_effort_qg 20e-15 1.65 8 4.36e-15] == 20e-15 * 1.65 / (8 * 4.36e-15)}
+} -result 1
+
+test effort-qg-2 {no load is effort zero, a load just below zero fails} -body {
+    list [quince::taper::load_effort_qg 0 1.65 8 4.36e-15] \
+        [catch {quince::taper::load_effort_qg -1e-18 1.65 8 4.36e-15} message] $message
+} -result {0.0 1 {load must not be negative, not -1e-18}}
+
+test effort-qg-3 {a Qg of zero fails} -body {
+    quince::taper::load_effort_qg 20e-15 1.65 8 0
+} -returnCodes error -result "load effort needs a positive Qg, stage size and vdd, not 0, 8 and 1.65"
+
+# effort lookup
+
+namespace eval taper_test {
+    variable efforts {0 1 4 16 64 256}
+    variable table {
+        axis {0.01 0.1 0.5}
+        transition {
+            {1 2 5 14 50 190}
+            {3 4 8 18 57 201}
+            {7 9 13 25 66 230}
+        }
+        delay {
+            {11 12 15 24 60 200}
+            {13 14 18 28 67 211}
+            {17 19 23 35 76 240}
+        }
+        charge {
+            {0.5 1.5 4.5 16.5 64.5 256.5}
+            {0.6 1.6 4.6 16.6 64.6 256.6}
+            {0.7 1.7 4.7 16.7 64.7 256.7}
+        }
+    }
+
+    proc lookup {quantity x h} {
+        variable table
+        variable efforts
+        quince::taper::lookup $table $quantity $x $h $efforts
+    }
+
+    proc near {a b} {
+        expr {abs($a - $b) <= 1e-12 * max(abs($a), abs($b))}
+    }
+}
+
+test lookup-1 {off the grid in both axes, first intervals} -body {
+    taper_test::near [taper_test::lookup transition 0.04 0.25] [expr {
+        (1 - 1.0/3) * (1 - 0.25) * 1 + (1 - 1.0/3) * 0.25 * 2 +
+        (1.0/3) * (1 - 0.25) * 3 + (1.0/3) * 0.25 * 4}]
+} -result 1
+
+test lookup-2 {off the grid in both axes, last interval of each} -body {
+    taper_test::near [taper_test::lookup transition 0.3 160] [expr {
+        0.5 * 0.5 * 57 + 0.5 * 0.5 * 201 + 0.5 * 0.5 * 66 + 0.5 * 0.5 * 230}]
+} -result 1
+
+test lookup-3 {the named quantity is read, and grid points come back exactly} -body {
+    list [taper_test::lookup delay 0.1 16] [taper_test::lookup charge 0.5 256] [taper_test::lookup transition 0.01 0]
+} -result {28.0 256.7 1.0}
+
+# 57 + (320 - 64) / (256 - 64) * (201 - 57) = 57 + 4/3 * 144 = 249
+test lookup-4 {past the last effort, linear from the last two} -body {
+    taper_test::near [taper_test::lookup transition 0.1 320] 249.0
+} -result 1
+
+# 18 + (0.7 - 0.1) / (0.5 - 0.1) * (25 - 18) = 18 + 1.5 * 7 = 28.5, and
+# 5 + (0.005 - 0.01) / (0.1 - 0.01) * (8 - 5) = 5 - 1/6
+test lookup-5 {past either end of the axis, linear from the end interval} -body {
+    list [taper_test::near [taper_test::lookup transition 0.7 16] 28.5] \
+        [taper_test::near [taper_test::lookup transition 0.005 4] [expr {5 - 1.0/6}]]
+} -result {1 1}
+
+# u = 1.5 and v = 4/3 on the cell 0.1 .. 0.5 by 64 .. 256
+test lookup-6 {past the axis end and the last effort at once} -body {
+    taper_test::near [taper_test::lookup delay 0.7 320] [expr {
+        (1 - 1.5) * (1 - 4.0/3) * 67 + (1 - 1.5) * (4.0/3) * 211 +
+        1.5 * (1 - 4.0/3) * 76 + 1.5 * (4.0/3) * 240}]
+} -result 1
+
+test lookup-7 {an axis that does not increase fails} -body {
+    quince::taper::lookup [dict replace $taper_test::table axis {0.01 0.1 0.1}] transition 0.05 2 $taper_test::efforts
+} -returnCodes error -result "axis is not increasing: 0.01 0.1 0.1"
+
+test lookup-8 {efforts that do not increase fail} -body {
+    quince::taper::lookup $taper_test::table transition 0.05 2 {0 1 4 4 64 256}
+} -returnCodes error -result "efforts is not increasing: 0 1 4 4 64 256"
+
+test lookup-9 {a short row fails} -body {
+    quince::taper::lookup [dict replace $taper_test::table transition {{1 2 5 14 50 190} {3 4 8 18 57} {7 9 13 25 66 230}}] \
+        transition 0.05 2 $taper_test::efforts
+} -returnCodes error -result "transition row 2 has 5 entries, not 6"
+
+test lookup-10 {a row short of the axis fails} -body {
+    quince::taper::lookup [dict replace $taper_test::table delay {{11 12 15 24 60 200} {13 14 18 28 67 211}}] \
+        delay 0.05 2 $taper_test::efforts
+} -returnCodes error -result "delay has 2 rows for 3 axis values"
+
+test lookup-11 {an entry that is not a number fails, even away from the cell read} -body {
+    quince::taper::lookup [dict replace $taper_test::table charge {{0.5 1.5 4.5 16.5 64.5 256.5} {0.6 1.6 4.6 16.6 64.6 256.6} {0.7 1.7 x 16.7 64.7 256.7}}] \
+        charge 0.05 0.5 $taper_test::efforts
+} -returnCodes error -result "charge row 3 entry is not a number: 'x'"
+
+test lookup-12 {NaN is not a number} -body {
+    quince::taper::lookup [dict replace $taper_test::table axis {0.01 NaN 0.5}] transition 0.05 2 $taper_test::efforts
+} -returnCodes error -result "axis value is not a number: 'NaN'"
+
+test lookup-13 {a missing quantity fails} -body {
+    quince::taper::lookup [dict remove $taper_test::table delay] delay 0.05 2 $taper_test::efforts
+} -returnCodes error -result "effort table has no delay"
+
+test lookup-14 {an empty axis fails} -body {
+    quince::taper::lookup [dict replace $taper_test::table axis {}] transition 0.05 2 $taper_test::efforts
+} -returnCodes error -result "axis needs two values at least, not 0"
+
+test lookup-15 {an effort just below the first fails, the first itself is read} -body {
+    list [taper_test::lookup transition 0.1 0] [catch {taper_test::lookup transition 0.1 -1e-9} message] $message
+} -result {3.0 1 {effort -1e-9 is below the first effort 0}}
+
+test lookup-16 {a lookup point that is not a number fails} -body {
+    taper_test::lookup transition 0.1ns 2
+} -returnCodes error -result "axis value is not a number: '0.1ns'"
+
+# chain model on a synthetic corner
+
+namespace eval taper_test {
+    variable slews {1e-11 5.31329e-11 2.23607e-10 1.5e-9 5e-9}
+    variable scales {ramp,rise 1.0 ramp,fall 0.8 driven,rise 1.3 driven,fall 1.1}
+
+    # Curved in both slew and effort, so an interval read wrongly shows.
+    # A rising output's charge carries its load capacitor's h Qg.
+    proc synthetic {kind edge} {
+        variable slews
+        variable efforts
+        variable scales
+        set scale [dict get $scales $kind,$edge]
+        set share [expr {$edge eq "rise" ? 1.0 : 0.01}]
+        set table [dict create axis $slews]
+        foreach quantity {transition delay charge} {
+            dict set table $quantity [lmap s $slews {
+                lmap h $efforts {
+                    set root [expr {sqrt($h * $s / 1e-11)}]
+                    switch $quantity {
+                        transition {expr {$scale * (12e-12 + 0.3 * $s + 9e-12 * $h + 2e-12 * $root)}}
+                        delay {expr {$scale * (15e-12 + 0.25 * $s + 6e-12 * $h + 1e-12 * $root)}}
+                        charge {expr {$scale * (1.2e-15 + 0.4e-15 * sqrt($s / 1e-11)) + $share * $h * 4.36e-15}}
+                    }
+                }
+            }]
+        }
+        return $table
+    }
+
+    variable corner [dict create vdd 1.65 temp 100 process tt efforts $efforts Qg 4.36e-15 Qe1 2.75e-15 Vm 0.81 \
+        ramp [dict create rise [synthetic ramp rise] fall [synthetic ramp fall]] \
+        driven [dict create rise [synthetic driven rise] fall [synthetic driven fall]]]
+
+    proc read {kind edge quantity x h} {
+        variable corner
+        variable efforts
+        quince::taper::lookup [dict get $corner $kind $edge] $quantity $x $h $efforts
+    }
+
+    # equation (7)'s line at slew s, along the axis only
+    proc line {kind edge quantity s f} {
+        variable corner
+        set table [dict get $corner $kind $edge]
+        set axis [dict get $table axis]
+        set rows [dict get $table $quantity]
+        set i [expr {$s < [lindex $axis 1] ? 0 : $s < [lindex $axis 2] ? 1 : $s < [lindex $axis 3] ? 2 : 3}]
+        set u [expr {($s - [lindex $axis $i]) / ([lindex $axis $i+1] - [lindex $axis $i])}]
+        set at0 [expr {(1 - $u) * [lindex $rows $i 0] + $u * [lindex $rows $i+1 0]}]
+        set at1 [expr {(1 - $u) * [lindex $rows $i 1] + $u * [lindex $rows $i+1 1]}]
+        return [expr {$at0 + $f * ($at1 - $at0)}]
+    }
+
+    variable load 20e-15
+    variable h [expr {20e-15 * 1.65 / (8 * 4.36e-15)}]
+}
+
+test driven-1 {stage 1 reads the ramp table, stage 2 the driven table at stage 1's transition} -body {
+    set result [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
+    lassign [dict get $result stages] first second
+    set t1 [taper_test::read ramp fall transition 1e-10 [expr {8.0 / 3}]]
+    set driven [taper_test::read driven rise transition $t1 $taper_test::h]
+    set ramp [taper_test::read ramp rise transition $t1 $taper_test::h]
+    list [dict get $first table] [dict get $second table] \
+        [taper_test::near [dict get $first transition] $t1] [taper_test::near [dict get $second slew] $t1] \
+        [taper_test::near [dict get $result transition] $driven] [taper_test::near $driven $ramp]
+} -result {ramp driven 1 1 1 0}
+
+test driven-2 {the chain delay sums the driven stage's delay, not the ramp table's} -body {
+    set result [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
+    set t1 [taper_test::read ramp fall transition 1e-10 [expr {8.0 / 3}]]
+    set d1 [taper_test::read ramp fall delay 1e-10 [expr {8.0 / 3}]]
+    list [taper_test::near [dict get $result delay] [expr {$d1 + [taper_test::read driven rise delay $t1 $taper_test::h]}]] \
+        [taper_test::near [dict get $result delay] [expr {$d1 + [taper_test::read ramp rise delay $t1 $taper_test::h]}]]
+} -result {1 0}
+
+test qg-1 {efforts are 8/3 and C_L VDD / (8 Qg), never by Qe1} -body {
+    set result [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
+    lassign [dict get $result stages] first second
+    list [expr {[dict get $first effort] == 8.0 / 3}] [expr {[dict get $second effort] == 20e-15 * 1.65 / (8 * 4.36e-15)}]
+} -result {1 1}
+
+test edges-1 {edges alternate from the input} -body {
+    set one [quince::taper::model $taper_test::corner {1} $taper_test::load 1e-10 rise]
+    set two [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
+    list [dict get $one output_edge] [lmap stage [dict get $two stages] {dict get $stage edge}] [dict get $two output_edge]
+} -result {fall {fall rise} rise}
+
+test edges-2 {a swapped input edge reads the other tables} -body {
+    set rise [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
+    set fall [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 fall]
+    list [dict get $fall output_edge] [expr {[dict get $rise delay] != [dict get $fall delay]}] \
+        [expr {[dict get $rise transition] != [dict get $fall transition]}]
+} -result {fall 1 1}
+
+test charge-1 {the chain charge sums k_i times each stage's charge} -body {
+    set result [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
+    set t1 [taper_test::read ramp fall transition 1e-10 [expr {8.0 / 3}]]
+    set charge [expr {3 * [taper_test::read ramp fall charge 1e-10 [expr {8.0 / 3}]]
+        + 8 * [taper_test::read driven rise charge $t1 $taper_test::h]}]
+    list [taper_test::near [dict get $result charge] $charge] [taper_test::near [dict get $result energy] [expr {1.65 * $charge}]]
+} -result {1 1}
+
+test internal-1 {a rising output's internal energy leaves out C_L VDD^2, a falling one's does not} -body {
+    set rise [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
+    set fall [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 fall]
+    list [taper_test::near [dict get $rise internal] [expr {[dict get $rise energy] - 20e-15 * 1.65 * 1.65}]] \
+        [expr {[dict get $fall internal] == [dict get $fall energy]}]
+} -result {1 1}
+
+test one-stage-1 {a one-stage chain reads the ramp table at the load effort and needs no driven table} -body {
+    set result [quince::taper::model [dict remove $taper_test::corner driven] {1} $taper_test::load 1e-10 rise]
+    set h [expr {20e-15 * 1.65 / 4.36e-15}]
+    taper_test::near [dict get $result delay] [taper_test::read ramp fall delay 1e-10 $h]
+} -result 1
+
+test ramp-mode-1 {every stage reads the ramp table at its own input transition} -body {
+    set result [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise ramp]
+    set f1 [expr {8.0 / 3}]
+    set t1 [taper_test::read ramp fall transition 1e-10 $f1]
+    set t2 [taper_test::read ramp rise transition $t1 $taper_test::h]
+    set delay [expr {[taper_test::read ramp fall delay 1e-10 $f1] + [taper_test::read ramp rise delay $t1 $taper_test::h]}]
+    set charge [expr {3 * [taper_test::read ramp fall charge 1e-10 $f1] + 8 * [taper_test::read ramp rise charge $t1 $taper_test::h]}]
+    list [lmap stage [dict get $result stages] {dict get $stage table}] [taper_test::near [dict get $result transition] $t2] \
+        [taper_test::near [dict get $result delay] $delay] [taper_test::near [dict get $result charge] $charge]
+} -result {{ramp ramp} 1 1 1}
+
+test line-mode-1 {equation (7)'s line through efforts 0 and 1 at each stage's own slew} -body {
+    set load 100e-15
+    set h [expr {$load * 1.65 / (8 * 4.36e-15)}]
+    set result [quince::taper::model $taper_test::corner {3 8} $load 3e-10 fall line]
+    set f1 [expr {8.0 / 3}]
+    set t1 [taper_test::line ramp rise transition 3e-10 $f1]
+    set t2 [taper_test::line ramp fall transition $t1 $h]
+    set delay [expr {[taper_test::line ramp rise delay 3e-10 $f1] + [taper_test::line ramp fall delay $t1 $h]}]
+    set charge [expr {3 * [taper_test::line ramp rise charge 3e-10 $f1] + 8 * [taper_test::line ramp fall charge $t1 $h]}]
+    list [taper_test::near [dict get $result transition] $t2] [taper_test::near [dict get $result delay] $delay] \
+        [taper_test::near [dict get $result charge] $charge] \
+        [taper_test::near [dict get $result transition] [dict get [quince::taper::model $taper_test::corner {3 8} $load 3e-10 fall ramp] transition]]
+} -result {1 1 1 0}
+
+test model-1 {an unknown mode fails} -body {
+    quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise spline
+} -returnCodes error -result "model mode must be tables, ramp or line, not spline"
+
+test model-2 {an unknown input edge fails} -body {
+    quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 high
+} -returnCodes error -result "input edge must be rise or fall, not high"
+
+test model-3 {a chain with no stages or a stage of size zero fails} -body {
+    list [catch {quince::taper::model $taper_test::corner {} $taper_test::load 1e-10 rise} message] $message \
+        [catch {quince::taper::model $taper_test::corner {3 0} $taper_test::load 1e-10 rise} message] $message
+} -result {1 {a chain needs one stage at least} 1 {stage sizes must be positive, not 3 0}}
+
+test model-4 {tables without Qg fail} -body {
+    quince::taper::model [dict remove $taper_test::corner Qg] {3 8} $taper_test::load 1e-10 rise
+} -returnCodes error -result "effort tables have no Qg"
+
+test model-5 {a two-stage chain without the driven table fails} -body {
+    quince::taper::model [dict remove $taper_test::corner driven] {3 8} $taper_test::load 1e-10 rise
+} -returnCodes error -result "effort tables have no driven"
+
+test model-6 {a garbled stage table fails with its name} -body {
+    quince::taper::model [dict set taper_test::corner driven rise transition {}] {3 8} $taper_test::load 1e-10 rise
+} -returnCodes error -result "driven rise table: transition has 0 rows for 5 axis values"
+
+test model-7 {an input slew of zero fails} -body {
+    quince::taper::model $taper_test::corner {3 8} $taper_test::load 0 rise
+} -returnCodes error -result "input slew must be positive, not 0"
+
+test model-8 {the line mode needs efforts 0 and 1} -body {
+    quince::taper::model [dict set taper_test::corner efforts {0 2 4 16 64 256}] {3 8} $taper_test::load 1e-10 rise line
+} -returnCodes error -result "ramp fall table: the line model needs effort 1 in the efforts, not only 0 2 4 16 64 256"
+
+test model-9 {a stage transition extrapolated to zero or below fails} -body {
+    set table [dict create axis {1e-10 2e-10} transition {{1e-11 2e-11} {0.5e-11 1e-11}} \
+        delay {{1e-11 2e-11} {1e-11 2e-11}} charge {{1e-15 2e-15} {1e-15 2e-15}}]
+    set corner [dict create vdd 1.65 Qg 4.36e-15 efforts {0 1} ramp [dict create rise $table fall $table]]
+    quince::taper::model $corner {1} 0 5e-10 rise
+} -returnCodes error -result "stage 1 transition came out at -1e-11 s, not above zero"
+
+# ramp travel from the 50 % point to Vm
+
+test travel-1 {a rising input reaches a Vm above half after its 50 % point} -body {
+    taper_test::near [quince::taper::ramp_travel 1e-9 0.6 0.9 1.65 rise] [expr {(0.9 / 1.65 - 0.5) * 1e-9 / 0.6}]
+} -result 1
+
+test travel-2 {signs for both edges and a Vm either side of half} -body {
+    lmap {vm edge} {0.9 rise 0.75 rise 0.9 fall 0.75 fall} {
+        expr {[quince::taper::ramp_travel 1e-9 1.0 $vm 1.65 $edge] > 0}
+    }
+} -result {1 0 0 1}
+
+test travel-3 {a falling input at Vm below half, the ramp longer than the slew} -body {
+    taper_test::near [quince::taper::ramp_travel 1e-9 0.8 0.75 1.65 fall] [expr {(0.5 - 0.75 / 1.65) * 1e-9 / 0.8}]
+} -result 1
+
+test travel-4 {Vm at a rail fails} -body {
+    list [catch {quince::taper::ramp_travel 1e-9 1.0 1.65 1.65 rise} message] $message \
+        [catch {quince::taper::ramp_travel 1e-9 1.0 0 1.65 rise} message] $message
+} -result {1 {Vm 1.65 lies outside the rails 0 and 1.65} 1 {Vm 0 lies outside the rails 0 and 1.65}}
+
+test travel-5 {a ramp share of zero or a garbled slew fails} -body {
+    list [catch {quince::taper::ramp_travel 1e-9 0 0.8 1.65 rise} message] $message \
+        [catch {quince::taper::ramp_travel 1ns 1.0 0.8 1.65 rise} message] $message
+} -result {1 {ramp travel needs a positive slew, ramp share and vdd, not 1e-9, 0 and 1.65} 1 {slew is not a number: '1ns'}}
+
+# scaling rules
+
+test scale-1 {at the anchor every rule returns the anchor entry} -body {
+    list [taper_test::near [quince::taper::scale_transition 81e-12 64e-12 64e-12] 81e-12] \
+        [taper_test::near [quince::taper::scale_energy 3.1e-14 2.6e-14 2.6e-14] 3.1e-14] \
+        [taper_test::near [quince::taper::scale_delay 95e-12 90e-12 90e-12 4e-12 4e-12] 95e-12]
+} -result {1 1 1}
+
+test scale-2 {each rule's ratio} -body {
+    list [taper_test::near [quince::taper::scale_transition 100e-12 50e-12 60e-12] 120e-12] \
+        [taper_test::near [quince::taper::scale_energy 30e-15 20e-15 25e-15] 37.5e-15] \
+        [taper_test::near [quince::taper::scale_delay 110e-12 100e-12 120e-12 10e-12 20e-12] [expr {20e-12 + 100e-12 * 100.0 / 90}]]
+} -result {1 1 1}
+
+test scale-3 {scaled to the corner and back returns the anchor} -body {
+    set transition [quince::taper::scale_transition 81e-12 64e-12 77e-12]
+    set energy [quince::taper::scale_energy 3.1e-14 2.6e-14 2.2e-14]
+    set delay [quince::taper::scale_delay 95e-12 90e-12 104e-12 4e-12 -7e-12]
+    list [taper_test::near [quince::taper::scale_transition $transition 77e-12 64e-12] 81e-12] \
+        [taper_test::near [quince::taper::scale_energy $energy 2.2e-14 2.6e-14] 3.1e-14] \
+        [taper_test::near [quince::taper::scale_delay $delay 104e-12 90e-12 -7e-12 4e-12] 95e-12]
+} -result {1 1 1}
+
+# review row 1: the rise delay at 5 ns and 0.5 fF is -28 ps at the anchor
+test scale-4 {a negative anchor delay scales through its response} -body {
+    taper_test::near [quince::taper::scale_delay -28e-12 -20e-12 30e-12 -60e-12 -10e-12] [expr {-10e-12 + (-28e-12 + 60e-12) * 40.0 / 40}]
+} -result 1
+
+test scale-5 {a model transition at zero fails in either place, just above zero scales} -body {
+    list [catch {quince::taper::scale_transition 81e-12 0 64e-12} message] $message \
+        [catch {quince::taper::scale_transition 81e-12 64e-12 0} message] $message \
+        [expr {[quince::taper::scale_transition 81e-12 64e-12 1e-18] > 0}]
+} -result {1 {transition scaling needs positive model transitions, not 0 and 64e-12} 1 {transition scaling needs positive model transitions, not 64e-12 and 0} 1}
+
+test scale-6 {an internal energy at or below zero fails} -body {
+    list [catch {quince::taper::scale_energy 3e-14 0 2e-14} message] $message \
+        [catch {quince::taper::scale_energy 3e-14 2e-14 -1e-18} message] $message
+} -result {1 {energy scaling needs positive model internal energies, not 0 and 2e-14} 1 {energy scaling needs positive model internal energies, not 2e-14 and -1e-18}}
+
+test scale-7 {a delay response at zero fails, just above zero scales} -body {
+    list [catch {quince::taper::scale_delay 95e-12 4e-12 90e-12 4e-12 4e-12} message] $message \
+        [catch {quince::taper::scale_delay 95e-12 90e-12 3e-12 4e-12 4e-12} message] $message \
+        [catch {quince::taper::scale_delay 95e-12 90e-12 5e-12 4e-12 4e-12}]
+} -result {1 {delay scaling needs positive model responses after the ramp travel, not 0 and 8.6e-11} 1 {delay scaling needs positive model responses after the ramp travel, not 8.6e-11 and -1e-12} 0}
+
+test scale-8 {a garbled entry fails} -body {
+    quince::taper::scale_energy {} 2e-14 2e-14
+} -returnCodes error -result "anchor energy is not a number: ''"
+
 cleanupTests
 namespace delete taper_test

@@ -45,6 +45,22 @@ proc quince::taper::load_effort {load vdd k_last qe1} {
     return [expr {$load * $vdd / ($k_last * $qe1)}]
 }
 
+# The model's load effort takes Qg, the unit gate's charge over an edge,
+# because Qe1 also carries the driver's short-circuit change, which no load
+# capacitor draws.
+proc quince::taper::load_effort_qg {load vdd k_last qg} {
+    foreach {name value} [list load $load vdd $vdd "stage size" $k_last Qg $qg] {
+        number $value $name
+    }
+    if {$qg <= 0 || $k_last <= 0 || $vdd <= 0} {
+        quince::fail "load effort needs a positive Qg, stage size and vdd, not $qg, $k_last and $vdd"
+    }
+    if {$load < 0} {
+        quince::fail "load must not be negative, not $load"
+    }
+    return [expr {$load * $vdd / ($k_last * $qg)}]
+}
+
 # equation (10), with a = Wpower / (Wp + Wn) from equation (5)
 proc quince::taper::optimum_stages {a vdd qi qe1 kte tfre1} {
     if {$a <= 1 || $kte <= 0 || $tfre1 <= 0} {
@@ -59,4 +75,279 @@ proc quince::taper::ratio_at {a n} {
         quince::fail "a chain has a whole number of stages, not $n"
     }
     return [expr {pow($a, 1.0 / $n)}]
+}
+
+# table checks
+
+proc quince::taper::number {value what} {
+    if {![string is double -strict $value] || [catch {expr {abs(double($value))}} size]
+            || $size > 1.7976931348623157e308} {
+        quince::fail "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+proc quince::taper::increasing {values what} {
+    set count [llength $values]
+    if {$count < 2} {
+        quince::fail "$what needs two values at least, not $count"
+    }
+    foreach value $values {
+        number $value "$what value"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $values $i] <= [lindex $values $i-1]} {
+            quince::fail "$what is not increasing: $values"
+        }
+    }
+}
+
+# a quantity's rows after every check, one per axis value
+proc quince::taper::rows {table quantity efforts} {
+    if {[catch {dict size $table}]} {
+        quince::fail "effort table is not a dict: $table"
+    }
+    if {![dict exists $table axis]} {
+        quince::fail "effort table has no axis"
+    }
+    set axis [dict get $table axis]
+    increasing $axis axis
+    increasing $efforts efforts
+    if {![dict exists $table $quantity]} {
+        quince::fail "effort table has no $quantity"
+    }
+    set rows [dict get $table $quantity]
+    if {[llength $rows] != [llength $axis]} {
+        quince::fail "$quantity has [llength $rows] rows for [llength $axis] axis values"
+    }
+    set index 0
+    foreach row $rows {
+        incr index
+        if {[llength $row] != [llength $efforts]} {
+            quince::fail "$quantity row $index has [llength $row] entries, not [llength $efforts]"
+        }
+        foreach value $row {
+            number $value "$quantity row $index entry"
+        }
+    }
+    return $rows
+}
+
+# Interval of a value on an increasing axis. Past either end the end
+# interval is returned, so the caller extrapolates linearly from it.
+proc quince::taper::interval {axis value} {
+    set last [expr {[llength $axis] - 2}]
+    for {set i 0} {$i < $last} {incr i} {
+        if {$value < [lindex $axis $i+1]} {
+            return $i
+        }
+    }
+    return $last
+}
+
+# Bilinear in the axis (input slew or driver transition) and in effort.
+# Beyond the last effort, or either end of the axis, the end interval is
+# extended in a straight line because a stage that far into its load or
+# slope is load-limited and its times grow linearly.
+proc quince::taper::lookup {table quantity x h efforts} {
+    number $x "axis value"
+    number $h effort
+    set rows [rows $table $quantity $efforts]
+    set axis [dict get $table axis]
+    if {$h < [lindex $efforts 0]} {
+        quince::fail "effort $h is below the first effort [lindex $efforts 0]"
+    }
+
+    set i [interval $axis $x]
+    set j [interval $efforts $h]
+    set x0 [lindex $axis $i]
+    set x1 [lindex $axis $i+1]
+    set h0 [lindex $efforts $j]
+    set h1 [lindex $efforts $j+1]
+    set u [expr {($x - $x0) / double($x1 - $x0)}]
+    set v [expr {($h - $h0) / double($h1 - $h0)}]
+    set z00 [lindex $rows $i $j]
+    set z01 [lindex $rows $i $j+1]
+    set z10 [lindex $rows $i+1 $j]
+    set z11 [lindex $rows $i+1 $j+1]
+    return [expr {(1 - $u) * (1 - $v) * $z00 + (1 - $u) * $v * $z01
+        + $u * (1 - $v) * $z10 + $u * $v * $z11}]
+}
+
+# the table cut to its efforts 0 and 1, whose lookup is equation (7)'s line
+proc quince::taper::line_table {table efforts} {
+    increasing $efforts efforts
+    set columns {}
+    foreach effort {0 1} {
+        set column [lsearch -exact -real $efforts $effort]
+        if {$column < 0} {
+            quince::fail "the line model needs effort $effort in the efforts, not only $efforts"
+        }
+        lappend columns $column
+    }
+    set line [dict create axis [dict get $table axis]]
+    foreach quantity {transition delay charge} {
+        dict set line $quantity [lmap row [rows $table $quantity $efforts] {
+            lmap column $columns {lindex $row $column}
+        }]
+    }
+    return $line
+}
+
+proc quince::taper::opposite {edge} {
+    return [dict get {rise fall fall rise} $edge]
+}
+
+proc quince::taper::edge {edge what} {
+    if {$edge ni {rise fall}} {
+        quince::fail "$what must be rise or fall, not $edge"
+    }
+    return $edge
+}
+
+proc quince::taper::corner_value {tables key} {
+    if {[catch {dict size $tables}]} {
+        quince::fail "effort tables are not a dict"
+    }
+    if {![dict exists $tables $key]} {
+        quince::fail "effort tables have no $key"
+    }
+    return [dict get $tables $key]
+}
+
+proc quince::taper::corner_table {tables kind edge} {
+    if {![dict exists [corner_value $tables $kind] $edge]} {
+        quince::fail "effort tables have no $kind $edge table"
+    }
+    return [dict get $tables $kind $edge]
+}
+
+# chain model
+
+# Stages after the first read the driven table, because their input is an
+# inverter's output and not a ramp. The ramp and line modes read the ramp
+# table at every stage, the line mode only its efforts 0 and 1.
+proc quince::taper::model {tables sizes load slew input_edge {mode tables}} {
+    if {$mode ni {tables ramp line}} {
+        quince::fail "model mode must be tables, ramp or line, not $mode"
+    }
+    edge $input_edge "input edge"
+    if {![llength $sizes]} {
+        quince::fail "a chain needs one stage at least"
+    }
+    foreach k $sizes {
+        number $k "stage size"
+        if {$k <= 0} {
+            quince::fail "stage sizes must be positive, not $sizes"
+        }
+    }
+    number $slew "input slew"
+    if {$slew <= 0} {
+        quince::fail "input slew must be positive, not $slew"
+    }
+    set vdd [corner_value $tables vdd]
+    set efforts [corner_value $tables efforts]
+    set h [load_effort_qg $load $vdd [lindex $sizes end] [corner_value $tables Qg]]
+
+    set count [llength $sizes]
+    set edge $input_edge
+    set input $slew
+    set stages {}
+    set delay 0.0
+    set charge 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set k [lindex $sizes $i]
+        set edge [opposite $edge]
+        set effort [expr {$i < $count - 1 ? [lindex $sizes $i+1] / double($k) : $h}]
+        set kind [expr {$i > 0 && $mode eq "tables" ? "driven" : "ramp"}]
+        set table [corner_table $tables $kind $edge]
+        set stage [dict create size $k edge $edge slew $input effort $effort table $kind]
+        if {[catch {
+            set grid $efforts
+            if {$mode eq "line"} {
+                set table [line_table $table $efforts]
+                set grid {0 1}
+            }
+            foreach quantity {transition delay charge} {
+                dict set stage $quantity [lookup $table $quantity $input $effort $grid]
+            }
+        } message]} {
+            quince::fail "$kind $edge table: $message"
+        }
+        set transition [dict get $stage transition]
+        if {$transition <= 0} {
+            quince::fail "stage [expr {$i + 1}] transition came out at [format %.4g $transition] s, not above zero"
+        }
+        set delay [expr {$delay + [dict get $stage delay]}]
+        set charge [expr {$charge + $k * [dict get $stage charge]}]
+        lappend stages $stage
+        set input $transition
+    }
+
+    set energy [expr {$vdd * $charge}]
+    set stored [expr {$edge eq "rise" ? $load * $vdd * $vdd : 0.0}]
+    return [dict create mode $mode delay $delay transition $transition charge $charge \
+        energy $energy internal [expr {$energy - $stored}] output_edge $edge stages $stages]
+}
+
+# input ramp from its 50 % point to Vm, negative where Vm comes first
+proc quince::taper::ramp_travel {slew ramp_share vm vdd input_edge} {
+    foreach {name value} [list slew $slew "ramp share" $ramp_share Vm $vm vdd $vdd] {
+        number $value $name
+    }
+    edge $input_edge "input edge"
+    if {$slew <= 0 || $ramp_share <= 0 || $vdd <= 0} {
+        quince::fail "ramp travel needs a positive slew, ramp share and vdd, not $slew, $ramp_share and $vdd"
+    }
+    if {$vm <= 0 || $vm >= $vdd} {
+        quince::fail "Vm $vm lies outside the rails 0 and $vdd"
+    }
+    set length [expr {$slew / double($ramp_share)}]
+    if {$input_edge eq "rise"} {
+        return [expr {($vm / double($vdd) - 0.5) * $length}]
+    }
+    return [expr {(0.5 - $vm / double($vdd)) * $length}]
+}
+
+# scaling from the anchor corner
+
+proc quince::taper::scale_transition {anchor model_anchor model_corner} {
+    foreach {name value} [list "anchor transition" $anchor "model transition at the anchor" $model_anchor \
+            "model transition at the corner" $model_corner] {
+        number $value $name
+    }
+    if {$model_anchor <= 0 || $model_corner <= 0} {
+        quince::fail "transition scaling needs positive model transitions, not $model_anchor and $model_corner"
+    }
+    return [expr {$anchor * $model_corner / double($model_anchor)}]
+}
+
+# The ratio is of internal energies (M - L), because on a rising output the
+# load's C_L VDD^2 would otherwise set it.
+proc quince::taper::scale_energy {anchor internal_anchor internal_corner} {
+    foreach {name value} [list "anchor energy" $anchor "model internal energy at the anchor" $internal_anchor \
+            "model internal energy at the corner" $internal_corner] {
+        number $value $name
+    }
+    if {$internal_anchor <= 0 || $internal_corner <= 0} {
+        quince::fail "energy scaling needs positive model internal energies, not $internal_anchor and $internal_corner"
+    }
+    return [expr {$anchor * $internal_corner / double($internal_anchor)}]
+}
+
+# Only the response after the ramp's travel to Vm is scaled, because at
+# large slews the delay is a small difference of large terms and may be
+# zero or negative, where a plain ratio has no meaning.
+proc quince::taper::scale_delay {anchor delay_model_anchor delay_model_corner travel_anchor travel_corner} {
+    foreach {name value} [list "anchor delay" $anchor "model delay at the anchor" $delay_model_anchor \
+            "model delay at the corner" $delay_model_corner "ramp travel at the anchor" $travel_anchor \
+            "ramp travel at the corner" $travel_corner] {
+        number $value $name
+    }
+    set response_anchor [expr {$delay_model_anchor - $travel_anchor}]
+    set response_corner [expr {$delay_model_corner - $travel_corner}]
+    if {$response_anchor <= 0 || $response_corner <= 0} {
+        quince::fail "delay scaling needs positive model responses after the ramp travel, not [format %.4g $response_anchor] and [format %.4g $response_corner]"
+    }
+    return [expr {$travel_corner + ($anchor - $travel_anchor) * $response_corner / $response_anchor}]
 }
