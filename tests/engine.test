@@ -278,6 +278,11 @@ quince: sky130_fd_sc_hd__inv_1 A-Y refinement round 3: finished in S s, 2 decks 
 quince: sky130_fd_sc_hd__inv_1 leakage: 0 decks to run, 2 cached
 "]
 
+test measure-number-1 {NaN and Inf are not numbers, a plain value is} -body {
+    list [catch {quince::measure::number NaN entry} first] $first [catch {quince::measure::number -Inf entry} second] $second \
+        [quince::measure::number 1.5e-12 entry]
+} -result {1 {entry is not a number: 'NaN'} 1 {entry is not a number: '-Inf'} 1.5e-12}
+
 test measure-parse-1 {an ngspice error line names its point} -body {
     quince::measure::parse "quince 0 begin\nquince 0 delay 1e-12\nquince 1 begin\nError: measure  delay  when(WHEN) : out of interval\n"
 } -returnCodes error -result "ngspice error at point 1: Error: measure  delay  when(WHEN) : out of interval"

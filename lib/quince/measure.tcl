@@ -65,8 +65,9 @@ proc quince::measure::expect {values expect label {describe {}}} {
     }
 }
 
+# Tcl reads NaN and Inf as doubles, and neither is a measurement
 proc quince::measure::number {value {what value}} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         quince::fail "$what is not a number: '$value'"
     }
     return $value
