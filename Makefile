@@ -114,7 +114,8 @@ bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spic
 
 report:
 	mkdir -p reports
-	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json -parts build/parts.tsv > reports/$(KIT).md.tmp
+	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json -scaled build/signoff/sky130-scaled/report.json \
+	  -corners "$(SCALED_CORNERS)" -parts build/parts.tsv > reports/$(KIT).md.tmp
 	mv reports/$(KIT).md.tmp reports/$(KIT).md
 
 clean:

@@ -104,5 +104,47 @@ test unloaded-3 {a garbled entry fails} -body {
     quince::gates::unloaded {index_1 {0.01} index_2 {0.001 0.003} values {{12.0 x}}}
 } -returnCodes error -result "table entry is not a number: 'x'"
 
+
+# the chain playback's points
+test gates-points-1 {grid corners, middle, largest slew at the middle load and the last midpoints} -body {
+    quince::gates::playback_points {0.01 0.1 1 5} {0.001 0.01 0.1} {}
+} -result {{0.01 0.001} {0.01 0.1} {5 0.001} {5 0.1} {1 0.01} {5 0.01} {3 0.1} {5 0.055}}
+test gates-points-2 {the anchor's worst midpoints are added once} -body {
+    quince::gates::playback_points {0.01 0.1 1 5} {0.001 0.01 0.1} {{0.055 0.0055} {5 0.1}}
+} -result {{0.01 0.001} {0.01 0.1} {5 0.001} {5 0.1} {1 0.01} {5 0.01} {3 0.1} {5 0.055} {0.055 0.0055}}
+test gates-points-3 {a table of one load fails} -body {
+    quince::gates::playback_points {0.01 0.1} {0.001} {}
+} -returnCodes error -result {a table needs two points an axis, not 1}
+
+test gates-worst-1 {worst midpoints read from a note, by table} -body {
+    set note [file join $gates_test::scratch cell.d]
+    quince::write_file $note "out/x.lib: a\n# worst midpoint A-X delay_rise slew 0.5 load 0.02\n# worst midpoint A-X transition_fall slew 1.2 load 0.3\n"
+    quince::gates::worst_midpoints $note
+} -result {cell_rise {{0.5 0.02}} fall_transition {{1.2 0.3}}}
+test gates-worst-2 {an unknown table in a note fails} -body {
+    set note [file join $gates_test::scratch cell.d]
+    quince::write_file $note "# worst midpoint A-X energy_rise slew 0.5 load 0.02\n"
+    quince::gates::worst_midpoints $note
+} -returnCodes error -match glob -result {*unknown table energy_rise*}
+test gates-worst-3 {a garbled figure in a note fails} -body {
+    set note [file join $gates_test::scratch cell.d]
+    quince::write_file $note "# worst midpoint A-X delay_rise slew 0.5x load 0.02\n"
+    quince::gates::worst_midpoints $note
+} -returnCodes error -match glob -result {*is not a number: '0.5x'}
+test gates-scaled-1 {a note names the corner it was scaled from, or none} -body {
+    set note [file join $gates_test::scratch cell.d]
+    quince::write_file $note "# scaled from tt_025C_1v80\n"
+    set first [quince::gates::scaled_from $note]
+    quince::write_file $note "# digest abc\n"
+    list $first [quince::gates::scaled_from $note]
+} -result {tt_025C_1v80 {}}
+test gates-playback-1 {a corner without a scaled chain cell has nothing to judge} -body {
+    file mkdir [file join $gates_test::scratch tt_100C_1v65]
+    quince::gates::playback sky130A tt_100C_1v65 $gates_test::scratch
+} -returnCodes error -result "corner tt_100C_1v65 has no scaled chain cell in [file join $gates_test::scratch tt_100C_1v65], so the chain playback has nothing to judge"
+test gates-percent-1 {a direct value of zero fails} -body {
+    quince::gates::percent 1.0 0.0
+} -returnCodes error -result {a direct value of zero cannot be judged in percent}
+
 cleanupTests
 namespace delete gates_test

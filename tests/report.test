@@ -105,5 +105,42 @@ test report-ps-2 {a garbled time unit fails} -body {
     quince::report::picoseconds {time_unit 1parsec} 10
 } -returnCodes error -result {cannot read the time unit '1parsec'}
 
+
+# the chain playback summary
+namespace eval report_test {
+    proc playback {rows} {
+        variable scratch
+        set path [file join $scratch playback.tsv]
+        set text "cell\ttable\tslew_ps\tload_ff\tngspice_ps\tscaled_ps\tmodel_alone_ps\tline_scaled_ps\tscaled_pct\tmodel_alone_pct\tline_scaled_pct\n"
+        foreach row $rows {
+            append text [join $row \t]\n
+        }
+        quince::write_file $path $text
+        return $path
+    }
+    variable record [dict create commit abc date 2026-12-20 start 0 parts {{signoff 1 0}}]
+}
+
+test report-playback-1 {a point just past 5 % and 2 ps misses, one just inside does not} -body {
+    set path [report_test::playback {
+        {buf cell_rise 10 0.5 100.0 105.01 150.0 100.0 0 0 0}
+        {buf cell_fall 10 0.5 100.0 104.99 40.0 100.0 0 0 0}
+    }]
+    lrange [split [quince::report::playback $report_test::record $path] \n] 2 end
+} -result {{| scaled from the anchor with effort tables | 1 of 2 | +5.01 % | buf cell_rise at 10 ps, 0.5 fF |} {| scaled, with equation (7)'s line in place of the effort tables | 0 of 2 | +0.00 % |  |} {| the model alone, no anchor | 2 of 2 | -60.00 % | buf cell_fall at 10 ps, 0.5 fF |}}
+test report-playback-2 {2 ps holds where 5 % is smaller} -body {
+    set path [report_test::playback {{buf cell_rise 10 0.5 20.0 21.99 22.01 20.0 0 0 0}}]
+    lrange [split [quince::report::playback $report_test::record $path] \n] 2 2
+} -result {{| scaled from the anchor with effort tables | 0 of 1 | +9.95 % | buf cell_rise at 10 ps, 0.5 fF |}}
+test report-playback-3 {a garbled line fails} -body {
+    quince::report::playback $report_test::record [report_test::playback {{buf cell_rise 10 0.5 20.0}}]
+} -returnCodes error -match glob -result {*cannot read*}
+test report-playback-4 {a missing playback fails} -body {
+    quince::report::playback $report_test::record [file join $report_test::scratch none.tsv]
+} -returnCodes error -match glob -result {no chain playback at *}
+test report-playback-5 {a playback with no point fails} -body {
+    quince::report::playback $report_test::record [report_test::playback {}]
+} -returnCodes error -match glob -result {*holds no point}
+
 cleanupTests
 namespace delete report_test

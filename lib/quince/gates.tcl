@@ -255,7 +255,9 @@ proc quince::gates::playback {kit corner lib} {
                 set line [lindex [dict get [quince::scale::scaled_table $name $single [dict get $arc sense] $sizes \
                     $anchor $at_corner [list $time_scale $cap_scale] memo line] values] 0 0]
 
-                lappend rows [list $cell $name $slew $load $measured $predicted $alone $line \
+                set ps [expr {$time_scale * 1e12}]
+                lappend rows [list $cell $name [expr {$slew * $ps}] [expr {$load * $cap_scale * 1e15}] \
+                    [expr {$measured * $ps}] [expr {$predicted * $ps}] [expr {$alone * $ps}] [expr {$line * $ps}] \
                     [percent $predicted $measured] [percent $alone $measured] [percent $line $measured]]
                 if {$worst_point eq "" || $excess > [dict get $worst_point excess]} {
                     set worst_point [dict create excess $excess slew $slew load $load predicted $predicted measured $measured]
@@ -273,7 +275,7 @@ proc quince::gates::playback {kit corner lib} {
     if {!$judged} {
         quince::fail "corner $corner has no scaled chain cell in $folder, so the chain playback has nothing to judge"
     }
-    set text "cell\ttable\tslew\tload\tngspice\tscaled\tmodel_alone\tline_scaled\tscaled_pct\tmodel_alone_pct\tline_scaled_pct\n"
+    set text "cell\ttable\tslew_ps\tload_ff\tngspice_ps\tscaled_ps\tmodel_alone_ps\tline_scaled_ps\tscaled_pct\tmodel_alone_pct\tline_scaled_pct\n"
     foreach row $rows {
         append text [join [lmap value $row {expr {[string is double -strict $value] ? [format %.6g $value] : $value}}] \t]\n
     }

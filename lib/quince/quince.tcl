@@ -69,7 +69,7 @@ proc quince::usage {} {
         "  merge     DIR/CORNER -cells LIST"
         "  gates     -kit K -corner CORNER -lib DIR"
         "  pending   \[-file signoff/pending\]"
-        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv"
+        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\]"
         "  bench     -kit K -cell C | -discover \"KIT:CELL ...\""
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
     } \n]

@@ -163,8 +163,59 @@ proc quince::report::same_run {record path} {
     }
 }
 
+# The chain playback of one scaled corner: the scaled tables, the model
+# alone and the model with equation (7)'s line, each against ngspice.
+proc quince::report::playback {record path} {
+    if {![file exists $path]} {
+        quince::fail "no chain playback at $path (run make gates first)"
+    }
+    if {[file mtime $path] < [dict get $record start]} {
+        quince::fail "$path is older than the make check of [dict get $record commit], so no figure of it can name that run"
+    }
+    set lines [split [string trim [quince::read_file $path]] \n]
+    set header [split [lindex $lines 0] \t]
+    set wanted {cell table slew_ps load_ff ngspice_ps scaled_ps model_alone_ps line_scaled_ps scaled_pct model_alone_pct line_scaled_pct}
+    if {$header ne $wanted} {
+        quince::fail "$path: unexpected columns"
+    }
+    set count 0
+    set summary {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $wanted]} {
+            quince::fail "$path: cannot read '$line'"
+        }
+        set row [dict create {*}[concat {*}[lmap name $wanted value $fields {list $name $value}]]]
+        incr count
+        foreach {kind column} {scaled scaled_ps line line_scaled_ps alone model_alone_ps} {
+            set value [quince::measure::number [dict get $row $column] "$path $column"]
+            set measured [quince::measure::number [dict get $row ngspice_ps] "$path ngspice_ps"]
+            set percent [expr {100.0 * ($value - $measured) / abs($measured)}]
+            set picoseconds [expr {abs($value - $measured)}]
+            set miss [expr {abs($percent) > 5.0 && $picoseconds > 2.0}]
+            if {![dict exists $summary $kind]} {
+                dict set summary $kind [dict create misses 0 worst 0.0 where ""]
+            }
+            dict set summary $kind misses [expr {[dict get $summary $kind misses] + $miss}]
+            if {abs($percent) > abs([dict get $summary $kind worst])} {
+                dict set summary $kind worst $percent
+                dict set summary $kind where "[dict get $row cell] [dict get $row table] at [dict get $row slew_ps] ps, [dict get $row load_ff] fF"
+            }
+        }
+    }
+    if {!$count} {
+        quince::fail "$path holds no point"
+    }
+    set result [list "| model | points missing 5 % or 2 ps | worst error | where |" "|---|---|---|---|"]
+    foreach {kind label} {scaled "scaled from the anchor with effort tables" line "scaled, with equation (7)'s line in place of the effort tables" alone "the model alone, no anchor"} {
+        lappend result [format "| %s | %d of %d | %+.2f %% | %s |" $label [dict get $summary $kind misses] $count \
+            [dict get $summary $kind worst] [dict get $summary $kind where]]
+    }
+    return [join $result \n]
+}
+
 proc quince::command::report {argv} {
-    set options [quince::options $argv {kit "" signoff "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
+    set options [quince::options $argv {kit "" signoff "" scaled "" corners "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set record [quince::report::record [dict get $options parts]]
@@ -177,6 +228,17 @@ proc quince::command::report {argv} {
     append text "## Liberty at the nominal corner\n\n"
     append text "Figures from signoff's report of its run in [quince::report::made_by $record].\n\n"
     append text [quince::report::signoff [dict get $options signoff]] \n\n
+    if {[dict get $options scaled] ne ""} {
+        quince::report::same_run $record [dict get $options scaled]
+        append text "## Scaled corners\n\n"
+        append text "The chain cells at these corners are scaled from the nominal corner's tables by the tapered-buffer model, and no cell is simulated there. signoff's report of its run in [quince::report::made_by $record]:\n\n"
+        append text [quince::report::signoff [dict get $options scaled]] \n\n
+        foreach corner [dict get $options corners] {
+            append text "### Chain playback at $corner\n\n"
+            append text "Each scaled table against direct ngspice runs at its grid corners, its middle point, the largest slew at the middle load, the midpoints of its last interval in both axes and the anchor refinement's worst midpoints, from `quince gates` in [quince::report::made_by $record]. The model alone and the model with equation (7)'s line are the two steps of the model's own error.\n\n"
+            append text [quince::report::playback $record [file join build gates playback-$corner.tsv]] \n\n
+        }
+    }
     append text "## CI budget\n\n"
     append text "Wall time of each part of [quince::report::made_by $record], with two ngspice workers.\n\n"
     append text [quince::report::parts $record] \n
