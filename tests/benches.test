@@ -256,5 +256,116 @@ test qe1-slow-1 {Qe1 at the 5 ns slew lies within a factor of 1.25 of the input 
     format "%.3f %s" [dict get $result value] [expr {[dict get $result pass] ? "pass" : "miss"}]
 } -match glob -result {* pass}
 
+# effort tables at 1.80 V, 25 C, measured once for the tests below
+proc benches_test::efforts {} {
+    variable efforts
+    variable top
+    if {![info exists efforts]} {
+        foreach cell {sky130_fd_sc_hd__buf_8} {
+            if {![file exists [file join $top build extracted $cell.spice]]} {
+                quince::extract::cell sky130A $cell [file join $top build]
+            }
+        }
+        set efforts [quince::units::efforts sky130A tt 1.80 25 [file join $top build]]
+    }
+    return $efforts
+}
+
+proc benches_test::unit_row {slew} {
+    variable top
+    set rows [quince::units::point sky130A tt 1.80 25 [quince::units::slews sky130A] [file join $top build]]
+    foreach row $rows {
+        if {abs([dict get $row slew] - $slew) < 1e-9 * $slew} {
+            return $row
+        }
+    }
+    error "no unit row at slew $slew"
+}
+
+# design review 19
+test effort-qg-1 {Qg is the same at every slew and both edges within 0.1 %, and it is not Qe1} -body {
+    set efforts [benches_test::efforts]
+    set Qg [dict get $efforts Qg]
+    set Qe1 [dict get [benches_test::unit_row 5] Qe1]
+    puts [format "Qg %.4g fC (spread %.3g %%, rise input %.5g fC, fall input %.5g fC), Qe1 at 5 ns %.4g fC" \
+        [expr {$Qg * 1e15}] [expr {[dict get $efforts gate_spread] * 100}] \
+        [expr {[dict get $efforts gate rise] * 1e15}] [expr {[dict get $efforts gate fall] * 1e15}] [expr {$Qe1 * 1e15}]]
+    list [expr {[dict get $efforts gate_spread] < 0.001}] [expr {abs($Qe1 - $Qg) > 0.2 * $Qg}]
+} -result {1 1}
+
+test effort-ratio-1 {buf_8's first stage runs at an effort of 8/3} -body {
+    benches_test::efforts
+    format %.6f [lindex [quince::units::first_ratios sky130A [file join $benches_test::top build]] 0]
+} -result 2.666667
+
+test effort-reach-1 {the driven table reaches past buf_8's first-stage transition at 5 ns on both edges} -body {
+    set efforts [benches_test::efforts]
+    set target [quince::units::driven_target [dict get $efforts ramp] [dict get $efforts efforts] \
+        [quince::units::first_ratios sky130A [file join $benches_test::top build]]]
+    set last [lmap edge {rise fall} {lindex [dict get $efforts driven $edge axis] end}]
+    puts [format "first-stage target %.4g ns, driven table ends at %.4g and %.4g ns after a %.4g ns ramp" \
+        [expr {$target * 1e9}] [expr {[lindex $last 0] * 1e9}] [expr {[lindex $last 1] * 1e9}] \
+        [expr {[lindex [dict get $efforts driven rise slew] end] * 1e9}]]
+    lmap value $last {expr {$value > $target}}
+} -result {1 1}
+
+test effort-order-1 {every axis increases, and the ramp table's times grow with effort along every row} -body {
+    set efforts [benches_test::efforts]
+    set faults {}
+    foreach table {ramp driven} {
+        foreach edge {rise fall} {
+            set axis [dict get $efforts $table $edge axis]
+            foreach before [lrange $axis 0 end-1] after [lrange $axis 1 end] {
+                if {$after <= $before} {
+                    lappend faults "$table $edge axis $after after $before"
+                }
+            }
+        }
+    }
+    foreach edge {rise fall} {
+        foreach name {transition delay} {
+            foreach row [dict get $efforts ramp $edge $name] slew [dict get $efforts ramp $edge axis] {
+                foreach before [lrange $row 0 end-1] after [lrange $row 1 end] effort [lrange [dict get $efforts efforts] 1 end] {
+                    if {$after <= $before} {
+                        lappend faults "ramp $edge $name at slew $slew, effort $effort: $after after $before"
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $faults]} {
+        puts "first: [lindex $faults 0]"
+    }
+    llength $faults
+} -result 0
+
+# A capacitor of Qg / VDD stands in for the unit load of the existing
+# bench. Every slew and edge is printed, and the middle slew is judged.
+test effort-unit-1 {the ramp table at h = 1 lies within 10 % of the unit bench's transition with one unit load} -body {
+    set efforts [benches_test::efforts]
+    set judged {}
+    set index 0
+    foreach slew [dict get $efforts ramp rise axis] {
+        set row [benches_test::unit_row [expr {$slew * 1e9}]]
+        foreach edge {rise fall} {
+            set table [dict get $efforts ramp $edge]
+            set transition [lindex [dict get $table transition] $index 1]
+            set bench [expr {[dict get $row tfri_$edge] + [dict get $row tfre1_$edge]}]
+            set delay [lindex [dict get $table delay] $index 1]
+            set charge [lindex [dict get $table charge] $index 1]
+            puts [format "slew %.4g ns, output %s: transition %.4g against %.4g ps (%+.2f %%), delay %.4g against %.4g ps, charge %.4g against %.4g fC" \
+                [expr {$slew * 1e9}] $edge [expr {$transition * 1e12}] [expr {$bench * 1e12}] \
+                [expr {($transition / $bench - 1) * 100}] [expr {$delay * 1e12}] \
+                [expr {([dict get $row tdi_$edge] + [dict get $row tde1_$edge]) * 1e12}] [expr {$charge * 1e15}] \
+                [expr {([dict get $row Qi_$edge] + [dict get $row Qe1_$edge]) * 1e15}]]
+            if {$index == 2} {
+                lappend judged [expr {abs($transition / $bench - 1) < 0.1}]
+            }
+        }
+        incr index
+    }
+    set judged
+} -result {1 1}
+
 cleanupTests
 namespace delete benches_test
