@@ -96,6 +96,29 @@ Vm         the input level at which the output equals the input (DC)
 
 Qi and Qe1 are also given per cycle, as the sum of both edges. The table also holds the transition and delay added by two unit loads, halved, for the cross-checks. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
 
+Scaling chain cells
+-------------------
+
+A chain cell (the unit inverter and each kit's buffers) at a corner other than the nominal one is written without simulating the cell there. ``quince scale`` sweeps the cell at the nominal corner, the anchor, and measures the unit inverter's effort tables at both corners. The tables of the written cell keep the anchor's index vectors.
+
+The effort tables give the unit inverter's transition, delay and supply charge at five input slews of the kit's grid (0.01 to 5 ns on sky130A) and at efforts 0, 1, 4, 16, 64 and 256, for both output edges. An effort of h is a capacitor of h Qg / VDD, where Qg is the charge that enters one unit inverter's input over an edge. A second table feeds the unit inverter through another unit inverter and is indexed by that driver's measured output transition.
+
+The model of a chain of stage sizes k1 ... kn into a load C_L reads each stage from an effort table at its own input slew and effort, with edges alternating from stage to stage. The first stage reads the ramp-driven table at the input slew, every later stage the driven table at the previous stage's transition. The efforts are k(i+1)/k_i and, for the last stage, h = C_L VDD / (kn Qg). Between table points the lookup is bilinear, and past the last effort or either end of the slew axis it extrapolates linearly from the last interval. The model's delay is the sum of the stages' delays, its transition the last stage's, and its internal energy VDD times the sum of k_i times each stage's charge, less C_L VDD² on a rising output.
+
+With M the model at the anchor (a) and at the corner (c) for the same slew, load and edge:
+
+=================== ==============================================================
+table               at the corner
+=================== ==============================================================
+transition          X_a M_c / M_a
+rise and fall power X_a (M_c - L_c) / (M_a - L_a), the ratio of internal energies
+delay               r_c + (X_a - r_a) R_c / R_a, with R = M - r
+pin capacitance     X_a times the ratio of the unit's gate charge over VDD, per input edge
+leakage             X_a times the ratio of k1 ... kn unit inverters, each at its stage's input level
+=================== ==============================================================
+
+Here r is the input ramp's travel from its 50 % point to the unit inverter's switching threshold Vm, which is negative for a falling input where Vm lies below VDD/2. A delay is split this way because at slow slews the ramp term dominates and the delay itself can be near zero or negative. A chain whose stages have a P/N ratio unlike the unit inverter's is reported by ``quince discover`` as skewed, with its sizes by output edge, and is not scaled.
+
 NLDM tables and refinement
 --------------------------
 
@@ -124,3 +147,5 @@ tdi, each edge        the unit inverter's delay table taken to no load
 Qi, rising output     the unit inverter's rise_power at its smallest load, over VDD
 Vm                    a 10 us transient ramp
 ===================== ===========================================================
+
+At a scaled corner the gate is the chain playback. Each scaled delay and transition table of every chain cell is held against direct ngspice runs of the cell at the corner, at its four grid corners, its middle grid point, the largest slew at the middle load, the midpoints of its last interval in each axis, and the anchor refinement's worst midpoints of that table, which the note of the cell records. A table misses where its worst point is off by more than 5 % or 2 ps, whichever is larger. Each point is also computed by the model alone (M_c, no anchor) and by the scaling with equation (7)'s line through efforts 0 and 1 in place of the effort tables, and all of them go to ``build/gates/playback-CORNER.tsv``, from which ``make report`` gives the model's own error in its two steps.

@@ -341,7 +341,7 @@ test effort-order-1 {every axis increases, and the ramp table's times grow with 
 
 # A capacitor of Qg / VDD stands in for the unit load of the existing
 # bench. Every slew and edge is printed, and the middle slew is judged.
-test effort-unit-1 {the ramp table at h = 1 lies within 10 % of the unit bench's transition with one unit load} -body {
+test effort-unit-1 {the ramp table at h = 1 lies within 10 % of the unit bench's transition with one unit load at every slew} -body {
     set efforts [benches_test::efforts]
     set judged {}
     set index 0
@@ -358,14 +358,14 @@ test effort-unit-1 {the ramp table at h = 1 lies within 10 % of the unit bench's
                 [expr {($transition / $bench - 1) * 100}] [expr {$delay * 1e12}] \
                 [expr {([dict get $row tdi_$edge] + [dict get $row tde1_$edge]) * 1e12}] [expr {$charge * 1e15}] \
                 [expr {([dict get $row Qi_$edge] + [dict get $row Qe1_$edge]) * 1e15}]]
-            if {$index == 2} {
-                lappend judged [expr {abs($transition / $bench - 1) < 0.1}]
+            if {abs($transition / $bench - 1) >= 0.1} {
+                lappend judged [format "%.4g ns %s %+.2f %%" [expr {$slew * 1e9}] $edge [expr {($transition / $bench - 1) * 100}]]
             }
         }
         incr index
     }
     set judged
-} -result {1 1}
+} -result {}
 
 cleanupTests
 namespace delete benches_test
