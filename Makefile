@@ -106,11 +106,13 @@ pending:
 	$(QUINCE) pending -file signoff/pending
 
 # discovery of the first-release cells in one process, model load both
-# ways, and buf_8's sweep from an empty cache
+# ways, buf_8's sweep from an empty cache, and the ngspice time of a scaled
+# corner against characterising its chain cells there
 bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spice
 	rm -rf build/bench
 	$(QUINCE) bench -discover "$(DISCOVERY)"
 	$(QUINCE) bench -kit $(KIT) -cell sky130_fd_sc_hd__buf_8 -jobs $(JOBS)
+	$(QUINCE) bench -kit $(KIT) -scaled "1.65 100" -jobs $(JOBS) -cache build/bench/scaling
 
 report:
 	mkdir -p reports

@@ -295,3 +295,53 @@ The foundation as built was run on a clean clone with an empty HOME, used as a n
      - minor
      - Progress names the cell and phase and counts the decks of the whole command, in whole lines when stderr is not a terminal. A failed run names its folder, which the next run of the same worker slot removes. The README is corrected.
      - ``engine-progress-1`` and ``engine-folder-1`` to ``engine-folder-3``.
+
+The tapered-buffer model with effort tables
+-------------------------------------------
+
+The scaling of buf_8 and inv_1 to tt_100C_1v65 and tt_n10C_1v75 was built on the model that the design review of the scaling settled (its findings 17 to 19 and 22, rows 45 to 48 below), and three changes were made while building it (rows 49 to 51). The figures come from ``tests/scaling.test``, ``tests/benches.test`` and ``quince gates`` run in the working tree on 2026-12-20, on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 45
+     - Equation (7)'s line through efforts 0 and 1, read at each stage's own slew, gives buf_8's fall transition into 1 pF at 1.65 V, 100 C 8.39 % short at 10 ps and 10.39 % short at 1.5 ns, because the output stage at an effort of about 52 is limited by its load.
+     - serious
+     - Each stage reads the effort tables (efforts 0, 1, 4, 16, 64 and 256) at its own slew and effort. The same points come out +0.04 % and +0.05 %.
+     - ``scaling-dr17-1``, which prints the line beside the scaled result, and the chain playback, whose report gives the line's error at every point.
+   * - 46
+     - A stage after the first, read from a ramp-driven table, sees a straight ramp where its input is an inverter's output.
+     - serious
+     - Later stages read the driven table at the previous stage's transition. Its ramps reach 15 ns, so that its driver's transition (1.02 and 1.04 ns) passes buf_8's first-stage transition at the 5 ns slew (0.60 ns).
+     - ``scaling-dr18-1`` (fall transition at 5 ns into 0.5 fF within 5 %), ``scaling-dr18-2`` and ``driven-1`` (the second stage reads the driven table), ``effort-reach-1``.
+   * - 47
+     - Qe1 at the 5 ns slew is 2.751 fC against a gate charge of 4.361 fC, so a load effort from Qe1 runs away on a slow edge.
+     - serious
+     - h = C_L VDD / (kn Qg), with Qg the charge into a unit inverter's gate over an edge, which is the same at every slew and edge within 0.026 % at 1.80 V, 25 C.
+     - ``effort-qg-1`` and ``qg-1``.
+   * - 48
+     - buf_8's power at 5 ns into 1 pF and 50 fF scaled by the whole-energy ratio missed a direct run by up to 18.7 fJ (rising output at 1.75 V, -10 C), and by the lines of Qi and Qe1 by up to 149 fJ.
+     - serious
+     - Each stage's charge comes from the effort tables at its own slew and effort, and the power tables take the ratio of the model's internal energies. The worst of the eight points is 2.23 fJ against a bound of 7 fJ.
+     - ``scaling-dr22-1``, which prints both earlier rules beside each point. The chain energy gate at three loads comes with the fit (pending).
+   * - 49
+     - inv_1's fall_power crosses zero within its table and between the corners: at 0.65 ns and 0.5 fF the model's internal energy is -0.41 fJ at 1.80 V, 25 C and +0.06 fJ at 1.65 V, 100 C, where the drain junctions' returned charge meets the short-circuit charge. No ratio exists there, and the ratio rule failed the scale.
+     - serious
+     - A power table whose model internal energy is not above zero at every point of both corners takes the model's change, X_a + (M_c - M_a), at every point. Other power tables keep the ratio. signoff's energy items pass at both corners (inv_1 5.462 fJ against 5.449 fJ at 1.65 V, 100 C).
+     - ``scaling-additive-1``.
+   * - 50
+     - The architecture scales the timing and power tables only, so a scaled cell had no rule for its pin capacitance and leakage.
+     - minor
+     - Pin capacitance takes the ratio of the unit inverter's gate charge over VDD for each input edge. Each leakage state takes the ratio of a sum of k_i unit inverters, each at its stage's input level. signoff passes both at both corners. The worst is buf_8's leakage with A low at 1.65 V, 100 C, 151.9 pW against 118.2 pW in ngspice, a factor of 1.29 against 1.35.
+     - signoff's leakage and capacitance items on ``signoff/sky130-scaled.toml``.
+   * - 51
+     - The architecture names a deck of its own for the chain playback, but a playback point is an NLDM point of the cell at the corner.
+     - minor
+     - The playback runs the NLDM bench (``decks/arc.sp``) through the same sweep as the anchor, with the cell's discovered arc.
+     - ``gates-points-1`` to ``gates-points-3`` and the chain playback in ``make check``.

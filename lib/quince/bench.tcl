@@ -46,10 +46,47 @@ proc quince::bench::in_budget {seconds cells} {
     return [expr {$seconds <= $cells}]
 }
 
+# ngspice seconds of whatever the script runs, from an empty cache
+proc quince::bench::ngspice_seconds {script} {
+    set before [dict get $quince::engine::statistics seconds]
+    uplevel 1 $script
+    return [expr {[dict get $quince::engine::statistics seconds] - $before}]
+}
+
+# The ngspice time of a scaled corner, its unit benches and effort tables,
+# against that of characterising the kit's chain cells directly there, in
+# one run from an empty cache.
+proc quince::bench::scaling {kit vdd temp jobs cache} {
+    if {[file exists $cache]} {
+        quince::fail "the bench starts from an empty cache, and $cache exists"
+    }
+    quince::engine::configure -jobs $jobs -cache $cache
+    set process [dict get [quince::kits::get $kit nominal] process]
+    set cells [concat [quince::kits::get $kit unit] [quince::kits::get $kit chains]]
+    set units [ngspice_seconds {
+        quince::units::point $kit $process $vdd $temp [quince::units::slews $kit]
+        quince::units::efforts $kit $process $vdd $temp
+    }]
+    set direct [ngspice_seconds {
+        foreach cell $cells {
+            quince::scale::characterise $kit $cell $process $vdd $temp "" build
+        }
+    }]
+    if {$direct <= 0} {
+        quince::fail "the direct characterisation ran no ngspice"
+    }
+    return [format "ngspice time at %s V, %s C: %.0f s for the unit benches and effort tables, %.0f s to characterise %s directly, a ratio of %.2f %%" \
+        $vdd $temp $units $direct [join $cells {, }] [expr {100.0 * $units / $direct}]]
+}
+
 proc quince::command::bench {argv} {
-    set options [quince::options $argv {kit "" cell "" discover "" jobs 2 cache build/bench/cache lib build/bench}]
+    set options [quince::options $argv {kit "" cell "" discover "" scaled "" jobs 2 cache build/bench/cache lib build/bench}]
     if {[dict get $options discover] ne ""} {
         return [quince::bench::discovery [dict get $options discover]]
+    }
+    if {[dict get $options scaled] ne ""} {
+        lassign [dict get $options scaled] vdd temp
+        return [quince::bench::scaling [dict get $options kit] $vdd $temp [dict get $options jobs] [dict get $options cache]]
     }
     foreach name {kit cell} {
         if {[dict get $options $name] eq ""} {

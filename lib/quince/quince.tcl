@@ -70,7 +70,7 @@ proc quince::usage {} {
         "  gates     -kit K -corner CORNER -lib DIR"
         "  pending   \[-file signoff/pending\]"
         "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\]"
-        "  bench     -kit K -cell C | -discover \"KIT:CELL ...\""
+        "  bench     -kit K -cell C | -kit K -scaled \"VDD TEMP\" | -discover \"KIT:CELL ...\""
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
     } \n]
 }

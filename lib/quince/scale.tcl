@@ -237,6 +237,27 @@ proc quince::scale::scaled_table {name table sense sizes anchor corner scales me
         rise_power energy fall_power energy} $name]
     set output_edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
     set input_edge [input_edge $sense $output_edge]
+
+    # An energy table whose model internal energy is not above zero at
+    # every point of both corners takes the model's change in place of its
+    # ratio. A falling output's energy crosses zero where the drain
+    # junctions' returned charge meets the short-circuit charge (inv_1
+    # near 0.65 ns), and no ratio exists there.
+    set additive 0
+    if {$kind eq "energy"} {
+        foreach slew [dict get $table index_1] {
+            foreach load [dict get $table index_2] {
+                foreach side [list $anchor $corner] {
+                    set figures [model memo [dict get $side units] $sizes [expr {$slew * $time_scale}] \
+                        [expr {$load * $cap_scale}] $input_edge $mode]
+                    if {[dict get $figures internal] <= 0} {
+                        set additive 1
+                    }
+                }
+            }
+        }
+    }
+
     set rows {}
     foreach slew [dict get $table index_1] row [dict get $table values] {
         set values {}
@@ -256,8 +277,12 @@ proc quince::scale::scaled_table {name table sense sizes anchor corner scales me
                         [dict get $at_anchor transition] [dict get $at_corner transition]]
                 }
                 energy {
-                    set scaled [quince::taper::scale_energy $value \
-                        [dict get $at_anchor internal] [dict get $at_corner internal]]
+                    if {$additive} {
+                        set scaled [expr {$value + ([dict get $at_corner internal] - [dict get $at_anchor internal]) / $cap_scale}]
+                    } else {
+                        set scaled [quince::taper::scale_energy $value \
+                            [dict get $at_anchor internal] [dict get $at_corner internal]]
+                    }
                 }
                 delay {
                     set travel_anchor [travel $anchor $slew_s $input_edge]
@@ -365,7 +390,7 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     dict set cell_dict leakage $leakage
     dict set cell_dict cell_leakage_power [format %.6g [expr {$total / [llength $leakage]}]]
 
-    return [dict create cell $cell_dict context $context anchor_context [dict get $result context] \
+    return [dict create cell $cell_dict anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
         refinements [dict get $result refinements] chain $chain \
         anchor_corner [quince::kits::nominal $kit] units [dict get $corner units] anchor_units [dict get $anchor units]]
 }

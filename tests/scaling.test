@@ -1,0 +1,258 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require quince
+
+# buf_8 scaled from tt_025C_1v80 by the tapered-buffer model, against direct
+# runs of the extracted cell at the scaled corner
+namespace eval scaling_test {
+    variable top [quince::root]
+    variable build [file join $top build]
+    variable cell sky130_fd_sc_hd__buf_8
+    foreach name [list $cell sky130_fd_sc_hd__inv_1] {
+        if {![file exists [file join $build extracted $name.spice]]} {
+            quince::extract::cell sky130A $name $build
+        }
+    }
+    variable scaled {}
+
+    proc scaled {vdd temp} {
+        variable scaled
+        variable cell
+        variable build
+        set key [list $vdd $temp]
+        if {![dict exists $scaled $key]} {
+            dict set scaled $key [quince::scale::scaled sky130A $cell tt $vdd $temp "" $build]
+        }
+        return [dict get $scaled $key]
+    }
+
+    proc table {result name} {
+        foreach pin [dict get $result cell pins] {
+            if {[dict get $pin direction] ne "output"} {
+                continue
+            }
+            foreach group [concat [dict get $pin timing] [dict get $pin internal_power]] {
+                if {[dict exists $group tables $name]} {
+                    return [dict get $group tables $name]
+                }
+            }
+        }
+        error "no table $name"
+    }
+
+    proc at {table slew load} {
+        quince::sweep::interpolate [dict get $table index_1] [dict get $table index_2] [dict get $table values] $slew $load
+    }
+
+    # direct runs of the cell at a corner, in Liberty units
+    proc direct {vdd temp points} {
+        variable cell
+        variable build
+        set context [quince::sweep::context sky130A $cell tt $vdd $temp "" $build]
+        set chain [quince::discover::chain sky130A $cell [dict get $context netlist]]
+        set logic [quince::discover::logic sky130A $cell [dict get $context netlist]]
+        dict set context inputs [dict get $logic inputs]
+        set arc [lindex [quince::discover::timing_arcs $logic] 0]
+        quince::sweep::evaluate $context $arc [quince::scale::path sky130A $chain] 40 $points
+    }
+
+    # a scaled figure against a direct one: empty when within 5 % or 2 ps
+    proc miss {label scaled direct} {
+        if {[quince::sweep::excess $scaled $direct 5.0 0.002] > 1.0} {
+            return [list [format "%s: %.4g against %.4g ns" $label $scaled $direct]]
+        }
+        return {}
+    }
+
+    variable names {cell_rise delay_rise cell_fall delay_fall rise_transition transition_rise fall_transition transition_fall}
+}
+
+# design review 1
+test scaling-dr1-1 {buf_8 at 1.65 V, 100 C at slews 0.01, 1.7748 and 5 ns, every load, within 5 % or 2 ps} -body {
+    set result [scaling_test::scaled 1.65 100]
+    set loads [dict get [scaling_test::table $result cell_rise] index_2]
+    set points {}
+    foreach slew {0.01 1.77477 5} {
+        foreach load $loads {
+            lappend points [quince::sweep::key $slew $load]
+        }
+    }
+    set direct [scaling_test::direct 1.65 100 $points]
+    set misses {}
+    foreach {name quantity} $scaling_test::names {
+        set table [scaling_test::table $result $name]
+        foreach point $points {
+            lappend misses {*}[scaling_test::miss "$name at $point" [scaling_test::at $table {*}$point] \
+                [dict get $direct $point $quantity]]
+        }
+    }
+    set misses
+} -result {}
+
+test scaling-dr1-2 {buf_8's rise delay at 5 ns into 0.5 fF changes sign, and the scaled table follows} -body {
+    set result [scaling_test::scaled 1.65 100]
+    set point [quince::sweep::key 5 0.0005]
+    set anchor [scaling_test::at [scaling_test::table [dict create cell [dict get $result anchor_cell]] cell_rise] 5 0.0005]
+    set scaled [scaling_test::at [scaling_test::table $result cell_rise] 5 0.0005]
+    set direct [dict get [scaling_test::direct 1.65 100 [list $point]] $point delay_rise]
+    puts [format "buf_8 cell_rise at 5 ns, 0.5 fF: %.1f ps at 1.80 V 25 C, %.1f ps scaled and %.1f ps direct at 1.65 V 100 C" \
+        [expr {$anchor * 1e3}] [expr {$scaled * 1e3}] [expr {$direct * 1e3}]]
+    list [expr {$anchor < 0}] [expr {$direct > 0}] [scaling_test::miss "cell_rise at $point" $scaled $direct]
+} -result {1 1 {}}
+
+# design review 2
+test scaling-dr2-1 {buf_8's fall transition at 1.75 V, -10 C, 100 ps, 20 and 80 fF within 5 %} -body {
+    set table [scaling_test::table [scaling_test::scaled 1.75 -10] fall_transition]
+    set points {{0.1 0.02} {0.1 0.08}}
+    set direct [scaling_test::direct 1.75 -10 $points]
+    set misses {}
+    foreach point $points {
+        set scaled [scaling_test::at $table {*}$point]
+        set measured [dict get $direct $point transition_fall]
+        if {abs($scaled / $measured - 1) > 0.05} {
+            lappend misses [format "%s: %.4g against %.4g ns" $point $scaled $measured]
+        }
+    }
+    set misses
+} -result {}
+
+# design review 17
+test scaling-dr17-1 {buf_8's fall transition into 1 pF at 1.65 V, 100 C at 10 ps and 1.5 ns within 5 %, with equation (7)'s line beside} -body {
+    set result [scaling_test::scaled 1.65 100]
+    set table [scaling_test::table $result fall_transition]
+    set points [list [quince::sweep::key 0.01 1.0] [quince::sweep::key 1.5 1.0]]
+    set direct [scaling_test::direct 1.65 100 $points]
+    set anchor [dict create units [quince::units::efforts sky130A tt 1.80 25] context [dict get $result anchor_context]]
+    set corner [dict create units [quince::units::efforts sky130A tt 1.65 100] context [dict get $result context]]
+    set anchor_table [scaling_test::table [dict create cell [dict get $result anchor_cell]] fall_transition]
+    set memo {}
+    set misses {}
+    foreach point $points {
+        set scaled [scaling_test::at $table {*}$point]
+        set measured [dict get $direct $point transition_fall]
+        set single [dict create index_1 [lrange $point 0 0] index_2 [lrange $point 1 1] \
+            values [list [list [scaling_test::at $anchor_table {*}$point]]]]
+        set line [lindex [dict get [quince::scale::scaled_table fall_transition $single positive_unate {3 8} \
+            $anchor $corner {1e-9 1e-12} memo line] values] 0 0]
+        puts [format "fall_transition at %s: %.4g ns scaled (%+.2f %%), %.4g ns by equation (7)'s line (%+.2f %%), %.4g ns direct" \
+            $point $scaled [expr {($scaled / $measured - 1) * 100}] $line [expr {($line / $measured - 1) * 100}] $measured]
+        if {abs($scaled / $measured - 1) > 0.05} {
+            lappend misses $point
+        }
+    }
+    set misses
+} -result {}
+
+# design review 18
+test scaling-dr18-1 {buf_8's fall transition at 1.65 V, 100 C, 5 ns, 0.5 fF within 5 %} -body {
+    set table [scaling_test::table [scaling_test::scaled 1.65 100] fall_transition]
+    set point [quince::sweep::key 5 0.0005]
+    set measured [dict get [scaling_test::direct 1.65 100 [list $point]] $point transition_fall]
+    set scaled [scaling_test::at $table 5 0.0005]
+    expr {abs($scaled / $measured - 1) <= 0.05 ? "within" : [format "%.4g against %.4g ns" $scaled $measured]}
+} -result within
+
+test scaling-dr18-2 {buf_8's second stage reads the driven table at the first stage's transition} -body {
+    set units [quince::units::efforts sky130A tt 1.65 100]
+    set model [quince::taper::model $units {3 8} 0.5e-15 5e-9 fall]
+    lassign [dict get $model stages] first second
+    list [dict get $first table] [dict get $second table] [expr {[dict get $second slew] == [dict get $first transition]}]
+} -result {ramp driven 1}
+
+# design review 22
+test scaling-dr22-1 {buf_8's scaled power at 5 ns into 1 pF and 50 fF at both corners within 7 fJ, earlier rules beside} -body {
+    set misses {}
+    foreach {vdd temp} {1.65 100 1.75 -10} {
+        set result [scaling_test::scaled $vdd $temp]
+        set points [list [quince::sweep::key 5 1.0] [quince::sweep::key 5 0.05]]
+        set direct [scaling_test::direct $vdd $temp $points]
+        set anchor_units [quince::units::efforts sky130A tt 1.80 25]
+        set corner_units [quince::units::efforts sky130A tt $vdd $temp]
+        foreach {name edge} {rise_power rise fall_power fall} {
+            set table [scaling_test::table $result $name]
+            set anchor_table [scaling_test::table [dict create cell [dict get $result anchor_cell]] $name]
+            foreach point $points {
+                lassign $point slew load
+                set scaled [scaling_test::at $table $slew $load]
+                set anchor [scaling_test::at $anchor_table $slew $load]
+                set measured [dict get $direct $point energy_$edge]
+
+                # the whole-energy ratio, and the lines of Qi and Qe1
+                set at_anchor [quince::taper::model $anchor_units {3 8} [expr {$load * 1e-12}] [expr {$slew * 1e-9}] $edge]
+                set at_corner [quince::taper::model $corner_units {3 8} [expr {$load * 1e-12}] [expr {$slew * 1e-9}] $edge]
+                set whole [expr {$anchor * [dict get $at_corner energy] / [dict get $at_anchor energy]}]
+                set line_anchor [quince::taper::model $anchor_units {3 8} [expr {$load * 1e-12}] [expr {$slew * 1e-9}] $edge line]
+                set line_corner [quince::taper::model $corner_units {3 8} [expr {$load * 1e-12}] [expr {$slew * 1e-9}] $edge line]
+                set lines [expr {$anchor * [dict get $line_corner energy] / [dict get $line_anchor energy]}]
+                puts [format "%s at %s V %s C, %s: scaled %.2f fJ, whole-energy ratio %.2f fJ, Qi and Qe1 lines %.2f fJ, direct %.2f fJ" \
+                    $name $vdd $temp $point [expr {$scaled * 1e3}] [expr {$whole * 1e3}] [expr {$lines * 1e3}] [expr {$measured * 1e3}]]
+                if {abs($scaled - $measured) * 1e3 > 7.0} {
+                    lappend misses [format "%s %s %s: %.2f fJ off" $name $vdd $point [expr {($scaled - $measured) * 1e3}]]
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+# the scaling rules on real unit figures
+test scaling-anchor-1 {a table scaled from the anchor to the anchor is the anchor table} -body {
+    set result [scaling_test::scaled 1.65 100]
+    set anchor [dict create units [quince::units::efforts sky130A tt 1.80 25] context [dict get $result anchor_context]]
+    set memo {}
+    set differ {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        set table [scaling_test::table [dict create cell [dict get $result anchor_cell]] $name]
+        set same [quince::scale::scaled_table $name $table positive_unate {3 8} $anchor $anchor {1e-9 1e-12} memo]
+        foreach row [dict get $table values] other [dict get $same values] {
+            foreach value $row scaled $other {
+                if {abs($value - $scaled) > 1e-5 * abs($value) + 1e-12} {
+                    lappend differ "$name $value $scaled"
+                }
+            }
+        }
+    }
+    lrange $differ 0 4
+} -result {}
+
+test scaling-edge-1 {a swapped edge is caught} -body {
+    set result [scaling_test::scaled 1.65 100]
+    set anchor [dict create units [quince::units::efforts sky130A tt 1.80 25] context [dict get $result anchor_context]]
+    set table [scaling_test::table [dict create cell [dict get $result anchor_cell]] cell_rise]
+    set memo {}
+    quince::scale::scaled_table cell_rise $table negative_unate {3 8} $anchor $anchor {1e-9 1e-12} memo
+} -returnCodes error -result {the model gives a fall output for cell_rise}
+
+test scaling-points-1 {buf_8's largest load, an effort of about 258, is among the chain playback's points} -body {
+    set table [scaling_test::table [scaling_test::scaled 1.65 100] cell_rise]
+    set units [quince::units::efforts sky130A tt 1.80 25]
+    set points [quince::gates::playback_points [dict get $table index_1] [dict get $table index_2] {}]
+    set largest [lindex [dict get $table index_2] end]
+    list [expr {[lsearch -index 1 $points [quince::sweep::key 0 $largest]] >= 0 || [llength [lsearch -all -inline -index 1 $points [lindex [quince::sweep::key 0 $largest] 1]]] > 0}] \
+        [format %.0f [quince::taper::load_effort_qg [expr {$largest * 1e-12}] 1.80 8 [dict get $units Qg]]]
+} -result {1 258}
+
+test scaling-additive-1 {inv_1's fall energy crosses zero and takes the model's change, its rise energy the ratio} -body {
+    set result [quince::scale::scaled sky130A sky130_fd_sc_hd__inv_1 tt 1.65 100 "" $scaling_test::build]
+    set anchor_units [quince::units::efforts sky130A tt 1.80 25]
+    set corner_units [quince::units::efforts sky130A tt 1.65 100]
+    set found {}
+    foreach {name edge} {fall_power rise rise_power fall} {
+        set table [scaling_test::table $result $name]
+        set anchor_table [scaling_test::table [dict create cell [dict get $result anchor_cell]] $name]
+        set slew [lindex [dict get $table index_1] 8]
+        set load [lindex [dict get $table index_2] 0]
+        set at_anchor [dict get [quince::taper::model $anchor_units {1} [expr {$load * 1e-12}] [expr {$slew * 1e-9}] $edge] internal]
+        set at_corner [dict get [quince::taper::model $corner_units {1} [expr {$load * 1e-12}] [expr {$slew * 1e-9}] $edge] internal]
+        set anchor [lindex [dict get $anchor_table values] 8 0]
+        set scaled [lindex [dict get $table values] 8 0]
+        set shifted [expr {$anchor + ($at_corner - $at_anchor) / 1e-12}]
+        set ratio [expr {$anchor * $at_corner / $at_anchor}]
+        lappend found $name [expr {abs($scaled - $shifted) <= 1e-5 * abs($shifted) + 1e-9 ? "additive" :
+            (abs($scaled - $ratio) <= 1e-5 * abs($ratio) + 1e-9 ? "ratio" : "neither")}] [expr {$at_anchor * $at_corner < 0}]
+    }
+    set found
+} -result {fall_power additive 1 rise_power ratio 0}
+
+cleanupTests
