@@ -368,7 +368,7 @@ NAND2xp33_ASAP7_75t_R asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz {Y {(!A) + (!
     # simulation keys
     test kits-simulation-1 {sky130A has every simulation key} -body {
         dict keys [quince::kits::simulation sky130A]
-    } -result {window_ohm step_ohm unit_gate settle_floor}
+    } -result {window_ohm step_ohm unit_gate settle_floor stack_hold}
     test kits-simulation-2 {the new kits fail on the first missing key} -body {
         list [failure {quince::kits::simulation ihp-sg13g2}] [failure {quince::kits::models asap7 tt $scratch}] \
             [failure {quince::kits::section ihp-sg13g2 typ}]

@@ -1038,7 +1038,42 @@ proc quince::discover::logic {kit cell path} {
         lappend networks [dict create net $net devices [dict get $stage devices] method [dict get $stage method] \
             up [expression [dict get $stage up]] down [expression [dict get $stage down]]]
     }
-    return [dict create cell $name inputs $inputs outputs $outputs pins $pins arcs $arcs stages $networks]
+    return [dict create cell $name inputs $inputs outputs $outputs pins $pins arcs $arcs stages $networks \
+        stage_logic $stages order $order]
+}
+
+# Every net of the cell at one input vector, by the same evaluation as
+# the function's
+proc quince::discover::levels {logic values} {
+    set stages [dict get $logic stage_logic]
+    set values [dict merge $values {}]
+    foreach net [dict get $logic order] {
+        dict set values $net x
+    }
+    for {set pass 0} {$pass <= [llength [dict get $logic order]]} {incr pass} {
+        set changed 0
+        foreach net [dict get $logic order] {
+            if {[dict get $values $net] ne "x"} {
+                continue
+            }
+            set up [kleene [dict get $stages $net up] $values]
+            set down [kleene [dict get $stages $net down] $values]
+            if {$up eq "1" && $down eq "0"} {
+                dict set values $net 1
+            } elseif {$up eq "0" && $down eq "1"} {
+                dict set values $net 0
+            } elseif {$up eq "0" && $down eq "0"} {
+                dict set values $net z
+            } else {
+                continue
+            }
+            set changed 1
+        }
+        if {!$changed} {
+            break
+        }
+    }
+    return $values
 }
 
 # one record an arc and state, as the sweeps and the Liberty writer take them

@@ -3,8 +3,11 @@ namespace eval quince::kits {
     # kit lists under flow_keys. The asap7 Liberty files are the four that
     # the platform's config reads for combinational cells, named in full
     # because the folder also holds a second SIMPLE FF file. Keys used only
-    # by simulation (window_ohm, step_ohm, unit_gate, settle_floor) are set
-    # for sky130A alone.
+    # by simulation (window_ohm, step_ohm, unit_gate, settle_floor,
+    # stack_hold) are set for sky130A alone. The stack hold is the shortest
+    # transient after an edge that leaves a stack's inner node hanging off
+    # the output: nand2_1's B rising edge with A high settled into the 1 nA
+    # band 22.7 to 25.5 ns after the ramp's start at its grid corners.
     variable table {
         sky130A {
             signoff sky130hd
@@ -36,6 +39,7 @@ namespace eval quince::kits {
             step_ohm 2000
             unit_gate 2.5e-15
             settle_floor 1e-9
+            stack_hold 40e-9
             pg_types {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
         }
         ihp-sg13g2 {
@@ -106,7 +110,7 @@ namespace eval quince::kits {
             pg_types {VDD primary_power VSS primary_ground}
         }
     }
-    variable simulation_keys {window_ohm step_ohm unit_gate settle_floor}
+    variable simulation_keys {window_ohm step_ohm unit_gate settle_floor stack_hold}
 }
 
 proc quince::kits::names {} {

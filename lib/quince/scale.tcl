@@ -32,6 +32,164 @@ proc quince::scale::path {kit chain} {
     return $path
 }
 
+# The stages of a cell that is not a chain, as simulation windows see
+# them. Each stage's drive is that of its slowest conducting series path
+# over the final states of every arc's edges, the sum of W_unit / W over
+# its devices (each against the unit inverter's device of its type), and
+# its gate load is the gate area it drives in unit inverters.
+proc quince::scale::cell_path {kit cell netlist logic} {
+    set unit [quince::kits::get $kit unit]
+    set reference [lindex [dict get [quince::discover::chain $kit $unit [quince::kits::netlist $kit $unit]] stages] 0]
+    set unit_width [dict create pmos [dict get $reference wp] nmos [dict get $reference wn]]
+    set unit_area [expr {([dict get $reference wp] + [dict get $reference wn]) * [tcl::mathfunc::max {*}[dict get $reference l]]}]
+    set circuit [quince::discover::netlist $kit $cell $netlist]
+    set devices [dict get $circuit devices]
+    set rails [concat [dict get $circuit power] [dict get $circuit ground]]
+
+    # the input vectors after every edge of every arc
+    set vectors {}
+    foreach arc [quince::discover::timing_arcs $logic] {
+        foreach level {0 1} {
+            set values [dict merge [dict get $arc side] [list [dict get $arc input] $level]]
+            lappend vectors [quince::discover::levels $logic $values]
+        }
+    }
+
+    set path {}
+    foreach net [dict get $logic order] {
+        set slowest 0.0
+        foreach values $vectors {
+            foreach series [series_paths $devices $net $rails] {
+                set on 1
+                set sum 0.0
+                foreach index $series {
+                    set device [lindex $devices $index]
+                    set gate [dict get $device g]
+                    set level [expr {$gate in [dict get $circuit power] ? 1 : ($gate in [dict get $circuit ground] ? 0 : [dict get $values $gate])}]
+                    if {$level ni {0 1} || $level != ([dict get $device type] eq "nmos")} {
+                        set on 0
+                        break
+                    }
+                    set sum [expr {$sum + [dict get $unit_width [dict get $device type]] / [dict get $device width]}]
+                }
+                if {$on && $sum > $slowest} {
+                    set slowest $sum
+                }
+            }
+        }
+        if {$slowest <= 0} {
+            quince::fail "$cell: net $net has no conducting path to a rail after any arc's edge"
+        }
+        set gate 0.0
+        foreach device $devices {
+            if {[dict get $device g] eq $net} {
+                set gate [expr {$gate + [dict get $device width] * [dict get $device l] / $unit_area}]
+            }
+        }
+        lappend path [dict create drive [expr {1.0 / $slowest}] gate $gate]
+    }
+    return $path
+}
+
+# The stack hold of each arc and output edge: an edge whose final state
+# leaves a stack's inner node joined to the output through a conducting
+# transistor, with no conducting path of its own to a rail, charges that
+# node below threshold long after the output has switched.
+proc quince::scale::holds {kit cell netlist logic arc} {
+    set circuit [quince::discover::netlist $kit $cell $netlist]
+    set devices [dict get $circuit devices]
+    set power [dict get $circuit power]
+    set ground [dict get $circuit ground]
+    set rails [concat $power $ground]
+    set outputs [dict get $logic order]
+    set hold [dict get [quince::kits::simulation $kit] stack_hold]
+    set result {}
+    foreach level {0 1} {
+        set values [quince::discover::levels $logic [dict merge [dict get $arc side] [list [dict get $arc input] $level]]]
+        set on {}
+        foreach device $devices {
+            set gate [dict get $device g]
+            set value [expr {$gate in $power ? 1 : ($gate in $ground ? 0 : [dict get $values $gate])}]
+            if {$value in {0 1} && $value == ([dict get $device type] eq "nmos")} {
+                lappend on [list [dict get $device s] [dict get $device d]]
+            }
+        }
+        set hanging 0
+        foreach net [inner_nets $devices $rails $outputs [dict keys $values]] {
+            if {[joined $on $net $outputs] && ![joined $on $net $rails $outputs]} {
+                set hanging 1
+            }
+        }
+        set output_level [dict get $values [dict get $arc output]]
+        set edge [expr {$output_level ? "rise" : "fall"}]
+        dict set result hold_$edge [expr {$hanging ? $hold : 0}]
+    }
+    return $result
+}
+
+# nets of the channels that are neither rails, stage outputs nor inputs
+proc quince::scale::inner_nets {devices rails outputs known} {
+    set nets {}
+    foreach device $devices {
+        foreach terminal {s d} {
+            set net [dict get $device $terminal]
+            if {$net ni $rails && $net ni $outputs && $net ni $known && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# whether conducting channels join a net to any of the targets, not
+# passing the nets to avoid
+proc quince::scale::joined {channels net targets {avoid {}}} {
+    set seen [list $net]
+    set queue [list $net]
+    while {[llength $queue]} {
+        set queue [lassign $queue current]
+        foreach channel $channels {
+            lassign $channel first second
+            foreach {from to} [list $first $second $second $first] {
+                if {$from ne $current || $to in $seen} {
+                    continue
+                }
+                if {$to in $targets} {
+                    return 1
+                }
+                if {$to in $avoid} {
+                    continue
+                }
+                lappend seen $to
+                lappend queue $to
+            }
+        }
+    }
+    return 0
+}
+
+# the simple channel paths from a net to any rail, as lists of device indices
+proc quince::scale::series_paths {devices net rails {visited {}}} {
+    set result {}
+    set index 0
+    foreach device $devices {
+        foreach {from to} [list [dict get $device s] [dict get $device d] [dict get $device d] [dict get $device s]] {
+            if {$from ne $net || $index in $visited} {
+                continue
+            }
+            if {$to in $rails} {
+                lappend result [list $index]
+            } elseif {[llength $visited] < 8} {
+                foreach rest [series_paths $devices $to $rails [concat $visited $index]] {
+                    lappend result [concat [list $index] $rest]
+                }
+            }
+        }
+        incr index
+    }
+    return $result
+}
+
 proc quince::scale::strength {stage} {
     return [expr {([dict get $stage wp] + [dict get $stage wn]) / [tcl::mathfunc::max {*}[dict get $stage l]]}]
 }
@@ -122,19 +280,26 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     variable chunk
     set context [quince::sweep::context $kit $cell $process $vdd $temp $netlist $build]
     set chain [quince::discover::chain $kit $cell [dict get $context netlist]]
-    if {![dict size $chain]} {
-        quince::fail "$cell is not an inverter chain, and only chain cells are characterised yet"
-    }
     set discovered [quince::discover::logic $kit $cell [dict get $context netlist]]
-    set output [dict get $chain output]
-    if {[dict get $discovered outputs] ne [list $output] || [dict get $discovered inputs] ne [list [dict get $chain input]]} {
+    if {[llength [dict get $discovered outputs]] != 1} {
+        quince::fail "$cell has outputs [join [dict get $discovered outputs] {, }], and only cells of one output are characterised yet"
+    }
+    set output [lindex [dict get $discovered outputs] 0]
+    if {[dict get $discovered pins $output three_state] ne ""} {
+        quince::fail "$cell has a three-state output, whose enable and disable sweeps are not built yet"
+    }
+    if {[dict size $chain] && ([dict get $chain output] ne $output || [dict get $discovered inputs] ne [list [dict get $chain input]])} {
         quince::fail "$cell: discovery finds inputs [dict get $discovered inputs] and outputs [dict get $discovered outputs],\
-            not the chain's [dict get $chain input] and $output"
+            not the chain's [dict get $chain input] and [dict get $chain output]"
     }
     set logic [dict create function [dict get $discovered pins $output function] \
         arcs [quince::discover::timing_arcs $discovered]]
     dict set context inputs [dict get $discovered inputs]
-    set path [path $kit $chain]
+    if {[dict size $chain]} {
+        set path [path $kit $chain]
+    } else {
+        set path [cell_path $kit $cell [dict get $context netlist] $discovered]
+    }
 
     # rails before any run, so a cell that cannot be written costs nothing
     set rails [pin_rails $kit $context $output output]
@@ -153,6 +318,9 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     set refinements {}
     set capacitance {}
     foreach arc [dict get $logic arcs] {
+        if {![dict size $chain]} {
+            set arc [dict merge $arc [holds $kit $cell [dict get $context netlist] $discovered $arc]]
+        }
         set evaluate [list quince::sweep::evaluate $context $arc $path $chunk]
         set quantities {delay_rise delay_fall transition_rise transition_fall}
         set result [quince::sweep::refine $slews $loads $evaluate $quantities [dict get $context time_scale]]
@@ -181,6 +349,8 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
             dict set capacitance [dict get $arc input] [list $second $first]
         }
     }
+
+    lassign [state_groups $timing $power] timing power
 
     set leakage [quince::sweep::leakage $context]
     set total 0.0
@@ -215,6 +385,55 @@ proc quince::scale::model {memoVar units sizes slew load input_edge {mode tables
         dict set memo $key [quince::taper::model $units $sizes $load $slew $input_edge $mode]
     }
     return [dict get $memo $key]
+}
+
+# A pin that sensitises the output in one side state gets one group with
+# no when. A pin of several states gets a group for each, with its when
+# and sdf_cond, and a default group without when that carries the slowest
+# state's tables, which is what an STA takes when it knows no state.
+proc quince::scale::state_groups {timing power} {
+    set pins {}
+    foreach group $timing {
+        dict lappend pins [dict get $group related_pin] $group
+    }
+    set timing_result {}
+    set power_result {}
+    dict for {pin groups} $pins {
+        set powers [lmap group $power {expr {[dict get $group related_pin] eq $pin ? $group : [continue]}}]
+        if {[llength $groups] == 1} {
+            lappend timing_result [dict replace [lindex $groups 0] when "" sdf_cond ""]
+            lappend power_result [dict replace [lindex $powers 0] when ""]
+            continue
+        }
+        set slowest ""
+        set index 0
+        foreach group $groups {
+            set delays [concat {*}[dict get $group tables cell_rise values] {*}[dict get $group tables cell_fall values]]
+            set mean [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+            if {$slowest eq "" || $mean > [lindex $slowest 1]} {
+                set slowest [list $index $mean]
+            }
+            lappend timing_result [dict replace $group sdf_cond [sdf_condition [dict get $group when]]]
+            lappend power_result [lindex $powers $index]
+            incr index
+        }
+        lappend timing_result [dict replace [lindex $groups [lindex $slowest 0]] when "" sdf_cond ""]
+        lappend power_result [dict replace [lindex $powers [lindex $slowest 0]] when ""]
+    }
+    return [list $timing_result $power_result]
+}
+
+# a when string of input levels in SDF's condition syntax
+proc quince::scale::sdf_condition {when} {
+    set terms {}
+    foreach literal [split $when &] {
+        if {[string index $literal 0] eq "!"} {
+            lappend terms "[string range $literal 1 end] == 1'b0"
+        } else {
+            lappend terms "$literal == 1'b1"
+        }
+    }
+    return [join $terms " && "]
 }
 
 # the input edge that gives an output edge through an arc

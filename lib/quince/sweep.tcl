@@ -193,7 +193,8 @@ proc quince::sweep::arc_job {context arc points path} {
         lassign $point slew load
         set slew_s [expr {$slew * [dict get $context time_scale]}]
         set load_f [expr {$load * [dict get $context cap_scale]}]
-        lassign [window $context $slew_s $ramp_share $load_f $path] step stop
+        set hold [expr {[dict exists $arc hold_[dict get $arc output_edge]] ? [dict get $arc hold_[dict get $arc output_edge]] : 0}]
+        lassign [window $context $slew_s $ramp_share $load_f $path $hold] step stop
         append body [point_text $context $index $edge $slew_s $load_f $step $stop]
         foreach name $point_names {
             lappend expect [list $index $name]
@@ -243,7 +244,7 @@ proc quince::sweep::transition {context raw} {
 # load, or the ramp over a gain of 20 for each stage. A path is a list of
 # stages {drive D gate G}, with D in unit inverters by W/L and G the next
 # stage's gate in unit inverters by W*L.
-proc quince::sweep::window {context slew ramp_share load path} {
+proc quince::sweep::window {context slew ramp_share load path {hold 0}} {
     variable start
     set ramp [expr {$slew / $ramp_share}]
     set slow 0.0
@@ -266,7 +267,7 @@ proc quince::sweep::window {context slew ramp_share load path} {
     if {$count == 0} {
         quince::fail "a window needs one stage at least"
     }
-    set stop [expr {$start + $ramp + 10.0 * $slow + 5e-11}]
+    set stop [expr {max($start + $ramp + 10.0 * $slow + 5e-11, $start + $hold)}]
     set step [expr {max($fast, $ramp / pow(20.0, $count)) / 10.0}]
     return [list $step $stop]
 }
