@@ -6,7 +6,7 @@ namespace eval quince {
     variable library [file dirname [file normalize [info script]]]
     variable sources {
         kits.tcl spice.tcl boolean.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
-        units.tcl taper.tcl sweep.tcl scale.tcl extract.tcl gates.tcl report.tcl bench.tcl
+        units.tcl taper.tcl sweep.tcl scale.tcl extract.tcl gates.tcl report.tcl bench.tcl mapping.tcl
     }
 }
 
@@ -69,6 +69,7 @@ proc quince::usage {} {
         "  merge     DIR/CORNER -cells LIST"
         "  gates     -kit K -corner CORNER -lib DIR"
         "  pending   \[-file signoff/pending\]"
+        "  mapping   -lib FILE \[-design F -top T\] \[-kit K\]"
         "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\]"
         "  bench     -kit K -cell C | -kit K -scaled \"VDD TEMP\" | -discover \"KIT:CELL ...\""
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
@@ -82,7 +83,7 @@ proc quince::main {argv} {
     }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    set commands {discover compare units scale extract merge gates report pending bench}
+    set commands {discover compare units scale extract merge gates report pending bench mapping}
     if {$command ni $commands} {
         puts stderr "quince: unknown command $command (known: [join $commands {, }])"
         return 1

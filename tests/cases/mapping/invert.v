@@ -1,0 +1,6 @@
+module invert (
+    input  wire a,
+    output wire y
+);
+    assign y = ~a;
+endmodule
