@@ -4,13 +4,13 @@ KIT := sky130A
 CORNER := tt_025C_1v80
 VDD := 1.80
 TEMP := 25
-CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1
+CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
 UNIT := sky130_fd_sc_hd__inv_1
 OUT := out
 JOBS := 2
 QUINCE := bin/quince
-TOOLS := ngspice magic sta yosys signoff
-PACKAGES := tcl8.6 tcllib
+TOOLS := ngspice magic sta yosys signoff patch
+PACKAGES := tcl8.6 tcllib patch
 
 LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 
@@ -29,7 +29,7 @@ part = @echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); echo "== $(1): $$seconds s, exit $$status"; \
 	mkdir -p build; printf '%s\t%s\t%s\n' "$(1)" $$seconds $$status >> build/parts.tsv; exit $$status
 
-.PHONY: setup check ci test discovery lib scaled demo units gates signoff pending bench report clean cells
+.PHONY: setup check ci test discovery lib scaled mapping demo units gates signoff pending bench report clean cells
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
@@ -50,6 +50,7 @@ check ci: setup
 	$(call part,scaled corners $(SCALED_CORNERS),$(MAKE) --no-print-directory scaled)
 	$(call part,unit benches,$(MAKE) --no-print-directory units)
 	$(call part,own gates,$(MAKE) --no-print-directory gates)
+	$(call part,Yosys mapping,$(MAKE) --no-print-directory mapping)
 	$(call part,signoff,$(MAKE) --no-print-directory signoff)
 	$(call part,pending,$(MAKE) --no-print-directory pending)
 
@@ -96,6 +97,10 @@ gates: lib scaled
 	for corner in $(SCALED_CORNERS); do \
 	  $(QUINCE) gates -kit $(KIT) -corner $$corner -lib $(OUT) -jobs $(JOBS) || exit 1; \
 	done
+
+# a small design mapped with the nominal library and proved equal to its RTL
+mapping: lib
+	$(QUINCE) mapping -lib $(OUT)/$(CORNER).lib
 
 signoff: lib scaled
 	signoff run signoff/sky130.toml
