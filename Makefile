@@ -29,7 +29,7 @@ part = @echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); echo "== $(1): $$seconds s, exit $$status"; \
 	mkdir -p build; printf '%s\t%s\t%s\n' "$(1)" $$seconds $$status >> build/parts.tsv; exit $$status
 
-.PHONY: setup check ci test discovery lib scaled mapping demo units gates signoff pending bench report clean cells
+.PHONY: setup check ci test discovery grids grids-check lib scaled mapping demo units gates signoff pending bench report clean cells
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
@@ -46,6 +46,7 @@ check ci: setup
 	printf 'run\t%s\t%s\t%s\n' $$commit $$(date -u +%Y-%m-%d) $$(date +%s) > build/parts.tsv
 	$(call part,tests,tclsh tests/all.tcl)
 	$(call part,discovery against the shipped Liberty,$(MAKE) --no-print-directory discovery)
+	$(call part,proven grids,$(MAKE) --no-print-directory grids-check)
 	$(call part,extraction and library $(CORNER),$(MAKE) --no-print-directory lib)
 	$(call part,scaled corners $(SCALED_CORNERS),$(MAKE) --no-print-directory scaled)
 	$(call part,unit benches,$(MAKE) --no-print-directory units)
@@ -97,6 +98,14 @@ gates: lib scaled
 	for corner in $(SCALED_CORNERS); do \
 	  $(QUINCE) gates -kit $(KIT) -corner $$corner -lib $(OUT) -jobs $(JOBS) || exit 1; \
 	done
+
+# Proven index vectors, one file a cell under grids/, outside CI. make
+# check fails when a cell has none or its digests no longer match.
+grids: $(CELLS:%=build/extracted/%.spice)
+	for cell in $(CELLS); do $(QUINCE) refine -kit $(KIT) -cell $$cell -jobs $(JOBS) || exit 1; done
+
+grids-check: $(CELLS:%=build/extracted/%.spice)
+	$(QUINCE) grids -kit $(KIT) -cells "$(CELLS)"
 
 # a small design mapped with the nominal library and proved equal to its RTL
 mapping: lib

@@ -145,17 +145,33 @@ proc quince::engine::sha256 {text} {
 
 # comment lines, the title among them, stay out of the key
 proc quince::engine::key {deck folder} {
+    return [sha256 [key_text $deck $folder 0]]
+}
+
+# The inputs of a deck as one text: the deck without comments, the
+# ngspice version line, the run folder's .spiceinit and the hash of every
+# file that the deck or the .spiceinit includes or loads (osdi). The
+# digest form drops the paths of included files, so that two clones of
+# the project agree, since each file stands in by its hash.
+proc quince::engine::key_text {deck folder {portable 0}} {
     variable spiceinit
     set kept [lmap line [split $deck \n] {
         if {[regexp {^\s*\*} $line]} continue
+        if {$portable && [regexp -nocase {^\s*(\.include|\.inc|\.lib|pre_osdi|osdi)\s} $line -> card]} {
+            set line [string tolower $card]
+        }
         set line
     }]
-    set files [lsort [includes $deck $folder]]
+    set files [lsort -unique [concat [includes $deck $folder] [includes $spiceinit $folder]]]
     set text "deck\n[join $kept \n]\nngspice\n[version]\nspiceinit\n$spiceinit\n"
     foreach path $files sum [file_hashes $files] {
         append text "file $sum\n"
     }
-    return [sha256 $text]
+    return $text
+}
+
+proc quince::engine::digest {deck folder} {
+    return [sha256 [key_text $deck $folder 1]]
 }
 
 proc quince::engine::entry {key} {

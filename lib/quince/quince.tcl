@@ -5,7 +5,7 @@ namespace eval quince {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable library [file dirname [file normalize [info script]]]
     variable sources {
-        kits.tcl spice.tcl boolean.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
+        kits.tcl spice.tcl boolean.tcl discover.tcl grids.tcl liberty.tcl engine.tcl measure.tcl
         units.tcl taper.tcl sweep.tcl scale.tcl extract.tcl gates.tcl report.tcl bench.tcl mapping.tcl
     }
 }
@@ -65,6 +65,8 @@ proc quince::usage {} {
         "  compare   -cells \"KIT:CELL ...\" \| -kit K -cells LIST \[-corner C\] \[-netlist F\] \[-pending FILE\]"
         "  units     -kit K -vdd LIST -temp LIST \[-process P\]"
         "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
+        "  refine    -kit K -cell C"
+        "  grids     -kit K -cells LIST"
         "  extract   -kit K -cell C"
         "  merge     DIR/CORNER -cells LIST"
         "  gates     -kit K -corner CORNER -lib DIR"
@@ -83,7 +85,7 @@ proc quince::main {argv} {
     }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    set commands {discover compare units scale extract merge gates report pending bench mapping}
+    set commands {discover compare units scale refine grids extract merge gates report pending bench mapping}
     if {$command ni $commands} {
         puts stderr "quince: unknown command $command (known: [join $commands {, }])"
         return 1

@@ -276,8 +276,9 @@ proc quince::scale::largest_load {timing} {
 # Direct characterisation of one cell at one corner: NLDM tables on the kit
 # cell's own index vectors with points added by the refinement rule,
 # internal energy from the same runs, input capacitance, and leakage.
-proc quince::scale::characterise {kit cell process vdd temp netlist build} {
-    variable chunk
+# A cell's context, discovered logic, arcs (with their stack holds) and
+# the stages that size its simulation windows
+proc quince::scale::arcs_and_path {kit cell process vdd temp netlist build} {
     set context [quince::sweep::context $kit $cell $process $vdd $temp $netlist $build]
     set chain [quince::discover::chain $kit $cell [dict get $context netlist]]
     set discovered [quince::discover::logic $kit $cell [dict get $context netlist]]
@@ -292,14 +293,33 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
         quince::fail "$cell: discovery finds inputs [dict get $discovered inputs] and outputs [dict get $discovered outputs],\
             not the chain's [dict get $chain input] and [dict get $chain output]"
     }
-    set logic [dict create function [dict get $discovered pins $output function] \
-        arcs [quince::discover::timing_arcs $discovered]]
     dict set context inputs [dict get $discovered inputs]
+    set arcs {}
+    foreach arc [quince::discover::timing_arcs $discovered] {
+        if {![dict size $chain]} {
+            set arc [dict merge $arc [holds $kit $cell [dict get $context netlist] $discovered $arc]]
+        }
+        lappend arcs $arc
+    }
     if {[dict size $chain]} {
         set path [path $kit $chain]
     } else {
         set path [cell_path $kit $cell [dict get $context netlist] $discovered]
     }
+    return [dict create context $context chain $chain discovered $discovered output $output \
+        function [dict get $discovered pins $output function] arcs $arcs path $path]
+}
+
+# Direct characterisation of one cell at one corner. Each arc is swept on
+# its proven grid (grids/KIT/CELL.tcl) at every point and edge, and a cell
+# with no proven grid is refined inline on the kit cell's own vectors.
+# The mode refine always refines; digests ignore takes a grid proven on
+# other inputs, which only a fault build may do.
+proc quince::scale::characterise {kit cell process vdd temp netlist build {mode grid} {digests check}} {
+    variable chunk
+    set setup [arcs_and_path $kit $cell $process $vdd $temp $netlist $build]
+    dict with setup {}
+    set logic [dict create function $function arcs $arcs]
 
     # rails before any run, so a cell that cannot be written costs nothing
     set rails [pin_rails $kit $context $output output]
@@ -313,17 +333,74 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     set slews [dict get $vectors index_1]
     set loads [dict get $vectors index_2]
 
+    set grid {}
+    set grid_path [quince::grids::path $kit $cell]
+    if {$mode eq "grid"} {
+        if {[file exists $grid_path]} {
+            set grid [quince::grids::read $grid_path]
+        } else {
+            puts stderr "quince: $cell has no proven grid at [quince::display_path $grid_path], so it is refined inline"
+        }
+    }
+
     set timing {}
     set power {}
     set refinements {}
     set capacitance {}
+    set left_out {}
     foreach arc [dict get $logic arcs] {
-        if {![dict size $chain]} {
-            set arc [dict merge $arc [holds $kit $cell [dict get $context netlist] $discovered $arc]]
-        }
         set evaluate [list quince::sweep::evaluate $context $arc $path $chunk]
         set quantities {delay_rise delay_fall transition_rise transition_fall}
-        set result [quince::sweep::refine $slews $loads $evaluate $quantities [dict get $context time_scale]]
+        set name "[dict get $arc input]-[dict get $arc output][expr {[dict get $arc when] eq "" ? "" : " when [dict get $arc when]"}]"
+        set entry [expr {[dict size $grid] ? [quince::grids::arc $grid $arc] : {}}]
+        if {[dict size $grid] && ![dict size $entry]} {
+            quince::fail "the proven grid of $cell holds no arc $name (run make grids)"
+        }
+        if {[dict size $entry]} {
+            if {$digests eq "check"} {
+                set digest [quince::grids::digest $context $arc $path [dict get $entry index_1] [dict get $entry index_2]]
+                if {$digest ne [dict get $entry digest]} {
+                    quince::fail "the grid of $cell arc $name was proven on other inputs than its sweep reads now (run make grids)"
+                }
+            }
+            lassign [quince::grids::misses $entry] miss worst where
+            if {$miss} {
+                set text [format "%s arc %s left out: its proven worst midpoint (%s) is %.2f %% of the value, past 5 %% or 2 ps" \
+                    $cell $name $where [expr {$worst * $quince::sweep::refine_percent}]]
+                puts stderr "quince: $text"
+                lappend left_out $text
+                continue
+            }
+            set points {}
+            foreach slew [dict get $entry index_1] {
+                foreach load [dict get $entry index_2] {
+                    lappend points [quince::sweep::key $slew $load]
+                }
+            }
+            set result [{*}$evaluate $points]
+            foreach point $points {
+                if {![dict exists $result $point]} {
+                    quince::fail "$cell arc $name got no value at slew [lindex $point 0], load [lindex $point 1]"
+                }
+            }
+            set tables {}
+            foreach quantity [dict keys [dict get $result [quince::sweep::key [lindex [dict get $entry index_1] 0] [lindex [dict get $entry index_2] 0]]]] {
+                dict set tables $quantity [lmap slew [dict get $entry index_1] {
+                    lmap load [dict get $entry index_2] {dict get $result [quince::sweep::key $slew $load] $quantity}
+                }]
+            }
+            set worst_by {}
+            dict for {quantity figures} [dict get $entry worst] {
+                dict set worst_by $quantity $figures
+            }
+            set result [dict create slews [dict get $entry index_1] loads [dict get $entry index_2] tables $tables \
+                added {slew 0 load 0} worst [dict create excess $worst quantity $where] worst_by $worst_by \
+                runs [expr {2 * [llength [dict get $entry index_1]] * [llength [dict get $entry index_2]]}] grid proven]
+        } else {
+            set result [quince::sweep::refine $slews $loads $evaluate $quantities [dict get $context time_scale]]
+            dict set result grid refined
+            dict set result digest [quince::grids::digest $context $arc $path [dict get $result slews] [dict get $result loads]]
+        }
         set tables [dict get $result tables]
         set grid [dict create index_1 [dict get $result slews] index_2 [dict get $result loads]]
         set name_map {cell_rise delay_rise cell_fall delay_fall rise_transition transition_rise fall_transition transition_fall}
@@ -338,6 +415,9 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
             rise_power [dict merge $grid [dict create values [dict get $tables energy_rise]]] \
             fall_power [dict merge $grid [dict create values [dict get $tables energy_fall]]]]]
         lappend refinements [dict create arc "[dict get $arc input]-[dict get $arc output]" \
+            input [dict get $arc input] output [dict get $arc output] when [dict get $arc when] \
+            index_1 [dict get $result slews] index_2 [dict get $result loads] grid [dict get $result grid] \
+            digest [expr {[dict exists $result digest] ? [dict get $result digest] : ""}] \
             added [dict get $result added] worst [dict get $result worst] worst_by [dict get $result worst_by] runs [dict get $result runs]]
 
         # capacitance by input edge at the first grid point
@@ -350,6 +430,9 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
         }
     }
 
+    if {![llength $timing]} {
+        quince::fail "$cell is not written: every arc is left out ([join $left_out {; }])"
+    }
     lassign [state_groups $timing $power] timing power
 
     set leakage [quince::sweep::leakage $context]
@@ -373,7 +456,7 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build} {
     set cell_dict [dict create name $cell area [quince::liberty::lef_area [quince::kits::path $kit lef] $cell] \
         pg_pins [pg_pins $kit $context] pins $pins leakage $leakage \
         cell_leakage_power [expr {$total / [llength $leakage]}]]
-    return [dict create cell $cell_dict context $context refinements $refinements chain $chain]
+    return [dict create cell $cell_dict context $context refinements $refinements chain $chain left_out $left_out]
 }
 
 # The model of a chain at one table point, both output edges kept apart,
@@ -609,7 +692,7 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     dict set cell_dict leakage $leakage
     dict set cell_dict cell_leakage_power [format %.6g [expr {$total / [llength $leakage]}]]
 
-    return [dict create cell $cell_dict anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
+    return [dict create cell $cell_dict left_out [dict get $result left_out] anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
         refinements [dict get $result refinements] chain $chain \
         anchor_corner [quince::kits::nominal $kit] units [dict get $corner units] anchor_units [dict get $anchor units]]
 }
@@ -646,8 +729,11 @@ proc quince::scale::miss_percent {worst} {
 }
 
 proc quince::command::scale {argv} {
-    set options [quince::options $argv {kit "" cell "" vdd "" temp "" process "" lib "" netlist "" jobs 2 cache build/cache} \
+    set options [quince::options $argv {kit "" cell "" vdd "" temp "" process "" lib "" netlist "" digests check jobs 2 cache build/cache} \
         {kit cell vdd temp lib}]
+    if {[dict get $options digests] ni {check ignore}} {
+        quince::fail "-digests takes check or ignore, not [dict get $options digests]"
+    }
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set cell [dict get $options cell]
@@ -672,7 +758,8 @@ proc quince::command::scale {argv} {
     if {$scaling} {
         set result [quince::scale::scaled $kit $cell $process $vdd $temp [dict get $options netlist] build]
     } else {
-        set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build]
+        set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build \
+            grid [dict get $options digests]]
     }
     set header [quince::scale::header $kit $corner $process $vdd $temp]
     set comments [list "written by quince scale from its own ngspice runs, commit [quince::scale::commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
@@ -688,6 +775,12 @@ proc quince::command::scale {argv} {
     set report {}
     foreach refinement [dict get $result refinements] {
         set worst [dict get $refinement worst]
+        if {[dict get $refinement grid] eq "proven"} {
+            lappend report "arc [dict get $refinement arc]: [dict get $refinement runs] runs on its proven grid of\
+                [llength [dict get $refinement index_1]] x [llength [dict get $refinement index_2]] points, whose worst midpoint\
+                is [quince::scale::miss_percent $worst] % of the value ([dict get $worst quantity])"
+            continue
+        }
         set line "refinement [dict get $refinement arc]: [dict get $refinement runs] points run, added [dict get $refinement added], worst midpoint [quince::scale::miss_percent $worst] % of the value"
         if {[dict get $worst excess] > 1.0} {
             append line " ([dict get $worst quantity] at slew [dict get $worst slew], load [dict get $worst load]), over half the arc bound"
@@ -706,6 +799,9 @@ proc quince::command::scale {argv} {
     append note "# digest [quince::liberty::digest $header]\n# extrapolated [expr {$extrapolated ? "yes" : "no"}]\n"
     foreach line $report {
         append note "# $line\n"
+    }
+    foreach line [dict get $result left_out] {
+        append note "# left out: $line\n"
     }
     if {$scaling} {
         append note "# scaled from $anchor_corner\n"
