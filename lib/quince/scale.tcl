@@ -333,11 +333,11 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
     set slews [dict get $vectors index_1]
     set loads [dict get $vectors index_2]
 
-    set grid {}
+    set proven {}
     set grid_path [quince::grids::path $kit $cell]
     if {$mode eq "grid"} {
         if {[file exists $grid_path]} {
-            set grid [quince::grids::read $grid_path]
+            set proven [quince::grids::read $grid_path]
         } else {
             puts stderr "quince: $cell has no proven grid at [quince::display_path $grid_path], so it is refined inline"
         }
@@ -352,8 +352,8 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
         set evaluate [list quince::sweep::evaluate $context $arc $path $chunk]
         set quantities {delay_rise delay_fall transition_rise transition_fall}
         set name "[dict get $arc input]-[dict get $arc output][expr {[dict get $arc when] eq "" ? "" : " when [dict get $arc when]"}]"
-        set entry [expr {[dict size $grid] ? [quince::grids::arc $grid $arc] : {}}]
-        if {[dict size $grid] && ![dict size $entry]} {
+        set entry [expr {[dict size $proven] ? [quince::grids::arc $proven $arc] : {}}]
+        if {[dict size $proven] && ![dict size $entry]} {
             quince::fail "the proven grid of $cell holds no arc $name (run make grids)"
         }
         if {[dict size $entry]} {
