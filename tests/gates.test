@@ -146,5 +146,203 @@ test gates-percent-1 {a direct value of zero fails} -body {
     quince::gates::percent 1.0 0.0
 } -returnCodes error -result {a direct value of zero cannot be judged in percent}
 
+# chain energy, on synthetic tables and direct figures in pJ
+namespace eval gates_test {
+    variable power {index_1 {0.01 5} index_2 {0.0005 0.05 1.0} values {{0.010 0.020 0.100} {0.030 0.040 0.200}}}
+
+    # a direct figure at every grid point of the table above, moved by the
+    # given error in fJ at one point
+    proc direct {edge slew load error} {
+        variable power
+        set values {}
+        foreach s [dict get $power index_1] row [dict get $power values] {
+            foreach l [dict get $power index_2] value $row {
+                set figure $value
+                if {$s == $slew && $l == $load} {
+                    set figure [expr {$value - $error * 1e-3}]
+                }
+                dict set values [quince::sweep::key $s $l] energy_$edge $figure
+            }
+        }
+        return $values
+    }
+
+    proc judge {cell direct {name rise_power}} {
+        variable power
+        set rows {}
+        set points [quince::gates::energy_points $power 1e-12]
+        quince::gates::energy_table $cell $name $power $points $direct {} 1e-12 7 rows
+    }
+}
+
+test energy-bound-1 {an error just past 7 fJ misses, one just inside passes, in either sign} -body {
+    set results {}
+    foreach error {7.001 6.999 -7.001 -6.999} {
+        lappend results [dict get [gates_test::judge buf [gates_test::direct rise 5 1.0 $error]] pass]
+    }
+    set results
+} -result {0 1 0 1}
+
+test energy-bound-2 {the figure judged is the table value less the direct one, in fJ} -body {
+    set result [gates_test::judge buf [gates_test::direct rise 0.01 0.05 -3.5]]
+    list [format %.3f [dict get $result value]] [dict get $result slew] [dict get $result load] [dict get $result pass]
+} -result {3.500 0.01 0.05 1}
+
+test energy-worst-1 {two points with unequal errors report the worse, in both orders} -body {
+    set results {}
+    foreach {first second} {2.0 5.0 5.0 2.0} {
+        set direct [gates_test::direct fall 0.01 0.0005 $first]
+        dict set direct [quince::sweep::key 5 1.0] energy_fall [expr {0.200 - $second * 1e-3}]
+        set result [gates_test::judge buf $direct fall_power]
+        lappend results [list [dict get $result slew] [dict get $result load] [format %.1f [dict get $result value]]]
+    }
+    set results
+} -result {{5 1.0 5.0} {0.01 0.0005 5.0}}
+
+test energy-worst-2 {two cells with unequal errors report the worse, in both orders} -body {
+    set first [gates_test::judge buf_8 [gates_test::direct rise 5 1.0 7.5]]
+    set second [gates_test::judge inv_1 [gates_test::direct rise 5 1.0 -3.0]]
+    set results {}
+    foreach pair [list [list $first $second] [list $second $first]] {
+        set worst [quince::gates::energy_worst $pair]
+        lappend results [dict get $worst cell] [dict get $worst pass]
+        lassign [quince::gates::format_results $pair] missed
+        lappend results $missed
+    }
+    set results
+} -result {buf_8 0 1 buf_8 0 1}
+
+test energy-worst-3 {no result to take the worst of fails} -body {
+    quince::gates::energy_worst {}
+} -returnCodes error -result {no chain energy result to take the worst of}
+
+test energy-missing-1 {a missing direct energy figure fails} -body {
+    set direct [gates_test::direct rise 5 1.0 0.0]
+    dict unset direct [quince::sweep::key 5 0.05] energy_rise
+    gates_test::judge buf $direct
+} -returnCodes error -result {buf rise_power: the direct run gave no energy_rise at slew 5, load 0.05}
+
+test energy-missing-2 {a direct figure of the other edge only fails} -body {
+    gates_test::judge buf [gates_test::direct fall 5 1.0 0.0] rise_power
+} -returnCodes error -result {buf rise_power: the direct run gave no energy_rise at slew 0.01, load 0.0005}
+
+test energy-missing-3 {a garbled direct figure fails} -body {
+    set direct [gates_test::direct rise 5 1.0 0.0]
+    dict set direct [quince::sweep::key 0.01 1.0] energy_rise nan
+    gates_test::judge buf $direct
+} -returnCodes error -result {buf rise_power direct energy at slew 0.01, load 1.0 is not a number: 'nan'}
+
+test energy-missing-4 {a garbled table entry fails} -body {
+    set rows {}
+    set table [dict replace $gates_test::power values {{0.010 0.020 x} {0.030 0.040 0.200}}]
+    quince::gates::energy_table buf rise_power $table [quince::gates::energy_points $table 1e-12] \
+        [gates_test::direct rise 5 1.0 0.0] {} 1e-12 7 rows
+} -returnCodes error -result {table entry is not a number: 'x'}
+
+test energy-missing-5 {a table that is not a power table fails} -body {
+    gates_test::judge buf [gates_test::direct rise 5 1.0 0.0] cell_rise
+} -returnCodes error -result {cell_rise is not a power table}
+
+test energy-rules-1 {the earlier rules are printed beside each point and never judged} -body {
+    set rows {}
+    set points [quince::gates::energy_points $gates_test::power 1e-12]
+    set rules [dict create [quince::sweep::key 5 1.0] {whole 0.250 line ""}]
+    set result [quince::gates::energy_table buf rise_power $gates_test::power $points \
+        [gates_test::direct rise 5 1.0 0.0] $rules 1e-12 7 rows]
+    set row [lsearch -inline -index 2 [lsearch -all -inline -index 3 $rows 1000] 5]
+    list [dict get $result pass] [lrange $row 8 12] [llength $rows]
+} -result {1 {250.000 +50.000 - - pass} 6}
+
+test energy-loads-1 {the first load, and the loads nearest 50 fF and 1 pF of the table's own index} -body {
+    quince::gates::energy_loads {0.0005 0.00232079 0.0303861 0.05 0.09551975 0.6546495 1.07722 5} 1e-12
+} -result {{0.0005 {first load}} {0.05 {nearest 50 fF}} {1.07722 {nearest 1 pF}}}
+
+test energy-loads-2 {unequal distances either side of a target pick the nearer, in both orders} -body {
+    list [lindex [quince::gates::energy_loads {0.001 0.045 0.056 2.0} 1e-12] 1 0] \
+        [lindex [quince::gates::energy_loads {0.001 0.044 0.055 2.0} 1e-12] 1 0]
+} -result {0.045 0.055}
+
+test energy-loads-3 {a table short of 1 pF says which load stands in, and a load is taken once} -body {
+    quince::gates::energy_loads {0.0005 0.0254232 0.04665575 0.181284} 1e-12
+} -result {{0.0005 {first load}} {0.04665575 {nearest 50 fF}} {0.181284 {nearest 1 pF (the table ends at 181.3 fF)}}}
+
+test energy-loads-4 {a table whose loads end below 50 fF takes its last load for both} -body {
+    quince::gates::energy_loads {0.001 0.01} 1e-12
+} -result {{0.001 {first load}} {0.01 {nearest 50 fF (the table ends at 10 fF), nearest 1 pF (the table ends at 10 fF)}}}
+
+test energy-loads-5 {loads read in fF scale by their unit} -body {
+    lmap pair [quince::gates::energy_loads {0.5 40 60 900 1200} 1e-15] {lindex $pair 0}
+} -result {0.5 40 900}
+
+test energy-loads-6 {loads that do not increase, or a garbled load, fail} -body {
+    list [catch {quince::gates::energy_loads {0.05 0.05} 1e-12} first] $first \
+        [catch {quince::gates::energy_loads {0.01 x} 1e-12} second] $second
+} -result {1 {energy table loads is not increasing: 0.05 0.05} 1 {energy table loads value is not a number: 'x'}}
+
+test energy-points-1 {the first and last slew at each load} -body {
+    lmap point [quince::gates::energy_points $gates_test::power 1e-12] {lrange $point 0 1}
+} -result {{0.01 0.0005} {0.01 0.05} {0.01 1.0} {5 0.0005} {5 0.05} {5 1.0}}
+
+test energy-kit-1 {a kit without a bound cannot run the gate} -body {
+    quince::gates::energy_bound asap7
+} -returnCodes error -result {kit asap7 has no chain-energy bound, so the chain energy gate cannot run}
+
+test energy-kit-2 {an unknown kit fails} -body {
+    quince::gates::energy_bound nokit
+} -returnCodes error -result {unknown kit nokit (known: sky130A, ihp-sg13g2, asap7)}
+
+test energy-kit-3 {the bound is one unit load at the anchor rounded down, just either side of 7 and 8 fJ} -body {
+    set results {}
+    foreach qg {3.9e-15 4.44e-15 3.88e-15 4.45e-15} {
+        lappend results [catch {quince::gates::energy_bound_check 7 $qg 1.80}]
+    }
+    set results
+} -result {0 0 1 1}
+
+test energy-kit-4 {a garbled Qg fails} -body {
+    quince::gates::energy_bound_check 7 abc 1.80
+} -returnCodes error -result {anchor Qg is not a number: 'abc'}
+
+test energy-empty-1 {a corner with no scaled chain cell has nothing to judge} -body {
+    set folder [file join $gates_test::scratch energy tt_100C_1v65]
+    file mkdir $folder
+    quince::write_file [file join $folder sky130_fd_sc_hd__inv_1.d] "x: y\n# digest 0\n"
+    quince::write_file [file join $folder sky130_fd_sc_hd__inv_1.lib] "library (x) { }\n"
+    quince::gates::energy sky130A tt_100C_1v65 [file join $gates_test::scratch energy]
+} -returnCodes error -result "corner tt_100C_1v65 has no scaled chain cell in [file join $gates_test::scratch energy tt_100C_1v65], so the chain energy gate has nothing to judge"
+
+test energy-empty-2 {a missing corner folder has nothing to judge} -body {
+    quince::gates::energy sky130A tt_n10C_1v75 [file join $gates_test::scratch energy]
+} -returnCodes error -match glob -result "corner tt_n10C_1v75 has no scaled chain cell in *"
+
+# buf_8 at 1.65 V, 100 C, the last slew and 1.07722 pF, rising output: the
+# energy figure of the direct run against VDD times the same run's printed
+# supply charge, less the leakage of each state over its part of the
+# window, less C_L VDD^2
+test energy-hand-1 {one direct energy figure against its printed charge} -body {
+    set cell sky130_fd_sc_hd__buf_8
+    if {![file exists [file join [quince::root] build extracted $cell.spice]]} {
+        quince::extract::cell sky130A $cell build
+    }
+    set context [quince::sweep::context sky130A $cell tt 1.65 100]
+    set chain [quince::discover::chain sky130A $cell [dict get $context netlist]]
+    set logic [quince::discover::logic sky130A $cell [dict get $context netlist]]
+    dict set context inputs [dict get $logic inputs]
+    set arc [quince::sweep::edge_arc [lindex [quince::discover::timing_arcs $logic] 0] rise]
+    set arc [dict merge $arc [quince::sweep::edge_currents $context $arc [quince::sweep::leak_currents $context]]]
+    set point {5 1.07722}
+    set job [quince::sweep::arc_job $context $arc [list $point] [quince::scale::path sky130A $chain]]
+    set raw [dict get [lindex [quince::engine::run [list $job]] 0] 0]
+
+    set vdd 1.65
+    set load 1.07722e-12
+    set start $quince::sweep::start
+    set leak [expr {[dict get $arc initial_current] * ([dict get $raw tmid] - $start)
+        + [dict get $arc final_current] * ([dict get $raw settle] - [dict get $raw tmid])}]
+    set hand [expr {($vdd * ([dict get $raw charge] - $leak) - $load * $vdd * $vdd) * 1e15}]
+    set figure [expr {[dict get [quince::sweep::point_figures $context $arc $point $raw] energy] * 1e3}]
+    list [dict get $raw settled] [expr {$hand > 0}] [expr {abs($figure - $hand) <= 1e-6 * abs($hand)}]
+} -result {1 1 1}
+
 cleanupTests
 namespace delete gates_test

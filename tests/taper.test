@@ -51,6 +51,21 @@ test taper-5 {the 3-stage chain energy by equation (3) against the figures worke
     format %.1f [expr {$energy * 1e12}]
 } -result 364.9
 
+# Section 5's design: a = 15000 / (1.2 + 0.4) = 9375 by equation (5), n = 3,
+# f = 9375^(1/3) = 21.0858, f^2 = 444.612, f^3 = 9375. Equation (3):
+#   (f^3 - 1) / (f - 1) = 9374 / 20.0858 = 466.698
+#   Qi + f Qe1 = 12.25 + 21.0858 x 9.72 = 12.25 + 204.954 = 217.204 fC
+#   charge = 217.204 x 466.698 = 101368.6 fC
+# The stages of equation (1) add up to the same charge:
+#   Qi + f Qe1 = 217.204, f Qi + f^2 Qe1 = 258.301 + 4321.625 = 4579.927,
+#   f^2 Qi + f^3 Qe1 = 5446.493 + 91125.000 = 96571.493, sum 101368.624 fC
+# E = 3.6 V x 101368.624 fC = 364927.0 fJ
+test taper-11 {the 3-stage chain energy of the paper's design example by equation (3), in fJ} -body {
+    set f [quince::taper::ratio_at $taper_test::a 3]
+    set energy [quince::taper::paper_energy $taper_test::vdd $f 3 $taper_test::qi $taper_test::qe1]
+    list [format %.4f $taper_test::a] [expr {abs($energy * 1e15 - 364927.0) <= 0.5}]
+} -result {9375.0000 1}
+
 test taper-6 {chain energy over sizes agrees with equation (3) on the paper's chain} -body {
     set f [quince::taper::ratio_at $taper_test::a 3]
     set sizes [list 1.0 $f [expr {$f * $f}]]

@@ -1,5 +1,12 @@
 namespace eval quince::gates {
     variable cross_factor 1.25
+
+    # Chain-energy bound in fJ, one unit-inverter load's charge times VDD
+    # at the nominal corner, rounded down. It is kept here until the kit
+    # table, which was closed to this change, takes it. Every run checks it
+    # against the anchor's own Qg.
+    variable energy_bound {sky130A 7}
+    variable energy_targets {50e-15 "50 fF" 1e-12 "1 pF"}
 }
 
 # two figures that must agree within a factor, both positive
@@ -283,6 +290,250 @@ proc quince::gates::playback {kit corner lib} {
     return $results
 }
 
+# chain energy
+
+proc quince::gates::energy_bound {kit} {
+    variable energy_bound
+    quince::kits::get $kit
+    if {![dict exists $energy_bound $kit]} {
+        quince::fail "kit $kit has no chain-energy bound, so the chain energy gate cannot run"
+    }
+    return [dict get $energy_bound $kit]
+}
+
+# the bound against one unit load at the anchor, Qg times VDD in fJ
+proc quince::gates::energy_bound_check {bound qg vdd} {
+    foreach {name value} [list Qg $qg vdd $vdd] {
+        quince::measure::number $value "anchor $name"
+    }
+    set figure [expr {$qg * $vdd * 1e15}]
+    if {floor($figure) != $bound} {
+        quince::fail [format "the chain-energy bound of %s fJ is not one unit load at the anchor\
+            (Qg %.4g fC times %s V is %.3f fJ)" $bound [expr {$qg * 1e15}] $vdd $figure]
+    }
+    return $figure
+}
+
+# The grid's first load and the loads of the table's own index nearest
+# 50 fF and 1 pF, as {load label} pairs, a load taken twice only once.
+proc quince::gates::energy_loads {loads cap_scale} {
+    variable energy_targets
+    quince::taper::increasing $loads "energy table loads"
+    set labels [dict create [lindex $loads 0] [list "first load"]]
+    set last [lindex $loads end]
+    foreach {target name} $energy_targets {
+        set best ""
+        foreach load $loads {
+            set distance [expr {abs($load * $cap_scale - $target)}]
+            if {$best eq "" || $distance < $nearest} {
+                set best $load
+                set nearest $distance
+            }
+        }
+        set label "nearest $name"
+        if {$last * $cap_scale < $target} {
+            append label [format " (the table ends at %.4g fF)" [expr {$last * $cap_scale * 1e15}]]
+        }
+        dict lappend labels $best $label
+    }
+    set result {}
+    dict for {load names} $labels {
+        lappend result [list $load [join $names ", "]]
+    }
+    return $result
+}
+
+# the first and last slew at each of the loads, as {slew load label}
+proc quince::gates::energy_points {table cap_scale} {
+    set slews [dict get $table index_1]
+    quince::taper::increasing $slews "energy table slews"
+    set points {}
+    foreach slew [list [lindex $slews 0] [lindex $slews end]] {
+        foreach pair [energy_loads [dict get $table index_2] $cap_scale] {
+            lappend points [list $slew {*}$pair]
+        }
+    }
+    return $points
+}
+
+proc quince::gates::energy_edge {name} {
+    if {![dict exists {rise_power rise fall_power fall} $name]} {
+        quince::fail "$name is not a power table"
+    }
+    return [dict get {rise_power rise fall_power fall} $name]
+}
+
+# The two earlier rules at one point, in the Liberty energy unit: the
+# anchor's entry times the ratio of the model's whole energies, once with
+# the effort tables and once with the lines of Qi and Qe1. A rule is left
+# empty where the anchor's model energy is not above zero.
+proc quince::gates::energy_rules {anchor_table name sense sizes anchor_units corner_units slew load scales memoVar} {
+    upvar 1 $memoVar memo
+    lassign $scales time_scale cap_scale
+    set edge [energy_edge $name]
+    set input_edge [quince::scale::input_edge $sense $edge]
+    set anchor_value [quince::sweep::interpolate [dict get $anchor_table index_1] [dict get $anchor_table index_2] \
+        [dict get $anchor_table values] $slew $load]
+    set slew_s [expr {$slew * $time_scale}]
+    set load_f [expr {$load * $cap_scale}]
+    set rules {}
+    foreach {rule mode} {whole tables line line} {
+        set at_anchor [quince::scale::model memo $anchor_units $sizes $slew_s $load_f $input_edge $mode]
+        set at_corner [quince::scale::model memo $corner_units $sizes $slew_s $load_f $input_edge $mode]
+        foreach figures [list $at_anchor $at_corner] {
+            if {[dict get $figures output_edge] ne $edge} {
+                quince::fail "the model gives a [dict get $figures output_edge] output for $name"
+            }
+        }
+        set value ""
+        if {[dict get $at_anchor energy] > 0} {
+            set value [expr {$anchor_value * [dict get $at_corner energy] / [dict get $at_anchor energy]}]
+        }
+        dict set rules $rule $value
+    }
+    return $rules
+}
+
+# One power table against the direct runs at its points, judged by its
+# worst point. Direct holds each point's figures as evaluate returns them,
+# rules each point's earlier rules; every row printed goes into rows.
+proc quince::gates::energy_table {cell name table points direct rules cap_scale bound rowsVar} {
+    upvar 1 $rowsVar rows
+    set edge [energy_edge $name]
+    set fj [expr {$cap_scale * 1e15}]
+    set worst ""
+    foreach entry $points {
+        lassign $entry slew load label
+        set key [quince::sweep::key $slew $load]
+        if {![dict exists $direct $key energy_$edge]} {
+            quince::fail "$cell $name: the direct run gave no energy_$edge at slew $slew, load $load"
+        }
+        set measured [quince::measure::number [dict get $direct $key energy_$edge] \
+            "$cell $name direct energy at slew $slew, load $load"]
+        set predicted [quince::sweep::interpolate [dict get $table index_1] [dict get $table index_2] \
+            [dict get $table values] $slew $load]
+        set error [expr {($predicted - $measured) * $fj}]
+
+        set earlier {}
+        set text {}
+        foreach rule {whole line} title {"whole-energy ratio" "Qi and Qe1 lines"} {
+            if {[dict exists $rules $key $rule] && [dict get $rules $key $rule] ne ""} {
+                set value [expr {[dict get $rules $key $rule] * $fj}]
+                set miss [expr {$value - $measured * $fj}]
+                lappend earlier [format %.3f $value] [format %+.3f $miss]
+                lappend text [format "%s %.2f fJ (%+.2f)" $title $value $miss]
+            } else {
+                lappend earlier - -
+                lappend text "$title none"
+            }
+        }
+        set pass [expr {abs($error) <= $bound}]
+        lappend rows [list $cell $name [format %.6g $slew] [format %.6g [expr {$load * $fj}]] $label \
+            [format %.3f [expr {$measured * $fj}]] [format %.3f [expr {$predicted * $fj}]] [format %+.3f $error] \
+            {*}$earlier [expr {$pass ? "pass" : "MISS"}]]
+        if {$worst eq "" || abs($error) > abs([dict get $worst error])} {
+            set worst [dict create slew $slew load $load label $label predicted $predicted measured $measured \
+                error $error earlier [join $text ", "]]
+        }
+    }
+    if {$worst eq ""} {
+        quince::fail "$cell $name has no point to judge"
+    }
+    dict with worst {
+        set size [expr {abs($error)}]
+        return [dict create name "chain energy $cell $name" first $predicted second $measured \
+            value $size bound $bound pass [expr {$size <= $bound}] cell $cell table $name slew $slew load $load \
+            line [format "worst at slew %s, load %s as %s: %.2f fJ against %.2f fJ, %+.2f fJ of %s fJ; %s" \
+                $slew $load $label [expr {$predicted * $fj}] [expr {$measured * $fj}] $error $bound $earlier]]
+    }
+}
+
+# the result that misses by most
+proc quince::gates::energy_worst {results} {
+    set worst ""
+    foreach result $results {
+        if {$worst eq "" || [dict get $result value] > [dict get $worst value]} {
+            set worst $result
+        }
+    }
+    if {$worst eq ""} {
+        quince::fail "no chain energy result to take the worst of"
+    }
+    return $worst
+}
+
+# Scaled power tables of every chain cell against direct runs at the
+# corner, at the first and last slew of the grid and three loads, both
+# output edges, with the earlier rules printed beside each point.
+proc quince::gates::energy {kit corner lib} {
+    set bound [energy_bound $kit]
+    set folder [file join $lib $corner]
+    set nominal [quince::kits::get $kit nominal]
+    set results {}
+    set rows {}
+    foreach cell [chain_cells $kit $folder] {
+        set anchor_corner [scaled_from [file join $folder $cell.d]]
+        if {$anchor_corner eq ""} {
+            continue
+        }
+        set library [file join $folder $cell.lib]
+        set tree [quince::liberty::read $library]
+        lassign [conditions $library] vdd temp
+        set process [lindex [split $corner _] 0]
+        set context [quince::sweep::context $kit $cell $process $vdd $temp "" build]
+        set chain [quince::discover::chain $kit $cell [dict get $context netlist]]
+        set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
+        set logic [quince::discover::logic $kit $cell [dict get $context netlist]]
+        set arc [lindex [quince::discover::timing_arcs $logic] 0]
+        dict set context inputs [dict get $logic inputs]
+        set scales [list [dict get $context time_scale] [dict get $context cap_scale]]
+        set anchor_units [quince::units::efforts $kit $process [dict get $nominal vdd] [dict get $nominal temp]]
+        set corner_units [quince::units::efforts $kit $process $vdd $temp]
+        energy_bound_check $bound [dict get $anchor_units Qg] [dict get $nominal vdd]
+        set anchor_tree [quince::liberty::read [file join $lib $anchor_corner $cell.lib]]
+
+        set tables {}
+        set points {}
+        foreach name {rise_power fall_power} {
+            set table [output_table $tree $cell $name]
+            set chosen [energy_points $table [dict get $context cap_scale]]
+            dict set tables $name [list $table $chosen]
+            foreach entry $chosen {
+                set point [lrange $entry 0 1]
+                if {$point ni $points} {
+                    lappend points $point
+                }
+            }
+        }
+        set direct [quince::sweep::evaluate $context $arc [quince::scale::path $kit $chain] 40 $points]
+
+        set memo {}
+        dict for {name pair} $tables {
+            lassign $pair table chosen
+            set anchor_table [output_table $anchor_tree $cell $name]
+            set rules {}
+            foreach entry $chosen {
+                lassign $entry slew load
+                dict set rules [quince::sweep::key $slew $load] [energy_rules $anchor_table $name [dict get $arc sense] \
+                    $sizes $anchor_units $corner_units $slew $load $scales memo]
+            }
+            lappend results [energy_table $cell $name $table $chosen $direct $rules [dict get $context cap_scale] $bound rows]
+        }
+    }
+    if {![llength $results]} {
+        quince::fail "corner $corner has no scaled chain cell in $folder, so the chain energy gate has nothing to judge"
+    }
+
+    set text "cell\ttable\tslew\tload_ff\tload_taken\tngspice_fj\tscaled_fj\tscaled_err_fj\twhole_ratio_fj\twhole_ratio_err_fj\tline_fj\tline_err_fj\tverdict\n"
+    foreach row $rows {
+        append text [join $row \t]\n
+    }
+    set worst [energy_worst $results]
+    append text "# worst [dict get $worst name] [dict get $worst line]\n"
+    quince::write_file [file join build gates energy-$corner.tsv] $text
+    return $results
+}
+
 proc quince::gates::percent {value reference} {
     if {$reference == 0} {
         quince::fail "a direct value of zero cannot be judged in percent"
@@ -303,7 +554,7 @@ proc quince::gates::run {kit corner lib} {
     lassign [conditions $library] vdd temp
     set process [lindex [split $corner _] 0]
 
-    # the unit cross-checks at the anchor, the chain playback where scaled
+    # the unit cross-checks at the anchor, the chain playback and energy where scaled
     set scaled 0
     foreach cell $cells {
         if {[scaled_from [file join $folder $cell.d]] ne ""} {
@@ -311,7 +562,7 @@ proc quince::gates::run {kit corner lib} {
         }
     }
     if {$scaled} {
-        set results [playback $kit $corner $lib]
+        set results [concat [playback $kit $corner $lib] [energy $kit $corner $lib]]
     } else {
         set results [cross_checks $kit $process $vdd $temp $library]
     }

@@ -6,7 +6,7 @@ namespace eval quince {
     variable library [file dirname [file normalize [info script]]]
     variable sources {
         kits.tcl spice.tcl boolean.tcl discover.tcl liberty.tcl engine.tcl measure.tcl
-        units.tcl taper.tcl sweep.tcl scale.tcl extract.tcl gates.tcl report.tcl bench.tcl
+        units.tcl taper.tcl sweep.tcl scale.tcl inversion.tcl extract.tcl gates.tcl report.tcl bench.tcl
     }
 }
 
@@ -65,6 +65,7 @@ proc quince::usage {} {
         "  compare   -cells \"KIT:CELL ...\" \| -kit K -cells LIST \[-corner C\] \[-netlist F\] \[-pending FILE\]"
         "  units     -kit K -vdd LIST -temp LIST \[-process P\]"
         "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
+        "  inversion -kit K \[-process P\] \[-vdd \"LOW HIGH\"\] \[-temps \"COLD HOT\"\]"
         "  extract   -kit K -cell C"
         "  merge     DIR/CORNER -cells LIST"
         "  gates     -kit K -corner CORNER -lib DIR"
@@ -82,7 +83,7 @@ proc quince::main {argv} {
     }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    set commands {discover compare units scale extract merge gates report pending bench}
+    set commands {discover compare units scale inversion extract merge gates report pending bench}
     if {$command ni $commands} {
         puts stderr "quince: unknown command $command (known: [join $commands {, }])"
         return 1
