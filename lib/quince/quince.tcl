@@ -6,7 +6,7 @@ namespace eval quince {
     variable library [file dirname [file normalize [info script]]]
     variable sources {
         kits.tcl spice.tcl boolean.tcl discover.tcl grids.tcl liberty.tcl engine.tcl measure.tcl
-        units.tcl taper.tcl sweep.tcl scale.tcl extract.tcl gates.tcl report.tcl bench.tcl mapping.tcl
+        units.tcl taper.tcl sweep.tcl scale.tcl inversion.tcl extract.tcl gates.tcl report.tcl bench.tcl mapping.tcl
     }
 }
 
@@ -67,6 +67,7 @@ proc quince::usage {} {
         "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
         "  refine    -kit K -cell C"
         "  grids     -kit K -cells LIST"
+        "  inversion -kit K \[-process P\] \[-vdd \"LOW HIGH\"\] \[-temps \"COLD HOT\"\]"
         "  extract   -kit K -cell C"
         "  merge     DIR/CORNER -cells LIST"
         "  gates     -kit K -corner CORNER -lib DIR"
@@ -85,7 +86,7 @@ proc quince::main {argv} {
     }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    set commands {discover compare units scale refine grids extract merge gates report pending bench mapping}
+    set commands {discover compare units scale refine grids inversion extract merge gates report pending bench mapping}
     if {$command ni $commands} {
         puts stderr "quince: unknown command $command (known: [join $commands {, }])"
         return 1
