@@ -760,4 +760,40 @@ test liberty-lef-5 {a missing LEF fails} -body {
 } -returnCodes error -result "missing file $scratch/absent.lef"
 
 file delete -force $scratch
+
+# a cell of two arcs, each on its own vectors
+test liberty-arcs-1 {two arcs keep their own vectors, and one interpolates off its grid and in its last interval} -body {
+    set cell [liberty_test::buffer_cell made_up_and {0.01 0.1 1} {0.001 0.01 0.1}]
+    set pins [dict get $cell pins]
+    set output [lindex $pins 1]
+    set second [dict create related_pin B timing_sense positive_unate timing_type combinational when "" sdf_cond "" \
+        tables [dict create cell_rise [liberty_test::lookup {0.02 0.2 2 4} {0.002 0.02} 0.0512] \
+            cell_fall [liberty_test::lookup {0.02 0.2 2 4} {0.002 0.02} 0.0488] \
+            rise_transition [liberty_test::lookup {0.02 0.2 2 4} {0.002 0.02} 0.0275] \
+            fall_transition [liberty_test::lookup {0.02 0.2 2 4} {0.002 0.02} 0.0263]]]
+    dict set output timing [concat [dict get $output timing] [list $second]]
+    dict set output internal_power [concat [dict get $output internal_power] [list [dict create related_pin B when "" \
+        tables [dict create rise_power [liberty_test::lookup {0.02 0.2 2 4} {0.002 0.02} 0.0313] \
+            fall_power [liberty_test::lookup {0.02 0.2 2 4} {0.002 0.02} 0.0297]]]]]
+    dict set output function "A&B"
+    set pins [list [lindex $pins 0] {name B direction input capacitance 0.00231 rise_capacitance 0.00242 fall_capacitance 0.00219} $output]
+    dict set cell pins $pins
+    dict set cell leakage {{when A&B value 0.00317} {when !A&B value 0.00289} {when A&!B value 0.003} {when !A&!B value 0.0028}}
+    set tree [quince::liberty::parse [quince::liberty::write_cell $header $cell]]
+    set tables {}
+    foreach pin [quince::liberty::groups [quince::liberty::cell $tree made_up_and] pin] {
+        foreach group [quince::liberty::groups $pin timing] {
+            dict set tables [quince::liberty::attribute $group related_pin] \
+                [quince::liberty::table $tree [lindex [quince::liberty::groups $group cell_rise] 0]]
+        }
+    }
+    set table [dict get $tables B]
+    set value [quince::sweep::interpolate [dict get $table index_1] [dict get $table index_2] [dict get $table values] 3.0 0.011]
+    # the last interval in slew (2 to 4) and the only one in load (0.002 to 0.02), both at their middle
+    set corners [lmap slew {2 4} {lmap load {0.002 0.02} {expr {0.0512 + 0.0137 * [lsearch {0.02 0.2 2 4} $slew] + 0.00291 * [lsearch {0.002 0.02} $load] + $slew * $load}}}]
+    set expected [expr {0.25 * ([lindex $corners 0 0] + [lindex $corners 0 1] + [lindex $corners 1 0] + [lindex $corners 1 1])}]
+    list [dict get $tables A index_1] [dict get $tables B index_1] [dict get $tables B index_2] \
+        [expr {abs($value - $expected) < 1e-6}]
+} -result {{0.01 0.1 1} {0.02 0.2 2 4} {0.002 0.02} 1}
+
 cleanupTests

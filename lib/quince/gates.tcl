@@ -1,11 +1,6 @@
 namespace eval quince::gates {
     variable cross_factor 1.25
 
-    # Chain-energy bound in fJ, one unit-inverter load's charge times VDD
-    # at the nominal corner, rounded down. It is kept here until the kit
-    # table, which was closed to this change, takes it. Every run checks it
-    # against the anchor's own Qg.
-    variable energy_bound {sky130A 7}
     variable energy_targets {50e-15 "50 fF" 1e-12 "1 pF"}
 }
 
@@ -176,6 +171,21 @@ proc quince::gates::worst_midpoints {note} {
     return $result
 }
 
+# the proven grid's recorded worst midpoints of each table, over its arcs
+proc quince::gates::grid_midpoints {path} {
+    set names {delay_rise cell_rise delay_fall cell_fall transition_rise rise_transition transition_fall fall_transition}
+    set result {}
+    foreach arc [dict get [quince::grids::read $path] arcs] {
+        dict for {quantity worst} [dict get $arc worst] {
+            if {![dict exists $names $quantity]} {
+                quince::fail "$path: unknown table $quantity"
+            }
+            dict lappend result [dict get $names $quantity] [list [dict get $worst slew] [dict get $worst load]]
+        }
+    }
+    return $result
+}
+
 # The anchor corner a note says its cell was scaled from, or nothing
 proc quince::gates::scaled_from {note} {
     foreach line [split [quince::read_file $note] \n] {
@@ -210,7 +220,8 @@ proc quince::gates::playback {kit corner lib} {
         set logic [quince::discover::logic $kit $cell [dict get $context netlist]]
         set arc [lindex [quince::discover::timing_arcs $logic] 0]
         dict set context inputs [dict get $logic inputs]
-        set worst [worst_midpoints $note]
+        set grid_path [quince::grids::path $kit $cell]
+        set worst [expr {[file exists $grid_path] ? [grid_midpoints $grid_path] : [worst_midpoints $note]}]
         set time_scale [dict get $context time_scale]
         set cap_scale [dict get $context cap_scale]
         set absolute [expr {2e-12 / $time_scale}]
@@ -292,13 +303,14 @@ proc quince::gates::playback {kit corner lib} {
 
 # chain energy
 
+# The kit's chain-energy bound in fJ, one unit-inverter load's charge
+# times VDD at the nominal corner, rounded down. Every run checks it
+# against the anchor's own Qg.
 proc quince::gates::energy_bound {kit} {
-    variable energy_bound
-    quince::kits::get $kit
-    if {![dict exists $energy_bound $kit]} {
+    if {![dict exists [quince::kits::get $kit] energy_bound]} {
         quince::fail "kit $kit has no chain-energy bound, so the chain energy gate cannot run"
     }
-    return [dict get $energy_bound $kit]
+    return [quince::kits::get $kit energy_bound]
 }
 
 # the bound against one unit load at the anchor, Qg times VDD in fJ

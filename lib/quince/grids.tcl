@@ -1,10 +1,14 @@
 namespace eval quince::grids {
+    # where grid files are read and written, below the project by default
+    variable folder ""
     variable keys {cell kit corner generator commit date arcs}
     variable arc_keys {input output when index_1 index_2 digest worst}
 }
 
 proc quince::grids::path {kit cell} {
-    return [file join [quince::root] grids $kit $cell.tcl]
+    variable folder
+    set base [expr {$folder eq "" ? [file join [quince::root] grids] : $folder}]
+    return [file join $base $kit $cell.tcl]
 }
 
 # the name of an arc in a grid file: input, output and side state

@@ -2,9 +2,6 @@ namespace eval quince::inversion {
     variable steps 8
     variable temps {-40 125}
 
-    # Supply range of the search in V. It is kept here until the kit
-    # table, which was closed to this change, takes it.
-    variable ranges {sky130A {1.40 1.95}}
 
     # Unit figures come from one command taking kit, process, vdd and temp
     # and returning effort tables as quince::units::efforts does. The fit
@@ -53,13 +50,12 @@ proc quince::inversion::temperatures {given} {
 }
 
 proc quince::inversion::supply_range {kit given} {
-    variable ranges
-    quince::kits::get $kit
+    set entry [quince::kits::get $kit]
     if {$given eq ""} {
-        if {![dict exists $ranges $kit]} {
+        if {![dict exists $entry supply_range]} {
             quince::fail "kit $kit has no supply range for the inversion search, so -vdd \"LOW HIGH\" must be given"
         }
-        set given [dict get $ranges $kit]
+        set given [dict get $entry supply_range]
     }
     if {[llength $given] != 2} {
         quince::fail "-vdd takes the lowest and highest supply, not '$given'"

@@ -40,6 +40,8 @@ namespace eval quince::kits {
             unit_gate 2.5e-15
             settle_floor 1e-9
             stack_hold 40e-9
+            energy_bound 7
+            supply_range {1.40 1.95}
             pg_types {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
         }
         ihp-sg13g2 {

@@ -369,6 +369,15 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
                     $cell $name $where [expr {$worst * $quince::sweep::refine_percent}]]
                 puts stderr "quince: $text"
                 lappend left_out $text
+
+                # the input's capacitance still comes from the arc's first point
+                set first [quince::sweep::key [lindex [dict get $entry index_1] 0] [lindex [dict get $entry index_2] 0]]
+                set values [dict get [{*}$evaluate [list $first]] $first]
+                set rise [dict get $values capacitance_rise]
+                set fall [dict get $values capacitance_fall]
+                if {![dict exists $capacitance [dict get $arc input]]} {
+                    dict set capacitance [dict get $arc input] [expr {[dict get $arc sense] eq "positive_unate" ? [list $rise $fall] : [list $fall $rise]}]
+                }
                 continue
             }
             set points {}
