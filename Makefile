@@ -14,8 +14,9 @@ PACKAGES := tcl8.6 tcllib patch
 
 LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 
-# chain cells scaled from the anchor corner by the tapered-buffer model
-SCALED_CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1
+# chain cells scaled from the anchor corner by the tapered-buffer model, and
+# nand2_1 swept there directly on its proven grids
+SCALED_CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
 SCALED_CORNERS := tt_100C_1v65 tt_n10C_1v75
 
 # the first-release cells of every kit, compared with the shipped Liberty

@@ -345,3 +345,53 @@ The scaling of buf_8 and inv_1 to tt_100C_1v65 and tt_n10C_1v75 was built on the
      - minor
      - The playback runs the NLDM bench (``decks/arc.sp``) through the same sweep as the anchor, with the cell's discovered arc.
      - ``gates-points-1`` to ``gates-points-3`` and the chain playback in ``make check``.
+
+Proven grids, nand2_1 and the Yosys mapping
+-------------------------------------------
+
+Rows 52 to 55 take findings 13 to 16 of the design review of the proven grids into the build. Rows 56 to 58 are changes made while building them. The figures come from ``make grids``, ``make lib`` and ``signoff run signoff/sky130.toml`` run in the working tree on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 52
+     - Refining in CI cost 3.7 runs a kept point (buf_8: 1,052 runs for 286 points), and signoff's fault rebuild repeated it.
+     - serious
+     - Each arc's grid is proven once by ``quince refine`` and committed under ``grids/``; CI sweeps it at one run a point and edge (buf_8 286 runs, inv_1 360, nand2_1 552), and ``make check`` fails when a cell has no grid.
+     - ``grids-check-1`` and ``grids-check-2``; the part times of ``make check``.
+   * - 53
+     - An arc whose grid records a worst midpoint past the full bound would still be swept and written.
+     - serious
+     - Such an arc is left out of the written library and named on stderr and in the note; a cell whose every arc is left out is not written.
+     - ``grids-miss-1`` to ``grids-miss-4`` (just past and just inside the bound, and nand2_1's two arcs in both orders).
+   * - 54
+     - The chain playback at the scaled corners ran fixed points only, not the anchor proof's worst midpoints.
+     - serious
+     - The playback adds each table's recorded worst midpoints, read from the grid file.
+     - ``grids-playback-1`` and the chain playback in ``make check``.
+   * - 55
+     - The cache key and the grid digest did not follow ``osdi`` lines of the ``.spiceinit``.
+     - minor
+     - Both follow every file that the deck or the ``.spiceinit`` includes or loads, and the digest also takes the ngspice version line.
+     - ``grids-digest-1`` and ``grids-digest-2``.
+   * - 56
+     - The engine's key names the absolute paths of the models and netlist, so a digest made in one clone never matched another.
+     - serious
+     - The digest leaves the paths of included files out, since each file stands in by its hash; the cache key keeps them.
+     - ``grids-digest-3``.
+   * - 57
+     - nand2_1 with A high and B falling: the output rises within 0.3 ns, but the NMOS stack's inner node charges below threshold through the A device, and the supply current enters the 1 nA band only 22.7 to 25.5 ns after the ramp's start at every corner of the grid, whatever the load. Every such run failed as unsettled.
+     - serious
+     - An edge whose final state leaves a stack's inner node joined to the output and cut from the rails runs at least the kit's stack hold (40 ns on sky130A). Other edges keep the window rule (they settled by 5.6 ns).
+     - ``make lib`` on nand2_1 (552 runs, none unsettled); signoff's arcs on nand2_1 at all three corners.
+   * - 58
+     - A mapping proof that models the cells by the library's own ``function`` passes whatever that function says, because ABC mapped by it.
+     - serious
+     - The proof models each cell by the function that discovery finds in the kit's transistor netlist.
+     - The mapping test with nand2_1's function written as ``(A&B)`` (``tests/faults/nand_as_and.patch``), which fails the proof.

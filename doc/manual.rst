@@ -122,7 +122,11 @@ Here r is the input ramp's travel from its 50 % point to the unit inverter's swi
 NLDM tables and refinement
 --------------------------
 
-A cell's tables start on the kit cell's own index vectors. Each round runs the grid points, the midpoints of every interval in both axes and the centre of every cell, and judges delay and transition of both edges against bilinear interpolation. An edge midpoint's error counts for its interval. A centre's error counts for the axis whose edge midpoints around that cell miss more, because bilinear interpolation is exact for the twist between the axes. The interval with the largest error is split, in an axis with fewer than eight added points, and rounds repeat until every midpoint lies within half the arc bound (2.5 % or 1 ps, whichever is larger). Rise and fall tables of an arc, power tables included, share one grid. A cell whose worst midpoint still misses the whole arc bound is not written.
+A cell's tables start on the kit cell's own index vectors. Each round runs the grid points, the midpoints of every interval in both axes and the centre of every cell, and judges delay and transition of both edges against bilinear interpolation. An edge midpoint's error counts for its interval. A centre's error counts for the axis whose edge midpoints around that cell miss more, because bilinear interpolation is exact for the twist between the axes. The interval with the largest error is split, in an axis with fewer than eight added points, and rounds repeat until every midpoint lies within half the arc bound (2.5 % or 1 ps, whichever is larger). Rise and fall tables of an arc, power tables included, share one grid, and each arc has a grid of its own.
+
+The refinement runs once, outside CI. ``quince refine -kit K -cell C`` (``make grids`` for every cell of the library) refines each arc at the nominal corner and writes ``grids/KIT/CELL.tcl``, a generated file that names its command, commit and date and holds, for each arc and side state, its index vectors, the worst midpoint of each table with the point where it lies, and a digest of the arc's inputs. The digest is the engine's key of the arc's decks of both edges at the grid's first point, with the paths of included files left out so that every clone agrees: the deck text, the ngspice version line, the run folder's ``.spiceinit``, and every file that the deck or the ``.spiceinit`` includes or loads (``osdi`` lines among them). ``quince scale`` sweeps each arc on its proven grid, one run for each point and edge, at any corner. A cell with no grid is refined inline, and the command says so on stderr. A grid whose digest differs from what the sweep reads now is refused (``make check`` runs ``quince grids`` first, which fails for a cell with no grid or a changed digest), except in a fault build, which sweeps a copied netlist on purpose (``-digests ignore``). An arc whose recorded worst midpoint misses the whole arc bound (5 % or 2 ps) is left out of the written library, named on stderr and in the note, and must be listed on ``signoff/pending``. A cell whose every arc is left out is not written.
+
+A cell that is not a chain (sky130A's nand2_1) is swept on its discovered arcs, one for each side state, at every corner, the scaled ones included. Its simulation windows take the slowest conducting series path of each stage after every arc's edges, the sum of W_unit / W over the path's devices. An edge whose final state leaves a stack's inner node joined to the output through a conducting device, with no conducting path of its own to a rail, runs for at least the kit's stack hold (40 ns on sky130A), because that node then charges below threshold long after the output has switched: nand2_1's output rising on B falling with A high settled into the 1 nA band 22.7 to 25.5 ns after the ramp's start at the corners of its grid, whatever the load. A pin that sensitises the output in one state gets one timing group without ``when``. A pin of several states gets a group for each, with its ``when`` and ``sdf_cond``, and a default group without ``when`` that carries the slowest state's tables.
 
 Liberty and notes
 -----------------
@@ -133,6 +137,18 @@ Every signal pin carries ``related_power_pin`` and ``related_ground_pin``, and e
 
 Own checks
 ----------
+
+``make check`` runs these gates besides ``quince gates``:
+
+======================= ==========================================================================
+check                   method
+======================= ==========================================================================
+discovery               ``quince compare`` on the twelve first-release cells (see Discovery)
+proven grids            ``quince grids``: every cell of the library has a grid file whose digests match
+Yosys mapping           ``quince mapping``: a 2-bit comparator mapped with the nominal library and proved equal to its RTL
+======================= ==========================================================================
+
+The mapping check (``yosys/map.tcl`` and ``yosys/prove.tcl``) reads the library with ``read_liberty -lib``, synthesises the design, maps it with ``abc -liberty``, and fails unless the mapped netlist uses at least two cell kinds of the library and no other cell. The proof models each cell that the netlist uses by the function that discovery finds in the kit's transistor netlist, not by the library's own ``function``, which ABC has already trusted, and proves the mapped netlist equal to the RTL with a miter and SAT. A counterexample, a solver that gives up, a design with state, or a missing line of Yosys's output fails the check.
 
 ``quince gates`` runs the own gates of a corner and fails when one misses, cannot run, or has nothing to judge. At the nominal corner these are cross-checks of the unit figures against a second simulation, at the first slew of the grid, each within a factor of 1.25:
 
@@ -149,3 +165,10 @@ Vm                    a 10 us transient ramp
 ===================== ===========================================================
 
 At a scaled corner the gate is the chain playback. Each scaled delay and transition table of every chain cell is held against direct ngspice runs of the cell at the corner, at its four grid corners, its middle grid point, the largest slew at the middle load, the midpoints of its last interval in each axis, and the anchor refinement's worst midpoints of that table, which the note of the cell records. A table misses where its worst point is off by more than 5 % or 2 ps, whichever is larger. Each point is also computed by the model alone (M_c, no anchor) and by the scaling with equation (7)'s line through efforts 0 and 1 in place of the effort tables, and all of them go to ``build/gates/playback-CORNER.tsv``, from which ``make report`` gives the model's own error in its two steps.
+
+The chain energy gate holds each scaled cell's rise_power and fall_power tables against direct runs at the corner, at the first and last slew of the grid and three loads (the first, and those nearest 50 fF and 1 pF), both edges. A direct figure is VDD times the supply charge less leakage, less C_L VDD² on a rising output. A point misses past the kit's bound (7 fJ on sky130A, one unit-inverter load's charge times VDD at the nominal corner, rounded down, which every run checks against the anchor's own Qg). The whole-energy ratio and the lines of Qi and Qe1 are printed beside each point and are not judged. Every point goes to ``build/gates/energy-CORNER.tsv``.
+
+Temperature inversion
+---------------------
+
+``quince inversion -kit K`` looks for the supply at which the unit inverter's delay into one unit load, at the grid's first slew, stops growing with temperature: the slope is the delay at 125 C less that at -40 C, for each output edge. The search bisects the kit's supply range (1.40 to 1.95 V on sky130A) in eight steps, and a crossing is cross-checked by direct unit benches just above and just below it, whose slopes must differ in sign. Where the slope keeps one sign over the range, the command says so and gives the slope at both ends.

@@ -358,7 +358,14 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
         }
         if {[dict size $entry]} {
             if {$digests eq "check"} {
-                set digest [quince::grids::digest $context $arc $path [dict get $entry index_1] [dict get $entry index_2]]
+                # a grid is proven at the kit's nominal corner and swept at any
+                set nominal [quince::kits::get $kit nominal]
+                set proof_context $context
+                if {$vdd != [dict get $nominal vdd] || $temp != [dict get $nominal temp]} {
+                    set proof_context [dict get [arcs_and_path $kit $cell $process [dict get $nominal vdd] \
+                        [dict get $nominal temp] $netlist $build] context]
+                }
+                set digest [quince::grids::digest $proof_context $arc $path [dict get $entry index_1] [dict get $entry index_2]]
                 if {$digest ne [dict get $entry digest]} {
                     quince::fail "the grid of $cell arc $name was proven on other inputs than its sweep reads now (run make grids)"
                 }
@@ -764,7 +771,9 @@ proc quince::command::scale {argv} {
         puts stderr "quince: $corner lies outside -40 to 125 C and is extrapolated"
     }
 
-    if {$scaling} {
+    set cell_netlist [expr {[dict get $options netlist] eq "" ? [quince::kits::netlist $kit $cell build] : [dict get $options netlist]}]
+    set chain_cell [dict size [quince::discover::chain $kit $cell $cell_netlist]]
+    if {$scaling && $chain_cell} {
         set result [quince::scale::scaled $kit $cell $process $vdd $temp [dict get $options netlist] build]
     } else {
         set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build \
@@ -773,7 +782,7 @@ proc quince::command::scale {argv} {
     set header [quince::scale::header $kit $corner $process $vdd $temp]
     set comments [list "written by quince scale from its own ngspice runs, commit [quince::scale::commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
         "[quince::display_path [dict get $result context netlist]] at $process, $vdd V, $temp C"]
-    if {$scaling} {
+    if {$scaling && $chain_cell} {
         lappend comments "scaled from its tables at $anchor_corner by the tapered-buffer model with effort tables,\
             with the unit inverter measured at both corners"
     }
@@ -812,7 +821,7 @@ proc quince::command::scale {argv} {
     foreach line [dict get $result left_out] {
         append note "# left out: $line\n"
     }
-    if {$scaling} {
+    if {$scaling && $chain_cell} {
         append note "# scaled from $anchor_corner\n"
     }
     foreach refinement [dict get $result refinements] {
