@@ -26,11 +26,13 @@ DISCOVERY := sky130A:sky130_fd_sc_hd__buf_8 sky130A:sky130_fd_sc_hd__a221oi_1 \
 	asap7:BUFx12f_ASAP7_75t_R asap7:INVx1_ASAP7_75t_R asap7:NAND2xp33_ASAP7_75t_R
 
 # each part of a CI run prints its wall time and keeps it for the report
-part = @echo "== $(1)"; start=$$(date +%s); $(2); status=$$?; \
-	seconds=$$(( $$(date +%s) - start )); echo "== $(1): $$seconds s, exit $$status"; \
-	mkdir -p build; printf '%s\t%s\t%s\n' "$(1)" $$seconds $$status >> build/parts.tsv; exit $$status
+part = @echo "== $(1)"; mkdir -p build; rm -f build/part-runs.tsv; touch build/part-runs.tsv; \
+	start=$$(date +%s); QUINCE_RUNS=$$PWD/build/part-runs.tsv $(2); status=$$?; \
+	seconds=$$(( $$(date +%s) - start )); runs=$$(awk -F'\t' '{n += $$2} END {print n + 0}' build/part-runs.tsv); \
+	echo "== $(1): $$seconds s, $$runs ngspice runs, exit $$status"; \
+	printf '%s\t%s\t%s\t%s\n' "$(1)" $$seconds $$status $$runs >> build/parts.tsv; exit $$status
 
-.PHONY: setup check ci test discovery grids grids-check lib scaled mapping demo units gates signoff pending bench report clean cells
+.PHONY: setup check ci test discovery grids grids-check lib scaled mapping inversion demo units gates signoff pending bench report clean cells
 
 setup:
 	@if [ "$$(id -u)" = 0 ]; then sudo=""; else sudo=sudo; fi; \
@@ -53,6 +55,7 @@ check ci: setup
 	$(call part,unit benches,$(MAKE) --no-print-directory units)
 	$(call part,own gates,$(MAKE) --no-print-directory gates)
 	$(call part,Yosys mapping,$(MAKE) --no-print-directory mapping)
+	$(call part,inversion search,$(MAKE) --no-print-directory inversion)
 	$(call part,signoff,$(MAKE) --no-print-directory signoff)
 	$(call part,pending,$(MAKE) --no-print-directory pending)
 
@@ -108,6 +111,12 @@ grids: $(CELLS:%=build/extracted/%.spice)
 grids-check: $(CELLS:%=build/extracted/%.spice)
 	$(QUINCE) grids -kit $(KIT) -cells "$(CELLS)"
 
+# the supply where the unit inverter's delay stops growing with temperature
+inversion: build/extracted/$(UNIT).spice
+	$(QUINCE) inversion -kit $(KIT) -jobs $(JOBS) > build/inversion.txt.tmp
+	mv build/inversion.txt.tmp build/inversion.txt
+	cat build/inversion.txt
+
 # a small design mapped with the nominal library and proved equal to its RTL
 mapping: lib
 	$(QUINCE) mapping -lib $(OUT)/$(CORNER).lib
@@ -132,7 +141,8 @@ bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spic
 report:
 	mkdir -p reports
 	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json -scaled build/signoff/sky130-scaled/report.json \
-	  -corners "$(SCALED_CORNERS)" -parts build/parts.tsv > reports/$(KIT).md.tmp
+	  -corners "$(SCALED_CORNERS)" -cells "$(CELLS)" -inversion build/inversion.txt \
+	  -parts build/parts.tsv > reports/$(KIT).md.tmp
 	mv reports/$(KIT).md.tmp reports/$(KIT).md
 
 clean:

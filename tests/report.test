@@ -57,21 +57,25 @@ proc report_test::record {text} {
 }
 
 test report-parts-1 {part times are summed and the run is named} -body {
-    set record [quince::report::record [report_test::record "run\t0123456789ab+changes\t2026-12-20\t1800000000\ntests\t40\t0\nsignoff\t300\t0\n"]]
+    set record [quince::report::record [report_test::record "run\t0123456789ab+changes\t2026-12-20\t1800000000\ntests\t40\t0\t12\nsignoff\t300\t0\t850\n"]]
     list [lindex [split [quince::report::parts $record] \n] end] [quince::report::made_by $record]
-} -result {{| all | 340 | |} {`make check` at commit 0123456789ab+changes, 2026-12-20}}
+} -result {{| all | 340 | 862 | |} {`make check` at commit 0123456789ab+changes, 2026-12-20}}
 
 test report-parts-2 {a garbled part line fails} -body {
     quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\tforty\t0\n"]
 } -returnCodes error -match glob -result "*cannot read 'tests*"
 
 test report-parts-3 {a record without its run line fails} -body {
-    quince::report::record [report_test::record "tests\t40\t0\n"]
+    quince::report::record [report_test::record "tests\t40\t0\t12\n"]
 } -returnCodes error -match glob -result "*: the first line is not the run's commit, date and start"
 
 test report-parts-4 {a run line with a garbled date fails} -body {
-    quince::report::record [report_test::record "run\t0123456789ab\t20.12.2026\t1800000000\ntests\t40\t0\n"]
+    quince::report::record [report_test::record "run\t0123456789ab\t20.12.2026\t1800000000\ntests\t40\t0\t12\n"]
 } -returnCodes error -match glob -result "*: the first line is not the run's commit, date and start"
+
+test report-parts-6 {a part line without its run count fails} -body {
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\t40\t0\n"]
+} -returnCodes error -match glob -result "*cannot read 'tests*"
 
 test report-parts-5 {a record without parts fails} -body {
     quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\n"]
@@ -80,20 +84,20 @@ test report-parts-5 {a record without parts fails} -body {
 test report-run-1 {a signoff report older than the make check is refused} -body {
     set path [report_test::report 98.0 190.0]
     file mtime $path 1799999999
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\t850\n"]]
     quince::report::same_run $record $path
 } -returnCodes error -match glob -result "* is older than the make check of abc, so no figure of it can name that run"
 
 test report-run-2 {a signoff report just after the start of the make check is taken} -body {
     set path [report_test::report 98.0 190.0]
     file mtime $path 1800000000
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\t850\n"]]
     quince::report::same_run $record $path
 } -result {}
 
 test report-run-3 {a make check without a signoff part is refused} -body {
     set path [report_test::report 98.0 190.0]
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\n"]]
     quince::report::same_run $record $path
 } -returnCodes error -result {the make check of abc has no signoff part}
 
@@ -141,6 +145,51 @@ test report-playback-4 {a missing playback fails} -body {
 test report-playback-5 {a playback with no point fails} -body {
     quince::report::playback $report_test::record [report_test::playback {}]
 } -returnCodes error -match glob -result {*holds no point}
+
+
+# the chain energy gate and the proven grids in the report
+namespace eval report_test {
+    proc energy {rows} {
+        variable scratch
+        set path [file join $scratch energy.tsv]
+        set text "cell\ttable\tslew\tload_ff\tload_taken\tngspice_fj\tscaled_fj\tscaled_err_fj\twhole_ratio_fj\twhole_ratio_err_fj\tline_fj\tline_err_fj\tverdict\n"
+        foreach row $rows {
+            append text [join $row \t]\n
+        }
+        quince::write_file $path $text
+        return $path
+    }
+}
+
+test report-energy-1 {the worst error of each rule, in either order, and the points past the bound} -body {
+    set first [quince::report::energy $report_test::record [report_test::energy {
+        {buf rise_power 5 1000 1000 70 72 2.0 60 -10.0 59 -11.0 pass}
+        {buf fall_power 5 1000 1000 90 82.5 -7.5 82.5 -7.5 20 -70.0 miss}
+    }]]
+    set second [quince::report::energy $report_test::record [report_test::energy {
+        {buf fall_power 5 1000 1000 90 82.5 -7.5 82.5 -7.5 20 -70.0 miss}
+        {buf rise_power 5 1000 1000 70 72 2.0 60 -10.0 59 -11.0 pass}
+    }]]
+    list [expr {$first eq $second}] $first
+} -result {1 {2 points, 1 past the bound. Worst error: -7.50 fJ scaled by the ratio of internal energies, -10.00 fJ by the whole-energy ratio, -70.00 fJ by the lines of Qi and Qe1.}}
+test report-energy-2 {a rule that has no figure at a point is passed over} -body {
+    quince::report::energy $report_test::record [report_test::energy {{inv fall_power 0.01 181 181 -0.15 -0.16 -0.01 none none -0.18 -0.03 pass}}]
+} -result {1 points, 0 past the bound. Worst error: -0.01 fJ scaled by the ratio of internal energies, +0.00 fJ by the whole-energy ratio, -0.03 fJ by the lines of Qi and Qe1.}
+test report-energy-3 {a garbled figure fails} -body {
+    quince::report::energy $report_test::record [report_test::energy {{inv fall_power 0.01 181 181 -0.15 -0.16 x none none -0.18 -0.03 pass}}]
+} -returnCodes error -match glob -result {*is not a number: 'x'}
+test report-energy-4 {a missing gate file fails} -body {
+    quince::report::energy $report_test::record [file join $report_test::scratch none.tsv]
+} -returnCodes error -match glob -result {no chain energy gate at *}
+
+test report-grids-1 {runs a kept point from the library part and the committed grids} -body {
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\nextraction and library tt_025C_1v80\t100\t0\t286\n"]]
+    lindex [split [quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record] \n] end
+} -result {The library part ran 286 ngspice runs for 286 kept table points (each point and edge of every arc), 1.00 runs a kept point.}
+test report-grids-2 {a record without a library part fails} -body {
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\n"]]
+    quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record
+} -returnCodes error -result {the make check of abc has no library part}
 
 cleanupTests
 namespace delete report_test

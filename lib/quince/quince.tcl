@@ -73,10 +73,26 @@ proc quince::usage {} {
         "  gates     -kit K -corner CORNER -lib DIR"
         "  pending   \[-file signoff/pending\]"
         "  mapping   -lib FILE \[-design F -top T\] \[-kit K\]"
-        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\]"
+        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\] \[-cells LIST\] \[-inversion FILE\]"
         "  bench     -kit K -cell C | -kit K -scaled \"VDD TEMP\" | -discover \"KIT:CELL ...\""
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
     } \n]
+}
+
+# ngspice runs of a command, added to the file that QUINCE_RUNS names, so
+# that make check can count each part's runs
+proc quince::count_runs {command} {
+    if {![info exists ::env(QUINCE_RUNS)] || $::env(QUINCE_RUNS) eq ""} {
+        return
+    }
+    set runs [dict get $quince::engine::statistics points]
+    if {[catch {
+        set channel [open $::env(QUINCE_RUNS) a]
+        puts $channel "$command\t$runs"
+        close $channel
+    } message]} {
+        puts stderr "quince: cannot count runs in $::env(QUINCE_RUNS): $message"
+    }
 }
 
 proc quince::main {argv} {
@@ -92,6 +108,7 @@ proc quince::main {argv} {
         return 1
     }
     set status [catch {quince::command::$command $arguments} result options]
+    quince::count_runs $command
     if {$status == 0} {
         if {$result ne ""} {
             puts $result

@@ -121,7 +121,8 @@ proc quince::report::record {path} {
     set parts {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line \t]
-        if {[llength $fields] != 3 || ![string is integer -strict [lindex $fields 1]]} {
+        if {[llength $fields] != 4 || ![string is integer -strict [lindex $fields 1]]
+                || ![string is integer -strict [lindex $fields 3]]} {
             quince::fail "$path: cannot read '$line'"
         }
         lappend parts $fields
@@ -137,16 +138,18 @@ proc quince::report::made_by {record} {
     return "`make check` at commit [dict get $record commit], [dict get $record date]"
 }
 
-# wall time of each part of make check
+# wall time and ngspice runs of each part of make check
 proc quince::report::parts {record} {
-    set lines [list "| part | wall time (s) | exit |" "|---|---|---|"]
+    set lines [list "| part | wall time (s) | ngspice runs | exit |" "|---|---|---|---|"]
     set total 0
+    set runs 0
     foreach part [dict get $record parts] {
-        lassign $part name seconds status
-        lappend lines "| $name | $seconds | $status |"
+        lassign $part name seconds status count
+        lappend lines "| $name | $seconds | $count | $status |"
         incr total $seconds
+        incr runs $count
     }
-    lappend lines "| all | $total | |"
+    lappend lines "| all | $total | $runs | |"
     return [join $lines \n]
 }
 
@@ -214,8 +217,80 @@ proc quince::report::playback {record path} {
     return [join $result \n]
 }
 
+# the proven grid of each cell, and the runs a kept point of the library part
+proc quince::report::grids {kit cells record} {
+    set lines [list "| cell | arc | points | recorded worst midpoint |" "|---|---|---|---|"]
+    set kept 0
+    foreach cell $cells {
+        set grid [quince::grids::read [quince::grids::path $kit $cell]]
+        foreach arc [dict get $grid arcs] {
+            set count [expr {[llength [dict get $arc index_1]] * [llength [dict get $arc index_2]]}]
+            incr kept [expr {2 * $count}]
+            lassign [quince::grids::misses $arc] miss worst where
+            lappend lines [format "| %s | %s-%s%s | %d x %d | %.2f %% (%s) |" $cell [dict get $arc input] [dict get $arc output] \
+                [expr {[dict get $arc when] eq "" ? "" : " when [dict get $arc when]"}] \
+                [llength [dict get $arc index_1]] [llength [dict get $arc index_2]] \
+                [expr {$worst * $quince::sweep::refine_percent}] $where]
+        }
+    }
+    set runs ""
+    foreach part [dict get $record parts] {
+        if {[string match "extraction and library*" [lindex $part 0]]} {
+            set runs [lindex $part 3]
+        }
+    }
+    if {$runs eq ""} {
+        quince::fail "the make check of [dict get $record commit] has no library part"
+    }
+    lappend lines "" [format "The library part ran %d ngspice runs for %d kept table points (each point and edge of every arc), %.2f runs a kept point." \
+        $runs $kept [expr {double($runs) / $kept}]]
+    return [join $lines \n]
+}
+
+# the chain energy gate of one scaled corner, worst error a rule
+proc quince::report::energy {record path} {
+    if {![file exists $path]} {
+        quince::fail "no chain energy gate at $path (run make gates first)"
+    }
+    if {[file mtime $path] < [dict get $record start]} {
+        quince::fail "$path is older than the make check of [dict get $record commit], so no figure of it can name that run"
+    }
+    set lines [split [string trim [quince::read_file $path]] \n]
+    set header [split [lindex $lines 0] \t]
+    foreach column {cell table scaled_err_fj whole_ratio_err_fj line_err_fj verdict} {
+        if {$column ni $header} {
+            quince::fail "$path has no column $column"
+        }
+    }
+    set worst [dict create scaled 0.0 whole 0.0 line 0.0]
+    set count 0
+    set misses 0
+    foreach line [lrange $lines 1 end] {
+        set row [dict create {*}[concat {*}[lmap name $header value [split $line \t] {list $name $value}]]]
+        incr count
+        if {[dict get $row verdict] ne "pass"} {
+            incr misses
+        }
+        foreach {kind column} {scaled scaled_err_fj whole whole_ratio_err_fj line line_err_fj} {
+            set value [dict get $row $column]
+            if {$value eq "none"} {
+                continue
+            }
+            quince::measure::number $value "$path $column"
+            if {abs($value) > abs([dict get $worst $kind])} {
+                dict set worst $kind $value
+            }
+        }
+    }
+    if {!$count} {
+        quince::fail "$path holds no point"
+    }
+    return [format "%d points, %d past the bound. Worst error: %+.2f fJ scaled by the ratio of internal energies, %+.2f fJ by the whole-energy ratio, %+.2f fJ by the lines of Qi and Qe1." \
+        $count $misses [dict get $worst scaled] [dict get $worst whole] [dict get $worst line]]
+}
+
 proc quince::command::report {argv} {
-    set options [quince::options $argv {kit "" signoff "" scaled "" corners "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
+    set options [quince::options $argv {kit "" signoff "" scaled "" corners "" cells "" inversion "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set record [quince::report::record [dict get $options parts]]
@@ -237,7 +312,26 @@ proc quince::command::report {argv} {
             append text "### Chain playback at $corner\n\n"
             append text "Each scaled table against direct ngspice runs at its grid corners, its middle point, the largest slew at the middle load, the midpoints of its last interval in both axes and the anchor refinement's worst midpoints, from `quince gates` in [quince::report::made_by $record]. The model alone and the model with equation (7)'s line are the two steps of the model's own error.\n\n"
             append text [quince::report::playback $record [file join build gates playback-$corner.tsv]] \n\n
+            append text "The chain energy gate at $corner, from the same run: "
+            append text [quince::report::energy $record [file join build gates energy-$corner.tsv]] \n\n
         }
+    }
+    if {[dict get $options cells] ne ""} {
+        append text "## Proven grids\n\n"
+        append text "Each arc's grid as ``make grids`` proved it (grids/$kit/), and the runs of the library part of [quince::report::made_by $record].\n\n"
+        append text [quince::report::grids $kit [dict get $options cells] $record] \n\n
+    }
+    if {[dict get $options inversion] ne ""} {
+        set path [dict get $options inversion]
+        if {![file exists $path] || [file mtime $path] < [dict get $record start]} {
+            quince::fail "no inversion search of the make check of [dict get $record commit] at $path"
+        }
+        append text "## Temperature inversion\n\n"
+        append text "`quince inversion -kit $kit` in [quince::report::made_by $record]:\n\n"
+        foreach line [split [string trim [quince::read_file $path]] \n] {
+            append text "- $line\n"
+        }
+        append text \n
     }
     append text "## CI budget\n\n"
     append text "Wall time of each part of [quince::report::made_by $record], with two ngspice workers.\n\n"
