@@ -367,5 +367,106 @@ test effort-unit-1 {the ramp table at h = 1 lies within 10 % of the unit bench's
     set judged
 } -result {}
 
+# unit fit on a grid of 1.60, 1.80 and 1.95 V by -40, 25 and 125 C, whose
+# runs the cache keeps for later
+namespace eval benches_test {
+    variable fit_grid {{1.60 1.80 1.95} {-40 25 125}}
+}
+
+proc benches_test::fit_measured {} {
+    variable fit_written
+    variable fit_grid
+    variable top
+    if {![info exists fit_written]} {
+        set fit_written [quince::units::measure sky130A tt {*}$fit_grid [file join $top build]]
+    }
+    return $fit_written
+}
+
+test fit-measured-1 {at a grid point the fit gives the measured tables: times within 1e-9, charges exactly} -body {
+    set written [benches_test::fit_measured]
+    set fit [quince::units::read_fit [dict get $written fit]]
+    set union [dict get $fit rows driven rise]
+    set faults {}
+    set count 0
+    foreach {vdd temp} {1.80 25 1.60 -40 1.95 125} {
+        set fitted [quince::units::fitted sky130A tt $vdd $temp $benches_test::fit_grid [file join $benches_test::top build]]
+        set measured [quince::units::efforts sky130A tt $vdd $temp [file join $benches_test::top build] $union]
+        foreach name {Qg {gate rise} {gate fall} gate_spread Vm} {
+            incr count
+            if {[dict get $fitted {*}$name] != [dict get $measured {*}$name]} {
+                lappend faults "$name at $vdd V $temp C"
+            }
+        }
+        foreach level {0 1} {
+            incr count
+            set a [dict get $fitted leakage $level]
+            set b [dict get $measured leakage $level]
+            if {abs($a - $b) > 1e-9 * abs($b)} {
+                lappend faults "leakage $level at $vdd V $temp C"
+            }
+        }
+        foreach table {ramp driven} {
+            foreach edge {rise fall} {
+                foreach quantity {axis slew} {
+                    foreach a [dict get $fitted $table $edge $quantity] b [dict get $measured $table $edge $quantity] {
+                        incr count
+                        if {$a eq "" || $b eq "" || abs($a - $b) > 1e-9 * abs($b)} {
+                            lappend faults "$table $edge $quantity $a against $b at $vdd V $temp C"
+                        }
+                    }
+                }
+                foreach quantity {transition delay charge} {
+                    foreach first [dict get $fitted $table $edge $quantity] second [dict get $measured $table $edge $quantity] {
+                        foreach a $first b $second {
+                            incr count
+                            if {$a eq "" || $b eq ""} {
+                                lappend faults "$table $edge $quantity missing at $vdd V $temp C"
+                            } elseif {$quantity eq "charge" ? $a != $b : abs($a - $b) > 1e-9 * abs($b)} {
+                                lappend faults "$table $edge $quantity $a against $b at $vdd V $temp C"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        if {[llength [dict get $fitted flags]]} {
+            lappend faults "flags at $vdd V $temp C: [dict get $fitted flags]"
+        }
+    }
+    puts "fit-measured-1: $count figures compared, [llength $faults] differ"
+    lrange $faults 0 4
+} -result {}
+
+# The unit inverter's delay on a rising input (falling output) is below
+# zero at the 5 ns slew, where its response after the ramp's travel to Vm
+# stays positive.
+test fit-measured-2 {the 5 ns row of falling outputs has delays below zero and a positive response at every grid point} -body {
+    set fit [quince::units::read_fit [dict get [benches_test::fit_measured] fit]]
+    set row [lsearch -exact -real [dict get $fit rows ramp fall] 5e-09]
+    set negative 0
+    set responses {}
+    set count [llength [dict get $fit figures Vm]]
+    foreach column {0 1 2 3 4 5} {
+        set key [list ramp fall delay $row $column]
+        for {set index 0} {$index < $count} {incr index} {
+            if {[lindex [dict get $fit figures $key] $index] < 0} {
+                incr negative
+                lappend responses [expr {exp([quince::units::transform $fit $key $index])}]
+            }
+        }
+    }
+    puts [format "fit-measured-2: %d delays below zero at 5 ns, responses %.4g to %.4g ps" $negative \
+        [expr {[tcl::mathfunc::min {*}$responses] * 1e12}] [expr {[tcl::mathfunc::max {*}$responses] * 1e12}]]
+    list [expr {$negative > 0}] [expr {[tcl::mathfunc::min {*}$responses] > 0}]
+} -result {1 1}
+
+test fit-measured-3 {the units command's hold-out report and fit file name the grid and the command} -body {
+    set written [benches_test::fit_measured]
+    set text [quince::read_file [dict get $written fit]]
+    list [regexp -line {^grid\ttt-[0-9a-f]{12}$} $text] [regexp -line {^command\tquince units -kit sky130A -process tt -vdd "1.6 1.8 1.95" -temp "-40 25 125"$} $text] \
+        [string match "*No supply line can be left out of a grid of 3 supplies*" [quince::read_file [dict get $written holdout]]]
+} -result {1 1 1}
+
 cleanupTests
 namespace delete benches_test

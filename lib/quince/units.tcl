@@ -1,4 +1,5 @@
 package require sha256
+package require math::interpolate
 
 namespace eval quince::units {
     variable vm_step 0.0005
@@ -15,6 +16,30 @@ namespace eval quince::units {
     variable added_limit 6
     variable point_columns {point vdd temp process Qg gate_rise gate_fall gate_spread Vm leakage_0 leakage_1}
     variable entry_columns {entry vdd temp table edge row effort axis slew transition delay charge}
+
+    # unit grids, supplies in V by temperatures in C
+    variable grids {
+        sky130A {
+            ci {{1.40 1.50 1.60 1.80 1.90 1.95} {-40 25 125}}
+            release {{1.40 1.50 1.60 1.70 1.80 1.90 1.95} {-40 0 25 85 125}}
+        }
+        ihp-sg13g2 {
+            ci {{1.08 1.14 1.20 1.26 1.32} {-40 25 125}}
+            release {{1.08 1.14 1.20 1.26 1.32} {-40 0 25 85 125}}
+        }
+        asap7 {
+            ci {{0.55 0.60 0.65 0.70 0.75 0.80} {-40 25 125}}
+            release {{0.55 0.60 0.65 0.70 0.75 0.80} {-40 0 25 85 125}}
+        }
+    }
+    variable temp_range {-40 125}
+
+    # unit fit
+    variable unit_charges {Qi Qe1 Qi_rise Qi_fall Qe1_rise Qe1_fall}
+    variable forms {linear log delay}
+    variable loaded {}
+    variable playback_percent 5.0
+    variable playback_floor 2e-12
 
     # the driver's output edge, timed after each point of a driven deck
     variable driver_measures {meas tran driver_low when v(%IN%)=%LOW% %EDGE%=1
@@ -503,8 +528,10 @@ proc quince::units::effort_table {rows} {
 # from the unit benches' own unloaded decks at the table's slews, so those
 # runs are shared with the unit table. The loaded and driven runs follow,
 # then driven rows at longer ramps until the driven table covers the first
-# stage of the kit's chain cells.
-proc quince::units::efforts {kit process vdd temp {build build}} {
+# stage of the kit's chain cells. A grid asks for the driven rows that any
+# of its points needed (more, slews in s), so that every point has the same
+# rows to fit.
+proc quince::units::efforts {kit process vdd temp {build build} {more {}}} {
     variable efforts
     set context [context $kit $process $vdd $temp $build]
     set unit [dict get $context cell]
@@ -575,6 +602,15 @@ proc quince::units::efforts {kit process vdd temp {build build}} {
     set target [driven_target $ramp $efforts $ratios]
     set driven [extend_driven $slews $driven $target \
         [list quince::units::driven_more $context $Qg $currents]]
+    set missing [missing_slews [lmap row [dict get $driven rise] {dict get $row slew}] $more]
+    if {[llength $missing]} {
+        set added [driven_more $context $Qg $currents \
+            [lmap slew $missing {quince::sweep::number [expr {$slew / $time_scale}]}]]
+        foreach edge {rise fall} {
+            dict set driven $edge [lsort -command quince::units::by_slew \
+                [concat [dict get $driven $edge] [dict get $added $edge]]]
+        }
+    }
     foreach edge {rise fall} {
         dict set driven $edge [effort_table [dict get $driven $edge]]
     }
@@ -586,6 +622,31 @@ proc quince::units::efforts {kit process vdd temp {build build}} {
     return [dict create vdd [dict get $context vdd] temp [dict get $context temp] process $process \
         efforts $efforts Qg $Qg gate [dict get $gate gate] gate_spread [dict get $gate gate_spread] \
         Vm $Vm leakage $leakage ramp $ramp driven $driven]
+}
+
+# the slews of wanted that are not among have, within a part in 1e9
+proc quince::units::missing_slews {have wanted} {
+    set missing {}
+    foreach slew $wanted {
+        quince::measure::number $slew "driven slew"
+        set found 0
+        foreach known [concat $have $missing] {
+            if {abs($known - $slew) <= 1e-9 * abs($slew)} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            lappend missing $slew
+        }
+    }
+    return [lsort -real $missing]
+}
+
+proc quince::units::by_slew {first second} {
+    set a [dict get $first slew]
+    set b [dict get $second slew]
+    return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 
 # driven rows at further slews, for extend_driven
@@ -836,6 +897,850 @@ proc quince::units::read_efforts {path vdd temp} {
     return $result
 }
 
+# unit grids
+
+# A spline needs three points, so a grid of fewer supplies or temperatures
+# is refused before any run.
+proc quince::units::grid_axes {vdds temps} {
+    lassign [quince::kits::conditions $vdds $temps] vdds temps
+    set vdds [lsort -real $vdds]
+    set temps [lsort -real $temps]
+    if {[llength $vdds] < 3 || [llength $temps] < 3} {
+        quince::fail "a unit grid needs three supplies and three temperatures at least, because a spline needs three points, not [llength $vdds] and [llength $temps]"
+    }
+    return [list $vdds $temps]
+}
+
+# a named grid of the kit (ci or release), or a list of supplies and a list
+# of temperatures
+proc quince::units::grid {kit grid} {
+    variable grids
+    quince::kits::get $kit
+    if {$grid in {ci release}} {
+        if {![dict exists $grids $kit $grid]} {
+            quince::fail "kit $kit has no $grid unit grid"
+        }
+        set grid [dict get $grids $kit $grid]
+    }
+    if {[catch {llength $grid} count] || $count != 2} {
+        quince::fail "a unit grid is ci, release or a list of supplies and a list of temperatures, not '$grid'"
+    }
+    return [grid_axes {*}$grid]
+}
+
+proc quince::units::fit_path {kit process vdds temps slews {build build}} {
+    return [file rootname [table_path $kit $process $vdds $temps $slews $build]].fit
+}
+
+proc quince::units::holdout_path {kit process vdds temps slews {build build}} {
+    return [file rootname [table_path $kit $process $vdds $temps $slews $build]].holdout.txt
+}
+
+# figures of the fit
+
+proc quince::units::shape_forms {efforts rows unit_slews} {
+    variable unit_charges
+    set forms [dict create Vm linear Qg linear {gate rise} linear {gate fall} linear gate_spread linear \
+        {leakage 0} log {leakage 1} log]
+    foreach table {ramp driven} {
+        foreach edge {rise fall} {
+            set count [llength [dict get $rows $table $edge]]
+            for {set row 0} {$row < $count} {incr row} {
+                if {$table eq "driven"} {
+                    dict set forms [list $table $edge axis $row] log
+                }
+                for {set column 0} {$column < [llength $efforts]} {incr column} {
+                    dict set forms [list $table $edge transition $row $column] log
+                    dict set forms [list $table $edge delay $row $column] delay
+                    dict set forms [list $table $edge charge $row $column] linear
+                }
+            }
+        }
+    }
+    foreach slew $unit_slews {
+        foreach name $unit_charges {
+            dict set forms [list unit $name $slew] linear
+        }
+    }
+    return $forms
+}
+
+proc quince::units::describe {fit key} {
+    set efforts [dict get $fit efforts]
+    switch -- [lindex $key 0] {
+        ramp - driven {
+            lassign $key table edge quantity row column
+            set slew [lindex [dict get $fit rows $table $edge] $row]
+            set text "$table $edge $quantity at slew [format %.4g [expr {$slew * 1e9}]] ns"
+            if {$quantity ne "axis"} {
+                append text ", effort [lindex $efforts $column]"
+            }
+            return $text
+        }
+        unit {
+            return "[lindex $key 1] at slew [lindex $key 2]"
+        }
+        default {
+            return $key
+        }
+    }
+}
+
+proc quince::units::figure_value {point key} {
+    switch -- [lindex $key 0] {
+        ramp - driven {
+            lassign $key table edge quantity row column
+            set value [lindex [dict get $point $table $edge $quantity] $row]
+            if {$quantity ne "axis"} {
+                set value [lindex $value $column]
+            }
+        }
+        unit {
+            lassign $key - name slew
+            set value [dict get $point unit $slew $name]
+        }
+        default {
+            set value [dict get $point {*}$key]
+        }
+    }
+    return $value
+}
+
+proc quince::units::condition_text {vdd temp} {
+    return "[quince::sweep::number $vdd] V [quince::sweep::number $temp] C"
+}
+
+# The fit's data from the effort tables of every grid point, each with its
+# unit charges by slew under the key unit. Values run supply by supply, and
+# temperature by temperature within a supply.
+proc quince::units::build_fit {points ramp_share} {
+    if {![llength $points]} {
+        quince::fail "a unit fit needs grid points, and none were given"
+    }
+    set vdds {}
+    set temps {}
+    foreach point $points {
+        foreach name {vdd temp} {
+            set value [quince::sweep::number [quince::measure::number [dict get $point $name] "grid point $name"]]
+            if {$value ni [set ${name}s]} {
+                lappend ${name}s $value
+            }
+        }
+    }
+    lassign [grid_axes $vdds $temps] vdds temps
+    set ordered {}
+    foreach vdd $vdds {
+        foreach temp $temps {
+            set found {}
+            foreach point $points {
+                if {[same_condition [dict get $point vdd] $vdd] && [same_condition [dict get $point temp] $temp]} {
+                    lappend found $point
+                }
+            }
+            if {[llength $found] != 1} {
+                quince::fail "the unit grid has [llength $found] points at [condition_text $vdd $temp], where one is needed"
+            }
+            lappend ordered [lindex $found 0]
+        }
+    }
+
+    set first [lindex $ordered 0]
+    set efforts [dict get $first efforts]
+    set rows {}
+    foreach table {ramp driven} {
+        foreach edge {rise fall} {
+            dict set rows $table $edge [dict get $first $table $edge slew]
+        }
+    }
+    set unit_slews [expr {[dict exists $first unit] ? [dict keys [dict get $first unit]] : {}}]
+    foreach point $ordered {
+        set where [condition_text [dict get $point vdd] [dict get $point temp]]
+        if {[dict get $point efforts] ne $efforts} {
+            quince::fail "efforts [dict get $point efforts] at $where differ from $efforts at the grid's first point"
+        }
+        if {[dict get $point process] ne [dict get $first process]} {
+            quince::fail "process [dict get $point process] at $where differs from [dict get $first process]"
+        }
+        foreach table {ramp driven} {
+            foreach edge {rise fall} {
+                set slews [dict get $point $table $edge slew]
+                set known [dict get $rows $table $edge]
+                if {[llength $slews] != [llength $known]
+                        || [llength [missing_slews $known $slews]] || [llength [missing_slews $slews $known]]} {
+                    quince::fail "the $table $edge table has rows at slews $slews at $where and $known at the grid's first point"
+                }
+            }
+        }
+        set here [expr {[dict exists $point unit] ? [dict keys [dict get $point unit]] : {}}]
+        if {$here ne $unit_slews} {
+            quince::fail "unit charges at slews $here at $where and $unit_slews at the grid's first point"
+        }
+    }
+
+    set fit [dict create process [dict get $first process] vdds $vdds temps $temps efforts $efforts \
+        rows $rows ramp_share $ramp_share]
+    set forms [shape_forms $efforts $rows $unit_slews]
+    set figures {}
+    dict for {key form} $forms {
+        set values {}
+        foreach point $ordered {
+            set where [condition_text [dict get $point vdd] [dict get $point temp]]
+            if {[catch {figure_value $point $key} value]} {
+                set value ""
+            }
+            lappend values [quince::measure::number $value "the [describe $fit $key] at $where"]
+        }
+        dict set figures $key $values
+    }
+    dict set fit forms $forms
+    dict set fit figures $figures
+    return $fit
+}
+
+# spline data
+
+# input ramp's travel to Vm before a delay, over the row's slew on the ramp
+# table and over the driver's transition on the driven table
+proc quince::units::travel {fit key axis vm vdd} {
+    set input_edge [dict get {rise fall fall rise} [lindex $key 1]]
+    return [quince::taper::ramp_travel $axis [dict get $fit ramp_share $input_edge] $vm $vdd $input_edge]
+}
+
+proc quince::units::axis_key {key} {
+    lassign $key table edge quantity row
+    return [list $table $edge axis $row]
+}
+
+# A delay is fitted as its response after the ramp's travel to Vm, which
+# stays positive where the delay itself crosses zero at slow slews.
+proc quince::units::transform {fit key index} {
+    set value [lindex [dict get $fit figures $key] $index]
+    set form [dict get $fit forms $key]
+    if {$form eq "linear"} {
+        return $value
+    }
+    set temps [dict get $fit temps]
+    set vdd [lindex [dict get $fit vdds] [expr {$index / [llength $temps]}]]
+    set where [condition_text $vdd [lindex $temps [expr {$index % [llength $temps]}]]]
+    if {$form eq "delay"} {
+        set vm [lindex [dict get $fit figures Vm] $index]
+        if {[lindex $key 0] eq "ramp"} {
+            set axis [lindex [dict get $fit rows ramp [lindex $key 1]] [lindex $key 3]]
+        } else {
+            set axis [lindex [dict get $fit figures [axis_key $key]] $index]
+        }
+        set response [expr {$value - [travel $fit $key $axis $vm $vdd]}]
+        if {$response <= 0} {
+            quince::fail [format "the %s at %s has a response of %.4g ps after the ramp's travel to Vm, which is not above zero, so it cannot be fitted" \
+                [describe $fit $key] $where [expr {$response * 1e12}]]
+        }
+        return [expr {log($response)}]
+    }
+    if {$value <= 0} {
+        quince::fail "the [describe $fit $key] at $where is $value, not above zero, so its logarithm cannot be fitted"
+    }
+    return [expr {log($value)}]
+}
+
+# Natural splines in supply, one at each grid temperature, for every figure.
+proc quince::units::prepare {fit} {
+    set vdds [dict get $fit vdds]
+    set temps [dict get $fit temps]
+    set count [llength $temps]
+    set splines {}
+    dict for {key form} [dict get $fit forms] {
+        set columns {}
+        for {set column 0} {$column < $count} {incr column} {
+            set values {}
+            for {set line 0} {$line < [llength $vdds]} {incr line} {
+                lappend values [transform $fit $key [expr {$line * $count + $column}]]
+            }
+            lappend columns [math::interpolate::prepare-cubic-splines $vdds $values]
+        }
+        dict set splines $key $columns
+    }
+    dict set fit splines $splines
+    return $fit
+}
+
+# Past either end the spline goes on as a straight line with its own slope
+# at that end. A natural spline has no curvature at its ends, so the line
+# joins it without a step in value, slope or curvature, where a line through
+# the last two points would put a kink at the grid's edge.
+proc quince::units::spline_value {coefficients x} {
+    lassign $coefficients cubic square linear constant xs
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    if {$x < $first} {
+        return [expr {[lindex $constant 0] + [lindex $linear 0] * ($x - $first)}]
+    }
+    if {$x > $last} {
+        set step [expr {$last - [lindex $xs end-1]}]
+        set slope [expr {[lindex $linear end-1] + 2.0 * [lindex $square end-1] * $step
+            + 3.0 * [lindex $cubic end-1] * $step * $step}]
+        return [expr {[lindex $constant end] + $slope * ($x - $last)}]
+    }
+    return [math::interpolate::interp-cubic-splines $coefficients $x]
+}
+
+# every figure at one supply and temperature: the supply splines at vdd,
+# then a natural spline in temperature through those values
+proc quince::units::evaluate {fit vdd temp} {
+    quince::measure::number $vdd supply
+    quince::measure::number $temp temperature
+    if {$vdd <= 0} {
+        quince::fail "supply $vdd V is not above zero"
+    }
+    set temps [dict get $fit temps]
+    set fitted {}
+    set delays {}
+    dict for {key columns} [dict get $fit splines] {
+        set values [lmap coefficients $columns {spline_value $coefficients $vdd}]
+        set value [spline_value [math::interpolate::prepare-cubic-splines $temps $values] $temp]
+        switch -- [dict get $fit forms $key] {
+            linear {
+                dict set fitted $key $value
+            }
+            log {
+                dict set fitted $key [expr {exp($value)}]
+            }
+            delay {
+                dict set delays $key [expr {exp($value)}]
+            }
+        }
+    }
+    set vm [dict get $fitted Vm]
+    dict for {key response} $delays {
+        if {[lindex $key 0] eq "ramp"} {
+            set axis [lindex [dict get $fit rows ramp [lindex $key 1]] [lindex $key 3]]
+        } else {
+            set axis [dict get $fitted [axis_key $key]]
+        }
+        dict set fitted $key [expr {$response + [travel $fit $key $axis $vm $vdd]}]
+    }
+    return $fitted
+}
+
+# plain sentences for a point outside the grid or the kits' temperature range
+proc quince::units::flags {vdds temps vdd temp} {
+    variable temp_range
+    set flags {}
+    foreach what {supply temperature} value [list $vdd $temp] axis [list $vdds $temps] unit {V C} {
+        set low [lindex $axis 0]
+        set high [lindex $axis end]
+        set span "the unit grid's [expr {$what eq "supply" ? "supplies" : "temperatures"}] of $low to $high $unit"
+        if {$value < $low} {
+            lappend flags "$what $value $unit lies [format %.4g [expr {$low - $value}]] $unit below $span, so the unit figures are extrapolated linearly from the fit's end"
+        } elseif {$value > $high} {
+            lappend flags "$what $value $unit lies [format %.4g [expr {$value - $high}]] $unit above $span, so the unit figures are extrapolated linearly from the fit's end"
+        }
+    }
+    lassign $temp_range low high
+    if {$temp < $low} {
+        lappend flags "temperature $temp C lies [format %.4g [expr {$low - $temp}]] C below the $low to $high C range of the unit grids"
+    } elseif {$temp > $high} {
+        lappend flags "temperature $temp C lies [format %.4g [expr {$temp - $high}]] C above the $low to $high C range of the unit grids"
+    }
+    return $flags
+}
+
+# fitted figures in the form that efforts gives, with the flags
+proc quince::units::assemble {fit vdd temp values} {
+    set result [dict create vdd $vdd temp $temp process [dict get $fit process] efforts [dict get $fit efforts] \
+        Qg [dict get $values Qg] gate [dict create rise [dict get $values {gate rise}] fall [dict get $values {gate fall}]] \
+        gate_spread [dict get $values gate_spread] Vm [dict get $values Vm] \
+        leakage [dict create 0 [dict get $values {leakage 0}] 1 [dict get $values {leakage 1}]]]
+    set columns [llength [dict get $fit efforts]]
+    foreach table {ramp driven} {
+        foreach edge {rise fall} {
+            set slews [dict get $fit rows $table $edge]
+            set axis $slews
+            if {$table eq "driven"} {
+                set axis {}
+                for {set row 0} {$row < [llength $slews]} {incr row} {
+                    lappend axis [dict get $values [list $table $edge axis $row]]
+                }
+            }
+            set entries [dict create axis $axis slew $slews]
+            foreach quantity {transition delay charge} {
+                set lines {}
+                for {set row 0} {$row < [llength $slews]} {incr row} {
+                    set line {}
+                    for {set column 0} {$column < $columns} {incr column} {
+                        lappend line [dict get $values [list $table $edge $quantity $row $column]]
+                    }
+                    lappend lines $line
+                }
+                dict set entries $quantity $lines
+            }
+            dict set result $table $edge $entries
+        }
+    }
+    dict set result flags [flags [dict get $fit vdds] [dict get $fit temps] $vdd $temp]
+    return $result
+}
+
+# fit file
+
+# the shortest text that reads back as the same double
+proc quince::units::exact {value} {
+    return [expr {double($value)}]
+}
+
+proc quince::units::format_fit {fit} {
+    set text "# unit fit of the [dict get $fit kit] unit inverter, written by [dict get $fit command]\n"
+    append text "# natural cubic splines in supply at each grid temperature, then in temperature through those values\n"
+    append text "# form log is fitted as ln(value), delay as ln(delay - ramp travel to Vm), linear as the value\n"
+    foreach name {grid command kit process} {
+        append text "$name\t[dict get $fit $name]\n"
+    }
+    append text "vdd\t[join [dict get $fit vdds] \t]\n"
+    append text "temp\t[join [dict get $fit temps] \t]\n"
+    append text "efforts\t[join [dict get $fit efforts] \t]\n"
+    append text "ramp_share\trise\t[exact [dict get $fit ramp_share rise]]\tfall\t[exact [dict get $fit ramp_share fall]]\n"
+    foreach table {ramp driven} {
+        foreach edge {rise fall} {
+            append text "rows\t$table\t$edge\t[join [lmap slew [dict get $fit rows $table $edge] {exact $slew}] \t]\n"
+        }
+    }
+    dict for {key values} [dict get $fit figures] {
+        append text "figure\t$key\t[dict get $fit forms $key]\t[join [lmap value $values {exact $value}] \t]\n"
+    }
+    return $text
+}
+
+proc quince::units::read_fit {path} {
+    variable forms
+    if {![file isfile $path]} {
+        quince::fail "no unit fit at $path"
+    }
+    set fit {}
+    set rows {}
+    set figures {}
+    set kinds {}
+    set number 0
+    foreach line [split [quince::read_file $path] \n] {
+        incr number
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        set fields [split $line \t]
+        set kind [lindex $fields 0]
+        set rest [lrange $fields 1 end]
+        switch -- $kind {
+            grid - command - kit - process {
+                if {[llength $rest] != 1 || [lindex $rest 0] eq ""} {
+                    quince::fail "$path:$number: $kind takes one field"
+                }
+                dict set fit $kind [lindex $rest 0]
+            }
+            vdd - temp - efforts {
+                foreach value $rest {
+                    quince::measure::number $value "$path:$number $kind"
+                }
+                dict set fit [dict get {vdd vdds temp temps efforts efforts} $kind] $rest
+            }
+            ramp_share {
+                if {[llength $rest] != 4 || [lindex $rest 0] ne "rise" || [lindex $rest 2] ne "fall"} {
+                    quince::fail "$path:$number: ramp_share takes rise and fall values"
+                }
+                foreach {edge value} $rest {
+                    dict set fit ramp_share $edge [quince::measure::number $value "$path:$number ramp_share"]
+                }
+            }
+            rows {
+                lassign $rest table edge
+                if {$table ni {ramp driven} || $edge ni {rise fall}} {
+                    quince::fail "$path:$number: no table '$table' with edge '$edge'"
+                }
+                set slews [lrange $rest 2 end]
+                foreach value $slews {
+                    quince::measure::number $value "$path:$number $table $edge row slew"
+                }
+                dict set rows $table $edge $slews
+            }
+            figure {
+                lassign $rest key form
+                if {$form ni $forms} {
+                    quince::fail "$path:$number: figure $key has form '$form', where [join $forms {, }] are known"
+                }
+                if {[dict exists $figures $key]} {
+                    quince::fail "$path:$number: a second figure $key"
+                }
+                set values [lrange $rest 2 end]
+                foreach value $values {
+                    quince::measure::number $value "$path:$number $key"
+                }
+                dict set figures $key [list $form $values]
+            }
+            default {
+                quince::fail "$path:$number: a line of kind '$kind'"
+            }
+        }
+        dict set kinds $kind 1
+    }
+    foreach kind {grid command kit process vdd temp efforts ramp_share rows figure} {
+        if {![dict exists $kinds $kind]} {
+            quince::fail "$path holds no $kind line"
+        }
+    }
+    lassign [grid_axes [dict get $fit vdds] [dict get $fit temps]] vdds temps
+    if {$vdds ne [dict get $fit vdds] || $temps ne [dict get $fit temps]} {
+        quince::fail "$path: the grid's supplies and temperatures are not in rising order"
+    }
+    foreach table {ramp driven} {
+        foreach edge {rise fall} {
+            if {![dict exists $rows $table $edge]} {
+                quince::fail "$path holds no rows of the $table $edge table"
+            }
+        }
+    }
+    dict set fit rows $rows
+
+    # every figure the shape needs, with its form and one value a grid point
+    set unit_slews {}
+    foreach key [dict keys $figures] {
+        if {[lindex $key 0] eq "unit" && [lindex $key 2] ni $unit_slews} {
+            lappend unit_slews [lindex $key 2]
+        }
+    }
+    set expected [shape_forms [dict get $fit efforts] $rows $unit_slews]
+    set count [expr {[llength $vdds] * [llength $temps]}]
+    set values {}
+    dict for {key form} $expected {
+        if {![dict exists $figures $key]} {
+            quince::fail "$path holds no figure $key"
+        }
+        lassign [dict get $figures $key] found list
+        if {$found ne $form} {
+            quince::fail "$path: figure $key has form $found, not $form"
+        }
+        if {[llength $list] != $count} {
+            quince::fail "$path: figure $key has [llength $list] values for $count grid points"
+        }
+        dict set values $key $list
+    }
+    foreach key [dict keys $figures] {
+        if {![dict exists $expected $key]} {
+            quince::fail "$path: figure $key does not belong to the tables' shape"
+        }
+    }
+    dict set fit forms $expected
+    dict set fit figures $values
+    return $fit
+}
+
+# The prepared fit of a file, kept while the file is unchanged.
+proc quince::units::load_fit {path} {
+    variable loaded
+    if {![file isfile $path]} {
+        quince::fail "no unit fit at $path"
+    }
+    set stamp [list [file size $path] [file mtime $path]]
+    if {![dict exists $loaded $path] || [lindex [dict get $loaded $path] 0] ne $stamp} {
+        dict set loaded $path [list $stamp [prepare [read_fit $path]]]
+    }
+    return [lindex [dict get $loaded $path] 1]
+}
+
+proc quince::units::grid_fit {kit process grid build} {
+    lassign [grid $kit $grid] vdds temps
+    set path [fit_path $kit $process $vdds $temps [slews $kit] $build]
+    if {![file isfile $path]} {
+        quince::fail "no unit fit at $path (run quince units -kit $kit -process $process -vdd \"$vdds\" -temp \"$temps\")"
+    }
+    set fit [load_fit $path]
+    if {[dict get $fit kit] ne $kit || [dict get $fit process] ne $process} {
+        quince::fail "$path holds the fit of [dict get $fit kit] [dict get $fit process], not $kit $process"
+    }
+    return $fit
+}
+
+# The effort tables at any supply and temperature from the grid's fit, in
+# the form efforts gives, with flags for a point off the grid.
+proc quince::units::fitted {kit process vdd temp {grid ci} {build build}} {
+    set fit [grid_fit $kit $process $grid $build]
+    return [assemble $fit $vdd $temp [evaluate $fit $vdd $temp]]
+}
+
+# Qi and Qe1 by slew from the grid's fit, per cycle and by output edge
+proc quince::units::fitted_charges {kit process vdd temp {grid ci} {build build}} {
+    variable unit_charges
+    set fit [grid_fit $kit $process $grid $build]
+    set values [evaluate $fit $vdd $temp]
+    set rows {}
+    foreach key [dict keys $values] {
+        if {[lindex $key 0] eq "unit"} {
+            dict set rows [lindex $key 2] [lindex $key 1] [dict get $values $key]
+        }
+    }
+    return [dict create rows $rows flags [flags [dict get $fit vdds] [dict get $fit temps] $vdd $temp]]
+}
+
+# hold-out report
+
+# the report line a figure's error goes into, and the error's unit
+proc quince::units::holdout_group {key} {
+    switch -- [lindex $key 0] {
+        ramp - driven {
+            lassign $key table edge quantity
+            return [list "$table $edge $quantity" [expr {$quantity eq "charge" ? "fC" : "%"}]]
+        }
+        unit {
+            return [list [lindex $key 1] fC]
+        }
+        Vm {
+            return {Vm mV}
+        }
+        Qg {
+            return {Qg fC}
+        }
+        gate {
+            return [list "gate charge, [lindex $key 1] input" fC]
+        }
+        leakage {
+            return [list "leakage at input [lindex $key 1]" %]
+        }
+        default {
+            return {}
+        }
+    }
+}
+
+proc quince::units::error_in {unit fitted measured} {
+    switch -- $unit {
+        % {
+            if {$measured == 0} {
+                quince::fail "a measured zero cannot take an error in percent"
+            }
+            return [expr {100.0 * ($fitted - $measured) / abs($measured)}]
+        }
+        fC {
+            return [expr {($fitted - $measured) * 1e15}]
+        }
+        mV {
+            return [expr {($fitted - $measured) * 1e3}]
+        }
+    }
+    quince::fail "no error unit '$unit'"
+}
+
+# the worse of two entries by the size of their error, the first on a tie
+proc quince::units::worse {first second {name error}} {
+    if {$first eq "" || abs([dict get $second $name]) > abs([dict get $first $name])} {
+        return $second
+    }
+    return $first
+}
+
+# the fit without one supply line (axis vdds) or temperature line (temps)
+proc quince::units::drop_line {fit axis index} {
+    set vdds [dict get $fit vdds]
+    set temps [dict get $fit temps]
+    set kept {}
+    for {set line 0} {$line < [llength $vdds]} {incr line} {
+        for {set column 0} {$column < [llength $temps]} {incr column} {
+            if {[expr {$axis eq "vdds" ? $line : $column}] != $index} {
+                lappend kept [expr {$line * [llength $temps] + $column}]
+            }
+        }
+    }
+    set figures {}
+    dict for {key values} [dict get $fit figures] {
+        dict set figures $key [lmap place $kept {lindex $values $place}]
+    }
+    dict set fit $axis [lreplace [dict get $fit $axis] $index $index]
+    dict set fit figures $figures
+    return $fit
+}
+
+# The fit is refitted with each interior line of an axis left out, where
+# three lines stay, and its figures are compared with the measured ones on
+# the dropped line. The worst error of each figure is kept.
+proc quince::units::holdout {fit} {
+    set dropped {vdds {} temps {}}
+    set worst {}
+    set count [expr {[llength [dict get $fit temps]]}]
+    foreach axis {vdds temps} {
+        set values [dict get $fit $axis]
+        if {[llength $values] < 4} {
+            continue
+        }
+        for {set index 1} {$index < [llength $values] - 1} {incr index} {
+            dict lappend dropped $axis [lindex $values $index]
+            set refit [prepare [drop_line $fit $axis $index]]
+            set others [dict get $fit [expr {$axis eq "vdds" ? "temps" : "vdds"}]]
+            for {set other 0} {$other < [llength $others]} {incr other} {
+                if {$axis eq "vdds"} {
+                    set vdd [lindex $values $index]
+                    set temp [lindex $others $other]
+                    set place [expr {$index * $count + $other}]
+                } else {
+                    set vdd [lindex $others $other]
+                    set temp [lindex $values $index]
+                    set place [expr {$other * $count + $index}]
+                }
+                set fitted [evaluate $refit $vdd $temp]
+                dict for {key measured} [dict get $fit figures] {
+                    set group [holdout_group $key]
+                    if {![llength $group]} {
+                        continue
+                    }
+                    lassign $group name unit
+                    set value [lindex $measured $place]
+                    set entry [dict create error [error_in $unit [dict get $fitted $key] $value] unit $unit \
+                        fitted [dict get $fitted $key] measured $value \
+                        where "[describe $fit $key] at [condition_text $vdd $temp]"]
+                    dict set worst $name [worse [expr {[dict exists $worst $name] ? [dict get $worst $name] : ""}] $entry]
+                }
+            }
+        }
+    }
+    return [dict create dropped $dropped worst $worst]
+}
+
+proc quince::units::format_holdout {fit result} {
+    set vdds [dict get $fit vdds]
+    set temps [dict get $fit temps]
+    set text "hold-out of the unit fit of [dict get $fit kit] [dict get $fit process], grid [dict get $fit grid]\n"
+    append text "supplies [join $vdds { }] V, temperatures [join $temps { }] C\n"
+    foreach axis {vdds temps} what {supply temperature} plural {supplies temperatures} unit {V C} {
+        set lines [dict get $result dropped $axis]
+        if {[llength $lines]} {
+            append text "$what lines left out in turn: [join $lines { }] $unit\n"
+        } elseif {$axis eq "temps"} {
+            append text "No temperature line can be left out of a grid of [llength $temps] temperatures, because a spline needs three points. The unit fit playback at the scaled corners, which lie off the grid in temperature, is this axis's check.\n"
+        } else {
+            append text "No supply line can be left out of a grid of [llength $vdds] supplies, because a spline needs three points. The unit fit playback at the scaled corners is this axis's check.\n"
+        }
+    }
+    if {![dict size [dict get $result worst]]} {
+        return $text
+    }
+    append text "figure\tunit\tworst error\tfitted\tmeasured\tat\n"
+    dict for {name entry} [dict get $result worst] {
+        set scale [dict get {% 1e12 fC 1e15 mV 1e3} [dict get $entry unit]]
+        if {[string match "leakage*" $name]} {
+            set scale 1e12
+        }
+        append text [join [list $name [dict get $entry unit] [format %+.4g [dict get $entry error]] \
+            [format %.6g [expr {[dict get $entry fitted] * $scale}]] [format %.6g [expr {[dict get $entry measured] * $scale}]] \
+            [dict get $entry where]] \t]\n
+    }
+    append text "times are given in ps, leakage in pA, charges in fC and Vm in mV\n"
+    return $text
+}
+
+# unit fit playback
+
+# The fitted tables against tables measured directly at the same point.
+# Transitions, delays and the driven table's axis are judged against 5 %
+# or 2 ps. Charges are reported only, because the chain energy gate judges
+# them.
+proc quince::units::playback_compare {fitted measured} {
+    variable playback_percent
+    variable playback_floor
+    foreach side {fitted measured} {
+        foreach name {efforts ramp driven} {
+            if {[catch {dict exists [set $side] $name} present] || !$present} {
+                quince::fail "the $side figures have no $name"
+            }
+        }
+    }
+    set efforts [dict get $measured efforts]
+    if {[dict get $fitted efforts] ne $efforts} {
+        quince::fail "the fitted efforts [dict get $fitted efforts] are not the measured $efforts"
+    }
+    set results {}
+    set judged 0
+    foreach table {ramp driven} {
+        foreach edge {rise fall} {
+            foreach side {fitted measured} {
+                foreach name {axis slew transition delay charge} {
+                    if {![dict exists [set $side] $table $edge $name]} {
+                        quince::fail "the $side $table $edge table has no $name"
+                    }
+                }
+            }
+            set fitted_slews [dict get $fitted $table $edge slew]
+            set quantities [expr {$table eq "driven" ? {axis transition delay charge} : {transition delay charge}}]
+            foreach quantity $quantities {
+                set worst ""
+                set index 0
+                foreach slew [dict get $measured $table $edge slew] {
+                    set row -1
+                    for {set place 0} {$place < [llength $fitted_slews]} {incr place} {
+                        if {abs([lindex $fitted_slews $place] - $slew) <= 1e-9 * abs($slew)} {
+                            set row $place
+                            break
+                        }
+                    }
+                    if {$row < 0} {
+                        quince::fail "the fitted $table $edge table has no row at slew $slew s, which the measured one holds"
+                    }
+                    set pairs {}
+                    if {$quantity eq "axis"} {
+                        lappend pairs [list "" [lindex [dict get $fitted $table $edge axis] $row] \
+                            [lindex [dict get $measured $table $edge axis] $index]]
+                    } else {
+                        set fitted_row [lindex [dict get $fitted $table $edge $quantity] $row]
+                        set measured_row [lindex [dict get $measured $table $edge $quantity] $index]
+                        if {[llength $fitted_row] != [llength $efforts] || [llength $measured_row] != [llength $efforts]} {
+                            quince::fail "the $table $edge $quantity at slew $slew s has [llength $fitted_row] fitted and [llength $measured_row] measured entries for [llength $efforts] efforts"
+                        }
+                        foreach effort $efforts first $fitted_row second $measured_row {
+                            lappend pairs [list ", effort $effort" $first $second]
+                        }
+                    }
+                    foreach pair $pairs {
+                        lassign $pair label first second
+                        quince::measure::number $first "fitted $table $edge $quantity"
+                        quince::measure::number $second "measured $table $edge $quantity"
+                        set where "slew [format %.4g [expr {$slew * 1e9}]] ns$label"
+                        if {$quantity eq "charge"} {
+                            set entry [dict create error [expr {($first - $second) * 1e15}] first $first second $second where $where]
+                        } else {
+                            set excess [quince::sweep::excess $first $second $playback_percent $playback_floor]
+                            set entry [dict create error $excess first $first second $second where $where]
+                            incr judged
+                        }
+                        set worst [worse $worst $entry]
+                    }
+                    incr index
+                }
+                if {$worst eq ""} {
+                    continue
+                }
+                set name "unit fit $table $edge $quantity"
+                dict with worst {
+                    if {$quantity eq "charge"} {
+                        lappend results [dict create name $name first $first second $second value $error bound "" \
+                            pass 1 judged 0 line [format "reported, not judged here: worst at %s, %.4g against %.4g fC, %+.3f fC" \
+                                $where [expr {$first * 1e15}] [expr {$second * 1e15}] $error]]
+                    } else {
+                        set percent [expr {$second == 0 ? 0.0 : 100.0 * ($first - $second) / abs($second)}]
+                        lappend results [dict create name $name first $first second $second value $error bound 1.0 \
+                            pass [expr {$error <= 1.0}] judged 1 \
+                            line [format "worst at %s: %.4g against %.4g ps, %+.2f %%, %.2f of 5 %% or 2 ps" \
+                                $where [expr {$first * 1e12}] [expr {$second * 1e12}] $percent $error]]
+                    }
+                }
+            }
+        }
+    }
+    if {!$judged} {
+        quince::fail "the unit fit playback has nothing to judge"
+    }
+    return $results
+}
+
+# the fit at one point against the effort tables measured there
+proc quince::units::playback {kit process vdd temp {grid ci} {build build}} {
+    set fitted [fitted $kit $process $vdd $temp $grid $build]
+    set measured [efforts $kit $process $vdd $temp $build]
+    return [playback_compare $fitted $measured]
+}
+
 proc quince::units::table_path {kit process vdds temps slews {build build}} {
     return [file join $build units $kit [grid_name $process $vdds $temps $slews].tsv]
 }
@@ -844,21 +1749,79 @@ proc quince::units::effort_path {kit process vdds temps slews {build build}} {
     return [file rootname [table_path $kit $process $vdds $temps $slews $build]].effort.tsv
 }
 
-# the unit table and the effort tables of a grid
-proc quince::units::measure {kit process vdds temps {build build}} {
+# the unit charges of one point's rows, by slew
+proc quince::units::charges_by_slew {rows} {
+    variable unit_charges
+    set charges {}
+    foreach row $rows {
+        foreach name $unit_charges {
+            dict set charges [dict get $row slew] $name [dict get $row $name]
+        }
+    }
+    return $charges
+}
+
+# the driven slews that any point of a grid has, in s
+proc quince::units::driven_union {points} {
+    set union {}
+    foreach point $points {
+        lappend union {*}[missing_slews $union [dict get $point driven rise slew]]
+    }
+    return [lsort -real $union]
+}
+
+# The unit table, the effort tables, the fit and its hold-out report of a
+# grid. A point whose driven table stopped short of the grid's longest
+# ramps is given those rows too, so that every row is fitted over the
+# whole grid.
+proc quince::units::measure {kit process vdds temps {build build} {command ""}} {
+    lassign [grid_axes $vdds $temps] vdds temps
     set slews [slews $kit]
     set path [table_path $kit $process $vdds $temps $slews $build]
     set rows {}
+    set charges {}
     set points {}
     foreach vdd $vdds {
         foreach temp $temps {
-            lappend rows {*}[point $kit $process $vdd $temp $slews $build]
+            set figures [point $kit $process $vdd $temp $slews $build]
+            lappend rows {*}$figures
+            lappend charges [charges_by_slew $figures]
             lappend points [efforts $kit $process $vdd $temp $build]
         }
     }
+
+    # the same driven rows at every point
+    set union [driven_union $points]
+    set index 0
+    foreach vdd $vdds {
+        foreach temp $temps {
+            set point [lindex $points $index]
+            if {[llength [missing_slews [dict get $point driven rise slew] $union]]} {
+                lset points $index [efforts $kit $process $vdd $temp $build $union]
+            }
+            incr index
+        }
+    }
     quince::write_file $path [format_table $kit $rows]
-    quince::write_file [effort_path $kit $process $vdds $temps $slews $build] [format_efforts $kit $points]
-    return $path
+    set effort_path [effort_path $kit $process $vdds $temps $slews $build]
+    quince::write_file $effort_path [format_efforts $kit $points]
+
+    # fit and hold-out
+    set context [context $kit $process [lindex $vdds 0] [lindex $temps 0] $build]
+    set shares [dict create rise [quince::sweep::ramp_share $context rise] fall [quince::sweep::ramp_share $context fall]]
+    set fit [build_fit [lmap point $points unit $charges {dict set point unit $unit}] $shares]
+    if {$command eq ""} {
+        set command "quince units -kit $kit -process $process -vdd \"$vdds\" -temp \"$temps\""
+    }
+    dict set fit kit $kit
+    dict set fit grid [grid_name $process $vdds $temps $slews]
+    dict set fit command $command
+    set fit_path [fit_path $kit $process $vdds $temps $slews $build]
+    quince::write_file $fit_path [format_fit $fit]
+    set holdout [format_holdout $fit [holdout [prepare $fit]]]
+    set holdout_path [holdout_path $kit $process $vdds $temps $slews $build]
+    quince::write_file $holdout_path $holdout
+    return [dict create table $path efforts $effort_path fit $fit_path holdout $holdout_path report $holdout]
 }
 
 proc quince::command::units {argv} {
@@ -869,10 +1832,10 @@ proc quince::command::units {argv} {
     if {$process eq ""} {
         set process [dict get [quince::kits::get $kit nominal] process]
     }
-    lassign [quince::kits::conditions [dict get $options vdd] [dict get $options temp]] vdds temps
+    lassign [quince::units::grid_axes [dict get $options vdd] [dict get $options temp]] vdds temps
     quince::kits::section $kit $process
     quince::writable [file join build units $kit]
-    set path [quince::units::measure $kit $process $vdds $temps]
-    set efforts [quince::units::effort_path $kit $process $vdds $temps [quince::units::slews $kit]]
-    return "wrote $path and $efforts ([quince::engine::summary])"
+    set written [quince::units::measure $kit $process $vdds $temps]
+    return "[dict get $written report]wrote [dict get $written table], [dict get $written efforts],\
+        [dict get $written fit] and [dict get $written holdout] ([quince::engine::summary])"
 }
