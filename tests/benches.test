@@ -468,5 +468,28 @@ test fit-measured-3 {the units command's hold-out report and fit file name the g
         [string match "*No supply line can be left out of a grid of 3 supplies*" [quince::read_file [dict get $written holdout]]]
 } -result {1 1 1}
 
+test fit-measured-4 {a driven row that a grid asks for is measured and put in slew order} -body {
+    set build [file join $benches_test::top build]
+    set plain [quince::units::efforts sky130A tt 1.80 25 $build]
+    set more [quince::units::efforts sky130A tt 1.80 25 $build {4.5e-08 1e-11}]
+    set faults {}
+    foreach edge {rise fall} {
+        set slews [dict get $more driven $edge slew]
+        if {[lrange $slews 0 end-1] ne [dict get $plain driven $edge slew] || [lindex $slews end] != 4.5e-08} {
+            lappend faults "$edge slews $slews"
+        }
+        set axis [dict get $more driven $edge axis]
+        if {[lindex $axis end] <= [lindex $axis end-1]} {
+            lappend faults "$edge axis $axis"
+        }
+        foreach name {transition delay charge} {
+            if {[lrange [dict get $more driven $edge $name] 0 end-1] ne [dict get $plain driven $edge $name]} {
+                lappend faults "$edge $name"
+            }
+        }
+    }
+    set faults
+} -result {}
+
 cleanupTests
 namespace delete benches_test

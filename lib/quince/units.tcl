@@ -978,7 +978,7 @@ proc quince::units::describe {fit key} {
             return $text
         }
         unit {
-            return "[lindex $key 1] at slew [lindex $key 2]"
+            return "[lindex $key 1] at table slew [lindex $key 2]"
         }
         default {
             return $key
@@ -1142,7 +1142,7 @@ proc quince::units::transform {fit key index} {
     return [expr {log($value)}]
 }
 
-# Natural splines in supply, one at each grid temperature, for every figure.
+# supply splines at each grid temperature
 proc quince::units::prepare {fit} {
     set vdds [dict get $fit vdds]
     set temps [dict get $fit temps]
@@ -1430,7 +1430,7 @@ proc quince::units::read_fit {path} {
     return $fit
 }
 
-# The prepared fit of a file, kept while the file is unchanged.
+# a file's prepared fit, kept while the file is unchanged
 proc quince::units::load_fit {path} {
     variable loaded
     if {![file isfile $path]} {
@@ -1560,7 +1560,7 @@ proc quince::units::drop_line {fit axis index} {
 proc quince::units::holdout {fit} {
     set dropped {vdds {} temps {}}
     set worst {}
-    set count [expr {[llength [dict get $fit temps]]}]
+    set count [llength [dict get $fit temps]]
     foreach axis {vdds temps} {
         set values [dict get $fit $axis]
         if {[llength $values] < 4} {
