@@ -18,6 +18,8 @@ LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 # nand2_1 swept there directly on its proven grids
 SCALED_CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
 SCALED_CORNERS := tt_100C_1v65 tt_n10C_1v75
+UNIT_VDDS := 1.40 1.50 1.60 1.80 1.90 1.95
+UNIT_TEMPS := -40 25 85 125
 
 # the first-release cells of every kit, compared with the shipped Liberty
 DISCOVERY := sky130A:sky130_fd_sc_hd__buf_8 sky130A:sky130_fd_sc_hd__a221oi_1 \
@@ -51,8 +53,8 @@ check ci: setup
 	$(call part,discovery against the shipped Liberty,$(MAKE) --no-print-directory discovery)
 	$(call part,proven grids,$(MAKE) --no-print-directory grids-check)
 	$(call part,extraction and library $(CORNER),$(MAKE) --no-print-directory lib)
+	$(call part,unit grid and fit,$(MAKE) --no-print-directory units)
 	$(call part,scaled corners $(SCALED_CORNERS),$(MAKE) --no-print-directory scaled)
-	$(call part,unit benches,$(MAKE) --no-print-directory units)
 	$(call part,own gates,$(MAKE) --no-print-directory gates)
 	$(call part,Yosys mapping,$(MAKE) --no-print-directory mapping)
 	$(call part,inversion search,$(MAKE) --no-print-directory inversion)
@@ -66,6 +68,7 @@ discovery:
 	$(QUINCE) compare -cells "$(DISCOVERY)" -pending signoff/pending
 
 demo: setup
+	$(MAKE) --no-print-directory units
 	$(MAKE) --no-print-directory $(OUT)/tt_100C_1v65/sky130_fd_sc_hd__buf_8.lib
 
 build/extracted/%.spice: magic/extract.tcl lib/quince/extract.tcl
@@ -94,13 +97,14 @@ lib: $(OUT)/$(CORNER).lib
 
 scaled: $(SCALED_CORNERS:%=$(OUT)/%.lib)
 
-units: build/extracted/$(UNIT).spice
-	$(QUINCE) units -kit $(KIT) -vdd $(VDD) -temp $(TEMP) -jobs $(JOBS)
+# the unit inverter on the CI grid and its fit, which the scaled corners read
+units: build/extracted/$(UNIT).spice build/extracted/sky130_fd_sc_hd__buf_8.spice
+	$(QUINCE) units -kit $(KIT) -vdd "$(UNIT_VDDS)" -temp "$(UNIT_TEMPS)" -jobs $(JOBS)
 
 gates: lib scaled
 	$(QUINCE) gates -kit $(KIT) -corner $(CORNER) -lib $(OUT) -jobs $(JOBS)
-	for corner in $(SCALED_CORNERS); do \
-	  $(QUINCE) gates -kit $(KIT) -corner $$corner -lib $(OUT) -jobs $(JOBS) || exit 1; \
+	mkdir -p build/gates; set -o pipefail; for corner in $(SCALED_CORNERS); do \
+	  $(QUINCE) gates -kit $(KIT) -corner $$corner -lib $(OUT) -jobs $(JOBS) | tee build/gates/gates-$$corner.txt || exit 1; \
 	done
 
 # Proven index vectors, one file a cell under grids/, outside CI. make
@@ -142,6 +146,7 @@ report:
 	mkdir -p reports
 	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json -scaled build/signoff/sky130-scaled/report.json \
 	  -corners "$(SCALED_CORNERS)" -cells "$(CELLS)" -inversion build/inversion.txt \
+	  -units "$(UNIT_VDDS)/$(UNIT_TEMPS)" \
 	  -parts build/parts.tsv > reports/$(KIT).md.tmp
 	mv reports/$(KIT).md.tmp reports/$(KIT).md
 

@@ -395,3 +395,53 @@ Rows 52 to 55 take findings 13 to 16 of the design review of the proven grids in
      - serious
      - The proof models each cell by the function that discovery finds in the kit's transistor netlist.
      - The mapping test with nand2_1's function written as ``(A&B)`` (``tests/faults/nand_as_and.patch``), which fails the proof.
+
+The unit fit over supply and temperature
+----------------------------------------
+
+Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the build, and rows 61 to 64 its findings 23 to 26. Row 65 is a change made while building it. The figures come from ``quince units`` and ``quince gates`` run in the working tree on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 59
+     - An alpha-power fit of the unit figures left residuals of 16 to 23 % at grid points and missed at the unseen corners.
+     - serious
+     - Natural cubic splines of ln(time) in supply at each grid temperature, then in temperature (tcllib math::interpolate), delays as their response after the ramp's travel to Vm, charges and Vm without the logarithm. Off the grid the fit continues along the spline's end slope and flags the point.
+     - The unit fit playback at both scaled corners in ``make check`` (worst 0.74 of its bound at 1.75 V, -10 C); the spline, response and flag tests in ``tests/units.test``.
+   * - 60
+     - The full sky130A grid costs about 28 s a point.
+     - serious
+     - CI measures a thinned grid (row 65), the release the full one. The thinned grid took 312 s on two workers from an empty cache, within the 6 minutes that the units part may take.
+     - The units part's wall time and runs in ``make check``.
+   * - 61
+     - Charges in the effort tables need the settling hold in every unit deck.
+     - serious
+     - Every unit deck ends by the settling rule and fails when its current is still outside the band.
+     - The units part's time in ``make check``.
+   * - 62
+     - At -40 C 1 % of a unit inverter's leakage lies below what ngspice resolves.
+     - serious
+     - The band is 1 % of the leakage or the kit's 1 nA floor, whichever is larger.
+     - ``settle-cold-1``: at 1.40 V, -40 C, the 5 ns slew and effort 256 the deck settles, and the same deck held to nine tenths of its settling time fails.
+   * - 63
+     - A spline needs three points, so a grid of three temperatures cannot drop one for the hold-out.
+     - serious
+     - The hold-out drops an interior line wherever three remain and says so where none can be dropped, naming the unit fit playback as that axis's check.
+     - The hold-out report of ``quince units``; its tests in ``tests/units.test``.
+   * - 64
+     - No written table reads Qe1, so its fault no longer reaches the energy check.
+     - serious
+     - ``tests/faults/qe1_in_pC.patch`` is caught by the Qe1 cross-check at the grid's first slew, by a factor of about 1e12 (a clean build gives 1.068).
+     - The ``qe1_in_pC`` fault in ``signoff/sky130.toml``.
+   * - 65
+     - On the grid of 1.40 to 1.95 V by -40, 25 and 125 C the fitted fall delay of the ramp table at the 5 ns slew and one unit load came out 13.28 ps against 10.22 ps at 1.65 V, 100 C, 1.53 times the unit fit playback's bound, because that delay is a small difference of a 298 ps response and 288 ps of ramp travel.
+     - serious
+     - sky130A's CI grid carries 85 C as a fourth temperature. The same point then gives 10.51 against 10.22 ps (+2.88 %, 0.15 of the bound), and the grid costs 312 s on two workers against 264 s.
+     - The unit fit playback at tt_100C_1v65 in ``make check``.

@@ -491,5 +491,28 @@ test fit-measured-4 {a driven row that a grid asks for is measured and put in sl
     set faults
 } -result {}
 
+
+# design review 24
+test settle-cold-1 {at -40 C the unit deck at 5 ns and effort 256 settles, and the same deck held too short fails} -body {
+    set efforts [quince::units::efforts sky130A tt 1.40 -40 [file join $benches_test::top build]]
+    set row [lsearch -exact [dict get $efforts ramp rise slew] 5e-09]
+    set charges [lmap edge {rise fall} {lindex [dict get $efforts ramp $edge charge] $row end}]
+
+    set context [quince::units::context sky130A tt 1.40 -40 [file join $benches_test::top build]]
+    set currents [quince::sweep::leak_currents $context]
+    set job [quince::units::effort_job $context rise {{5 256}} [dict get $efforts Qg] $currents 0]
+    set deck [dict get $job deck]
+    set full [dict get [lindex [quince::engine::run [list $job]] 0] 0]
+    set short [quince::sweep::number [expr {0.9 * [dict get $full settle]}]]
+    regsub {tran (\S+) (\S+) 0 (\S+)} $deck "tran \\1 $short 0 \\3" deck
+    dict set job deck "$deck\n* held to nine tenths of the time its current took to settle\n"
+    set failed [catch {
+        set raw [dict get [lindex [quince::engine::run [list $job]] 0] 0]
+        quince::sweep::window_charge $raw [dict get $currents A] [dict get $currents A]
+    } message]
+    list [llength [lsearch -all -not -regexp $charges {^-?[0-9.]+(e[-+]?[0-9]+)?$}]] $failed \
+        [expr {[string match "*did not settle*" $message] || [string match "*settled*" $message] ? 1 : $message}]
+} -result {0 1 1}
+
 cleanupTests
 namespace delete benches_test

@@ -255,4 +255,21 @@ test scaling-additive-1 {inv_1's fall energy crosses zero and takes the model's 
     set found
 } -result {fall_power additive 1 rise_power ratio 0}
 
+
+# design review 11
+test scaling-flags-1 {a corner inside the unit grid carries no flag} -body {
+    dict get [scaling_test::scaled 1.65 100] flags
+} -result {}
+
+test scaling-flags-2 {a supply below the grid's span is flagged on stderr, in a Liberty comment and in the note} -body {
+    set folder [file join $scaling_test::build tests scaling flags]
+    file delete -force $folder
+    set code [catch {exec [info nameofexecutable] [file join $scaling_test::top bin quince] scale -kit sky130A \
+        -cell sky130_fd_sc_hd__inv_1 -vdd 1.35 -temp 25 -lib $folder 2>@1} output]
+    set library [quince::read_file [file join $folder tt_025C_1v35 sky130_fd_sc_hd__inv_1.lib]]
+    set note [quince::read_file [file join $folder tt_025C_1v35 sky130_fd_sc_hd__inv_1.d]]
+    list $code [regexp {extrapolated: [^\n]*1.35} $output] [regexp {extrapolated: [^\n]*1.35} $library] \
+        [regexp {# extrapolated yes} $note] [regexp {# extrapolated: [^\n]*1.35} $note]
+} -result {0 1 1 1 1}
+
 cleanupTests

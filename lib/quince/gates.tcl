@@ -227,9 +227,9 @@ proc quince::gates::playback {kit corner lib} {
         set absolute [expr {2e-12 / $time_scale}]
 
         set nominal [quince::kits::get $kit nominal]
-        set anchor [dict create units [quince::units::efforts $kit $process [dict get $nominal vdd] [dict get $nominal temp]] \
+        set anchor [dict create units [quince::units::fitted $kit $process [dict get $nominal vdd] [dict get $nominal temp]] \
             context [quince::sweep::context $kit $cell $process [dict get $nominal vdd] [dict get $nominal temp] "" build]]
-        set at_corner [dict create units [quince::units::efforts $kit $process $vdd $temp] context $context]
+        set at_corner [dict create units [quince::units::fitted $kit $process $vdd $temp] context $context]
         set anchor_tree [quince::liberty::read [file join $lib $anchor_corner $cell.lib]]
 
         set tables {}
@@ -499,8 +499,8 @@ proc quince::gates::energy {kit corner lib} {
         set arc [lindex [quince::discover::timing_arcs $logic] 0]
         dict set context inputs [dict get $logic inputs]
         set scales [list [dict get $context time_scale] [dict get $context cap_scale]]
-        set anchor_units [quince::units::efforts $kit $process [dict get $nominal vdd] [dict get $nominal temp]]
-        set corner_units [quince::units::efforts $kit $process $vdd $temp]
+        set anchor_units [quince::units::fitted $kit $process [dict get $nominal vdd] [dict get $nominal temp]]
+        set corner_units [quince::units::fitted $kit $process $vdd $temp]
         energy_bound_check $bound [dict get $anchor_units Qg] [dict get $nominal vdd]
         set anchor_tree [quince::liberty::read [file join $lib $anchor_corner $cell.lib]]
 
@@ -566,7 +566,8 @@ proc quince::gates::run {kit corner lib} {
     lassign [conditions $library] vdd temp
     set process [lindex [split $corner _] 0]
 
-    # the unit cross-checks at the anchor, the chain playback and energy where scaled
+    # the unit cross-checks at the anchor; the unit fit playback, the chain
+    # playback and the chain energy where scaled
     set scaled 0
     foreach cell $cells {
         if {[scaled_from [file join $folder $cell.d]] ne ""} {
@@ -574,7 +575,8 @@ proc quince::gates::run {kit corner lib} {
         }
     }
     if {$scaled} {
-        set results [concat [playback $kit $corner $lib] [energy $kit $corner $lib]]
+        set results [concat [quince::units::playback $kit $process $vdd $temp] \
+            [playback $kit $corner $lib] [energy $kit $corner $lib]]
     } else {
         set results [cross_checks $kit $process $vdd $temp $library]
     }

@@ -2,11 +2,8 @@ namespace eval quince::inversion {
     variable steps 8
     variable temps {-40 125}
 
-
-    # Unit figures come from one command taking kit, process, vdd and temp
-    # and returning effort tables as quince::units::efforts does. The fit
-    # takes its place here once it returns the same dict.
-    variable source quince::units::efforts
+    # unit figures from the fit over the kit's CI grid
+    variable source quince::units::fitted
     variable bench quince::inversion::bench_delay
     variable memo {}
 }

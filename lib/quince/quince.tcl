@@ -73,7 +73,7 @@ proc quince::usage {} {
         "  gates     -kit K -corner CORNER -lib DIR"
         "  pending   \[-file signoff/pending\]"
         "  mapping   -lib FILE \[-design F -top T\] \[-kit K\]"
-        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\] \[-cells LIST\] \[-inversion FILE\]"
+        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\] \[-cells LIST\] \[-inversion FILE\] \[-units VDDS/TEMPS\]"
         "  bench     -kit K -cell C | -kit K -scaled \"VDD TEMP\" | -discover \"KIT:CELL ...\""
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
     } \n]

@@ -247,6 +247,20 @@ proc quince::report::grids {kit cells record} {
     return [join $lines \n]
 }
 
+# the unit fit playback lines that quince gates printed at a corner
+proc quince::report::unit_playback {record path} {
+    if {![file exists $path] || [file mtime $path] < [dict get $record start]} {
+        quince::fail "no gates output of the make check of [dict get $record commit] at $path"
+    }
+    set lines [lmap line [split [quince::read_file $path] \n] {
+        expr {[regexp {^(pass|MISS) +unit fit } $line] ? "- [string trim $line]" : [continue]}
+    }]
+    if {![llength $lines]} {
+        quince::fail "$path holds no unit fit playback"
+    }
+    return [join $lines \n]
+}
+
 # the chain energy gate of one scaled corner, worst error a rule
 proc quince::report::energy {record path} {
     if {![file exists $path]} {
@@ -290,7 +304,7 @@ proc quince::report::energy {record path} {
 }
 
 proc quince::command::report {argv} {
-    set options [quince::options $argv {kit "" signoff "" scaled "" corners "" cells "" inversion "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
+    set options [quince::options $argv {kit "" signoff "" scaled "" corners "" cells "" inversion "" units "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set record [quince::report::record [dict get $options parts]]
@@ -312,9 +326,22 @@ proc quince::command::report {argv} {
             append text "### Chain playback at $corner\n\n"
             append text "Each scaled table against direct ngspice runs at its grid corners, its middle point, the largest slew at the middle load, the midpoints of its last interval in both axes and the anchor refinement's worst midpoints, from `quince gates` in [quince::report::made_by $record]. The model alone and the model with equation (7)'s line are the two steps of the model's own error.\n\n"
             append text [quince::report::playback $record [file join build gates playback-$corner.tsv]] \n\n
+            append text "The unit fit playback at $corner, fitted unit figures against direct unit benches there, from the same run:\n\n"
+            append text [quince::report::unit_playback $record [file join build gates gates-$corner.txt]] \n\n
             append text "The chain energy gate at $corner, from the same run: "
             append text [quince::report::energy $record [file join build gates energy-$corner.tsv]] \n\n
         }
+    }
+    if {[dict get $options units] ne ""} {
+        lassign [split [dict get $options units] /] vdds temps
+        lassign [quince::units::grid_axes $vdds $temps] vdds temps
+        set nominal [quince::kits::get $kit nominal]
+        set path [quince::units::holdout_path $kit [dict get $nominal process] $vdds $temps [quince::units::slews $kit]]
+        if {![file exists $path] || [file mtime $path] < [dict get $record start]} {
+            quince::fail "no hold-out report of the make check of [dict get $record commit] at $path"
+        }
+        append text "## Unit fit\n\n"
+        append text "The unit inverter on the CI grid ($vdds V by $temps C), refitted with each interior line left out, from `quince units` in [quince::report::made_by $record]. Each figure's worst error at the dropped points:\n\n```\n[string trim [quince::read_file $path]]\n```\n\n"
     }
     if {[dict get $options cells] ne ""} {
         append text "## Proven grids\n\n"

@@ -648,9 +648,9 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     }
     set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
     set context [quince::sweep::context $kit $cell $process $vdd $temp $netlist $build]
-    set anchor [dict create units [quince::units::efforts $kit $process $anchor_vdd $anchor_temp $build] \
+    set anchor [dict create units [quince::units::fitted $kit $process $anchor_vdd $anchor_temp ci $build] \
         context [dict get $result context]]
-    set corner [dict create units [quince::units::efforts $kit $process $vdd $temp $build] context $context]
+    set corner [dict create units [quince::units::fitted $kit $process $vdd $temp ci $build] context $context]
     set scales [list [dict get $context time_scale] [dict get $context cap_scale]]
     set memo {}
 
@@ -710,7 +710,8 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
 
     return [dict create cell $cell_dict left_out [dict get $result left_out] anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
         refinements [dict get $result refinements] chain $chain \
-        anchor_corner [quince::kits::nominal $kit] units [dict get $corner units] anchor_units [dict get $anchor units]]
+        anchor_corner [quince::kits::nominal $kit] units [dict get $corner units] anchor_units [dict get $anchor units] \
+        flags [dict get $corner units flags]]
 }
 
 # Make dependencies of a written cell. The prepared model file under build/
@@ -766,10 +767,6 @@ proc quince::command::scale {argv} {
     set folder [file join [dict get $options lib] $corner]
     quince::writable $folder
 
-    set extrapolated [expr {$temp < -40 || $temp > 125}]
-    if {$extrapolated} {
-        puts stderr "quince: $corner lies outside -40 to 125 C and is extrapolated"
-    }
 
     set cell_netlist [expr {[dict get $options netlist] eq "" ? [quince::kits::netlist $kit $cell build] : [dict get $options netlist]}]
     set chain_cell [dict size [quince::discover::chain $kit $cell $cell_netlist]]
@@ -786,8 +783,17 @@ proc quince::command::scale {argv} {
         lappend comments "scaled from its tables at $anchor_corner by the tapered-buffer model with effort tables,\
             with the unit inverter measured at both corners"
     }
-    if {$extrapolated} {
-        lappend comments "extrapolated: $temp C lies outside -40 to 125 C"
+    # the fit's flags where the corner lies off the unit grid or outside -40 to 125 C
+    set flags {}
+    if {[dict exists $result flags]} {
+        set flags [dict get $result flags]
+    } elseif {$temp < -40 || $temp > 125} {
+        set flags [list "$temp C lies outside -40 to 125 C"]
+    }
+    set extrapolated [llength $flags]
+    foreach flag $flags {
+        puts stderr "quince: $corner extrapolated: $flag"
+        lappend comments "extrapolated: $flag"
     }
 
     set report {}
@@ -815,6 +821,9 @@ proc quince::command::scale {argv} {
     set text [quince::liberty::write_cell $header [dict get $result cell]]
     set note [quince::scale::note $target [dict get $result context]]
     append note "# digest [quince::liberty::digest $header]\n# extrapolated [expr {$extrapolated ? "yes" : "no"}]\n"
+    foreach flag $flags {
+        append note "# extrapolated: $flag\n"
+    }
     foreach line $report {
         append note "# $line\n"
     }
