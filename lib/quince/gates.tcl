@@ -171,6 +171,27 @@ proc quince::gates::worst_midpoints {note} {
     return $result
 }
 
+# A scaled chain cell at a corner as the playback and energy gates read
+# it, or nothing where the cell was not scaled
+proc quince::gates::scaled_cell {kit corner lib cell} {
+    set folder [file join $lib $corner]
+    set anchor_corner [scaled_from [file join $folder $cell.d]]
+    if {$anchor_corner eq ""} {
+        return {}
+    }
+    set library [file join $folder $cell.lib]
+    lassign [conditions $library] vdd temp
+    set process [lindex [split $corner _] 0]
+    set context [quince::sweep::context $kit $cell $process $vdd $temp "" build]
+    set chain [quince::discover::chain $kit $cell [dict get $context netlist]]
+    set logic [quince::discover::logic $kit $cell [dict get $context netlist]]
+    dict set context inputs [dict get $logic inputs]
+    return [dict create anchor_corner $anchor_corner library $library tree [quince::liberty::read $library] \
+        vdd $vdd temp $temp process $process context $context chain $chain logic $logic \
+        sizes [lmap stage [dict get $chain stages] {dict get $stage k}] \
+        arc [lindex [quince::discover::timing_arcs $logic] 0]]
+}
+
 # the proven grid's recorded worst midpoints of each table, over its arcs
 proc quince::gates::grid_midpoints {path} {
     set names {delay_rise cell_rise delay_fall cell_fall transition_rise rise_transition transition_fall fall_transition}
@@ -206,20 +227,11 @@ proc quince::gates::playback {kit corner lib} {
     set judged 0
     foreach cell [chain_cells $kit $folder] {
         set note [file join $folder $cell.d]
-        set anchor_corner [scaled_from $note]
-        if {$anchor_corner eq ""} {
+        set scaled [scaled_cell $kit $corner $lib $cell]
+        if {![dict size $scaled]} {
             continue
         }
-        set library [file join $folder $cell.lib]
-        set tree [quince::liberty::read $library]
-        lassign [conditions $library] vdd temp
-        set process [lindex [split $corner _] 0]
-        set context [quince::sweep::context $kit $cell $process $vdd $temp "" build]
-        set chain [quince::discover::chain $kit $cell [dict get $context netlist]]
-        set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
-        set logic [quince::discover::logic $kit $cell [dict get $context netlist]]
-        set arc [lindex [quince::discover::timing_arcs $logic] 0]
-        dict set context inputs [dict get $logic inputs]
+        dict with scaled {}
         set grid_path [quince::grids::path $kit $cell]
         set worst [expr {[file exists $grid_path] ? [grid_midpoints $grid_path] : [worst_midpoints $note]}]
         set time_scale [dict get $context time_scale]
@@ -484,20 +496,11 @@ proc quince::gates::energy {kit corner lib} {
     set results {}
     set rows {}
     foreach cell [chain_cells $kit $folder] {
-        set anchor_corner [scaled_from [file join $folder $cell.d]]
-        if {$anchor_corner eq ""} {
+        set scaled [scaled_cell $kit $corner $lib $cell]
+        if {![dict size $scaled]} {
             continue
         }
-        set library [file join $folder $cell.lib]
-        set tree [quince::liberty::read $library]
-        lassign [conditions $library] vdd temp
-        set process [lindex [split $corner _] 0]
-        set context [quince::sweep::context $kit $cell $process $vdd $temp "" build]
-        set chain [quince::discover::chain $kit $cell [dict get $context netlist]]
-        set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
-        set logic [quince::discover::logic $kit $cell [dict get $context netlist]]
-        set arc [lindex [quince::discover::timing_arcs $logic] 0]
-        dict set context inputs [dict get $logic inputs]
+        dict with scaled {}
         set scales [list [dict get $context time_scale] [dict get $context cap_scale]]
         set anchor_units [quince::units::fitted $kit $process [dict get $nominal vdd] [dict get $nominal temp]]
         set corner_units [quince::units::fitted $kit $process $vdd $temp]

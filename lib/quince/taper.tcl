@@ -133,22 +133,10 @@ proc quince::taper::rows {table quantity efforts} {
     return $rows
 }
 
-# Interval of a value on an increasing axis. Past either end the end
-# interval is returned, so the caller extrapolates linearly from it.
-proc quince::taper::interval {axis value} {
-    set last [expr {[llength $axis] - 2}]
-    for {set i 0} {$i < $last} {incr i} {
-        if {$value < [lindex $axis $i+1]} {
-            return $i
-        }
-    }
-    return $last
-}
-
-# Bilinear in the axis (input slew or driver transition) and in effort.
-# Beyond the last effort, or either end of the axis, the end interval is
-# extended in a straight line because a stage that far into its load or
-# slope is load-limited and its times grow linearly.
+# Bilinear in the axis (input slew or driver transition) and in effort, as
+# STA reads a table. Beyond the last effort, or either end of the axis, the
+# end interval is extended in a straight line because a stage that far
+# into its load or slope is load-limited and its times grow linearly.
 proc quince::taper::lookup {table quantity x h efforts} {
     number $x "axis value"
     number $h effort
@@ -158,20 +146,7 @@ proc quince::taper::lookup {table quantity x h efforts} {
         quince::fail "effort $h is below the first effort [lindex $efforts 0]"
     }
 
-    set i [interval $axis $x]
-    set j [interval $efforts $h]
-    set x0 [lindex $axis $i]
-    set x1 [lindex $axis $i+1]
-    set h0 [lindex $efforts $j]
-    set h1 [lindex $efforts $j+1]
-    set u [expr {($x - $x0) / double($x1 - $x0)}]
-    set v [expr {($h - $h0) / double($h1 - $h0)}]
-    set z00 [lindex $rows $i $j]
-    set z01 [lindex $rows $i $j+1]
-    set z10 [lindex $rows $i+1 $j]
-    set z11 [lindex $rows $i+1 $j+1]
-    return [expr {(1 - $u) * (1 - $v) * $z00 + (1 - $u) * $v * $z01
-        + $u * (1 - $v) * $z10 + $u * $v * $z11}]
+    return [quince::sweep::interpolate $axis $efforts $rows $x $h]
 }
 
 # the table cut to its efforts 0 and 1, whose lookup is equation (7)'s line

@@ -150,15 +150,21 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
 
     set how [expr {$driven ? "driven through a unit inverter" : "ramp input"}]
     set title "$unit with $loads unit loads, output $edge, $how, at [dict get $context process] $vdd V [dict get $context temp] C"
+    set deck [unit_deck $context $title $ramp_share $driven $in $from $to $driver_line [join $lines \n] $body]
+    return [dict create label $title deck $deck expect $expect describe $describe edge $edge_info]
+}
+
+# decks/unit.sp filled for one bench: the unit inverter fed by the ramp or
+# through a driving unit inverter, with its loads and points
+proc quince::units::unit_deck {context title ramp_share driven in from to driver_line loads body} {
     set fields [list %TITLE% $title %MODELS% [dict get $context models] \
         %NETLIST% [dict get $context netlist] %OPTIONS% [dict get $context options] \
-        %TEMP% [dict get $context temp] %VDD% $vdd %RAMP_SHARE% $ramp_share %START% $start \
-        %SUPPLIES% [quince::sweep::supplies $context] \
+        %TEMP% [dict get $context temp] %VDD% [dict get $context vdd] %RAMP_SHARE% $ramp_share \
+        %START% $quince::sweep::start %SUPPLIES% [quince::sweep::supplies $context] \
         %RAMP_NET% [expr {$driven ? "ramp" : $in}] %FROM% $from %TO% $to %DRIVER% $driver_line \
         %DUT_PORTS% [quince::sweep::port_list $context [quince::sweep::plain_map $context]] \
-        %CELL% $unit %LOADS% [join $lines \n] %POINTS% $body]
-    return [dict create label $title deck [quince::sweep::fill [quince::sweep::template unit.sp] $fields] \
-        expect $expect describe $describe edge $edge_info]
+        %CELL% [dict get $context cell] %LOADS% $loads %POINTS% $body]
+    return [quince::sweep::fill [quince::sweep::template unit.sp] $fields]
 }
 
 # the switching threshold from a DC sweep, or again from a 10 us ramp
@@ -457,15 +463,8 @@ proc quince::units::effort_job {context edge points Qg currents driven} {
 
     set how [expr {$driven ? "driven through a unit inverter" : "ramp input"}]
     set title "$unit effort table, output $edge, $how, at [quince::sweep::corner_text $context]"
-    set fields [list %TITLE% $title %MODELS% [dict get $context models] \
-        %NETLIST% [dict get $context netlist] %OPTIONS% [dict get $context options] \
-        %TEMP% [dict get $context temp] %VDD% $vdd %RAMP_SHARE% $ramp_share %START% $quince::sweep::start \
-        %SUPPLIES% [quince::sweep::supplies $context] \
-        %RAMP_NET% [expr {$driven ? "ramp" : $in}] %FROM% $from %TO% $to %DRIVER% $driver_line \
-        %DUT_PORTS% [quince::sweep::port_list $context [quince::sweep::plain_map $context]] \
-        %CELL% $unit %LOADS% "cload $out 0 {cl}" %POINTS% $body]
-    return [dict create label $title deck [quince::sweep::fill [quince::sweep::template unit.sp] $fields] \
-        expect $expect describe $describe edge $edge_info points $points driven $driven]
+    set deck [unit_deck $context $title $ramp_share $driven $in $from $to $driver_line "cload $out 0 {cl}" $body]
+    return [dict create label $title deck $deck expect $expect describe $describe edge $edge_info points $points driven $driven]
 }
 
 # Runs effort decks and returns, for each, the figures of its points keyed
