@@ -109,11 +109,25 @@ proc quince::command::bench {argv} {
     if {[file exists [dict get $options cache]]} {
         quince::fail "the bench starts from an empty cache, and [dict get $options cache] exists"
     }
-    set started [clock milliseconds]
-    set result [quince::command::scale [list -kit $kit -cell $cell -vdd [dict get $nominal vdd] \
-        -temp [dict get $nominal temp] -process $process -lib [dict get $options lib] \
-        -jobs [dict get $options jobs] -cache [dict get $options cache]]]
-    lappend lines $result [format "wall time of the sweep on %d workers: %.0f s" [dict get $options jobs] \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    # the sweep on the proven grid, then an inline refinement, each from an empty cache
+    set figures {}
+    foreach mode {grid refine} cache [list [dict get $options cache] [dict get $options cache]-refine] {
+        if {[file exists $cache]} {
+            quince::fail "the bench starts from an empty cache, and $cache exists"
+        }
+        quince::engine::configure -jobs [dict get $options jobs] -cache $cache
+        set before [dict get $quince::engine::statistics points]
+        set started [clock milliseconds]
+        quince::scale::characterise $kit $cell $process [dict get $nominal vdd] [dict get $nominal temp] "" build $mode
+        dict set figures $mode [list [expr {[dict get $quince::engine::statistics points] - $before}] \
+            [expr {([clock milliseconds] - $started) / 1000.0}]]
+        lappend lines [format "%s of %s on %d workers: %d ngspice runs, %.0f s" \
+            [dict get {grid "sweep on the proven grid" refine "inline refinement"} $mode] $cell \
+            [dict get $options jobs] {*}[dict get $figures $mode]]
+    }
+    lassign [dict get $figures grid] grid_runs grid_seconds
+    lassign [dict get $figures refine] refine_runs refine_seconds
+    lappend lines [format "proven grid against inline refinement: %.2f of the runs, %.2f of the wall time" \
+        [expr {double($grid_runs) / $refine_runs}] [expr {$grid_seconds / $refine_seconds}]]
     return [join $lines \n]
 }
