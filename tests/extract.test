@@ -264,4 +264,17 @@ test extract-command {quince extract writes build/extracted under the folder it 
     cd $here
 } -result {1 {}}
 
+
+test extract-order-1 {capacitors in any order give the same cleaned netlist} -body {
+    set folder [file join [quince::root] build tests extract-order]
+    file mkdir $folder
+    set first [file join $folder first.spice]
+    set second [file join $folder second.spice]
+    quince::write_file $first ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND nfet w=1 l=0.15\nC0 A Y 0.1f\nC1 VGND Y 0.2f\nC2 A VPWR 0.3f\n.ends\n"
+    quince::write_file $second ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND nfet w=1 l=0.15\nC0 A VPWR 0.3f\nC1 Y A 0.1f\nC2 Y VGND 0.2f\n.ends\n"
+    set one [quince::extract::clean $first cell layout.gds]
+    set two [quince::extract::clean $second cell layout.gds]
+    list [expr {$one eq $two}] [lrange [split $one \n] 3 5]
+} -result {1 {{C0 A VPWR 0.3f} {C1 A Y 0.1f} {C2 VGND Y 0.2f}}}
+
 cleanupTests

@@ -68,6 +68,7 @@ proc quince::extract::plain {name} {
 # (a resistor, an option) fails here instead of reaching ngspice.
 proc quince::extract::clean {path cell source} {
     set cards {}
+    set capacitors {}
     set names {}
     set subckt 0
     set number 0
@@ -93,6 +94,16 @@ proc quince::extract::clean {path cell source} {
                     quince::fail "$path:$number: .ends without .subckt"
                 }
                 set subckt 2
+
+                # Magic lists the capacitors in an order of its own that
+                # changes from run to run, so they are sorted and numbered
+                # again, and the file is the same for the same layout
+                set index 0
+                foreach capacitor [lsort -dictionary $capacitors] {
+                    lassign $capacitor first second value
+                    lappend cards "C$index $first $second $value"
+                    incr index
+                }
                 lappend cards ".ends $cell"
                 continue
             }
@@ -119,7 +130,7 @@ proc quince::extract::clean {path cell source} {
         if {$subckt != 1} {
             quince::fail "$path:$number: card outside the subcircuit: $line"
         }
-        set card $head
+        set card {}
         foreach net $nets {
             set name [plain $net]
             # ngspice folds case, so names that differ only in case are one net
@@ -130,7 +141,11 @@ proc quince::extract::clean {path cell source} {
             dict set names $key $net
             lappend card $name
         }
-        lappend cards [join [concat $card $tail]]
+        if {$first ne ".subckt" && [string match c* $first]} {
+            lappend capacitors [concat [lsort $card] $tail]
+            continue
+        }
+        lappend cards [join [concat $head $card $tail]]
     }
     if {$subckt != 2} {
         quince::fail "$path: no complete subcircuit $cell"

@@ -159,7 +159,7 @@ proc quince::command::refine {argv} {
             }
             dict set worst $quantity [dict create excess [format %.4f [dict get $figures excess]] \
                 percent [format %.3f [expr {[dict get $figures excess] * $quince::sweep::refine_percent}]] \
-                slew [dict get $figures slew] load [dict get $figures load]]
+                slew [format %.9g [dict get $figures slew]] load [format %.9g [dict get $figures load]]]
         }
         lappend arcs [dict create input [dict get $refinement input] output [dict get $refinement output] \
             when [dict get $refinement when] index_1 [lmap value [dict get $refinement index_1] {format %.9g $value}] \

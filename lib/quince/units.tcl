@@ -1834,8 +1834,8 @@ proc quince::command::units {argv} {
     if {$process eq ""} {
         set process [dict get [quince::kits::get $kit nominal] process]
     }
-    lassign [quince::units::grid_axes [dict get $options vdd] [dict get $options temp]] vdds temps
     quince::kits::section $kit $process
+    lassign [quince::units::grid_axes [dict get $options vdd] [dict get $options temp]] vdds temps
     quince::writable [file join build units $kit]
     set written [quince::units::measure $kit $process $vdds $temps]
     return "[dict get $written report]wrote [dict get $written table], [dict get $written efforts],\
