@@ -299,7 +299,7 @@ The foundation as built was run on a clean clone with an empty HOME, used as a n
 The tapered-buffer model with effort tables
 -------------------------------------------
 
-The scaling of buf_8 and inv_1 to tt_100C_1v65 and tt_n10C_1v75 was built on the model that the design review of the scaling settled (its findings 17 to 19 and 22, rows 45 to 48 below), and three changes were made while building it (rows 49 to 51). The figures come from ``tests/scaling.test``, ``tests/benches.test`` and ``quince gates`` run in the working tree on 2026-12-20, on the extracted cells.
+The scaling of buf_8 and inv_1 to tt_100C_1v65 and tt_n10C_1v75 was built on the model that the design review of the scaling settled (its findings 17 to 19 and 22, rows 45 to 48 below), and three changes were made while building it (rows 49 to 51). The figures come from ``tests/scaling.test``, ``tests/benches.test`` and ``quince gates`` run in the working tree at commits 6eb7ea0 to e9d234c, 2026-12-20, on the extracted cells, with the unit figures measured at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +349,7 @@ The scaling of buf_8 and inv_1 to tt_100C_1v65 and tt_n10C_1v75 was built on the
 Proven grids, nand2_1 and the Yosys mapping
 -------------------------------------------
 
-Rows 52 to 55 take findings 13 to 16 of the design review of the proven grids into the build. Rows 56 to 58 are changes made while building them. The figures come from ``make grids``, ``make lib`` and ``signoff run signoff/sky130.toml`` run in the working tree on 2026-12-20.
+Rows 52 to 55 take findings 13 to 16 of the design review of the proven grids into the build. Rows 56 to 58 are changes made while building them. The figures come from ``make grids``, ``make lib`` and ``signoff run signoff/sky130.toml`` run in the working tree at commits c540201 to 6b5e6f1, 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +399,7 @@ Rows 52 to 55 take findings 13 to 16 of the design review of the proven grids in
 The unit fit over supply and temperature
 ----------------------------------------
 
-Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the build, and rows 61 to 64 its findings 23 to 26. Row 65 is a change made while building it. The figures come from ``quince units`` and ``quince gates`` run in the working tree on 2026-12-20.
+Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the build, and rows 61 to 64 its findings 23 to 26. Row 65 is a change made while building it. The figures come from ``quince units`` and ``quince gates`` run in the working tree at commits 0d9c30f to f4e8fbc, 2026-12-20.
 
 .. list-table::
    :header-rows: 1
