@@ -130,8 +130,8 @@ test scaling-dr17-1 {buf_8's fall transition into 1 pF at 1.65 V, 100 C at 10 ps
     set table [scaling_test::table $result fall_transition]
     set points [list [quince::sweep::key 0.01 1.0] [quince::sweep::key 1.5 1.0]]
     set direct [scaling_test::direct 1.65 100 $points]
-    set anchor [dict create units [quince::units::efforts sky130A tt 1.80 25] context [dict get $result anchor_context]]
-    set corner [dict create units [quince::units::efforts sky130A tt 1.65 100] context [dict get $result context]]
+    set anchor [dict create units [quince::units::fitted sky130A tt 1.80 25] context [dict get $result anchor_context]]
+    set corner [dict create units [quince::units::fitted sky130A tt 1.65 100] context [dict get $result context]]
     set anchor_table [scaling_test::table [dict create cell [dict get $result anchor_cell]] fall_transition]
     set memo {}
     set misses {}
@@ -174,8 +174,8 @@ test scaling-dr22-1 {buf_8's scaled power at 5 ns into 1 pF and 50 fF at both co
         set result [scaling_test::scaled $vdd $temp]
         set points [list [quince::sweep::key 5 1.0] [quince::sweep::key 5 0.05]]
         set direct [scaling_test::direct $vdd $temp $points]
-        set anchor_units [quince::units::efforts sky130A tt 1.80 25]
-        set corner_units [quince::units::efforts sky130A tt $vdd $temp]
+        set anchor_units [quince::units::fitted sky130A tt 1.80 25]
+        set corner_units [quince::units::fitted sky130A tt $vdd $temp]
         foreach {name edge} {rise_power rise fall_power fall} {
             set table [scaling_test::table $result $name]
             set anchor_table [scaling_test::table [dict create cell [dict get $result anchor_cell]] $name]
@@ -242,8 +242,8 @@ test scaling-points-1 {buf_8's largest load, an effort of about 258, is among th
 
 test scaling-additive-1 {inv_1's fall energy crosses zero and takes the model's change, its rise energy the ratio} -body {
     set result [quince::scale::scaled sky130A sky130_fd_sc_hd__inv_1 tt 1.65 100 "" $scaling_test::build]
-    set anchor_units [quince::units::efforts sky130A tt 1.80 25]
-    set corner_units [quince::units::efforts sky130A tt 1.65 100]
+    set anchor_units [quince::units::fitted sky130A tt 1.80 25]
+    set corner_units [quince::units::fitted sky130A tt 1.65 100]
     set found {}
     foreach {name edge} {fall_power rise rise_power fall} {
         set table [scaling_test::table $result $name]
