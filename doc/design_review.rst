@@ -328,7 +328,7 @@ The scaling of buf_8 and inv_1 to tt_100C_1v65 and tt_n10C_1v75 was built on the
    * - 48
      - buf_8's power at 5 ns into 1 pF and 50 fF scaled by the whole-energy ratio missed a direct run by up to 18.7 fJ (rising output at 1.75 V, -10 C), and by the lines of Qi and Qe1 by up to 149 fJ.
      - serious
-     - Each stage's charge comes from the effort tables at its own slew and effort, and the power tables take the ratio of the model's internal energies. The worst of the eight points is 2.23 fJ against a bound of 7 fJ with the unit figures measured at each corner (commit e9d234c), and 3.07 fJ with the unit fit (``tests/scaling.test`` at commit 0a0c1bd's parent, 2026-12-20).
+     - Each stage's charge comes from the effort tables at its own slew and effort, and the power tables take the ratio of the model's internal energies. The worst of the eight points is 2.23 fJ against a bound of 7 fJ with the unit figures measured at each corner (commit e9d234c), and 3.07 fJ with the unit fit (``tests/scaling.test`` at commit 268f59a, 2026-12-20).
      - ``scaling-dr22-1``, which prints both earlier rules beside each point. The chain energy gate at three loads comes with the fit (pending).
    * - 49
      - inv_1's fall_power crosses zero within its table and between the corners: at 0.65 ns and 0.5 fF the model's internal energy is -0.41 fJ at 1.80 V, 25 C and +0.06 fJ at 1.65 V, 100 C, where the drain junctions' returned charge meets the short-circuit charge. No ratio exists there, and the ratio rule failed the scale.
