@@ -363,7 +363,7 @@ Rows 52 to 55 take findings 13 to 16 of the design review of the proven grids in
    * - 52
      - Refining in CI cost 3.7 runs a kept point (buf_8: 1,052 runs for 286 points), and signoff's fault rebuild repeated it.
      - serious
-     - Each arc's grid is proven once by ``quince refine`` and committed under ``grids/``; CI sweeps it at one run a point and edge (buf_8 286 runs, inv_1 360, nand2_1 552), and ``make check`` fails when a cell has no grid.
+     - Each arc's grid is proven once by ``quince refine`` and committed under ``grids/``; CI sweeps it at one run a point and edge (buf_8 286 runs, inv_1 360, nand2_1 552), and ``make check`` fails when a cell has no grid. ``make bench`` at commit c48e41d, 2026-12-20: buf_8's sweep on its grid ran 288 runs (its 286 kept points and the leakage decks) in 67 s on two workers from an empty cache, against 1,052 runs and 231 s for an inline refinement.
      - ``grids-check-1`` and ``grids-check-2``; the part times of ``make check``.
    * - 53
      - An arc whose grid records a worst midpoint past the full bound would still be swept and written.

@@ -182,10 +182,10 @@ test report-energy-4 {a missing gate file fails} -body {
     quince::report::energy $report_test::record [file join $report_test::scratch none.tsv]
 } -returnCodes error -match glob -result {no chain energy gate at *}
 
-test report-grids-1 {runs a kept point from the library part and the committed grids} -body {
+test report-grids-1 {the kept points of the committed grids beside the library part's runs} -body {
     set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\nextraction and library tt_025C_1v80\t100\t0\t286\n"]]
     lindex [split [quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record] \n] end
-} -result {The library part ran 286 ngspice runs for 286 kept table points (each point and edge of every arc), 1.00 runs a kept point.}
+} -result {The grids hold 286 kept table points (each point and edge of every arc), and a sweep on them runs ngspice once for each. The library part ran 286 runs; the tests part runs most of the same sweeps first, through the cache that both share, so that count is not the sweeps' cost, which `make bench` measures from an empty cache.}
 test report-grids-2 {a record without a library part fails} -body {
     set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\n"]]
     quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record

@@ -242,8 +242,8 @@ proc quince::report::grids {kit cells record} {
     if {$runs eq ""} {
         quince::fail "the make check of [dict get $record commit] has no library part"
     }
-    lappend lines "" [format "The library part ran %d ngspice runs for %d kept table points (each point and edge of every arc), %.2f runs a kept point." \
-        $runs $kept [expr {double($runs) / $kept}]]
+    lappend lines "" [format "The grids hold %d kept table points (each point and edge of every arc), and a sweep on them runs ngspice once for each. The library part ran %d runs; the tests part runs most of the same sweeps first, through the cache that both share, so that count is not the sweeps' cost, which %s measures from an empty cache." \
+        $kept $runs "`make bench`"]
     return [join $lines \n]
 }
 
