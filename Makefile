@@ -19,7 +19,7 @@ LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 SCALED_CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
 SCALED_CORNERS := tt_100C_1v65 tt_n10C_1v75
 UNIT_VDDS := 1.40 1.50 1.60 1.80 1.90 1.95
-UNIT_TEMPS := -40 25 85 125
+UNIT_TEMPS := -40 0 25 85 125
 
 # the first-release cells of every kit, compared with the shipped Liberty
 DISCOVERY := sky130A:sky130_fd_sc_hd__buf_8 sky130A:sky130_fd_sc_hd__a221oi_1 \

@@ -399,7 +399,7 @@ Rows 52 to 55 take findings 13 to 16 of the design review of the proven grids in
 The unit fit over supply and temperature
 ----------------------------------------
 
-Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the build, and rows 61 to 64 its findings 23 to 26. Row 65 is a change made while building it. The figures come from ``quince units`` and ``quince gates`` run in the working tree at commits 0d9c30f to f4e8fbc, 2026-12-20.
+Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the build, and rows 61 to 64 its findings 23 to 26. Rows 65 and 66 are changes made while building it. The figures come from ``quince units`` and ``quince gates`` run in the working tree at commits 0d9c30f to f4e8fbc, 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +418,7 @@ Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the 
    * - 60
      - The full sky130A grid costs about 28 s a point.
      - serious
-     - CI measures a thinned grid (row 65), the release the full one. The thinned grid took 312 s on two workers from an empty cache, within the 6 minutes that the units part may take.
+     - CI measures a grid of six supplies and the release grid's five temperatures (rows 65 and 66), the release seven supplies. Its time on two workers is in the units part of ``make check``.
      - The units part's wall time and runs in ``make check``.
    * - 61
      - Charges in the effort tables need the settling hold in every unit deck.
@@ -445,3 +445,8 @@ Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the 
      - serious
      - sky130A's CI grid carries 85 C as a fourth temperature. The same point then gives 10.51 against 10.22 ps (+2.88 %, 0.15 of the bound), and the grid costs 312 s on two workers against 264 s.
      - The unit fit playback at tt_100C_1v65 in ``make check``.
+   * - 66
+     - On that four-temperature grid the fitted leakage of the unit inverter with its input low came out 1.26e-14 A against 8.0e-15 A measured at 1.75 V, -10 C, because its logarithm bends sharply between -40 and 25 C, and inv_1's scaled leakage in that state then missed signoff's factor of 1.35 (0.02265 pW against 0.01395 pW).
+     - serious
+     - sky130A's CI grid carries 0 C as well, the release grid's five temperatures. The fitted leakage is then 8.99e-15 A (1.12 times), signoff's leakage items pass at both scaled corners, and every unit fit playback item stays within half its bound.
+     - signoff's leakage items on ``signoff/sky130-scaled.toml`` in ``make check``; the units part's time there.

@@ -585,7 +585,7 @@ test fit-grid-1 {a one-temperature grid and a two-supply grid are refused in one
 test fit-grid-2 {the kits' grids read as sorted supplies and temperatures} -body {
     list [quince::units::grid sky130A ci] [lindex [quince::units::grid sky130A release] 1] \
         [quince::units::grid asap7 {{0.8 0.7 0.6} {125 -40 25}}]
-} -result {{{1.4 1.5 1.6 1.8 1.9 1.95} {-40 25 85 125}} {-40 0 25 85 125} {{0.6 0.7 0.8} {-40 25 125}}}
+} -result {{{1.4 1.5 1.6 1.8 1.9 1.95} {-40 0 25 85 125}} {-40 0 25 85 125} {{0.6 0.7 0.8} {-40 25 125}}}
 
 test fit-grid-3 {a grid given twice a value or of an unknown kit fails} -body {
     list [catch {quince::units::grid sky130A {{1.6 1.60 1.8} {-40 25 125}}} first] $first \

@@ -18,12 +18,14 @@ namespace eval quince::units {
     variable entry_columns {entry vdd temp table edge row effort axis slew transition delay charge}
 
     # Unit grids, supplies in V by temperatures in C. sky130A's CI grid
-    # carries 85 C, because without it the fitted fall delay of the ramp
-    # table at 5 ns and one unit load came out 13.28 ps against 10.22 ps at
-    # 1.65 V, 100 C, past 5 % or 2 ps.
+    # carries the release grid's five temperatures: without 85 C the fitted
+    # fall delay of the ramp table at 5 ns and one unit load came out
+    # 13.28 ps against 10.22 ps at 1.65 V, 100 C, and without 0 C the fitted
+    # leakage with the input low came out 1.57 times the measured one at
+    # 1.75 V, -10 C, where the written leakage then missed signoff's 1.35.
     variable grids {
         sky130A {
-            ci {{1.40 1.50 1.60 1.80 1.90 1.95} {-40 25 85 125}}
+            ci {{1.40 1.50 1.60 1.80 1.90 1.95} {-40 0 25 85 125}}
             release {{1.40 1.50 1.60 1.70 1.80 1.90 1.95} {-40 0 25 85 125}}
         }
         ihp-sg13g2 {
