@@ -14,6 +14,11 @@ tcltest::configure -testdir $quince_all::here -singleproc 1 -outfile $quince_all
     -errfile $quince_all::transcript -verbose {pass body error} {*}$argv
 tcltest::runAllTests
 
+# the test files share this interpreter, so its engine counts their runs
+if {[info commands quince::count_runs] ne ""} {
+    quince::count_runs tests
+}
+
 # A failing case that signoff/pending lists as quince:test:NAME is a listed
 # miss. Any other failure, a listed case that passes, or no test at all
 # fails the run.

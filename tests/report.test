@@ -191,5 +191,13 @@ test report-grids-2 {a record without a library part fails} -body {
     quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record
 } -returnCodes error -result {the make check of abc has no library part}
 
+
+test report-median-2 {a scaled configuration without a kit median says so} -body {
+    set path [file join $report_test::scratch scaled.json]
+    quince::write_file $path {{"verdict": "PASS", "figures": {}, "checks": {"arcs": {"items": [
+  {"name": "a/tt_100C_1v65/delay/A-Y/rise", "status": "pass", "table_ps": 100.0, "ngspice_ps": [98.0]}]}}}}
+    lindex [split [quince::report::signoff $path none] \n] 2
+} -result {The kit ships no table at these corners, so signoff gives no kit median there.}
+
 cleanupTests
 namespace delete report_test

@@ -65,7 +65,7 @@ proc quince::report::units {kit} {
 }
 
 # the kit median and the worst arc error from signoff's own report
-proc quince::report::signoff {path} {
+proc quince::report::signoff {path {median required}} {
     if {![file exists $path]} {
         quince::fail "no signoff report at $path (run make signoff first)"
     }
@@ -74,12 +74,16 @@ proc quince::report::signoff {path} {
     lappend lines "signoff's verdict on this run was [dict get $report verdict]."
     set figures [dict get $report figures]
     set medians [dict filter $figures key *median*]
-    if {![dict size $medians]} {
+    if {$median eq "required" && ![dict size $medians]} {
         quince::fail "$path gives no kit median figure"
     }
-    lappend lines "" "| figure | value |" "|---|---|"
-    dict for {name value} $medians {
-        lappend lines [format "| %s | %.2f %% |" $name $value]
+    if {[dict size $medians]} {
+        lappend lines "" "| figure | value |" "|---|---|"
+        dict for {name value} $medians {
+            lappend lines [format "| %s | %.2f %% |" $name $value]
+        }
+    } else {
+        lappend lines "" "The kit ships no table at these corners, so signoff gives no kit median there."
     }
     if {[dict exists $report checks reference items]} {
         foreach item [dict get $report checks reference items] {
@@ -269,7 +273,9 @@ proc quince::report::energy {record path} {
     if {[file mtime $path] < [dict get $record start]} {
         quince::fail "$path is older than the make check of [dict get $record commit], so no figure of it can name that run"
     }
-    set lines [split [string trim [quince::read_file $path]] \n]
+    set lines [lmap line [split [string trim [quince::read_file $path]] \n] {
+        expr {[string match #* $line] ? [continue] : $line}
+    }]
     set header [split [lindex $lines 0] \t]
     foreach column {cell table scaled_err_fj whole_ratio_err_fj line_err_fj verdict} {
         if {$column ni $header} {
@@ -286,8 +292,9 @@ proc quince::report::energy {record path} {
             incr misses
         }
         foreach {kind column} {scaled scaled_err_fj whole whole_ratio_err_fj line line_err_fj} {
+            # a rule with no figure at a point (the anchor's model energy not above zero)
             set value [dict get $row $column]
-            if {$value eq "none"} {
+            if {$value in {none -}} {
                 continue
             }
             quince::measure::number $value "$path $column"
@@ -321,7 +328,7 @@ proc quince::command::report {argv} {
         quince::report::same_run $record [dict get $options scaled]
         append text "## Scaled corners\n\n"
         append text "The chain cells at these corners are scaled from the nominal corner's tables by the tapered-buffer model, and no cell is simulated there. signoff's report of its run in [quince::report::made_by $record]:\n\n"
-        append text [quince::report::signoff [dict get $options scaled]] \n\n
+        append text [quince::report::signoff [dict get $options scaled] none] \n\n
         foreach corner [dict get $options corners] {
             append text "### Chain playback at $corner\n\n"
             append text "Each scaled table against direct ngspice runs at its grid corners, its middle point, the largest slew at the middle load, the midpoints of its last interval in both axes and the anchor refinement's worst midpoints, from `quince gates` in [quince::report::made_by $record]. The model alone and the model with equation (7)'s line are the two steps of the model's own error.\n\n"
@@ -345,7 +352,7 @@ proc quince::command::report {argv} {
     }
     if {[dict get $options cells] ne ""} {
         append text "## Proven grids\n\n"
-        append text "Each arc's grid as ``make grids`` proved it (grids/$kit/), and the runs of the library part of [quince::report::made_by $record].\n\n"
+        append text "Each arc's grid as `make grids` proved it (grids/$kit/), and the runs of the library part of [quince::report::made_by $record].\n\n"
         append text [quince::report::grids $kit [dict get $options cells] $record] \n\n
     }
     if {[dict get $options inversion] ne ""} {
