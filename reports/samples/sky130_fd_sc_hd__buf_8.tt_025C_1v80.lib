@@ -1,4 +1,4 @@
-/* written by quince scale from its own ngspice runs, commit 6a3ab30004cd, 2026-12-20 */
+/* written by quince scale from its own ngspice runs, commit c3d45cf19dbf, 2026-12-20 */
 /* build/extracted/sky130_fd_sc_hd__buf_8.spice at tt, 1.8 V, 25 C */
 library ("quince_sky130_fd_sc_hd__tt_025C_1v80") {
   delay_model : "table_lookup";
