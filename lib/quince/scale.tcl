@@ -781,7 +781,7 @@ proc quince::command::scale {argv} {
         "[quince::display_path [dict get $result context netlist]] at $process, $vdd V, $temp C"]
     if {$scaling && $chain_cell} {
         lappend comments "scaled from its tables at $anchor_corner by the tapered-buffer model with effort tables,\
-            with the unit inverter measured at both corners"
+            with the unit figures that the unit fit gives at both corners"
     }
     # the fit's flags where the corner lies off the unit grid or outside -40 to 125 C
     set flags {}
