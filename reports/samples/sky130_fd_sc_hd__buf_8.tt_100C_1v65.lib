@@ -1,6 +1,6 @@
-/* written by quince scale from its own ngspice runs, commit c3d45cf19dbf, 2026-12-20 */
+/* written by quince scale from its own ngspice runs, commit b516575e3b43, 2026-12-20 */
 /* build/extracted/sky130_fd_sc_hd__buf_8.spice at tt, 1.65 V, 100 C */
-/* scaled from its tables at tt_025C_1v80 by the tapered-buffer model with effort tables, with the unit inverter measured at both corners */
+/* scaled from its tables at tt_025C_1v80 by the tapered-buffer model with effort tables, with the unit figures that the unit fit gives at both corners */
 library ("quince_sky130_fd_sc_hd__tt_100C_1v65") {
   delay_model : "table_lookup";
   time_unit : "1ns";
