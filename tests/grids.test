@@ -174,6 +174,27 @@ test grids-digest-3 {the digest names no path, so two folders agree} -body {
         [expr {[quince::engine::key ".include \"[file join $one models.spice]\"\n" $one] eq [quince::engine::key ".include \"[file join $two models.spice]\"\n" $two]}]
 } -result {1 0}
 
+test grids-digest-4 {clones whose paths sort on either side of a kit file, and whose model files name their own paths, agree} -body {
+    set common [file join $grids_test::scratch m common.spice]
+    quince::write_file $common "* kit models\n.param y=2\n"
+    set digests {}
+    foreach name {a z} {
+        set folder [file join $grids_test::scratch $name]
+        quince::write_file [file join $folder param.spice] "* parameters\n.param x=1\n"
+        quince::write_file [file join $folder models.spice] ".include \"[file join $folder param.spice]\"\n.lib \"$common\" tt\n"
+        lappend digests [quince::engine::digest ".include \"[file join $folder models.spice]\"\nv1 a 0 1\n" $folder]
+    }
+    quince::write_file [file join $grids_test::scratch z param.spice] "* parameters\n.param x=13\n"
+    set changed [quince::engine::digest ".include \"[file join $grids_test::scratch z models.spice]\"\nv1 a 0 1\n" \
+        [file join $grids_test::scratch z]]
+    list [expr {[lindex $digests 0] eq [lindex $digests 1]}] [expr {$changed ne [lindex $digests 1]}]
+} -result {1 1}
+
+test grids-digest-5 {an include card keeps its section and drops its file name} -body {
+    list [quince::engine::path_free {.lib "/x/y/sky130.lib.spice" tt}] [quince::engine::path_free {.INCLUDE /x/models.spice}] \
+        [quince::engine::path_free {osdi '/x/a b.osdi'}] [quince::engine::path_free {v1 a 0 1}]
+} -result {{.lib tt} .include osdi {v1 a 0 1}}
+
 # design review 15
 test grids-playback-1 {the chain playback takes its worst midpoints from the grid file} -body {
     set grid [quince::grids::read [file join $grids_test::top grids sky130A sky130_fd_sc_hd__inv_1.tcl]]

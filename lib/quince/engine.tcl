@@ -151,23 +151,58 @@ proc quince::engine::key {deck folder} {
 # The inputs of a deck as one text: the deck without comments, the
 # ngspice version line, the run folder's .spiceinit and the hash of every
 # file that the deck or the .spiceinit includes or loads (osdi). The
-# digest form drops the paths of included files, so that two clones of
-# the project agree, since each file stands in by its hash.
+# digest form names no path, so that two clones of the project and two
+# kit folders agree: an include card keeps its card and section but not
+# its file name, an included file that includes others is hashed in that
+# same form, and the hashes are sorted by value, not by the paths that
+# the files lie at.
 proc quince::engine::key_text {deck folder {portable 0}} {
     variable spiceinit
     set kept [lmap line [split $deck \n] {
         if {[regexp {^\s*\*} $line]} continue
-        if {$portable && [regexp -nocase {^\s*(\.include|\.inc|\.lib|pre_osdi|osdi)\s} $line -> card]} {
-            set line [string tolower $card]
+        if {$portable} {
+            set line [path_free $line]
         }
         set line
     }]
     set files [lsort -unique [concat [includes $deck $folder] [includes $spiceinit $folder]]]
     set text "deck\n[join $kept \n]\nngspice\n[version]\nspiceinit\n$spiceinit\n"
-    foreach path $files sum [file_hashes $files] {
+    set sums [expr {$portable ? [lsort [portable_hashes $files]] : [file_hashes $files]}]
+    foreach sum $sums {
         append text "file $sum\n"
     }
     return $text
+}
+
+# an include card without its file name: .lib "PATH" tt gives .lib tt
+proc quince::engine::path_free {line} {
+    if {[regexp -nocase {^\s*(\.include|\.inc|\.lib|pre_osdi|osdi)\s+("[^"]*"|'[^']*'|\S+)\s*(.*)$} $line -> card name rest]} {
+        return [string trim "[string tolower $card] $rest"]
+    }
+    if {[regexp -nocase {^\s*(\.include|\.inc|\.lib|pre_osdi|osdi)\s*$} $line -> card]} {
+        return [string tolower $card]
+    }
+    return $line
+}
+
+# The hash of each file with the file names of its include cards dropped;
+# a file with no include card (a model file, an osdi library) keeps the
+# hash of its bytes.
+proc quince::engine::portable_hashes {paths} {
+    set result {}
+    foreach path $paths sum [file_hashes $paths] {
+        if {[string match *.osdi $path]} {
+            lappend result $sum
+            continue
+        }
+        set text [quince::read_file $path]
+        if {![regexp -nocase -line {^\s*(\.include|\.inc|\.lib|pre_osdi|osdi)(\s|$)} $text]} {
+            lappend result $sum
+            continue
+        }
+        lappend result [sha256 [join [lmap line [split $text \n] {path_free $line}] \n]]
+    }
+    return $result
 }
 
 proc quince::engine::digest {deck folder} {
