@@ -96,7 +96,12 @@ test conditions-9 {units refuses a supply of zero before any run} -body {
 
 # write failures before the first run
 
-test writable-1 {scale refuses an output folder that is a file before a job is queued} -body {
+test writable-1 {scale refuses an output folder that is a file before a job is queued} -setup {
+    # the command sets the engine's cache for this interpreter, which later test files share
+    set saved_cache $quince::engine::cache
+} -cleanup {
+    quince::engine::configure -cache $saved_cache
+} -body {
     set blocker [file join $scale_test::scratch blocker]
     quince::write_file $blocker "a file, not a folder\n"
     set before [dict get [quince::engine::statistics] processes]

@@ -17,7 +17,9 @@ namespace eval scaling_test {
     variable scaled {}
 
     # the scaling reads the unit fit of the CI grid, which make check's
-    # units part would measure later; its runs are cached for that part
+    # units part would measure later; its runs go to the project's cache
+    # for that part, whatever cache an earlier test file left set
+    quince::engine::configure -cache [file join $build cache]
     lassign [quince::units::grid sky130A ci] vdds temps
     if {![file exists [quince::units::fit_path sky130A tt $vdds $temps [quince::units::slews sky130A] $build]]} {
         quince::units::measure sky130A tt $vdds $temps $build
