@@ -450,3 +450,13 @@ Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the 
      - serious
      - sky130A's CI grid carries 0 C as well, the release grid's five temperatures. The fitted leakage is then 8.99e-15 A (1.12 times), signoff's leakage items pass at both scaled corners, and every unit fit playback item stays within half its bound.
      - signoff's leakage items on ``signoff/sky130-scaled.toml`` in ``make check``; the units part's time there.
+   * - 67
+     - The digest listed the hashes of included files in the order of their paths, and the prepared model list under ``build/kits/`` names the kit's files by path. A clone whose path sorts before the kit's folder put that list's hash first, so every committed digest failed there, and CI failed in ``grids-check-2``, ``grids-miss-2`` to ``grids-miss-4``, ``scale-fail-1`` and the scaling tests.
+     - serious
+     - The digest's include cards keep their card and section but drop the file name, an included file that includes others is hashed in that same form, and the hashes are sorted by value. The grids were proven again by ``make grids`` (every run from the cache) to write the new digests.
+     - ``grids-digest-4`` (folders ``a`` and ``z`` on either side of a shared file, and a model list that names its own folder) and ``grids-digest-5``; ``make grids-check`` in a clone whose path sorts before ``$PDK_ROOT``.
+   * - 68
+     - ``writable-1`` in ``tests/scale.test`` ran ``quince scale`` in the test interpreter with a scratch cache and left it set, so the CI unit grid that ``tests/scaling.test`` measures went to that scratch folder, and the units part of ``make check`` ran its 4,112 runs again.
+     - minor
+     - The test gives the cache back, and ``tests/scaling.test`` names the project's cache before it measures.
+     - The units part's run count in ``make check``.
