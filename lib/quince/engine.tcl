@@ -179,9 +179,6 @@ proc quince::engine::path_free {line} {
     if {[regexp -nocase {^\s*(\.include|\.inc|\.lib|pre_osdi|osdi)\s+("[^"]*"|'[^']*'|\S+)\s*(.*)$} $line -> card name rest]} {
         return [string trim "[string tolower $card] $rest"]
     }
-    if {[regexp -nocase {^\s*(\.include|\.inc|\.lib|pre_osdi|osdi)\s*$} $line -> card]} {
-        return [string tolower $card]
-    }
     return $line
 }
 
