@@ -265,6 +265,68 @@ test scaling-additive-1 {inv_1's fall energy crosses zero and takes the model's 
 } -result {fall_power additive 1 rise_power ratio 0}
 
 
+# The model at every point of a 0.05 V by 15 C map over the CI grid's span,
+# read from the fit alone, for buf_8's chain and a three-stage chain on
+# buf_8's proven grid. The anchor entries are placeholders, because only
+# the model's lookups can refuse.
+namespace eval scaling_test {
+    proc map_refusals {} {
+        variable top
+        variable build
+        variable cell
+        set grid [lindex [dict get [quince::grids::read [quince::grids::path sky130A $cell]] arcs] 0]
+        set slews [dict get $grid index_1]
+        set loads [dict get $grid index_2]
+        set context [quince::sweep::context sky130A $cell tt 1.8 25 "" $build]
+        set chain [quince::discover::chain sky130A $cell [dict get $context netlist]]
+        set chains [list [lmap stage [dict get $chain stages] {dict get $stage k}] positive_unate {1 4 16} negative_unate]
+        set values [lmap slew $slews {lmap load $loads {expr {0.1 + $slew}}}]
+        set table [dict create index_1 $slews index_2 $loads values $values]
+        set anchor [dict create units [quince::units::fitted sky130A tt 1.8 25] context $context]
+        set scales [list [dict get $context time_scale] [dict get $context cap_scale]]
+        lassign [quince::units::grid sky130A ci] vdds temps
+
+        set refusals {}
+        set corners 0
+        set memo {}
+        for {set vdd [lindex $vdds 0]} {$vdd <= [lindex $vdds end] + 1e-9} {set vdd [expr {$vdd + 0.05}]} {
+            set vdd [format %.2f $vdd]
+            for {set temp [lindex $temps 0]} {$temp <= [lindex $temps end]} {incr temp 15} {
+                incr corners
+                if {[catch {quince::units::fitted sky130A tt $vdd $temp} units]} {
+                    lappend refusals "$vdd V $temp C fit: $units"
+                    continue
+                }
+                set corner [dict create units $units context $context]
+                foreach {sizes sense} $chains {
+                    foreach mode {tables line} {
+                        foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                            if {[catch {quince::scale::scaled_table $name $table $sense $sizes $anchor $corner $scales memo $mode} message]} {
+                                lappend refusals "$vdd V $temp C, sizes $sizes, $mode $name: $message"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        return [list $corners $refusals]
+    }
+}
+
+test scaling-map-1 {the fit and the model's lookups refuse no point of a 0.05 V by 15 C map over the CI grid} -body {
+    lassign [scaling_test::map_refusals] corners refusals
+    list $corners [llength $refusals] [lrange $refusals 0 2]
+} -result {144 0 {}}
+
+test scaling-map-2 {at 1.55 V, 50 C the fitted driven fall table arrives faster on its second row, and buf_8 reads it pooled} -body {
+    set units [quince::units::fitted sky130A tt 1.55 50]
+    set axis [dict get $units driven fall axis]
+    set pooled [quince::taper::pooled [dict get $units driven fall] [dict get $units efforts]]
+    set model [quince::taper::model $units {3 8} 1e-14 1e-11 fall]
+    list [expr {[lindex $axis 1] < [lindex $axis 0]}] [expr {[llength $axis] - [llength [dict get $pooled axis]]}] \
+        [dict get $model output_edge]
+} -result {1 1 fall}
+
 # design review 11
 test scaling-flags-1 {a corner inside the unit grid carries no flag} -body {
     dict get [scaling_test::scaled 1.65 100] flags

@@ -378,7 +378,8 @@ test model-5 {a two-stage chain without the driven table fails} -body {
 } -returnCodes error -result "effort tables have no driven"
 
 test model-6 {a garbled stage table fails with its name} -body {
-    quince::taper::model [dict set taper_test::corner driven rise transition {}] {3 8} $taper_test::load 1e-10 rise
+    set corner $taper_test::corner
+    quince::taper::model [dict set corner driven rise transition {}] {3 8} $taper_test::load 1e-10 rise
 } -returnCodes error -result "driven rise table: transition has 0 rows for 5 axis values"
 
 test model-7 {an input slew of zero fails} -body {
@@ -386,7 +387,7 @@ test model-7 {an input slew of zero fails} -body {
 } -returnCodes error -result "input slew must be positive, not 0"
 
 test model-8 {the line mode needs efforts 0 and 1} -body {
-    quince::taper::model [dict set taper_test::corner efforts {0 2 4 16 64 256}] {3 8} $taper_test::load 1e-10 rise line
+    quince::taper::model [dict replace $taper_test::corner efforts {0 2 4 16 64 256}] {3 8} $taper_test::load 1e-10 rise line
 } -returnCodes error -result "ramp fall table: the line model needs effort 1 in the efforts, not only 0 2 4 16 64 256"
 
 test model-9 {a stage transition extrapolated to zero or below fails} -body {
@@ -395,6 +396,90 @@ test model-9 {a stage transition extrapolated to zero or below fails} -body {
     set corner [dict create vdd 1.65 Qg 4.36e-15 efforts {0 1} ramp [dict create rise $table fall $table]]
     quince::taper::model $corner {1} 0 5e-10 rise
 } -returnCodes error -result "stage 1 transition came out at -1e-11 s, not above zero"
+
+# the driven table's flat fastest rows
+
+namespace eval taper_test {
+    # arriving transitions of a driven table whose two fastest rows are
+    # one arriving edge, 0.42 % apart as sky130A's falling output at 1.5 V, 25 C
+    proc arriving {axis} {
+        variable table
+        return [dict replace $table axis $axis]
+    }
+}
+
+test pool-1 {a second row arriving 0.42 % faster pools with the first into their mean} -body {
+    set pooled [quince::taper::pooled [taper_test::arriving {0.05496 0.05473 0.5}] $taper_test::efforts]
+    list [lmap value [dict get $pooled axis] {format %.6g $value}] [lindex [dict get $pooled transition] 0] \
+        [lindex [dict get $pooled delay] 1] [llength [dict get $pooled charge]]
+} -result {{0.054845 0.5} {2.0 3.0 6.5 16.0 53.5 195.5} {17 19 23 35 76 240} 2}
+
+test pool-2 {an increasing axis comes back as it was} -body {
+    expr {[quince::taper::pooled $taper_test::table $taper_test::efforts] eq $taper_test::table}
+} -result 1
+
+test pool-3 {equal arriving transitions pool} -body {
+    dict get [quince::taper::pooled [taper_test::arriving {0.05 0.05 0.5}] $taper_test::efforts] axis
+} -result {0.05 0.5}
+
+test pool-4 {a row faster than the two before it pools all three} -body {
+    quince::taper::pooled [dict replace $taper_test::table axis {0.1 0.1005 0.0995 0.5} \
+        transition {{1 2 5 14 50 190} {3 4 8 18 57 201} {3 4 8 18 57 201} {7 9 13 25 66 230}} \
+        delay {{11 12 15 24 60 200} {13 14 18 28 67 211} {13 14 18 28 67 211} {17 19 23 35 76 240}} \
+        charge {{0.5 1.5 4.5 16.5 64.5 256.5} {0.6 1.6 4.6 16.6 64.6 256.6} {0.6 1.6 4.6 16.6 64.6 256.6} {0.7 1.7 4.7 16.7 64.7 256.7}}] \
+        $taper_test::efforts
+} -match glob -result {axis {0.1* 0.5} transition {{2.33333* 3.33333* 7.0 16.66666* 54.66666* 197.33333*} {7 9 13 25 66 230}} *}
+
+test pool-5 {a fall of 1.99 % pools and one of 2.01 % fails, read against the pool limit} -body {
+    list [llength [dict get [quince::taper::pooled [taper_test::arriving {0.1 0.0980100 0.5}] $taper_test::efforts] axis]] \
+        [catch {quince::taper::pooled [taper_test::arriving {0.1 0.09799 0.5}] $taper_test::efforts} message] $message
+} -result {2 1 {axis falls by 2.01 % from row 1 to row 2, past the 2 % of one arriving edge: 0.1 0.09799 0.5}}
+
+test pool-6 {small falls that add up past the limit over three rows fail} -body {
+    quince::taper::pooled [dict replace $taper_test::table axis {0.1 0.099 0.0979 0.5} \
+        transition {{1 2 5 14 50 190} {3 4 8 18 57 201} {3 4 8 18 57 201} {7 9 13 25 66 230}} \
+        delay {{11 12 15 24 60 200} {13 14 18 28 67 211} {13 14 18 28 67 211} {17 19 23 35 76 240}} \
+        charge {{0.5 1.5 4.5 16.5 64.5 256.5} {0.6 1.6 4.6 16.6 64.6 256.6} {0.6 1.6 4.6 16.6 64.6 256.6} {0.7 1.7 4.7 16.7 64.7 256.7}}] \
+        $taper_test::efforts
+} -returnCodes error -result {axis falls by 2.1 % from row 1 to row 3, past the 2 % of one arriving edge: 0.1 0.099 0.0979 0.5}
+
+test pool-7 {rows that all pool into one fail} -body {
+    quince::taper::pooled [taper_test::arriving {0.1 0.0995 0.099}] $taper_test::efforts
+} -returnCodes error -result {every row pools into one arriving edge: 0.1 0.0995 0.099}
+
+test pool-8 {a garbled entry or a missing axis fails before any pooling} -body {
+    list [catch {quince::taper::pooled [dict replace [taper_test::arriving {0.1 0.099 0.5}] charge \
+            {{0.5 1.5 4.5 16.5 64.5 256.5} {0.6 1.6 4.6 16.6 64.6 x} {0.7 1.7 4.7 16.7 64.7 256.7}}] $taper_test::efforts} message] $message \
+        [catch {quince::taper::pooled [dict remove $taper_test::table axis] $taper_test::efforts} message] $message
+} -result {1 {charge row 2 entry is not a number: 'x'} 1 {effort table has no axis}}
+
+# the pooled table read off the grid in both axes, in the last interval of
+# each: u = (0.3 - 0.054845) / (0.5 - 0.054845) between the pooled rows,
+# v = 0.5 between efforts 64 and 256
+test pool-9 {a pooled table is read off the grid in both axes} -body {
+    set table [quince::taper::pooled [taper_test::arriving {0.05496 0.05473 0.5}] $taper_test::efforts]
+    set u [expr {(0.3 - 0.054845) / (0.5 - 0.054845)}]
+    set expected [expr {(1 - $u) * 0.5 * (53.5 + 195.5) + $u * 0.5 * (66 + 230)}]
+    taper_test::near [quince::sweep::interpolate [dict get $table axis] $taper_test::efforts \
+        [dict get $table transition] 0.3 160] $expected
+} -result 1
+
+test pool-10 {the second stage reads the driven table through its pooled rows} -body {
+    set flat [dict replace [taper_test::synthetic driven rise] axis {5.496e-11 5.473e-11 2.23607e-10 1.5e-9 5e-9}]
+    set corner $taper_test::corner
+    dict set corner driven rise $flat
+    set second [lindex [dict get [quince::taper::model $corner {3 8} $taper_test::load 1e-10 rise] stages] 1]
+    set pooled [quince::taper::pooled $flat $taper_test::efforts]
+    list [llength [dict get $pooled axis]] [taper_test::near [dict get $second transition] \
+        [quince::sweep::interpolate [dict get $pooled axis] $taper_test::efforts [dict get $pooled transition] \
+            [dict get $second slew] $taper_test::h]]
+} -result {4 1}
+
+test pool-11 {the model refuses a driven table that falls past the limit, naming it} -body {
+    set corner $taper_test::corner
+    quince::taper::model [dict set corner driven rise axis {1e-11 0.9e-11 2.23607e-10 1.5e-9 5e-9}] \
+        {3 8} $taper_test::load 1e-10 rise
+} -returnCodes error -result "driven rise table: axis falls by 10 % from row 1 to row 2, past the 2 % of one arriving edge: 1e-11 0.9e-11 2.23607e-10 1.5e-9 5e-9"
 
 # ramp travel from the 50 % point to Vm
 

@@ -476,12 +476,16 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
 }
 
 # The model of a chain at one table point, both output edges kept apart,
-# memoised by corner, slew, load and edge because every table reads it
+# memoised by corner, chain, slew, load and edge because every table reads it
 proc quince::scale::model {memoVar units sizes slew load input_edge {mode tables}} {
     upvar 1 $memoVar memo
-    set key [list [dict get $units vdd] [dict get $units temp] $slew $load $input_edge $mode]
+    set corner [list [dict get $units vdd] [dict get $units temp]]
+    set key [list {*}$corner $sizes $slew $load $input_edge $mode]
     if {![dict exists $memo $key]} {
-        dict set memo $key [quince::taper::model $units $sizes $load $slew $input_edge $mode]
+        if {![dict exists $memo $corner]} {
+            dict set memo $corner [quince::taper::prepare $units]
+        }
+        dict set memo $key [quince::taper::model [dict get $memo $corner] $sizes $load $slew $input_edge $mode]
     }
     return [dict get $memo $key]
 }

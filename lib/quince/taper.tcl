@@ -1,4 +1,9 @@
-namespace eval quince::taper {}
+namespace eval quince::taper {
+    # largest fall of the driven table's arriving transition from one row
+    # to the next that is still one arriving edge; the sky130A CI grid's
+    # fit falls by up to 0.91 % between its two fastest ramps
+    variable pool_limit 0.02
+}
 
 # Energy Optimization of Tapered Buffers, section 2, equation (1), for a
 # stage of size k driving a next stage of size k_next
@@ -133,6 +138,105 @@ proc quince::taper::rows {table quantity efforts} {
     return $rows
 }
 
+# every entry of the named quantities, checked once, without the axis order;
+# the axis comes back
+proc quince::taper::entries {table quantities efforts} {
+    if {[catch {dict size $table}]} {
+        quince::fail "effort table is not a dict: $table"
+    }
+    if {![dict exists $table axis]} {
+        quince::fail "effort table has no axis"
+    }
+    set axis [dict get $table axis]
+    foreach value $axis {
+        number $value "axis value"
+    }
+    increasing $efforts efforts
+    foreach quantity $quantities {
+        if {![dict exists $table $quantity]} {
+            quince::fail "effort table has no $quantity"
+        }
+        set rows [dict get $table $quantity]
+        if {[llength $rows] != [llength $axis]} {
+            quince::fail "$quantity has [llength $rows] rows for [llength $axis] axis values"
+        }
+        set index 0
+        foreach row $rows {
+            incr index
+            if {[llength $row] != [llength $efforts]} {
+                quince::fail "$quantity row $index has [llength $row] entries, not [llength $efforts]"
+            }
+            foreach value $row {
+                number $value "$quantity row $index entry"
+            }
+        }
+    }
+    return $axis
+}
+
+# The driving unit inverter's output transition stops growing with its
+# input ramp once its own load sets it, so the driven table's fastest rows
+# can arrive flat or falling slightly (54.96 then 54.73 ps on a falling
+# output at 1.5 V, 25 C on sky130A). Such rows stand for one arriving edge
+# and are pooled into their mean until the axis increases. A row arriving
+# more than the pool limit faster than the row before is garbled and fails.
+proc quince::taper::pooled {table efforts} {
+    variable pool_limit
+    set quantities [lmap quantity {transition delay charge} {
+        expr {[dict exists $table $quantity] ? $quantity : [continue]}
+    }]
+    set axis [entries $table $quantities $efforts]
+
+    # pool adjacent violators, each block its rows' mean
+    set blocks {}
+    for {set i 0} {$i < [llength $axis]} {incr i} {
+        set value [lindex $axis $i]
+        set block [dict create count 1 axis $value high $value low $value first [expr {$i + 1}]]
+        foreach quantity $quantities {
+            dict set block $quantity [lindex [dict get $table $quantity] $i]
+        }
+        while {[llength $blocks] && [dict get [lindex $blocks end] axis] >= [dict get $block axis]} {
+            set block [merge_blocks [lindex $blocks end] $block $quantities]
+            set blocks [lrange $blocks 0 end-1]
+            set high [dict get $block high]
+            set low [dict get $block low]
+            if {$low < (1.0 - $pool_limit) * $high} {
+                quince::fail [format "axis falls by %.3g %% from row %d to row %d, past the %.3g %% of one arriving edge: %s" \
+                    [expr {100.0 * ($high - $low) / $high}] [dict get $block first] [expr {$i + 1}] \
+                    [expr {100.0 * $pool_limit}] $axis]
+            }
+        }
+        lappend blocks $block
+    }
+    if {[llength $blocks] == [llength $axis]} {
+        return $table
+    }
+    if {[llength $blocks] < 2} {
+        quince::fail "every row pools into one arriving edge: $axis"
+    }
+    set result [dict create axis [lmap block $blocks {dict get $block axis}]]
+    foreach quantity $quantities {
+        dict set result $quantity [lmap block $blocks {dict get $block $quantity}]
+    }
+    return $result
+}
+
+proc quince::taper::merge_blocks {first second quantities} {
+    set a [dict get $first count]
+    set b [dict get $second count]
+    set total [expr {$a + $b}]
+    set block [dict create count $total \
+        axis [expr {($a * [dict get $first axis] + $b * [dict get $second axis]) / double($total)}] \
+        high [expr {max([dict get $first high], [dict get $second high])}] \
+        low [expr {min([dict get $first low], [dict get $second low])}] first [dict get $first first]]
+    foreach quantity $quantities {
+        dict set block $quantity [lmap x [dict get $first $quantity] y [dict get $second $quantity] {
+            expr {($a * $x + $b * $y) / double($total)}
+        }]
+    }
+    return $block
+}
+
 # Bilinear in the axis (input slew or driver transition) and in effort, as
 # STA reads a table. Beyond the last effort, or either end of the axis, the
 # end interval is extended in a straight line because a stage that far
@@ -199,6 +303,48 @@ proc quince::taper::corner_table {tables kind edge} {
 
 # chain model
 
+# Every effort table of a corner checked once and the driven ones pooled,
+# so that a caller who keeps the result pays for the checks once a corner.
+# A table that is absent fails only where a stage reads it.
+proc quince::taper::prepare {tables} {
+    if {[catch {dict size $tables}]} {
+        quince::fail "effort tables are not a dict"
+    }
+    if {[dict exists $tables prepared]} {
+        return $tables
+    }
+    set efforts [corner_value $tables efforts]
+    foreach kind {ramp driven} {
+        if {![dict exists $tables $kind] || [catch {dict size [dict get $tables $kind]}]} {
+            continue
+        }
+        foreach edge {rise fall} {
+            if {![dict exists $tables $kind $edge]} {
+                continue
+            }
+            if {[catch {
+                set table [dict get $tables $kind $edge]
+                if {$kind eq "driven"} {
+                    set table [pooled $table $efforts]
+                } else {
+                    entries $table {transition delay charge} $efforts
+                }
+                increasing [dict get $table axis] axis
+            } message]} {
+                quince::fail "$kind $edge table: $message"
+            }
+            dict set tables $kind $edge $table
+
+            # equation (7)'s line, where the efforts hold 0 and 1
+            if {$kind eq "ramp" && ![catch {line_table $table $efforts} line]} {
+                dict set tables line $edge $line
+            }
+        }
+    }
+    dict set tables prepared 1
+    return $tables
+}
+
 # Stages after the first read the driven table, because their input is an
 # inverter's output and not a ramp. The ramp and line modes read the ramp
 # table at every stage, the line mode only its efforts 0 and 1.
@@ -220,6 +366,7 @@ proc quince::taper::model {tables sizes load slew input_edge {mode tables}} {
     if {$slew <= 0} {
         quince::fail "input slew must be positive, not $slew"
     }
+    set tables [prepare $tables]
     set vdd [corner_value $tables vdd]
     set efforts [corner_value $tables efforts]
     set h [load_effort_qg $load $vdd [lindex $sizes end] [corner_value $tables Qg]]
@@ -240,11 +387,21 @@ proc quince::taper::model {tables sizes load slew input_edge {mode tables}} {
         if {[catch {
             set grid $efforts
             if {$mode eq "line"} {
-                set table [line_table $table $efforts]
+                if {[dict exists $tables line $edge]} {
+                    set table [dict get $tables line $edge]
+                } else {
+                    set table [line_table $table $efforts]
+                }
                 set grid {0 1}
             }
+            number $input "axis value"
+            number $effort effort
+            if {$effort < [lindex $grid 0]} {
+                quince::fail "effort $effort is below the first effort [lindex $grid 0]"
+            }
             foreach quantity {transition delay charge} {
-                dict set stage $quantity [lookup $table $quantity $input $effort $grid]
+                dict set stage $quantity [quince::sweep::interpolate [dict get $table axis] $grid \
+                    [dict get $table $quantity] $input $effort]
             }
         } message]} {
             quince::fail "$kind $edge table: $message"
