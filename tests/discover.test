@@ -126,6 +126,37 @@ namespace eval discover_test {
             dict get [quince::discover::chain $kit $cell] skewed
         }
     } -result {{} {} {} {} {} {}}
+    test discover-skew-3 {sizes by output edge 4.99 % apart are not skewed and 5.01 % apart are, the rise the smaller} -body {
+        lmap cell {narrow_p_inside narrow_p_past} {
+            set chain [quince::discover::chain sky130A $cell $cases/chains.spice]
+            set stage [lindex [dict get $chain stages] 0]
+            list [dict get $chain skewed] [format %.6g [dict get $stage k_rise]] [format %.6g [dict get $stage k_fall]]
+        }
+    } -result {{{} 0.9501 1} {1 0.9499 1}}
+    test discover-skew-4 {sizes by output edge 4.99 % apart are not skewed and 5.01 % apart are, the fall the smaller} -body {
+        lmap cell {narrow_n_inside narrow_n_past} {
+            set chain [quince::discover::chain sky130A $cell $cases/chains.spice]
+            set stage [lindex [dict get $chain stages] 0]
+            list [dict get $chain skewed] [format %.6g [dict get $stage k_rise]] [format %.6g [dict get $stage k_fall]]
+        }
+    } -result {{{} 1 0.9501} {1 1 0.9499}}
+    test discover-skew-5 {sky130A's buf_1 and buf_2 are not skewed, and clkinv_1 is at its one stage} -body {
+        set found [lmap cell {buf_1 buf_2 clkinv_1} {dict get [quince::discover::chain sky130A sky130_fd_sc_hd__$cell] skewed}]
+        lappend found [lindex [split [quince::discover::report sky130A sky130_fd_sc_hd__clkinv_1 \
+            [quince::discover::chain sky130A sky130_fd_sc_hd__clkinv_1]] \n] end-1]
+    } -result {{} {} 1 {skewed against sky130_fd_sc_hd__inv_1 at stage 1: k by output edge, rise 1.68, fall 0.646}}
+    test discover-skew-6 {a stage with a garbled width fails with its file and line} -body {
+        set path [file join $scratch garbled_width.spice]
+        quince::write_file $path [string cat [quince::read_file $cases/chains.spice] \
+            "\n.subckt garbled_width A VGND VNB VPB VPWR Y\nMN Y A VGND VNB nfet_01v8 w=0.6.5 l=0.15\nMP Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15\n.ends\n"]
+        quince::discover::chain sky130A garbled_width $path
+    } -returnCodes error -match glob -result {*/garbled_width.spice:*: cannot evaluate 0.6.5}
+    test discover-skew-7 {a stage with no width on one side fails} -body {
+        set path [file join $scratch missing_width.spice]
+        quince::write_file $path [string cat [quince::read_file $cases/chains.spice] \
+            "\n.subckt missing_width A VGND VNB VPB VPWR Y\nMN Y A VGND VNB nfet_01v8 l=0.15\nMP Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15\n.ends\n"]
+        quince::discover::chain sky130A missing_width $path
+    } -returnCodes error -match glob -result {*/missing_width.spice:*: transistor MN has no w}
     test discover-shape-1 {three stages tapering up} -body {
         summary [quince::discover::chain sky130A up3 $cases/chains.spice]
     } -result {3 {1 4 16} {4 4} 4 equal}

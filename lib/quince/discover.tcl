@@ -2,6 +2,11 @@ namespace eval quince::discover {
     # Relative tolerance for channel lengths. Drawn lengths differ by a grid
     # step or more, so this absorbs only rounding in the netlist's numbers.
     variable tolerance 1e-9
+
+    # A stage is skewed when its sizes by output edge differ by more than
+    # this share of the larger. sky130A's buf_1 (0.79 and 0.80) and buf_2
+    # (0.640 and 0.646) stay within it.
+    variable skew_limit 0.05
 }
 
 # power and ground nets of a cell from the kit's port names
@@ -335,6 +340,11 @@ proc quince::discover::same {first second} {
     return [expr {abs($first - $second) <= $tolerance * max(abs($first), abs($second))}]
 }
 
+proc quince::discover::skewed {rise fall} {
+    variable skew_limit
+    return [expr {abs($rise - $fall) > $skew_limit * max(abs($rise), abs($fall))}]
+}
+
 proc quince::discover::rounded {value} {
     return [expr {double([format %.12g $value])}]
 }
@@ -384,9 +394,8 @@ proc quince::discover::chain {kit cell {path ""}} {
     set unequal [lsort -dictionary $unequal]
     set measure [expr {[llength $unequal] ? "area" : "width"}]
 
-    # A stage whose P/N ratio differs from the unit's is skewed: its rising
-    # output is sized by the PMOS against the unit's, its falling output by
-    # the NMOS.
+    # sizes by output edge: a rising output by the PMOS against the unit's,
+    # a falling output by the NMOS
     set base [size [lindex [dict get $unit stages] 0]]
     lassign [dict get {width {wp wn} area {area_p area_n}} $measure] pkey nkey
     set stages {}
@@ -399,7 +408,7 @@ proc quince::discover::chain {kit cell {path ""}} {
         set k [rounded [expr {[dict get $figures $measure] / [dict get $base $measure]}]]
         set rise [rounded [expr {[dict get $figures $pkey] / [dict get $base $pkey]}]]
         set fall [rounded [expr {[dict get $figures $nkey] / [dict get $base $nkey]}]]
-        if {![same $rise $fall]} {
+        if {[skewed $rise $fall]} {
             lappend skewed $number
         }
         lappend sizes $k
@@ -473,7 +482,8 @@ proc quince::discover::report {kit cell chain} {
             k by output edge, rise [join [lmap stage [dict get $chain stages] {figure [dict get $stage k_rise]}]],\
             fall [join [lmap stage [dict get $chain stages] {figure [dict get $stage k_fall]}]]"
     } else {
-        lappend lines "not skewed: every stage has the P/N ratio of [dict get $chain unit]"
+        variable skew_limit
+        lappend lines "not skewed: every stage has the P/N ratio of [dict get $chain unit] within [format %g [expr {$skew_limit * 100}]] %"
     }
     if {[dict get $chain lengths] eq "unequal"} {
         lappend lines "lengths unequal ([join [dict get $chain unequal]]), sized by gate area W*L against [dict get $chain unit]"

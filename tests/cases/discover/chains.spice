@@ -125,3 +125,25 @@ MP1 n1 A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
 MN2 X n1 VGND VNB nfet_01v8 w=0.65 l=0.15 m=2
 MP2 X n1 VPWR VPB pfet_01v8_hvt w=1.0 l=0.15 m=6
 .ends
+
+* sizes by output edge 4.99 % and 5.01 % apart, the smaller on the P side
+.subckt narrow_p_inside A VGND VNB VPB VPWR Y
+MN Y A VGND VNB nfet_01v8 w=0.65 l=0.15
+MP Y A VPWR VPB pfet_01v8_hvt w=0.9501 l=0.15
+.ends
+
+.subckt narrow_p_past A VGND VNB VPB VPWR Y
+MN Y A VGND VNB nfet_01v8 w=0.65 l=0.15
+MP Y A VPWR VPB pfet_01v8_hvt w=0.9499 l=0.15
+.ends
+
+* the same on the N side
+.subckt narrow_n_inside A VGND VNB VPB VPWR Y
+MN Y A VGND VNB nfet_01v8 w=0.617565 l=0.15
+MP Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
+.ends
+
+.subckt narrow_n_past A VGND VNB VPB VPWR Y
+MN Y A VGND VNB nfet_01v8 w=0.617435 l=0.15
+MP Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
+.ends
