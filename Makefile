@@ -109,11 +109,15 @@ gates: lib scaled
 
 # Proven index vectors, one file a cell under grids/, outside CI. make
 # check fails when a cell has none or its digests no longer match.
-grids: $(CELLS:%=build/extracted/%.spice)
-	for cell in $(CELLS); do $(QUINCE) refine -kit $(KIT) -cell $$cell -jobs $(JOBS) || exit 1; done
+# clkinv_1 is not in the library, but tests/skew.test sweeps it at a
+# scaled corner and would refine it inline without a grid.
+GRID_CELLS := $(CELLS) sky130_fd_sc_hd__clkinv_1
 
-grids-check: $(CELLS:%=build/extracted/%.spice)
-	$(QUINCE) grids -kit $(KIT) -cells "$(CELLS)"
+grids: $(GRID_CELLS:%=build/extracted/%.spice)
+	for cell in $(GRID_CELLS); do $(QUINCE) refine -kit $(KIT) -cell $$cell -jobs $(JOBS) || exit 1; done
+
+grids-check: $(GRID_CELLS:%=build/extracted/%.spice)
+	$(QUINCE) grids -kit $(KIT) -cells "$(GRID_CELLS)"
 
 # the supply where the unit inverter's delay stops growing with temperature
 inversion: build/extracted/$(UNIT).spice

@@ -638,14 +638,17 @@ proc quince::scale::leakage_model {units sizes level} {
 # and the unit figures measured at both corners. Nothing of the cell is
 # simulated at the corner.
 proc quince::scale::scaled {kit cell process vdd temp netlist build} {
+    set path [expr {$netlist eq "" ? [quince::kits::netlist $kit $cell $build] : $netlist}]
+    set chain [quince::discover::chain $kit $cell $path]
+    if {[dict size $chain] && [llength [dict get $chain skewed]]} {
+        quince::fail "$cell is skewed against the unit inverter at stage [join [dict get $chain skewed] {, }], and skewed chains are not scaled"
+    }
+
     set nominal [quince::kits::get $kit nominal]
     set anchor_vdd [dict get $nominal vdd]
     set anchor_temp [dict get $nominal temp]
     set result [characterise $kit $cell $process $anchor_vdd $anchor_temp $netlist $build]
     set chain [dict get $result chain]
-    if {[llength [dict get $chain skewed]]} {
-        quince::fail "$cell is skewed against the unit inverter at stage [join [dict get $chain skewed] {, }], and skewed chains are not scaled"
-    }
     set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
     set context [quince::sweep::context $kit $cell $process $vdd $temp $netlist $build]
     set anchor [dict create units [quince::units::fitted $kit $process $anchor_vdd $anchor_temp ci $build] \
@@ -741,6 +744,14 @@ proc quince::scale::note {target context} {
     return "$target: \\\n  [join $relative " \\\n  "]\n"
 }
 
+# why a chain cell at a corner other than the anchor is swept there
+proc quince::scale::skew_message {cell chain corner} {
+    set rise [lmap stage [dict get $chain stages] {quince::discover::figure [dict get $stage k_rise]}]
+    set fall [lmap stage [dict get $chain stages] {quince::discover::figure [dict get $stage k_fall]}]
+    return "$cell is skewed against [dict get $chain unit] at stage [join [dict get $chain skewed] {, }]\
+        (k by output edge rise [join $rise], fall [join $fall]), so it is swept directly at $corner"
+}
+
 proc quince::scale::miss_percent {worst} {
     return [format %.2f [expr {[dict get $worst excess] * $quince::sweep::refine_percent}]]
 }
@@ -767,10 +778,20 @@ proc quince::command::scale {argv} {
     set folder [file join [dict get $options lib] $corner]
     quince::writable $folder
 
-
+    # A skewed chain is swept at the corner like any other cell, because the
+    # model sizes each stage by one k. It is found here, before the anchor
+    # sweep that scaling would start with.
     set cell_netlist [expr {[dict get $options netlist] eq "" ? [quince::kits::netlist $kit $cell build] : [dict get $options netlist]}]
-    set chain_cell [dict size [quince::discover::chain $kit $cell $cell_netlist]]
-    if {$scaling && $chain_cell} {
+    set chain [quince::discover::chain $kit $cell $cell_netlist]
+    set skewed [expr {[dict size $chain] && [llength [dict get $chain skewed]]}]
+    set scaled [expr {$scaling && [dict size $chain] && !$skewed}]
+    set skew_line ""
+    if {$scaling && $skewed} {
+        set skew_line [quince::scale::skew_message $cell $chain $corner]
+        puts stderr "quince: $skew_line"
+    }
+
+    if {$scaled} {
         set result [quince::scale::scaled $kit $cell $process $vdd $temp [dict get $options netlist] build]
     } else {
         set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build \
@@ -779,9 +800,11 @@ proc quince::command::scale {argv} {
     set header [quince::scale::header $kit $corner $process $vdd $temp]
     set comments [list "written by quince scale from its own ngspice runs, commit [quince::scale::commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
         "[quince::display_path [dict get $result context netlist]] at $process, $vdd V, $temp C"]
-    if {$scaling && $chain_cell} {
+    if {$scaled} {
         lappend comments "scaled from its tables at $anchor_corner by the tapered-buffer model with effort tables,\
             with the unit figures that the unit fit gives at both corners"
+    } elseif {$skew_line ne ""} {
+        lappend comments $skew_line
     }
     # the fit's flags where the corner lies off the unit grid or outside -40 to 125 C
     set flags {}
@@ -830,8 +853,10 @@ proc quince::command::scale {argv} {
     foreach line [dict get $result left_out] {
         append note "# left out: $line\n"
     }
-    if {$scaling && $chain_cell} {
+    if {$scaled} {
         append note "# scaled from $anchor_corner\n"
+    } elseif {$skew_line ne ""} {
+        append note "# skewed: swept directly at $corner\n"
     }
     foreach refinement [dict get $result refinements] {
         dict for {quantity worst} [dict get $refinement worst_by] {
