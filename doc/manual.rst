@@ -117,14 +117,14 @@ pin capacitance     X_a times the ratio of the unit's gate charge over VDD, per 
 leakage             X_a times the ratio of k1 ... kn unit inverters, each at its stage's input level
 =================== ==============================================================
 
-Here r is the input ramp's travel from its 50 % point to the unit inverter's switching threshold Vm, which is negative for a falling input where Vm lies below VDD/2. A delay is split this way because at slow slews the ramp term dominates and the delay itself can be near zero or negative. A chain whose stages have a P/N ratio unlike the unit inverter's is reported by ``quince discover`` as skewed, with its sizes by output edge, and is not scaled.
+Here r is the input ramp's travel from its 50 % point to the unit inverter's switching threshold Vm, which is negative for a falling input where Vm lies below VDD/2. A delay is split this way because at slow slews the ramp term dominates and the delay itself can be near zero or negative. A stage is skewed when its size by rising output (Wp against the unit inverter's Wp) and its size by falling output (Wn against the unit's Wn) differ by more than 5 % of the larger. Gate areas take the place of widths where the lengths are unequal. ``quince discover`` reports a skewed chain with its sizes by output edge. Because the model gives each stage one size, a skewed chain (sky130A's clkinv_1) is not scaled. At a corner other than the nominal one it is swept directly on its proven grid, as a cell that is not a chain is, and ``quince scale`` says so on stderr, in a comment of the written Liberty and in the note (``# skewed: swept directly at CORNER``). The skew is read from discovery before any run, and no anchor is swept.
 
 NLDM tables and refinement
 --------------------------
 
 A cell's tables start on the kit cell's own index vectors. Each round runs the grid points, the midpoints of every interval in both axes and the centre of every cell, and judges delay and transition of both edges against bilinear interpolation. An edge midpoint's error counts for its interval. A centre's error counts for the axis whose edge midpoints around that cell miss more, because bilinear interpolation is exact for the twist between the axes. The interval with the largest error is split, in an axis with fewer than eight added points, and rounds repeat until every midpoint lies within half the arc bound (2.5 % or 1 ps, whichever is larger). Rise and fall tables of an arc, power tables included, share one grid, and each arc has a grid of its own.
 
-The refinement runs once, outside CI. ``quince refine -kit K -cell C`` (``make grids`` for every cell of the library) refines each arc at the nominal corner and writes ``grids/KIT/CELL.tcl``, a generated file that names its command, commit and date and holds, for each arc and side state, its index vectors, the worst midpoint of each table with the point where it lies, and a digest of the arc's inputs. The digest is the engine's key of the arc's decks of both edges at the grid's first point, in a form that names no path, so that every clone and kit folder agrees: the deck text, the ngspice version line, the run folder's ``.spiceinit``, and the hash of every file that the deck or the ``.spiceinit`` includes or loads (``osdi`` lines among them). In that form an include card keeps its card and section but not its file name, a file that includes others is hashed in the same form, and the hashes are sorted by value. ``quince scale`` sweeps each arc on its proven grid, one run for each point and edge, at any corner. A cell with no grid is refined inline, and the command says so on stderr. A grid whose digest differs from what the sweep reads now is refused (``make check`` runs ``quince grids`` first, which fails for a cell with no grid or a changed digest), except in a fault build, which sweeps a copied netlist on purpose (``-digests ignore``). An arc whose recorded worst midpoint misses the whole arc bound (5 % or 2 ps) is left out of the written library, named on stderr and in the note, and must be listed on ``signoff/pending``. A cell whose every arc is left out is not written.
+The refinement runs once, outside CI. ``quince refine -kit K -cell C`` (``make grids`` for every cell of the library, and for clkinv_1, which the tests sweep at a scaled corner) refines each arc at the nominal corner and writes ``grids/KIT/CELL.tcl``, a generated file that names its command, commit and date and holds, for each arc and side state, its index vectors, the worst midpoint of each table with the point where it lies, and a digest of the arc's inputs. The digest is the engine's key of the arc's decks of both edges at the grid's first point, in a form that names no path, so that every clone and kit folder agrees: the deck text, the ngspice version line, the run folder's ``.spiceinit``, and the hash of every file that the deck or the ``.spiceinit`` includes or loads (``osdi`` lines among them). In that form an include card keeps its card and section but not its file name, a file that includes others is hashed in the same form, and the hashes are sorted by value. ``quince scale`` sweeps each arc on its proven grid, one run for each point and edge, at any corner. A cell with no grid is refined inline, and the command says so on stderr. A grid whose digest differs from what the sweep reads now is refused (``make check`` runs ``quince grids`` first, which fails for a cell with no grid or a changed digest), except in a fault build, which sweeps a copied netlist on purpose (``-digests ignore``). An arc whose recorded worst midpoint misses the whole arc bound (5 % or 2 ps) is left out of the written library, named on stderr and in the note, and must be listed on ``signoff/pending``. A cell whose every arc is left out is not written.
 
 A cell that is not a chain (sky130A's nand2_1) is swept on its discovered arcs, one for each side state, at every corner, the scaled ones included. Its simulation windows take the slowest conducting series path of each stage after every arc's edges, the sum of W_unit / W over the path's devices. An edge whose final state leaves a stack's inner node joined to the output through a conducting device, with no conducting path of its own to a rail, runs for at least the kit's stack hold (40 ns on sky130A), because that node then charges below threshold long after the output has switched: nand2_1's output rising on B falling with A high settled into the 1 nA band 22.7 to 25.5 ns after the ramp's start at the corners of its grid, whatever the load (runs of 100 ns in the working tree at commit 7abcbdf, 2026-12-20). A pin that sensitises the output in one state gets one timing group without ``when``. A pin of several states gets a group for each, with its ``when`` and ``sdf_cond``, and a default group without ``when`` that carries the slowest state's tables.
 
