@@ -133,7 +133,9 @@ Liberty and notes
 
 ``quince scale`` writes ``DIR/CORNER/CELL.lib``, a complete library with one cell, and ``DIR/CORNER/CELL.d``, a make dependency list naming the netlist, the kit's model library and the files it includes, the deck templates, the Tcl sources and the shipped Liberty and LEF that were read, followed by the library-level digest, the extrapolation flag and the refinement figures. The prepared model file under ``build/kits/`` is not named, because it has no make rule, and every file that a note names either has a rule or is a source. ``quince merge DIR/CORNER -cells LIST`` joins the files of the listed cells, whose digests must agree, into ``DIR/CORNER.lib``. It refuses a file in the folder that is not on the list, a listed cell without a file, and a file whose cell is not the one its name gives. Templates are named after their index vectors, so one name always means one grid.
 
-Every signal pin carries ``related_power_pin`` and ``related_ground_pin``, and every ``leakage_power`` group a ``related_pg_pin``, by the kit's pg types (``primary_power`` and ``primary_ground``). An input takes the cell's primary rails. An output takes the rails that the stage driving it reaches through its channels in the netlist, and a cell whose output stage reaches no primary power or ground rail, or more than one, is refused before any run. An output's ``max_capacitance`` is the largest load of its own written tables, which is as far as the model was characterised, not a limit of the cell.
+Every signal pin carries ``related_power_pin`` and ``related_ground_pin``, and every ``leakage_power`` group a ``related_pg_pin``, by the kit's pg types (``primary_power`` and ``primary_ground``). An input takes the cell's primary rails. An output takes the rails that the stage driving it reaches through its channels in the netlist, and a cell whose output stage reaches no primary power or ground rail, or more than one, is refused before any run.
+
+Pins carry the limits of their own written tables, as the kit's Liberty does, so that an STA flags a slew or load past the characterised range instead of extrapolating. An input's ``max_transition`` is the last slew of the tables that read it. Where its arcs end at different slews the least is taken, so that no table that reads the pin is extrapolated, and an input whose arcs are all left out carries none. An output's ``max_capacitance`` is the largest load of its tables, and its ``max_transition`` the largest entry of its ``rise_transition`` and ``fall_transition`` tables. A scaled cell's limits are read from its scaled tables. These are limits of the model, not of the cell.
 
 Own checks
 ----------

@@ -23,6 +23,24 @@ namespace eval scale_test {
         }
         return [dict create related_pin A tables $tables]
     }
+
+    # a group of a pin whose tables end at the given slews
+    proc slews {pin args} {
+        set tables {}
+        foreach {name last} $args {
+            dict set tables $name [dict create index_1 [list 0.01 $last] index_2 {0.001 0.1} values {{1 2} {3 4}}]
+        }
+        return [dict create related_pin $pin tables $tables]
+    }
+
+    # an arc whose tables hold the given entries
+    proc entries {args} {
+        set tables {}
+        foreach {name values} $args {
+            dict set tables $name [dict create index_1 {0.01 1} index_2 {0.001 0.1} values $values]
+        }
+        return [dict create related_pin A tables $tables]
+    }
 }
 
 # rails of the written pins
@@ -53,6 +71,71 @@ test largest-load-1 {the larger last load wins, in either order} -body {
 test largest-load-2 {tables without a load index fail} -body {
     quince::scale::largest_load [list [dict create related_pin A tables {cell_rise {values {{1}}}}]]
 } -returnCodes error -result {an output has no table with a load index}
+
+# an input's max_transition is the least last slew of the tables that read it
+
+test last-slew-1 {the smaller last slew of two arcs wins, in either order} -body {
+    set short [scale_test::slews A cell_rise 1.5 cell_fall 1.5]
+    set long [scale_test::slews A cell_rise 5 cell_fall 5]
+    list [quince::scale::last_slew A [list $short $long]] [quince::scale::last_slew A [list $long $short]]
+} -result {1.5 1.5}
+
+test last-slew-2 {the smaller last slew of two tables of one arc wins, in either order} -body {
+    list [quince::scale::last_slew A [list [scale_test::slews A cell_rise 1.5 rise_power 5]]] \
+        [quince::scale::last_slew A [list [scale_test::slews A cell_rise 5 rise_power 1.5]]]
+} -result {1.5 1.5}
+
+test last-slew-3 {another pin's tables are not read} -body {
+    set other [scale_test::slews B cell_rise 0.5]
+    set own [scale_test::slews A cell_rise 1.5]
+    list [quince::scale::last_slew A [list $other $own]] [quince::scale::last_slew A [list $own $other]]
+} -result {1.5 1.5}
+
+test last-slew-4 {a pin that no table reads fails} -body {
+    quince::scale::last_slew A [list [scale_test::slews B cell_rise 1.5]]
+} -returnCodes error -result {input A has no table that reads it}
+
+test last-slew-5 {a table without a slew index fails} -body {
+    quince::scale::last_slew A [list [dict create related_pin A tables {cell_rise {index_2 {0.001 0.1} values {{1 2}}}}]]
+} -returnCodes error -result {input A: its cell_rise table has no slew index}
+
+test last-slew-6 {a garbled last slew fails} -body {
+    quince::scale::last_slew A [list [scale_test::slews A cell_rise 1.5x]]
+} -returnCodes error -result {the last slew of A's cell_rise table is not a number: '1.5x'}
+
+# an output's max_transition is the largest entry of its transition tables
+
+test largest-transition-1 {the larger transition of two arcs wins, in either order} -body {
+    set low [scale_test::entries rise_transition {{0.1 0.2} {0.3 0.4}}]
+    set high [scale_test::entries rise_transition {{0.1 0.2} {0.3 0.9}}]
+    list [quince::scale::largest_transition [list $low $high]] [quince::scale::largest_transition [list $high $low]]
+} -result {0.9 0.9}
+
+test largest-transition-2 {the larger of the rise and fall tables wins, in either order} -body {
+    list [quince::scale::largest_transition [list [scale_test::entries rise_transition {{0.1 0.7}} fall_transition {{0.2 0.5}}]]] \
+        [quince::scale::largest_transition [list [scale_test::entries rise_transition {{0.1 0.5}} fall_transition {{0.2 0.7}}]]]
+} -result {0.7 0.7}
+
+test largest-transition-3 {the largest entry wins wherever it lies in the table} -body {
+    list [quince::scale::largest_transition [list [scale_test::entries fall_transition {{0.8 0.2} {0.3 0.4}}]]] \
+        [quince::scale::largest_transition [list [scale_test::entries fall_transition {{0.1 0.2} {0.8 0.4}}]]]
+} -result {0.8 0.8}
+
+test largest-transition-4 {delay tables are not read} -body {
+    quince::scale::largest_transition [list [scale_test::entries cell_rise {{3 4}} rise_transition {{0.1 0.2}}]]
+} -result 0.2
+
+test largest-transition-5 {an output without a transition table fails} -body {
+    quince::scale::largest_transition [list [scale_test::entries cell_rise {{3 4}}]]
+} -returnCodes error -result {an output has no transition table}
+
+test largest-transition-6 {a transition table without values fails} -body {
+    quince::scale::largest_transition [list [dict create related_pin A tables {fall_transition {index_1 {0.01 1}}}]]
+} -returnCodes error -result {a fall_transition table of A has no values}
+
+test largest-transition-7 {a garbled transition entry fails} -body {
+    quince::scale::largest_transition [list [scale_test::entries rise_transition {{0.1 0.2} {0.3 nan}}]]
+} -returnCodes error -result {a rise_transition entry of A is not a number: 'nan'}
 
 # supplies and temperatures
 

@@ -264,6 +264,28 @@ test scaling-additive-1 {inv_1's fall energy crosses zero and takes the model's 
     set found
 } -result {fall_power additive 1 rise_power ratio 0}
 
+# pin limits at a scaled corner
+test scaling-limits-1 {buf_8's limits at 1.65 V, 100 C are read from its scaled tables} -body {
+    set result [scaling_test::scaled 1.65 100]
+    set transitions {}
+    foreach name {rise_transition fall_transition} {
+        lappend transitions {*}[concat {*}[dict get [scaling_test::table $result $name] values]]
+    }
+    set found {}
+    foreach cell [list [dict get $result cell] [dict get $result anchor_cell]] {
+        set limits {}
+        foreach pin [dict get $cell pins] {
+            dict set limits [dict get $pin direction] [dict filter $pin key max_*]
+        }
+        lappend found $limits
+    }
+    lassign $found scaled anchor
+    set slews [dict get [scaling_test::table $result cell_rise] index_1]
+    list [expr {[dict get $scaled output max_transition] == [tcl::mathfunc::max {*}$transitions]}] \
+        [expr {[dict get $scaled output max_transition] != [dict get $anchor output max_transition]}] \
+        [expr {[dict get $scaled output max_capacitance] == [lindex [dict get [scaling_test::table $result cell_rise] index_2] end]}] \
+        [expr {[dict get $scaled input max_transition] == [lindex $slews end]}]
+} -result {1 1 1 1}
 
 # design review 11
 test scaling-flags-1 {a corner inside the unit grid carries no flag} -body {

@@ -273,6 +273,57 @@ proc quince::scale::largest_load {timing} {
     return $largest
 }
 
+# An input's max_transition. Where its arcs end their slew axes at
+# different slews the least is taken, so that no table that reads the pin
+# is extrapolated.
+proc quince::scale::last_slew {pin groups} {
+    set least ""
+    foreach group $groups {
+        if {[dict get $group related_pin] ne $pin} {
+            continue
+        }
+        dict for {name table} [dict get $group tables] {
+            if {![dict exists $table index_1] || ![llength [dict get $table index_1]]} {
+                quince::fail "input $pin: its $name table has no slew index"
+            }
+            set last [quince::measure::number [lindex [dict get $table index_1] end] "the last slew of $pin's $name table"]
+            if {$least eq "" || $last < $least} {
+                set least $last
+            }
+        }
+    }
+    if {$least eq ""} {
+        quince::fail "input $pin has no table that reads it"
+    }
+    return $least
+}
+
+# an output's max_transition, the largest entry of its transition tables
+proc quince::scale::largest_transition {timing} {
+    set largest ""
+    foreach arc $timing {
+        foreach name {rise_transition fall_transition} {
+            if {![dict exists $arc tables $name]} {
+                continue
+            }
+            set table [dict get $arc tables $name]
+            if {![dict exists $table values] || ![llength [concat {*}[dict get $table values]]]} {
+                quince::fail "a $name table of [dict get $arc related_pin] has no values"
+            }
+            foreach value [concat {*}[dict get $table values]] {
+                quince::measure::number $value "a $name entry of [dict get $arc related_pin]"
+                if {$largest eq "" || $value > $largest} {
+                    set largest $value
+                }
+            }
+        }
+    }
+    if {$largest eq ""} {
+        quince::fail "an output has no transition table"
+    }
+    return $largest
+}
+
 # Direct characterisation of one cell at one corner: NLDM tables on the kit
 # cell's own index vectors with points added by the refinement rule,
 # internal energy from the same runs, input capacitance, and leakage.
@@ -457,14 +508,21 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
         set total [expr {$total + [dict get $state value]}]
     }
 
+    # an input whose every arc was left out is read by no table and has no limit
+    set read [lsort -unique [lmap group $timing {dict get $group related_pin}]]
     set pins {}
     foreach pin [dict get $context inputs] {
         lassign [dict get $capacitance $pin] rise fall
-        lappend pins [dict merge [dict create name $pin direction input capacitance [expr {($rise + $fall) / 2.0}] \
+        set entry [dict merge [dict create name $pin direction input capacitance [expr {($rise + $fall) / 2.0}] \
             rise_capacitance $rise fall_capacitance $fall] [dict get $input_rails $pin]]
+        if {$pin in $read} {
+            dict set entry max_transition [last_slew $pin [concat $timing $power]]
+        }
+        lappend pins $entry
     }
     lappend pins [dict merge [dict create name $output direction output function [dict get $logic function] \
-        three_state "" max_capacitance [largest_load $timing] timing $timing internal_power $power] $rails]
+        three_state "" max_capacitance [largest_load $timing] max_transition [largest_transition $timing] \
+        timing $timing internal_power $power] $rails]
     set leakage [lmap state $leakage {
         dict merge $state [dict create related_pg_pin [dict get $rails related_power_pin]]
     }]
@@ -656,6 +714,7 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
 
     set cell_dict [dict get $result cell]
     set pins {}
+    set groups {}
     foreach pin [dict get $cell_dict pins] {
         if {[dict get $pin direction] eq "input"} {
             # pin capacitance by the unit's gate charge over VDD, per input edge
@@ -687,8 +746,19 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
         }
         dict set pin timing $timing
         dict set pin internal_power $power
+        dict set pin max_capacitance [largest_load $timing]
+        dict set pin max_transition [largest_transition $timing]
+        lappend groups {*}$timing {*}$power
         lappend pins $pin
     }
+
+    # input limits from the scaled tables
+    set pins [lmap pin $pins {
+        if {[dict get $pin direction] eq "input" && [dict exists $pin max_transition]} {
+            dict set pin max_transition [last_slew [dict get $pin name] $groups]
+        }
+        set pin
+    }]
     dict set cell_dict pins $pins
 
     # leakage by the unit inverter's leakage in each stage's state
