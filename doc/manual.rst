@@ -99,7 +99,7 @@ Qi and Qe1 are also given per cycle, as the sum of both edges. The table also ho
 Scaling chain cells
 -------------------
 
-A chain cell (the unit inverter and each kit's buffers) at a corner other than the nominal one is written without simulating the cell there. ``quince scale`` sweeps the cell at the nominal corner, the anchor, and measures the unit inverter's effort tables at both corners. The tables of the written cell keep the anchor's index vectors.
+A chain cell (the unit inverter and each kit's buffers) at a corner other than the nominal one is written without sweeping the cell there. ``quince scale`` sweeps the cell at the nominal corner, the anchor, and measures the unit inverter's effort tables at both corners. The cell's leakage is measured at the corner itself. The tables of the written cell keep the anchor's index vectors.
 
 The effort tables give the unit inverter's transition, delay and supply charge at five input slews of the kit's grid (0.01 to 5 ns on sky130A) and at efforts 0, 1, 4, 16, 64 and 256, for both output edges. An effort of h is a capacitor of h Qg / VDD, where Qg is the charge that enters one unit inverter's input over an edge. A second table feeds the unit inverter through another unit inverter and is indexed by that driver's measured output transition.
 
@@ -114,10 +114,12 @@ transition          X_a M_c / M_a
 rise and fall power X_a (M_c - L_c) / (M_a - L_a), the ratio of internal energies
 delay               r_c + (X_a - r_a) R_c / R_a, with R = M - r
 pin capacitance     X_a times the ratio of the unit's gate charge over VDD, per input edge
-leakage             X_a times the ratio of k1 ... kn unit inverters, each at its stage's input level
+leakage             measured at the corner, from an operating point in each input state
 =================== ==============================================================
 
 Here r is the input ramp's travel from its 50 % point to the unit inverter's switching threshold Vm, which is negative for a falling input where Vm lies below VDD/2. A delay is split this way because at slow slews the ramp term dominates and the delay itself can be near zero or negative. A chain whose stages have a P/N ratio unlike the unit inverter's is reported by ``quince discover`` as skewed, with its sizes by output edge, and is not scaled.
+
+Leakage is not scaled, because it grows exponentially with temperature and a ratio of fitted unit leakages follows it poorly between the unit grid's temperature lines. Its operating points (``decks/leak.sp``) are the same bench as at the anchor, and a state that gives no current, or a value that is not a number, fails the cell.
 
 NLDM tables and refinement
 --------------------------

@@ -287,6 +287,68 @@ test scaling-limits-1 {buf_8's limits at 1.65 V, 100 C are read from its scaled 
         [expr {[dict get $scaled input max_transition] == [lindex $slews end]}]
 } -result {1 1 1 1}
 
+# leakage at a scaled corner
+test scaling-leakage-1 {buf_8 at 1.65 V, 100 C carries the leakage of a direct leakage run there} -body {
+    set result [scaling_test::scaled 1.65 100]
+    set context [quince::sweep::context sky130A $scaling_test::cell tt 1.65 100 "" $scaling_test::build]
+    dict set context inputs [dict get [quince::discover::logic sky130A $scaling_test::cell [dict get $context netlist]] inputs]
+    set direct {}
+    foreach state [quince::sweep::leakage $context] {
+        dict set direct [dict get $state when] [dict get $state value]
+    }
+    set written {}
+    foreach state [dict get $result cell leakage] {
+        dict set written [dict get $state when] [dict get $state value]
+    }
+    set mean [expr {([dict get $direct A] + [dict get $direct !A]) / 2.0}]
+    set picowatt [expr {[dict get $context leak_scale] / 1e-12}]
+    puts [format "buf_8 leakage at 1.65 V, 100 C: %.2f pW with A low, %.2f pW with A high" \
+        [expr {[dict get $written !A] * $picowatt}] [expr {[dict get $written A] * $picowatt}]]
+    list [lsort [dict keys $written]] [expr {[dict get $written A] == [dict get $direct A]}] \
+        [expr {[dict get $written !A] == [dict get $direct !A]}] [expr {[dict get $result cell cell_leakage_power] == $mean}]
+} -result {{!A A} 1 1 1}
+
+# A second deck with the input tied low and a single operating point, so
+# that it shares no text and no cache entry with the leakage bench.
+test scaling-leakage-2 {buf_8's leakage with A low at 1.65 V, 100 C is its supply current times VDD within 1e-6} -body {
+    set result [scaling_test::scaled 1.65 100]
+    set context [dict get $result context]
+    set sources {}
+    foreach port [dict get $context ports] {
+        set net [string tolower $port]
+        if {$port in [dict get $context power]} {
+            lappend sources "vsupply_$net $net 0 1.65"
+        } elseif {$port in [dict get $context ground] || $port eq "A"} {
+            lappend sources "vtie_$net $net 0 0"
+        }
+    }
+    set current [join [lmap port [dict get $context power] {string cat "i(vsupply_[string tolower $port])"}] +]
+    set deck "* buf_8 supply current with A low, 1.65 V, 100 C
+.include \"[dict get $context models]\"
+.include \"[dict get $context netlist]\"
+.option [dict get $context options]
+.temp 100
+[join $sources \n]
+xcell [string tolower [dict get $context ports]] [dict get $context cell]
+.control
+op
+let supply = -($current)
+echo \"quince 0 begin\"
+echo \"quince 0 supply \$&supply\"
+quit
+.endc
+.end
+"
+    set job [dict create label "buf_8 operating point, A low" deck $deck expect {{0 supply}}]
+    set supply [dict get [lindex [quince::engine::run [list $job]] 0] 0 supply]
+    set expected [expr {$supply * 1.65 / [dict get $context leak_scale]}]
+    set written [dict get [lsearch -exact -inline -index 1 [dict get $result cell leakage] !A] value]
+    set picowatt [expr {[dict get $context leak_scale] / 1e-12}]
+    puts [format "buf_8 leakage with A low at 1.65 V, 100 C: %.9g pW written, %.9g pW from the operating point" \
+        [expr {$written * $picowatt}] [expr {$expected * $picowatt}]]
+    expr {abs($written - $expected) <= 1e-6 * abs($expected) ? "within" : "$written against $expected"}
+} -result within
+
 # design review 11
 test scaling-flags-1 {a corner inside the unit grid carries no flag} -body {
     dict get [scaling_test::scaled 1.65 100] flags

@@ -131,5 +131,29 @@ test refine-7 {a point that the evaluation leaves out fails} -body {
     quince::sweep::refine {0 1} {0 1} {apply {{points} {return {}}}} delay 1e-9
 } -returnCodes error -match glob -result "refinement got no value at *"
 
+# what a leakage deck printed, read by state
+
+namespace eval sweep_test {
+    variable leak_job {label {nand2 leakage at tt 1.65 V 100 C} describe {0 !A&!B 1 !A&B 2 A&!B 3 A&B}}
+}
+
+test leak-read-1 {every state's current is read under its when string} -body {
+    quince::sweep::leak_read $sweep_test::leak_job {0 {current 1e-11} 1 {current 2e-11} 2 {current 3e-11} 3 {current 4e-11}}
+} -result {!A&!B 1e-11 !A&B 2e-11 A&!B 3e-11 A&B 4e-11}
+
+test leak-read-2 {a state without a current fails in one line} -body {
+    set code [catch {quince::sweep::leak_read $sweep_test::leak_job {0 {current 1e-11} 1 {current 2e-11} 3 {current 4e-11}}} message]
+    list $code $message [llength [split $message \n]]
+} -result {1 {nand2 leakage at tt 1.65 V 100 C: state A&!B gave no supply current} 1}
+
+test leak-read-3 {a current that is not a number fails in one line} -body {
+    set code [catch {quince::sweep::leak_read $sweep_test::leak_job {0 {current 1e-11} 1 {current nan} 2 {current 3e-11} 3 {current 4e-11}}} message]
+    list $code $message [llength [split $message \n]]
+} -result {1 {nand2 leakage at tt 1.65 V 100 C: the supply current in state !A&B is not a number: 'nan'} 1}
+
+test leak-read-4 {a garbled current fails} -body {
+    quince::sweep::leak_read $sweep_test::leak_job {0 {current 1e-11} 1 {current 2e-11} 2 {current 3e-11x} 3 {current 4e-11}}
+} -returnCodes error -result {nand2 leakage at tt 1.65 V 100 C: the supply current in state A&!B is not a number: '3e-11x'}
+
 cleanupTests
 namespace delete sweep_test

@@ -53,9 +53,13 @@ proc quince::bench::ngspice_seconds {script} {
     return [expr {[dict get $quince::engine::statistics seconds] - $before}]
 }
 
-# The ngspice time of a scaled corner, its unit benches and effort tables,
-# against that of characterising the kit's chain cells directly there, in
-# one run from an empty cache.
+# The ngspice time of a scaled corner, its unit benches and effort tables
+# and the chain cells' leakage operating points, against that of
+# characterising the kit's chain cells directly there, in one run from an
+# empty cache. The leakage runs before the direct sweeps, which would
+# otherwise leave it in the cache, and after the unit benches, which have
+# already run the unit inverter's leakage deck at the corner, so that only
+# what scaling adds is counted.
 proc quince::bench::scaling {kit vdd temp jobs cache} {
     if {[file exists $cache]} {
         quince::fail "the bench starts from an empty cache, and $cache exists"
@@ -67,6 +71,11 @@ proc quince::bench::scaling {kit vdd temp jobs cache} {
         quince::units::point $kit $process $vdd $temp [quince::units::slews $kit]
         quince::units::efforts $kit $process $vdd $temp
     }]
+    set leakage [ngspice_seconds {
+        foreach cell $cells {
+            quince::sweep::leakage [dict get [quince::scale::arcs_and_path $kit $cell $process $vdd $temp "" build] context]
+        }
+    }]
     set direct [ngspice_seconds {
         foreach cell $cells {
             quince::scale::characterise $kit $cell $process $vdd $temp "" build
@@ -75,8 +84,12 @@ proc quince::bench::scaling {kit vdd temp jobs cache} {
     if {$direct <= 0} {
         quince::fail "the direct characterisation ran no ngspice"
     }
-    return [format "ngspice time at %s V, %s C: %.0f s for the unit benches and effort tables, %.0f s to characterise %s directly, a ratio of %.2f %%" \
+    set lines {}
+    lappend lines [format "ngspice time at %s V, %s C: %.0f s for the unit benches and effort tables, %.0f s to characterise %s directly, a ratio of %.2f %%" \
         $vdd $temp $units $direct [join $cells {, }] [expr {100.0 * $units / $direct}]]
+    lappend lines [format "leakage operating points of the scaled cells at %s V, %s C: %.1f s more, %.2f %% of the direct time" \
+        $vdd $temp $leakage [expr {100.0 * $leakage / $direct}]]
+    return [join $lines \n]
 }
 
 proc quince::command::bench {argv} {

@@ -502,12 +502,6 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
     }
     lassign [state_groups $timing $power] timing power
 
-    set leakage [quince::sweep::leakage $context]
-    set total 0.0
-    foreach state $leakage {
-        set total [expr {$total + [dict get $state value]}]
-    }
-
     # an input whose every arc was left out is read by no table and has no limit
     set read [lsort -unique [lmap group $timing {dict get $group related_pin}]]
     set pins {}
@@ -523,14 +517,23 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
     lappend pins [dict merge [dict create name $output direction output function [dict get $logic function] \
         three_state "" max_capacitance [largest_load $timing] max_transition [largest_transition $timing] \
         timing $timing internal_power $power] $rails]
-    set leakage [lmap state $leakage {
-        dict merge $state [dict create related_pg_pin [dict get $rails related_power_pin]]
-    }]
+    lassign [leakage $context [dict get $rails related_power_pin]] leakage average
 
     set cell_dict [dict create name $cell area [quince::liberty::lef_area [quince::kits::path $kit lef] $cell] \
-        pg_pins [pg_pins $kit $context] pins $pins leakage $leakage \
-        cell_leakage_power [expr {$total / [llength $leakage]}]]
+        pg_pins [pg_pins $kit $context] pins $pins leakage $leakage cell_leakage_power $average]
     return [dict create cell $cell_dict context $context refinements $refinements chain $chain left_out $left_out]
+}
+
+# leakage_power groups of every input state at the context's corner, and
+# their mean
+proc quince::scale::leakage {context power_pin} {
+    set states {}
+    set total 0.0
+    foreach state [quince::sweep::leakage $context] {
+        lappend states [dict merge $state [dict create related_pg_pin $power_pin]]
+        set total [expr {$total + [dict get $state value]}]
+    }
+    return [list $states [expr {$total / [llength $states]}]]
 }
 
 # The model of a chain at one table point, both output edges kept apart,
@@ -681,19 +684,8 @@ proc quince::scale::travel {side slew input_edge} {
         [dict get $units Vm] [dict get $units vdd] $input_edge]
 }
 
-# leakage of a chain in one input state, in unit inverters: each stage
-# leaks as k unit inverters at its own input level
-proc quince::scale::leakage_model {units sizes level} {
-    set total 0.0
-    foreach k $sizes {
-        set total [expr {$total + $k * [dict get $units leakage $level]}]
-        set level [expr {!$level}]
-    }
-    return $total
-}
-
 # A chain cell at a corner other than the anchor, from its anchor tables
-# and the unit figures measured at both corners. Nothing of the cell is
+# and the unit figures measured at both corners. Only its leakage is
 # simulated at the corner.
 proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     set nominal [quince::kits::get $kit nominal]
@@ -706,6 +698,7 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     }
     set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
     set context [quince::sweep::context $kit $cell $process $vdd $temp $netlist $build]
+    dict set context inputs [dict get $result context inputs]
     set anchor [dict create units [quince::units::fitted $kit $process $anchor_vdd $anchor_temp ci $build] \
         context [dict get $result context]]
     set corner [dict create units [quince::units::fitted $kit $process $vdd $temp ci $build] context $context]
@@ -748,6 +741,7 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
         dict set pin internal_power $power
         dict set pin max_capacitance [largest_load $timing]
         dict set pin max_transition [largest_transition $timing]
+        set power_pin [dict get $pin related_power_pin]
         lappend groups {*}$timing {*}$power
         lappend pins $pin
     }
@@ -761,22 +755,10 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     }]
     dict set cell_dict pins $pins
 
-    # leakage by the unit inverter's leakage in each stage's state
-    set input [dict get $chain input]
-    set leakage {}
-    set total 0.0
-    foreach state [dict get $cell_dict leakage] {
-        if {[dict get $state when] ni [list $input !$input]} {
-            quince::fail "leakage state [dict get $state when] of $cell is not a level of $input"
-        }
-        set level [expr {[dict get $state when] eq $input}]
-        set ratio [expr {[leakage_model [dict get $corner units] $sizes $level] / [leakage_model [dict get $anchor units] $sizes $level]}]
-        set value [format %.6g [expr {[dict get $state value] * $ratio}]]
-        lappend leakage [dict replace $state value $value]
-        set total [expr {$total + $value}]
-    }
+    # leakage from an operating point in each input state at the corner
+    lassign [leakage $context $power_pin] leakage average
     dict set cell_dict leakage $leakage
-    dict set cell_dict cell_leakage_power [format %.6g [expr {$total / [llength $leakage]}]]
+    dict set cell_dict cell_leakage_power $average
 
     return [dict create cell $cell_dict left_out [dict get $result left_out] anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
         refinements [dict get $result refinements] chain $chain \
@@ -852,6 +834,7 @@ proc quince::command::scale {argv} {
     if {$scaling && $chain_cell} {
         lappend comments "scaled from its tables at $anchor_corner by the tapered-buffer model with effort tables,\
             with the unit figures that the unit fit gives at both corners"
+        lappend comments "leakage measured at $corner, from an operating point in each input state"
     }
     # the fit's flags where the corner lies off the unit grid or outside -40 to 125 C
     set flags {}

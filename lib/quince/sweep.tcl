@@ -557,10 +557,18 @@ proc quince::sweep::leak_job {context} {
 proc quince::sweep::leak_currents {context} {
     quince::engine::phase "[dict get $context cell] leakage at [corner_text $context]"
     set job [leak_job $context]
-    set values [lindex [quince::engine::run [list $job]] 0]
+    return [leak_read $job [lindex [quince::engine::run [list $job]] 0]]
+}
+
+# the currents that a leakage deck printed, by state
+proc quince::sweep::leak_read {job values} {
     set result {}
     dict for {state when} [dict get $job describe] {
-        dict set result $when [dict get $values $state current]
+        if {![dict exists $values $state current]} {
+            quince::fail "[dict get $job label]: state $when gave no supply current"
+        }
+        dict set result $when [quince::measure::number [dict get $values $state current] \
+            "[dict get $job label]: the supply current in state $when"]
     }
     return $result
 }
