@@ -99,7 +99,7 @@ Qi and Qe1 are also given per cycle, as the sum of both edges. The table also ho
 Scaling chain cells
 -------------------
 
-A chain cell (the unit inverter and each kit's buffers) at a corner other than the nominal one is written without simulating the cell there. ``quince scale`` sweeps the cell at the nominal corner, the anchor, and measures the unit inverter's effort tables at both corners. The tables of the written cell keep the anchor's index vectors.
+A chain cell (the unit inverter and each kit's buffers) at a corner other than the nominal one is written without sweeping the cell there. ``quince scale`` sweeps the cell at the nominal corner, the anchor, and measures the unit inverter's effort tables at both corners. The cell's leakage is measured at the corner itself. The tables of the written cell keep the anchor's index vectors.
 
 The effort tables give the unit inverter's transition, delay and supply charge at five input slews of the kit's grid (0.01 to 5 ns on sky130A) and at efforts 0, 1, 4, 16, 64 and 256, for both output edges. An effort of h is a capacitor of h Qg / VDD, where Qg is the charge that enters one unit inverter's input over an edge. A second table feeds the unit inverter through another unit inverter and is indexed by that driver's measured output transition.
 
@@ -114,10 +114,12 @@ transition          X_a M_c / M_a
 rise and fall power X_a (M_c - L_c) / (M_a - L_a), the ratio of internal energies
 delay               r_c + (X_a - r_a) R_c / R_a, with R = M - r
 pin capacitance     X_a times the ratio of the unit's gate charge over VDD, per input edge
-leakage             X_a times the ratio of k1 ... kn unit inverters, each at its stage's input level
+leakage             measured at the corner, from an operating point in each input state
 =================== ==============================================================
 
 Here r is the input ramp's travel from its 50 % point to the unit inverter's switching threshold Vm, which is negative for a falling input where Vm lies below VDD/2. A delay is split this way because at slow slews the ramp term dominates and the delay itself can be near zero or negative. A stage is skewed when its size by rising output (Wp against the unit inverter's Wp) and its size by falling output (Wn against the unit's Wn) differ by more than 5 % of the larger. Gate areas take the place of widths where the lengths are unequal. ``quince discover`` reports a skewed chain with its sizes by output edge. Because the model gives each stage one size, a skewed chain (sky130A's clkinv_1) is not scaled. At a corner other than the nominal one it is swept directly on its proven grid, as a cell that is not a chain is, and ``quince scale`` says so on stderr, in a comment of the written Liberty and in the note (``# skewed: swept directly at CORNER``). The skew is read from discovery before any run, and no anchor is swept.
+
+Leakage is not scaled, because it grows exponentially with temperature and a ratio of fitted unit leakages follows it poorly between the unit grid's temperature lines. Its operating points (``decks/leak.sp``) are the same bench as at the anchor, and a state that gives no current, or a value that is not a number, fails the cell.
 
 NLDM tables and refinement
 --------------------------
@@ -133,7 +135,9 @@ Liberty and notes
 
 ``quince scale`` writes ``DIR/CORNER/CELL.lib``, a complete library with one cell, and ``DIR/CORNER/CELL.d``, a make dependency list naming the netlist, the kit's model library and the files it includes, the deck templates, the Tcl sources and the shipped Liberty and LEF that were read, followed by the library-level digest, the extrapolation flag and the refinement figures. The prepared model file under ``build/kits/`` is not named, because it has no make rule, and every file that a note names either has a rule or is a source. ``quince merge DIR/CORNER -cells LIST`` joins the files of the listed cells, whose digests must agree, into ``DIR/CORNER.lib``. It refuses a file in the folder that is not on the list, a listed cell without a file, and a file whose cell is not the one its name gives. Templates are named after their index vectors, so one name always means one grid.
 
-Every signal pin carries ``related_power_pin`` and ``related_ground_pin``, and every ``leakage_power`` group a ``related_pg_pin``, by the kit's pg types (``primary_power`` and ``primary_ground``). An input takes the cell's primary rails. An output takes the rails that the stage driving it reaches through its channels in the netlist, and a cell whose output stage reaches no primary power or ground rail, or more than one, is refused before any run. An output's ``max_capacitance`` is the largest load of its own written tables, which is as far as the model was characterised, not a limit of the cell.
+Every signal pin carries ``related_power_pin`` and ``related_ground_pin``, and every ``leakage_power`` group a ``related_pg_pin``, by the kit's pg types (``primary_power`` and ``primary_ground``). An input takes the cell's primary rails. An output takes the rails that the stage driving it reaches through its channels in the netlist, and a cell whose output stage reaches no primary power or ground rail, or more than one, is refused before any run.
+
+Pins carry the limits of their own written tables, as the kit's Liberty does, so that an STA flags a slew or load past the characterised range instead of extrapolating. An input's ``max_transition`` is the last slew of the tables that read it. Where its arcs end at different slews the least is taken, so that no table that reads the pin is extrapolated, and an input whose arcs are all left out carries none. An output's ``max_capacitance`` is the largest load of its tables, and its ``max_transition`` the largest entry of its ``rise_transition`` and ``fall_transition`` tables. A scaled cell's limits are read from its scaled tables. These are limits of the model, not of the cell.
 
 Own checks
 ----------

@@ -273,6 +273,57 @@ proc quince::scale::largest_load {timing} {
     return $largest
 }
 
+# An input's max_transition. Where its arcs end their slew axes at
+# different slews the least is taken, so that no table that reads the pin
+# is extrapolated.
+proc quince::scale::last_slew {pin groups} {
+    set least ""
+    foreach group $groups {
+        if {[dict get $group related_pin] ne $pin} {
+            continue
+        }
+        dict for {name table} [dict get $group tables] {
+            if {![dict exists $table index_1] || ![llength [dict get $table index_1]]} {
+                quince::fail "input $pin: its $name table has no slew index"
+            }
+            set last [quince::measure::number [lindex [dict get $table index_1] end] "the last slew of $pin's $name table"]
+            if {$least eq "" || $last < $least} {
+                set least $last
+            }
+        }
+    }
+    if {$least eq ""} {
+        quince::fail "input $pin has no table that reads it"
+    }
+    return $least
+}
+
+# an output's max_transition, the largest entry of its transition tables
+proc quince::scale::largest_transition {timing} {
+    set largest ""
+    foreach arc $timing {
+        foreach name {rise_transition fall_transition} {
+            if {![dict exists $arc tables $name]} {
+                continue
+            }
+            set table [dict get $arc tables $name]
+            if {![dict exists $table values] || ![llength [concat {*}[dict get $table values]]]} {
+                quince::fail "a $name table of [dict get $arc related_pin] has no values"
+            }
+            foreach value [concat {*}[dict get $table values]] {
+                quince::measure::number $value "a $name entry of [dict get $arc related_pin]"
+                if {$largest eq "" || $value > $largest} {
+                    set largest $value
+                }
+            }
+        }
+    }
+    if {$largest eq ""} {
+        quince::fail "an output has no transition table"
+    }
+    return $largest
+}
+
 # Direct characterisation of one cell at one corner: NLDM tables on the kit
 # cell's own index vectors with points added by the refinement rule,
 # internal energy from the same runs, input capacitance, and leakage.
@@ -451,28 +502,38 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
     }
     lassign [state_groups $timing $power] timing power
 
-    set leakage [quince::sweep::leakage $context]
-    set total 0.0
-    foreach state $leakage {
-        set total [expr {$total + [dict get $state value]}]
-    }
-
+    # an input whose every arc was left out is read by no table and has no limit
+    set read [lsort -unique [lmap group $timing {dict get $group related_pin}]]
     set pins {}
     foreach pin [dict get $context inputs] {
         lassign [dict get $capacitance $pin] rise fall
-        lappend pins [dict merge [dict create name $pin direction input capacitance [expr {($rise + $fall) / 2.0}] \
+        set entry [dict merge [dict create name $pin direction input capacitance [expr {($rise + $fall) / 2.0}] \
             rise_capacitance $rise fall_capacitance $fall] [dict get $input_rails $pin]]
+        if {$pin in $read} {
+            dict set entry max_transition [last_slew $pin [concat $timing $power]]
+        }
+        lappend pins $entry
     }
     lappend pins [dict merge [dict create name $output direction output function [dict get $logic function] \
-        three_state "" max_capacitance [largest_load $timing] timing $timing internal_power $power] $rails]
-    set leakage [lmap state $leakage {
-        dict merge $state [dict create related_pg_pin [dict get $rails related_power_pin]]
-    }]
+        three_state "" max_capacitance [largest_load $timing] max_transition [largest_transition $timing] \
+        timing $timing internal_power $power] $rails]
+    lassign [leakage $context [dict get $rails related_power_pin]] leakage average
 
     set cell_dict [dict create name $cell area [quince::liberty::lef_area [quince::kits::path $kit lef] $cell] \
-        pg_pins [pg_pins $kit $context] pins $pins leakage $leakage \
-        cell_leakage_power [expr {$total / [llength $leakage]}]]
+        pg_pins [pg_pins $kit $context] pins $pins leakage $leakage cell_leakage_power $average]
     return [dict create cell $cell_dict context $context refinements $refinements chain $chain left_out $left_out]
+}
+
+# leakage_power groups of every input state at the context's corner, and
+# their mean
+proc quince::scale::leakage {context power_pin} {
+    set states {}
+    set total 0.0
+    foreach state [quince::sweep::leakage $context] {
+        lappend states [dict merge $state [dict create related_pg_pin $power_pin]]
+        set total [expr {$total + [dict get $state value]}]
+    }
+    return [list $states [expr {$total / [llength $states]}]]
 }
 
 # The model of a chain at one table point, both output edges kept apart,
@@ -627,19 +688,8 @@ proc quince::scale::travel {side slew input_edge} {
         [dict get $units Vm] [dict get $units vdd] $input_edge]
 }
 
-# leakage of a chain in one input state, in unit inverters: each stage
-# leaks as k unit inverters at its own input level
-proc quince::scale::leakage_model {units sizes level} {
-    set total 0.0
-    foreach k $sizes {
-        set total [expr {$total + $k * [dict get $units leakage $level]}]
-        set level [expr {!$level}]
-    }
-    return $total
-}
-
 # A chain cell at a corner other than the anchor, from its anchor tables
-# and the unit figures measured at both corners. Nothing of the cell is
+# and the unit figures measured at both corners. Only its leakage is
 # simulated at the corner.
 proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     set path [expr {$netlist eq "" ? [quince::kits::netlist $kit $cell $build] : $netlist}]
@@ -655,6 +705,7 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     set chain [dict get $result chain]
     set sizes [lmap stage [dict get $chain stages] {dict get $stage k}]
     set context [quince::sweep::context $kit $cell $process $vdd $temp $netlist $build]
+    dict set context inputs [dict get $result context inputs]
     set anchor [dict create units [quince::units::fitted $kit $process $anchor_vdd $anchor_temp ci $build] \
         context [dict get $result context]]
     set corner [dict create units [quince::units::fitted $kit $process $vdd $temp ci $build] context $context]
@@ -663,6 +714,7 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
 
     set cell_dict [dict get $result cell]
     set pins {}
+    set groups {}
     foreach pin [dict get $cell_dict pins] {
         if {[dict get $pin direction] eq "input"} {
             # pin capacitance by the unit's gate charge over VDD, per input edge
@@ -694,26 +746,26 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
         }
         dict set pin timing $timing
         dict set pin internal_power $power
+        dict set pin max_capacitance [largest_load $timing]
+        dict set pin max_transition [largest_transition $timing]
+        set power_pin [dict get $pin related_power_pin]
+        lappend groups {*}$timing {*}$power
         lappend pins $pin
     }
+
+    # input limits from the scaled tables
+    set pins [lmap pin $pins {
+        if {[dict get $pin direction] eq "input" && [dict exists $pin max_transition]} {
+            dict set pin max_transition [last_slew [dict get $pin name] $groups]
+        }
+        set pin
+    }]
     dict set cell_dict pins $pins
 
-    # leakage by the unit inverter's leakage in each stage's state
-    set input [dict get $chain input]
-    set leakage {}
-    set total 0.0
-    foreach state [dict get $cell_dict leakage] {
-        if {[dict get $state when] ni [list $input !$input]} {
-            quince::fail "leakage state [dict get $state when] of $cell is not a level of $input"
-        }
-        set level [expr {[dict get $state when] eq $input}]
-        set ratio [expr {[leakage_model [dict get $corner units] $sizes $level] / [leakage_model [dict get $anchor units] $sizes $level]}]
-        set value [format %.6g [expr {[dict get $state value] * $ratio}]]
-        lappend leakage [dict replace $state value $value]
-        set total [expr {$total + $value}]
-    }
+    # leakage from an operating point in each input state at the corner
+    lassign [leakage $context $power_pin] leakage average
     dict set cell_dict leakage $leakage
-    dict set cell_dict cell_leakage_power [format %.6g [expr {$total / [llength $leakage]}]]
+    dict set cell_dict cell_leakage_power $average
 
     return [dict create cell $cell_dict left_out [dict get $result left_out] anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
         refinements [dict get $result refinements] chain $chain \
@@ -807,6 +859,7 @@ proc quince::command::scale {argv} {
     if {$scaled} {
         lappend comments "scaled from its tables at $anchor_corner by the tapered-buffer model with effort tables,\
             with the unit figures that the unit fit gives at both corners"
+        lappend comments "leakage measured at $corner, from an operating point in each input state"
     } elseif {$skew_line ne ""} {
         lappend comments $skew_line
     }
