@@ -17,7 +17,12 @@ LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 # chain cells scaled from the anchor corner by the tapered-buffer model, and
 # nand2_1 swept there directly on its proven grids
 SCALED_CELLS := sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
-SCALED_CORNERS := tt_100C_1v65 tt_n10C_1v75
+SCALED_CORNERS := tt_100C_1v65 tt_n10C_1v75 tt_050C_1v55
+# tt_050C_1v55 lies inside the unit grid, where the driven table's two
+# fastest rows arrive as one edge. Only buf_8 is built there, because
+# inv_1's scaled rise_transition misses at that corner (signoff/pending),
+# and signoff, which judges every cell at every corner, does not read it.
+INSIDE_CELLS := sky130_fd_sc_hd__buf_8
 UNIT_VDDS := 1.40 1.50 1.60 1.80 1.90 1.95
 UNIT_TEMPS := -40 0 25 85 125
 
@@ -80,16 +85,17 @@ $(OUT)/$(CORNER)/%.lib: build/extracted/%.spice build/extracted/$(UNIT).spice
 $(OUT)/$(CORNER).lib: $(LIBS)
 	$(QUINCE) merge $(OUT)/$(CORNER) -cells "$(CELLS)"
 
-# a scaled corner: its name, supply and temperature
+# a scaled corner: its name, supply, temperature and cells
 define scaled_corner
 $(OUT)/$(1)/%.lib: build/extracted/%.spice build/extracted/$(UNIT).spice
 	$(QUINCE) scale -kit $(KIT) -cell $$* -vdd $(2) -temp $(3) -lib $(OUT) -jobs $(JOBS)
 
-$(OUT)/$(1).lib: $(SCALED_CELLS:%=$(OUT)/$(1)/%.lib)
-	$(QUINCE) merge $(OUT)/$(1) -cells "$(SCALED_CELLS)"
+$(OUT)/$(1).lib: $(4:%=$(OUT)/$(1)/%.lib)
+	$(QUINCE) merge $(OUT)/$(1) -cells "$(4)"
 endef
-$(eval $(call scaled_corner,tt_100C_1v65,1.65,100))
-$(eval $(call scaled_corner,tt_n10C_1v75,1.75,-10))
+$(eval $(call scaled_corner,tt_100C_1v65,1.65,100,$(SCALED_CELLS)))
+$(eval $(call scaled_corner,tt_n10C_1v75,1.75,-10,$(SCALED_CELLS)))
+$(eval $(call scaled_corner,tt_050C_1v55,1.55,50,$(INSIDE_CELLS)))
 
 -include $(wildcard $(OUT)/*/*.d)
 

@@ -411,6 +411,20 @@ test scaling-map-2 {at 1.55 V, 50 C the fitted driven fall table arrives faster 
         [dict get $model output_edge]
 } -result {1 1 fall}
 
+# design review 77
+test scaling-dr77-1 {inv_1's scaled rise_transition at 1.55 V, 50 C, 0.282 ns and 6.54 fF within 5 % or 2 ps of a direct run} -body {
+    set result [quince::scale::scaled sky130A sky130_fd_sc_hd__inv_1 tt 1.55 50 "" $scaling_test::build]
+    set table [scaling_test::table $result rise_transition]
+    set point [quince::sweep::key 0.282311 0.006542975]
+    set context [dict get $result context]
+    set chain [dict get $result chain]
+    set logic [quince::discover::logic sky130A sky130_fd_sc_hd__inv_1 [dict get $context netlist]]
+    set direct [quince::sweep::evaluate $context [lindex [quince::discover::timing_arcs $logic] 0] \
+        [quince::scale::path sky130A $chain] 40 [list $point]]
+    scaling_test::miss "inv_1 rise_transition" [scaling_test::at $table 0.282311 0.006542975] \
+        [dict get $direct $point transition_rise]
+} -result {}
+
 # design review 11
 test scaling-flags-1 {a corner inside the unit grid carries no flag} -body {
     dict get [scaling_test::scaled 1.65 100] flags

@@ -327,7 +327,7 @@ proc quince::command::report {argv} {
     if {[dict get $options scaled] ne ""} {
         quince::report::same_run $record [dict get $options scaled]
         append text "## Scaled corners\n\n"
-        append text "The chain cells at these corners are scaled from the nominal corner's tables by the tapered-buffer model, and no cell is simulated there. signoff's report of its run in [quince::report::made_by $record]:\n\n"
+        append text "The chain cells at these corners are scaled from the nominal corner's tables by the tapered-buffer model, and only their leakage is simulated there, while the other cells are swept there directly. signoff's report of its run in [quince::report::made_by $record]:\n\n"
         append text [quince::report::signoff [dict get $options scaled] none] \n\n
         foreach corner [dict get $options corners] {
             append text "### Chain playback at $corner\n\n"
