@@ -460,3 +460,68 @@ Rows 59 and 60 take findings 20 and 21 of the design review of the fit into the 
      - minor
      - The test gives the cache back, and ``tests/scaling.test`` names the project's cache before it measures.
      - The units part's run count in ``make check``.
+
+Scaling at every corner inside the unit grid
+--------------------------------------------
+
+A review run on the landed build (2026-12-20) scaled chain cells outside CI at corners that CI never used, and rows 69 to 74 are its cases. Rows 72, 75 and 76 take findings 31 to 33 of the review of the changes after the first scaled build into the build. Rows 77 and 78 were found while building the repair. The figures come from ``quince units``, ``quince gates`` and the tests run in the working tree at commits 315f7ae to 5d84f20, 2026-12-20, on the CI grid's fit of that build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 69
+     - ``quince scale`` of buf_8 at 1.55 V, 50 C (buf_4 and buf_16 the same) failed with "driven fall table: axis is not increasing: 4.925e-11 4.905e-11 7.85e-11 ..." and wrote nothing.
+     - serious
+     - The driven table's rows whose arriving transition does not increase are pooled into their mean as one arriving edge (row 70), and ``make scaled`` builds buf_8 at tt_050C_1v55.
+     - ``scaling-map-2`` (the fitted fall table at 1.55 V, 50 C arrives faster on its second row, and buf_8 reads it pooled); the chain playback and energy gates at tt_050C_1v55 in ``make check``, where buf_8's worst table is at 0.64 of 5 % or 2 ps and its worst energy +3.47 fJ of 7 fJ.
+   * - 70
+     - The fit alone on a map of 0.05 V by 15 C over the CI grid gave a driven fall axis that does not increase at 46 of 144 corners, always between the two fastest ramps (10 and 53 ps), by up to 0.91 % (1.50 V, 80 C), and the model refused all 46 for buf_8.
+     - serious
+     - Pooling was chosen over a monotone search on the ramp slew. At the 10 of 30 grid points whose measured fall axis does not increase, the two rows' driver transitions lie within 0.90 % of each other, and the unit inverter's transitions within 0.21 % and delays within 0.48 % at every effort, so the rows are one arriving edge. Pooling leaves a table whose axis increases as it is, so no figure at tt_100C_1v65 or tt_n10C_1v75 moved, while a search along a flat stretch has no single answer. Rows that would pool across more than 2 % of their largest transition fail as a garbled table.
+     - ``scaling-map-1`` (144 corners, buf_8 and a chain of sizes 1, 4 and 16, both model modes, every table of buf_8's proven grid: 0 refusals, against 46 corners refused before); ``pool-1`` to ``pool-11`` in ``tests/taper.test``, including a fall just inside and just past 2 %, a back-merge over three rows, and the pooled table read off the grid in both axes.
+   * - 71
+     - A skewed chain (sky130_fd_sc_hd__clkinv_2, any clkbuf or clkinv) at a corner other than the nominal one was refused, "skewed chains are not scaled", after its anchor corner had been swept and refined.
+     - serious
+     - The skew is read from discovery before any run. A skewed chain is swept directly at the corner on its proven grid (or refined inline without one), as a cell that is not a chain is, and the command says so on stderr, in a Liberty comment and in the note.
+     - ``skew-command-1`` (clkinv_1 written at 1.65 V, 100 C on its proven grid, 266 runs) and ``skew-scaled-1`` (``quince::scale::scaled`` refuses clkinv_1 with no ngspice process started).
+   * - 72
+     - Discovery compared a stage's sizes by output edge to a part in 1e9, so sky130_fd_sc_hd__buf_1 (0.79 and 0.80) and buf_2 (0.640 and 0.646) counted as skewed. This is also finding 32.
+     - minor
+     - A stage is skewed when its sizes by output edge differ by more than 5 % of the larger.
+     - ``discover-skew-3`` and ``discover-skew-4`` (4.99 % and 5.01 % apart, with either side the larger) and ``discover-skew-5`` (buf_1 and buf_2 not skewed, clkinv_1 skewed).
+   * - 73
+     - buf_8's leakage at tt_100C_1v65 was written as 139.8 and 160.5 pW against signoff's 118.2 and 136.4 pW (+18 %), because it was the anchor's leakage times a ratio of fitted unit leakages, which follow an exponential of temperature poorly between the grid's temperature lines.
+     - serious
+     - A scaled corner's leakage is measured there, from an operating point in each input state, for every cell. A state without a current, or a value that is not a number, fails the cell. Pin capacitance keeps the ratio of the unit's gate charge.
+     - ``scaling-leakage-1`` (buf_8 at 1.65 V, 100 C carries a direct leakage run's 118.22 and 136.39 pW), ``scaling-leakage-2`` (a separate deck gives 118.21689 pW), ``leak-read-1`` to ``leak-read-4``; signoff's leakage items on ``sky130-scaled.toml``. The scaled part of ``make bench`` (``quince bench -scaled "1.65 100"`` from an empty cache, working tree at commit 05c4257) gives the operating points' cost as 0.6 s of ngspice, 0.21 % of a direct characterisation of inv_1 and buf_8 there.
+   * - 74
+     - The written Liberty had no ``max_transition``, so a 5 ns input on buf_4 or inv_8, whose grids end at 1.5 ns, extrapolated the last interval in silence (inv_8's cell_fall at 5 ns and 52 fF was 123 ps off at the nominal corner).
+     - serious
+     - An input carries ``max_transition``, the least last slew of the tables that read it, and an output ``max_capacitance`` and ``max_transition``, the largest entry of its transition tables, a scaled cell's from its scaled tables.
+     - ``last-slew-1`` to ``last-slew-6`` and ``largest-transition-1`` to ``largest-transition-7`` in ``tests/scale.test`` (unequal values in two arcs and in two tables of one arc, in both orders, and missing or garbled tables); ``scaling-limits-1`` (buf_8 at 1.65 V, 100 C); signoff's liberty check, which reads every written library with OpenSTA.
+   * - 75
+     - The budget gave 47 minutes, where a221oi_1 has 21 side states and the remaining parts were measured at 134 s, so the first release came to 52 to 56 minutes, short of the ten-minute margin (finding 31).
+     - serious
+     - The budget is taken from measured part times. This change adds the map test, the tt_050C_1v55 corner, clkinv_1's direct sweep and the leakage operating points, and ``make check`` prints each part's wall time and runs. The margin for the ihp-sg13g2 cells is won back with the ihp-sg13g2 unit grid, by measured changes.
+     - The part times of ``make check`` on two workers.
+   * - 76
+     - The architecture gave sky130A's CI temperatures as -40, 25 and 125 C, while the build runs five (finding 33).
+     - minor
+     - None needed in the build, whose ``UNIT_TEMPS`` hold -40, 0, 25, 85 and 125 C (rows 65 and 66).
+     - None needed.
+   * - 77
+     - inv_1 scaled to 1.55 V, 50 C gave a rise_transition of 0.1343 ns at 0.282 ns and 6.54 fF, a grid point of its proven grid, against 0.1274 ns in a direct run (+5.46 %). The model's ratio to the anchor is 1.162 where direct runs give 1.101, because the effort table is read linearly between its slews of 0.2236 and 1.5 ns and its efforts 1 and 4, and the transition bends there in a way that differs between the two corners. Unit benches at more points showed that efforts 2 and 8 alone bring the ratio to 1.145, and a slew of 0.5 ns with efforts 2 and 8 to 1.127. buf_8 at the same corner passes.
+     - serious
+     - None yet. inv_1 is left out at tt_050C_1v55 and listed with its error, and that corner stays out of signoff's configuration, which judges every cell at every corner. The effort table's points are left to the work that makes every scaled corner check itself.
+     - ``scaling-dr77-1``, a listed miss on ``signoff/pending``.
+   * - 78
+     - The scaling's model memo was keyed by corner, slew, load and edge but not by the chain, so two chains evaluated with one memo read each other's figures. ``quince scale`` and the gates keep a memo for each cell, so no written table was affected. The map test found it.
+     - minor
+     - The key holds the chain's sizes.
+     - ``scaling-map-1``, which reads two chains with one memo.

@@ -105,6 +105,8 @@ The effort tables give the unit inverter's transition, delay and supply charge a
 
 The model of a chain of stage sizes k1 ... kn into a load C_L reads each stage from an effort table at its own input slew and effort, with edges alternating from stage to stage. The first stage reads the ramp-driven table at the input slew, every later stage the driven table at the previous stage's transition. The efforts are k(i+1)/k_i and, for the last stage, h = C_L VDD / (kn Qg). Between table points the lookup is bilinear, and past the last effort or either end of the slew axis it extrapolates linearly from the last interval. The model's delay is the sum of the stages' delays, its transition the last stage's, and its internal energy VDD times the sum of k_i times each stage's charge, less C_L VDD² on a rising output.
 
+The driven table's axis is its driver's measured output transition, which stops growing with the driver's input ramp once the driver's own load sets it. Its two fastest rows can therefore arrive flat or slightly faster (on sky130A's falling output at 1.5 V, 25 C, 54.96 ps and then 54.73 ps). Rows whose arriving transition does not increase are pooled into their mean as one arriving edge, until the axis increases, and the lookup reads the pooled table. A table whose rows increase is read as it is. Rows that would pool across a fall of more than 2 % of the largest of them are a garbled table, and the model fails. With this rule the model is defined at every supply and temperature inside the unit grid's span, and ``tests/scaling.test`` evaluates the fit and every lookup of the model at each point of a 0.05 V by 15 C map over the CI grid, for buf_8's chain and a chain of sizes 1, 4 and 16, and fails on any refusal.
+
 With M the model at the anchor (a) and at the corner (c) for the same slew, load and edge:
 
 =================== ==============================================================
@@ -169,6 +171,8 @@ Vm                    a 10 us transient ramp
 ===================== ===========================================================
 
 At a scaled corner the gate is the chain playback. Each scaled delay and transition table of every chain cell is held against direct ngspice runs of the cell at the corner, at its four grid corners, its middle grid point, the largest slew at the middle load, the midpoints of its last interval in each axis, and the anchor refinement's worst midpoints of that table, which the note of the cell records. A table misses where its worst point is off by more than 5 % or 2 ps, whichever is larger. Each point is also computed by the model alone (M_c, no anchor) and by the scaling with equation (7)'s line through efforts 0 and 1 in place of the effort tables, and all of them go to ``build/gates/playback-CORNER.tsv``, from which ``make report`` gives the model's own error in its two steps.
+
+``make check`` runs the gates at tt_100C_1v65 and tt_n10C_1v75, which signoff also judges, and at tt_050C_1v55, a corner inside the unit grid where the driven table's two fastest rows pool. That corner holds buf_8 alone, because inv_1's scaled rise_transition misses there (``signoff/pending``), and signoff judges every cell of a configuration at every corner.
 
 The chain energy gate holds each scaled cell's rise_power and fall_power tables against direct runs at the corner, at the first and last slew of the grid and three loads (the first, and those nearest 50 fF and 1 pF), both edges. A direct figure is VDD times the supply charge less leakage, less C_L VDD² on a rising output. A point misses past the kit's bound (7 fJ on sky130A, one unit-inverter load's charge times VDD at the nominal corner, rounded down, which every run checks against the anchor's own Qg). The whole-energy ratio and the lines of Qi and Qe1 are printed beside each point and are not judged. Every point goes to ``build/gates/energy-CORNER.tsv``.
 

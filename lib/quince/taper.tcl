@@ -115,27 +115,9 @@ proc quince::taper::rows {table quantity efforts} {
     if {![dict exists $table axis]} {
         quince::fail "effort table has no axis"
     }
-    set axis [dict get $table axis]
-    increasing $axis axis
-    increasing $efforts efforts
-    if {![dict exists $table $quantity]} {
-        quince::fail "effort table has no $quantity"
-    }
-    set rows [dict get $table $quantity]
-    if {[llength $rows] != [llength $axis]} {
-        quince::fail "$quantity has [llength $rows] rows for [llength $axis] axis values"
-    }
-    set index 0
-    foreach row $rows {
-        incr index
-        if {[llength $row] != [llength $efforts]} {
-            quince::fail "$quantity row $index has [llength $row] entries, not [llength $efforts]"
-        }
-        foreach value $row {
-            number $value "$quantity row $index entry"
-        }
-    }
-    return $rows
+    increasing [dict get $table axis] axis
+    entries $table [list $quantity] $efforts
+    return [dict get $table $quantity]
 }
 
 # every entry of the named quantities, checked once, without the axis order;

@@ -41,7 +41,7 @@ Set up and pass the tests, the library build, the own gates and sign-off (this i
 | `quince units -kit sky130A -vdd LIST -temp LIST [-process P]` | the unit tables, effort tables, fit and hold-out report under `build/units/sky130A/` |
 | `quince refine -kit sky130A -cell C` | `grids/sky130A/C.tcl`, the cell's proven index vectors |
 | `quince grids -kit sky130A -cells LIST` | fails when a cell has no proven grid or its digests no longer match |
-| `quince scale -kit sky130A -cell C -vdd V -temp T [-process P] -lib DIR` | `DIR/CORNER/C.lib` and its note `DIR/CORNER/C.d`: swept at the nominal corner, chain cells scaled from it at any other, other cells swept there |
+| `quince scale -kit sky130A -cell C -vdd V -temp T [-process P] -lib DIR` | `DIR/CORNER/C.lib` and its note `DIR/CORNER/C.d`: swept at the nominal corner, chain cells scaled from it at any other with their leakage measured there, skewed chains and other cells swept there |
 | `quince merge DIR/CORNER -cells LIST` | `DIR/CORNER.lib` from the listed cells, refusing any other file in the folder |
 | `quince gates -kit sky130A -corner CORNER -lib DIR` | the own gates at a corner |
 | `quince inversion -kit sky130A` | the supply where the unit inverter's delay stops growing with temperature, for each edge |
@@ -59,13 +59,13 @@ Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR
 | `grids-check` | fails when a cell has no proven grid or its digests no longer match |
 | `lib` | extracts, characterises and merges the cells of the nominal corner, rebuilding exactly the cells whose notes name a changed input |
 | `units` | the unit inverter on the CI grid and its fit |
-| `scaled` | the scaled corners tt_100C_1v65 and tt_n10C_1v75 |
+| `scaled` | the scaled corners tt_100C_1v65 and tt_n10C_1v75, and buf_8 at tt_050C_1v55 inside the unit grid |
 | `gates` | the own gates at every corner |
 | `mapping` | the Yosys mapping check of the nominal library |
 | `inversion` | the temperature-inversion search |
 | `signoff` | `signoff run` on both sky130A configurations |
 | `pending` | prints `signoff/pending`, the list of what is not met |
-| `bench` | discovery time, model load times, buf_8's sweep and the cost of a scaled corner |
+| `bench` | discovery time, model load times, buf_8's sweep, and the cost of a scaled corner and of its leakage operating points |
 | `report` | the sky130A report under `reports/`, from the last `make check` in this build folder |
 | `cells` | prints the cells of the corner's library |
 
