@@ -58,7 +58,7 @@ test skew-command-1 {clkinv_1 at 1.65 V, 100 C is swept directly on its grid, an
     set before [dict get [quince::engine::statistics] points]
     set started [clock milliseconds]
     set result [quince::command::scale [list -kit sky130A -cell $skew_test::cell -vdd 1.65 -temp 100 -lib $folder \
-        -jobs 3 -cache [file join $skew_test::build cache]]]
+        -jobs 2 -cache [file join $skew_test::build cache]]]
     puts [format "%s: %d ngspice runs in %.1f s" $skew_test::cell \
         [expr {[dict get [quince::engine::statistics] points] - $before}] [expr {([clock milliseconds] - $started) / 1000.0}]]
     set line "sky130_fd_sc_hd__clkinv_1 is skewed against sky130_fd_sc_hd__inv_1 at stage 1\
