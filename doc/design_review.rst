@@ -508,7 +508,7 @@ A review run on the landed build (2026-12-20) scaled chain cells outside CI at c
    * - 75
      - The budget gave 47 minutes, where a221oi_1 has 21 side states and the remaining parts were measured at 134 s, so the first release came to 52 to 56 minutes, short of the ten-minute margin (finding 31).
      - serious
-     - The budget is taken from measured part times. This change adds the map test, the tt_050C_1v55 corner, clkinv_1's direct sweep and the leakage operating points, and ``make check`` prints each part's wall time and runs. The margin for the ihp-sg13g2 cells is won back with the ihp-sg13g2 unit grid, by measured changes.
+     - The budget is taken from measured part times. This change adds the map test, the tt_050C_1v55 corner, clkinv_1's direct sweep and the leakage operating points. ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores, took 2,238 s at commit 138ca16 (tests 1,422 s with 7,878 runs, unit grid and fit 265 s, scaled corners 171 s, own gates 112 s, signoff 203 s), against 2,140 s at commit c8d78bd on the same machine and cores (tests 1,355 s), 2026-12-20. The margin for the ihp-sg13g2 cells is won back with the ihp-sg13g2 unit grid, by measured changes.
      - The part times of ``make check`` on two workers.
    * - 76
      - The architecture gave sky130A's CI temperatures as -40, 25 and 125 C, while the build runs five (finding 33).

@@ -1,7 +1,7 @@
 namespace eval quince::taper {
-    # largest fall of the driven table's arriving transition from one row
-    # to the next that is still one arriving edge; the sky130A CI grid's
-    # fit falls by up to 0.91 % between its two fastest ramps
+    # widest spread of the driven table's rows that still pool as one
+    # arriving edge, as a share of the largest; the sky130A CI grid's fit
+    # falls by up to 0.91 % between its two fastest ramps
     variable pool_limit 0.02
 }
 
@@ -160,8 +160,8 @@ proc quince::taper::entries {table quantities efforts} {
 # input ramp once its own load sets it, so the driven table's fastest rows
 # can arrive flat or falling slightly (54.96 then 54.73 ps on a falling
 # output at 1.5 V, 25 C on sky130A). Such rows stand for one arriving edge
-# and are pooled into their mean until the axis increases. A row arriving
-# more than the pool limit faster than the row before is garbled and fails.
+# and are pooled into their mean until the axis increases. Rows that would
+# pool across more than the pool limit of the largest are garbled and fail.
 proc quince::taper::pooled {table efforts} {
     variable pool_limit
     set quantities [lmap quantity {transition delay charge} {

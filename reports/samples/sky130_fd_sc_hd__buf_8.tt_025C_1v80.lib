@@ -1,4 +1,4 @@
-/* written by quince scale from its own ngspice runs, commit c3d45cf19dbf, 2026-12-20 */
+/* written by quince scale from its own ngspice runs, commit 138ca160fca1, 2026-12-20 */
 /* build/extracted/sky130_fd_sc_hd__buf_8.spice at tt, 1.8 V, 25 C */
 library ("quince_sky130_fd_sc_hd__tt_025C_1v80") {
   delay_model : "table_lookup";
@@ -80,11 +80,13 @@ library ("quince_sky130_fd_sc_hd__tt_025C_1v80") {
       capacitance : 0.007343444444;
       rise_capacitance : 0.007345444444;
       fall_capacitance : 0.007341444444;
+      max_transition : 5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("X") {
       direction : "output";
+      max_transition : 6.56938;
       max_capacitance : 5;
       function : "A";
       related_power_pin : "VPWR";

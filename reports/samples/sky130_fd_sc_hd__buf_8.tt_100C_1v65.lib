@@ -1,6 +1,7 @@
-/* written by quince scale from its own ngspice runs, commit b516575e3b43, 2026-12-20 */
+/* written by quince scale from its own ngspice runs, commit 138ca160fca1, 2026-12-20 */
 /* build/extracted/sky130_fd_sc_hd__buf_8.spice at tt, 1.65 V, 100 C */
 /* scaled from its tables at tt_025C_1v80 by the tapered-buffer model with effort tables, with the unit figures that the unit fit gives at both corners */
+/* leakage measured at tt_100C_1v65, from an operating point in each input state */
 library ("quince_sky130_fd_sc_hd__tt_100C_1v65") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -49,7 +50,7 @@ library ("quince_sky130_fd_sc_hd__tt_100C_1v65") {
   }
   cell ("sky130_fd_sc_hd__buf_8") {
     area : 15.0144;
-    cell_leakage_power : 0.150147;
+    cell_leakage_power : 0.12730245;
     pg_pin ("VPB") {
       pg_type : "nwell";
       voltage_name : "VPB";
@@ -69,23 +70,25 @@ library ("quince_sky130_fd_sc_hd__tt_100C_1v65") {
     leakage_power () {
       when : "!A";
       related_pg_pin : "VPWR";
-      value : 0.139835;
+      value : 0.11821689;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : "VPWR";
-      value : 0.16046;
+      value : 0.13638801;
     }
     pin ("A") {
       direction : "input";
       capacitance : 0.00742312;
       rise_capacitance : 0.0074255;
       fall_capacitance : 0.00742074;
+      max_transition : 5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("X") {
       direction : "output";
+      max_transition : 6.9811;
       max_capacitance : 5;
       function : "A";
       related_power_pin : "VPWR";
