@@ -714,10 +714,11 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
 
     set cell_dict [dict get $result cell]
     set pins {}
-    set groups {}
     foreach pin [dict get $cell_dict pins] {
         if {[dict get $pin direction] eq "input"} {
-            # pin capacitance by the unit's gate charge over VDD, per input edge
+            # pin capacitance by the unit's gate charge over VDD, per input
+            # edge; max_transition stays the anchor's, whose slews the
+            # scaled tables keep
             foreach edge {rise fall} {
                 set ratio [expr {[dict get $corner units gate $edge] / $vdd
                     / ([dict get $anchor units gate $edge] / $anchor_vdd)}]
@@ -749,17 +750,8 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
         dict set pin max_capacitance [largest_load $timing]
         dict set pin max_transition [largest_transition $timing]
         set power_pin [dict get $pin related_power_pin]
-        lappend groups {*}$timing {*}$power
         lappend pins $pin
     }
-
-    # input limits from the scaled tables
-    set pins [lmap pin $pins {
-        if {[dict get $pin direction] eq "input" && [dict exists $pin max_transition]} {
-            dict set pin max_transition [last_slew [dict get $pin name] $groups]
-        }
-        set pin
-    }]
     dict set cell_dict pins $pins
 
     # leakage from an operating point in each input state at the corner
