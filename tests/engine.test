@@ -69,6 +69,92 @@ test engine-cache-3 {a file included by an included file is followed} -body {
     lsort [quince::engine::includes ".include \"$outer\"\n" $engine_test::scratch]
 } -result [lsort [list [file join $engine_test::scratch inner.spice] [file join $engine_test::scratch outer.spice]]]
 
+# the keys of the two decks of tests/cases/engine/tree, computed at commit
+# 92530f8 under the version line below, before include lists were memoised
+test engine-key-3 {two decks on one include tree keep their earlier keys} -setup {
+    set version $quince::engine::version
+    set quince::engine::version "** ngspice-45 : Circuit level simulation program"
+} -body {
+    set tree [file join $engine_test::cases tree]
+    lmap name {divider.sp ladder.sp} {
+        quince::engine::key [quince::read_file [file join $tree $name]] $tree
+    }
+} -cleanup {
+    set quince::engine::version $version
+} -result {4d8633b91b9c1058a2b180a7b34a37d1677855acda1e0fa036f1becb7093f037 4ae741f803b6cae6c1f8f4396a4a118e1095ec1fdd66d40c293a60591c8d03a6}
+
+test engine-include-1 {a file whose text grows after its first read is read again} -body {
+    set folder [file join $engine_test::scratch grows]
+    file mkdir $folder
+    quince::write_file [file join $folder first.spice] "* first\n"
+    quince::write_file [file join $folder second.spice] "* second\n"
+    quince::write_file [file join $folder outer.spice] ".include \"first.spice\"\n"
+    set deck ".include \"outer.spice\"\n"
+    set before [list [quince::engine::includes $deck $folder] [quince::engine::key $deck $folder]]
+    quince::write_file [file join $folder outer.spice] ".include \"first.spice\"\n.include \"second.spice\"\n"
+    file mtime [file join $folder outer.spice] [file mtime [file join $folder first.spice]]
+    set after [list [quince::engine::includes $deck $folder] [quince::engine::key $deck $folder]]
+    list [lmap path [lindex $after 0] {file tail $path}] [expr {[lindex $before 1] ne [lindex $after 1]}]
+} -result {{outer.spice first.spice second.spice} 1}
+
+test engine-include-2 {a file of the same size with a new modification time is read again} -body {
+    set folder [file join $engine_test::scratch renamed]
+    file mkdir $folder
+    quince::write_file [file join $folder aaaaa.spice] "* a\n"
+    quince::write_file [file join $folder bbbbb.spice] "* b\n"
+    quince::write_file [file join $folder outer.spice] ".include \"aaaaa.spice\"\n"
+    set deck ".include \"outer.spice\"\n"
+    set stamp [file mtime [file join $folder outer.spice]]
+    set before [quince::engine::includes $deck $folder]
+    quince::write_file [file join $folder outer.spice] ".include \"bbbbb.spice\"\n"
+    file mtime [file join $folder outer.spice] [expr {$stamp + 2}]
+    lmap path [quince::engine::includes $deck $folder] {file tail $path}
+} -result {outer.spice bbbbb.spice}
+
+test engine-include-3 {a file touched with the same text keeps the key} -body {
+    set folder [file join $engine_test::scratch touched]
+    file mkdir $folder
+    quince::write_file [file join $folder inner.spice] "* inner\n"
+    quince::write_file [file join $folder outer.spice] ".include \"inner.spice\"\n"
+    set deck ".include \"outer.spice\"\nr1 a 0 1k\n"
+    set before [quince::engine::key $deck $folder]
+    file mtime [file join $folder outer.spice] [expr {[file mtime [file join $folder outer.spice]] + 2}]
+    expr {[quince::engine::key $deck $folder] eq $before}
+} -result 1
+
+test engine-include-4 {an include cycle fails with the file's path} -body {
+    set folder [file join $engine_test::scratch cycle]
+    file mkdir $folder
+    quince::write_file [file join $folder first.spice] ".include \"second.spice\"\n"
+    quince::write_file [file join $folder second.spice] ".include \"first.spice\"\n"
+    set code [catch {quince::engine::key ".include \"first.spice\"\n" $folder} message]
+    list $code [expr {$message eq "include cycle: [file join $folder first.spice] includes itself through [file join $folder first.spice] -> [file join $folder second.spice]"}]
+} -result {1 1}
+
+test engine-include-5 {a missing file further down the tree fails with its path} -body {
+    set folder [file join $engine_test::scratch missing]
+    file mkdir $folder
+    quince::write_file [file join $folder outer.spice] ".include \"absent.spice\"\n"
+    set code [catch {quince::engine::key ".include \"outer.spice\"\n" $folder} message]
+    list $code [expr {$message eq "missing included file [file join $folder absent.spice]"}]
+} -result {1 1}
+
+test engine-include-6 {a file included twice on two branches is no cycle} -body {
+    set tree [file join $engine_test::cases tree]
+    lsort [lmap path [quince::engine::includes [quince::read_file [file join $tree ladder.sp]] $tree] {file tail $path}]
+} -result {devices.spice models.spice parameters.spice}
+
+test engine-sha-1 {the hash of a text is sha256 through tcllib and through sha256sum} -setup {
+    set accelerated $sha2::accel(critcl)
+} -body {
+    set first [quince::engine::sha256 abc]
+    set sha2::accel(critcl) 0
+    set second [quince::engine::sha256 abc]
+    list $first [expr {$first eq $second}]
+} -cleanup {
+    set sha2::accel(critcl) $accelerated
+} -result {ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad 1}
+
 test engine-cache-4 {a corrupt cache entry is an error, not a miss} -body {
     set deck [engine_test::deck $engine_test::model]
     quince::engine::run [list [engine_test::job $deck]]

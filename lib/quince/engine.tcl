@@ -1,9 +1,12 @@
+package require sha256
+
 namespace eval quince::engine {
     variable jobs 2
     variable cache build/cache
     variable build build
     variable version ""
     variable hashes {}
+    variable inclusions {}
     variable statistics {runs 0 points 0 hits 0 processes 0 seconds 0.0}
     variable label ""
     variable terminal ""
@@ -64,18 +67,24 @@ proc quince::engine::version {} {
     return $version
 }
 
+# size and modification time of an included file, from one stat call
+proc quince::engine::stamp {path} {
+    if {[catch {file stat $path status}] || $status(type) ne "file"} {
+        quince::fail "missing included file $path"
+    }
+    return [list $status(size) $status(mtime)]
+}
+
 # sha256 of files, memoised by path, size and modification time
 proc quince::engine::file_hashes {paths} {
     variable hashes
     set missing {}
     set result {}
     foreach path $paths {
-        if {![file isfile $path]} {
-            quince::fail "missing included file $path"
-        }
-        set stamp [list [file size $path] [file mtime $path]]
+        set stamp [stamp $path]
         if {![dict exists $hashes $path] || [lindex [dict get $hashes $path] 0] ne $stamp} {
             lappend missing $path
+            dict set stamps $path $stamp
         }
     }
     if {[llength $missing]} {
@@ -91,7 +100,7 @@ proc quince::engine::file_hashes {paths} {
             if {![regexp {^[0-9a-f]{64}$} $sum]} {
                 quince::fail "sha256sum gave no hash for $path"
             }
-            dict set hashes $path [list [list [file size $path] [file mtime $path]] $sum]
+            dict set hashes $path [list [dict get $stamps $path] $sum]
         }
     }
     foreach path $paths {
@@ -100,37 +109,63 @@ proc quince::engine::file_hashes {paths} {
     return $result
 }
 
-# files that a deck reads, followed through .include, .lib and osdi
-proc quince::engine::includes {text folder {seen {}}} {
+# The files that a deck reads, followed through .include, .lib and osdi.
+# A file that includes itself, directly or further down, fails here,
+# because ngspice crashes on it.
+proc quince::engine::includes {text folder} {
     set found {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {![regexp -nocase {^(?:\.include|\.inc|\.lib|pre_osdi|osdi)\s+("[^"]+"|'[^']+'|\S+)} $line -> name]} {
+    follow [included_by $text $folder] {} found
+    return [dict keys $found]
+}
+
+proc quince::engine::follow {paths stack foundName} {
+    upvar 1 $foundName found
+    foreach path $paths {
+        if {$path in $stack} {
+            quince::fail "include cycle: $path includes itself through [join [lrange $stack [lsearch -exact $stack $path] end] { -> }]"
+        }
+        if {[dict exists $found $path]} {
             continue
         }
-        set name [string trim $name {"'}]
-        set path [file normalize [file join $folder $name]]
-        if {$path in $seen || $path in $found} {
-            continue
-        }
-        lappend found $path
-        if {![file isfile $path]} {
-            quince::fail "missing included file $path"
-        }
+        dict set found $path 1
+        set stamp [stamp $path]
         if {[string match *.osdi $path]} {
             continue
         }
-        set inner [includes [quince::read_file $path] [file dirname $path] [concat $seen $found]]
-        foreach path $inner {
-            if {$path ni $found} {
-                lappend found $path
-            }
-        }
+        follow [file_includes $path $stamp] [linsert $stack end $path] found
     }
-    return $found
 }
 
+# the files that the include cards of a text name
+proc quince::engine::included_by {text folder} {
+    set paths {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(?:\.include|\.inc|\.lib|pre_osdi|osdi)\s+("[^"]+"|'[^']+'|\S+)} $line -> name]} {
+            lappend paths [file normalize [file join $folder [string trim $name {"'}]]]
+        }
+    }
+    return $paths
+}
+
+# The files that a file includes, memoised by path, size and modification time as
+# its hash is, because a deck on sky130A's models reads 120 files and every
+# deck of a command reads the same ones.
+proc quince::engine::file_includes {path stamp} {
+    variable inclusions
+    if {[dict exists $inclusions $path] && [lindex [dict get $inclusions $path] 0] eq $stamp} {
+        return [lindex [dict get $inclusions $path] 1]
+    }
+    set paths [included_by [quince::read_file $path] [file dirname $path]]
+    dict set inclusions $path [list $stamp $paths]
+    return $paths
+}
+
+# tcllib's sha256 where its compiled accelerator is installed, else one
+# sha256sum process a call, which costs about 3 ms; both give the same hash
 proc quince::engine::sha256 {text} {
+    if {$sha2::accel(critcl)} {
+        return [sha2::sha256 -hex -- $text]
+    }
     set channel [file tempfile scratch]
     fconfigure $channel -translation binary
     puts -nonewline $channel $text
