@@ -10,7 +10,7 @@ OUT := out
 JOBS := 2
 QUINCE := bin/quince
 TOOLS := ngspice magic sta yosys signoff patch
-PACKAGES := tcl8.6 tcllib patch
+PACKAGES := tcl8.6 tcllib tcllib-critcl patch
 
 LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
 
@@ -32,12 +32,14 @@ DISCOVERY := sky130A:sky130_fd_sc_hd__buf_8 sky130A:sky130_fd_sc_hd__a221oi_1 \
 	ihp-sg13g2:sg13g2_buf_16 ihp-sg13g2:sg13g2_mux2_1 ihp-sg13g2:sg13g2_inv_1 ihp-sg13g2:sg13g2_nand2_1 \
 	asap7:BUFx12f_ASAP7_75t_R asap7:INVx1_ASAP7_75t_R asap7:NAND2xp33_ASAP7_75t_R
 
-# each part of a CI run prints its wall time and keeps it for the report
+# each part of a CI run prints its wall time, its ngspice runs and their
+# seconds summed over the workers, and keeps them for the report
 part = @echo "== $(1)"; mkdir -p build; rm -f build/part-runs.tsv; touch build/part-runs.tsv; \
 	start=$$(date +%s); QUINCE_RUNS=$$PWD/build/part-runs.tsv $(2); status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); runs=$$(awk -F'\t' '{n += $$2} END {print n + 0}' build/part-runs.tsv); \
-	echo "== $(1): $$seconds s, $$runs ngspice runs, exit $$status"; \
-	printf '%s\t%s\t%s\t%s\n' "$(1)" $$seconds $$status $$runs >> build/parts.tsv; exit $$status
+	simulated=$$(awk -F'\t' '{s += $$3} END {printf "%.0f", s}' build/part-runs.tsv); \
+	echo "== $(1): $$seconds s, $$runs ngspice runs, $$simulated s of ngspice over the workers, exit $$status"; \
+	printf '%s\t%s\t%s\t%s\t%s\n' "$(1)" $$seconds $$status $$runs $$simulated >> build/parts.tsv; exit $$status
 
 .PHONY: setup check ci test discovery grids grids-check lib scaled mapping inversion demo units gates signoff pending bench report clean cells
 
@@ -143,12 +145,16 @@ signoff: lib scaled
 pending:
 	$(QUINCE) pending -file signoff/pending
 
-# discovery of the first-release cells in one process, model load both
-# ways, buf_8's sweep from an empty cache, and the ngspice time of a scaled
+# discovery of the first-release cells in one process, the cache key's
+# cost and the unit grid with every deck cached, model load both ways,
+# buf_8's sweep from an empty cache, and the ngspice time of a scaled
 # corner against characterising its chain cells there
 bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spice
 	rm -rf build/bench
 	$(QUINCE) bench -discover "$(DISCOVERY)"
+	$(QUINCE) bench -kit $(KIT) -keys "$(UNIT_VDDS)/$(UNIT_TEMPS)"
+	$(MAKE) --no-print-directory units
+	$(QUINCE) bench -kit $(KIT) -units "$(UNIT_VDDS)/$(UNIT_TEMPS)" -cache build/cache
 	$(QUINCE) bench -kit $(KIT) -cell sky130_fd_sc_hd__buf_8 -jobs $(JOBS)
 	$(QUINCE) bench -kit $(KIT) -scaled "1.65 100" -jobs $(JOBS) -cache build/bench/scaling
 

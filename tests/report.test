@@ -57,24 +57,32 @@ proc report_test::record {text} {
 }
 
 test report-parts-1 {part times are summed and the run is named} -body {
-    set record [quince::report::record [report_test::record "run\t0123456789ab+changes\t2026-12-20\t1800000000\ntests\t40\t0\t12\nsignoff\t300\t0\t850\n"]]
+    set record [quince::report::record [report_test::record "run\t0123456789ab+changes\t2026-12-20\t1800000000\ntests\t40\t0\t12\t61\nsignoff\t300\t0\t850\t402\n"]]
     list [lindex [split [quince::report::parts $record] \n] end] [quince::report::made_by $record]
-} -result {{| all | 340 | 862 | |} {`make check` at commit 0123456789ab+changes, 2026-12-20}}
+} -result {{| all | 340 | 862 | 463 | |} {`make check` at commit 0123456789ab+changes, 2026-12-20}}
 
 test report-parts-2 {a garbled part line fails} -body {
     quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\tforty\t0\n"]
 } -returnCodes error -match glob -result "*cannot read 'tests*"
 
 test report-parts-3 {a record without its run line fails} -body {
-    quince::report::record [report_test::record "tests\t40\t0\t12\n"]
+    quince::report::record [report_test::record "tests\t40\t0\t12\t61\n"]
 } -returnCodes error -match glob -result "*: the first line is not the run's commit, date and start"
 
 test report-parts-4 {a run line with a garbled date fails} -body {
-    quince::report::record [report_test::record "run\t0123456789ab\t20.12.2026\t1800000000\ntests\t40\t0\t12\n"]
+    quince::report::record [report_test::record "run\t0123456789ab\t20.12.2026\t1800000000\ntests\t40\t0\t12\t61\n"]
 } -returnCodes error -match glob -result "*: the first line is not the run's commit, date and start"
 
 test report-parts-6 {a part line without its run count fails} -body {
     quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\t40\t0\n"]
+} -returnCodes error -match glob -result "*cannot read 'tests*"
+
+test report-parts-7 {a part line without its ngspice seconds fails} -body {
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\t40\t0\t12\n"]
+} -returnCodes error -match glob -result "*cannot read 'tests*"
+
+test report-parts-8 {ngspice seconds that are not a whole number fail} -body {
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\t40\t0\t12\tsixty\n"]
 } -returnCodes error -match glob -result "*cannot read 'tests*"
 
 test report-parts-5 {a record without parts fails} -body {
@@ -84,20 +92,20 @@ test report-parts-5 {a record without parts fails} -body {
 test report-run-1 {a signoff report older than the make check is refused} -body {
     set path [report_test::report 98.0 190.0]
     file mtime $path 1799999999
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\t850\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\t850\t402\n"]]
     quince::report::same_run $record $path
 } -returnCodes error -match glob -result "* is older than the make check of abc, so no figure of it can name that run"
 
 test report-run-2 {a signoff report just after the start of the make check is taken} -body {
     set path [report_test::report 98.0 190.0]
     file mtime $path 1800000000
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\t850\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\t850\t402\n"]]
     quince::report::same_run $record $path
 } -result {}
 
 test report-run-3 {a make check without a signoff part is refused} -body {
     set path [report_test::report 98.0 190.0]
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\t61\n"]]
     quince::report::same_run $record $path
 } -returnCodes error -result {the make check of abc has no signoff part}
 
@@ -183,11 +191,11 @@ test report-energy-4 {a missing gate file fails} -body {
 } -returnCodes error -match glob -result {no chain energy gate at *}
 
 test report-grids-1 {the kept points of the committed grids beside the library part's runs} -body {
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\nextraction and library tt_025C_1v80\t100\t0\t286\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\nextraction and library tt_025C_1v80\t100\t0\t286\t190\n"]]
     lindex [split [quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record] \n] end
 } -result {The grids hold 286 kept table points (each point and edge of every arc), and a sweep on them runs ngspice once for each. The library part ran 286 runs; the tests part runs most of the same sweeps first, through the cache that both share, so that count is not the sweeps' cost, which `make bench` measures from an empty cache.}
 test report-grids-2 {a record without a library part fails} -body {
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\t61\n"]]
     quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record
 } -returnCodes error -result {the make check of abc has no library part}
 

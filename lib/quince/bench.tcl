@@ -92,10 +92,93 @@ proc quince::bench::scaling {kit vdd temp jobs cache} {
     return [join $lines \n]
 }
 
+# Cache keys of the leakage and switching-threshold decks at every point
+# of a grid, in this process: the first key, which reads and hashes every
+# model file, and the mean of the others, which find them memoised.
+proc quince::bench::keys {kit vdds temps} {
+    set process [dict get [quince::kits::get $kit nominal] process]
+    set decks {}
+    foreach vdd $vdds {
+        foreach temp $temps {
+            set context [quince::units::context $kit $process $vdd $temp]
+            lappend decks [dict get [quince::sweep::leak_job $context] deck] [dict get [quince::units::vm_job $context] deck]
+        }
+    }
+    if {[llength $decks] < 2} {
+        quince::fail "the key bench needs two decks or more"
+    }
+    set folder [file normalize [file join build run]]
+    set started [clock microseconds]
+    quince::engine::key [lindex $decks 0] $folder
+    set first [expr {([clock microseconds] - $started) / 1000.0}]
+    set started [clock microseconds]
+    foreach deck [lrange $decks 1 end] {
+        quince::engine::key $deck $folder
+    }
+    set rest [expr {([clock microseconds] - $started) / 1000.0 / ([llength $decks] - 1)}]
+    set files [llength [quince::engine::includes [lindex $decks 0] $folder]]
+    set lines [list [format "cache key of a deck on %s's %s models (%d files): %.0f ms for the first, %.1f ms a deck for the next %d, through %s" \
+        $kit $process $files $first $rest [expr {[llength $decks] - 1}] \
+        [expr {$sha2::accel(critcl) ? "tcllib's compiled sha256" : "one sha256sum process a hash"}]]]
+
+    # one key text hashed both ways
+    set text [quince::engine::key_text [lindex $decks 0] $folder]
+    set accelerated $sha2::accel(critcl)
+    set times {}
+    foreach mode [expr {$accelerated ? {1 0} : {0}}] {
+        set sha2::accel(critcl) $mode
+        lappend times [expr {[lindex [time {quince::engine::sha256 $text} 20] 0] / 1000.0}]
+    }
+    set sha2::accel(critcl) $accelerated
+    if {$accelerated} {
+        lappend lines [format "a key text of %d bytes hashed in %.2f ms by tcllib's compiled sha256 and in %.2f ms by a sha256sum process" \
+            [string length $text] {*}$times]
+    } else {
+        lappend lines [format "a key text of %d bytes hashed in %.2f ms by a sha256sum process; tcllib's compiled sha256 (tcllib-critcl) is not installed" \
+            [string length $text] {*}$times]
+    }
+    return [join $lines \n]
+}
+
+# Wall time of quince units on a grid in a process of its own, which must
+# find every deck in the cache (make bench runs make units first).
+proc quince::bench::cached_units {kit vdds temps cache} {
+    set counts [file normalize [file join build bench units-runs.tsv]]
+    file mkdir [file dirname $counts]
+    file delete $counts
+    set command [list [info nameofexecutable] [file join [quince::root] bin quince] units -kit $kit \
+        -vdd $vdds -temp $temps -cache $cache]
+    set started [clock milliseconds]
+    if {[catch {exec env QUINCE_RUNS=$counts {*}$command 2>@1} output]} {
+        quince::fail "quince units failed in the bench: [lindex [split [string trim $output] \n] end]"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {![file exists $counts] || ![regexp {^units\t(\d+)\t} [quince::read_file $counts] -> runs]} {
+        quince::fail "quince units in the bench left no run count in $counts"
+    }
+    if {$runs > 0} {
+        quince::fail "quince units ran ngspice $runs times in the bench, so not every deck was cached (run make units first)"
+    }
+    return [format "quince units -kit %s on %s V by %s C with every deck cached: %.1f s, no ngspice run" \
+        $kit $vdds $temps $seconds]
+}
+
 proc quince::command::bench {argv} {
-    set options [quince::options $argv {kit "" cell "" discover "" scaled "" jobs 2 cache build/bench/cache lib build/bench}]
+    set options [quince::options $argv {kit "" cell "" discover "" scaled "" keys "" units "" jobs 2 cache build/bench/cache lib build/bench}]
     if {[dict get $options discover] ne ""} {
         return [quince::bench::discovery [dict get $options discover]]
+    }
+    foreach mode {keys units} {
+        if {[dict get $options $mode] eq ""} {
+            continue
+        }
+        if {![regexp {^([^/]+)/([^/]+)$} [dict get $options $mode] -> vdds temps]} {
+            quince::fail "-$mode takes \"SUPPLIES/TEMPERATURES\", not [dict get $options $mode]"
+        }
+        if {$mode eq "keys"} {
+            return [quince::bench::keys [dict get $options kit] $vdds $temps]
+        }
+        return [quince::bench::cached_units [dict get $options kit] $vdds $temps [dict get $options cache]]
     }
     if {[dict get $options scaled] ne ""} {
         lassign [dict get $options scaled] vdd temp

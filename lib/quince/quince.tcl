@@ -74,21 +74,23 @@ proc quince::usage {} {
         "  pending   \[-file signoff/pending\]"
         "  mapping   -lib FILE \[-design F -top T\] \[-kit K\]"
         "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\] \[-cells LIST\] \[-inversion FILE\] \[-units VDDS/TEMPS\]"
-        "  bench     -kit K -cell C | -kit K -scaled \"VDD TEMP\" | -discover \"KIT:CELL ...\""
+        "  bench     -kit K -cell C | -kit K -scaled \"VDD TEMP\" | -kit K -keys|-units \"VDDS/TEMPS\" | -discover \"KIT:CELL ...\""
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
     } \n]
 }
 
-# ngspice runs of a command, added to the file that QUINCE_RUNS names, so
-# that make check can count each part's runs
+# ngspice runs of a command and their seconds, summed over the workers,
+# added to the file that QUINCE_RUNS names, so that make check can give
+# each part's runs and ngspice time beside its wall time
 proc quince::count_runs {command} {
     if {![info exists ::env(QUINCE_RUNS)] || $::env(QUINCE_RUNS) eq ""} {
         return
     }
     set runs [dict get $quince::engine::statistics points]
+    set seconds [format %.1f [dict get $quince::engine::statistics seconds]]
     if {[catch {
         set channel [open $::env(QUINCE_RUNS) a]
-        puts $channel "$command\t$runs"
+        puts $channel "$command\t$runs\t$seconds"
         close $channel
     } message]} {
         puts stderr "quince: cannot count runs in $::env(QUINCE_RUNS): $message"

@@ -114,7 +114,8 @@ proc quince::report::signoff {path {median required}} {
 }
 
 # The record that make check keeps: a run line (commit, date, start in
-# seconds) and then the wall time and exit of each part.
+# seconds) and then, for each part, its wall time, exit, ngspice runs and
+# ngspice seconds summed over the workers.
 proc quince::report::record {path} {
     set lines [split [string trim [quince::read_file $path]] \n]
     set first [split [lindex $lines 0] \t]
@@ -125,8 +126,8 @@ proc quince::report::record {path} {
     set parts {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line \t]
-        if {[llength $fields] != 4 || ![string is integer -strict [lindex $fields 1]]
-                || ![string is integer -strict [lindex $fields 3]]} {
+        if {[llength $fields] != 5 || ![string is integer -strict [lindex $fields 1]]
+                || ![string is integer -strict [lindex $fields 3]] || ![string is integer -strict [lindex $fields 4]]} {
             quince::fail "$path: cannot read '$line'"
         }
         lappend parts $fields
@@ -142,18 +143,20 @@ proc quince::report::made_by {record} {
     return "`make check` at commit [dict get $record commit], [dict get $record date]"
 }
 
-# wall time and ngspice runs of each part of make check
+# wall time, ngspice runs and ngspice seconds of each part of make check
 proc quince::report::parts {record} {
-    set lines [list "| part | wall time (s) | ngspice runs | exit |" "|---|---|---|---|"]
+    set lines [list "| part | wall time (s) | ngspice runs | ngspice (s) | exit |" "|---|---|---|---|---|"]
     set total 0
     set runs 0
+    set simulated 0
     foreach part [dict get $record parts] {
-        lassign $part name seconds status count
-        lappend lines "| $name | $seconds | $count | $status |"
+        lassign $part name seconds status count ngspice
+        lappend lines "| $name | $seconds | $count | $ngspice | $status |"
         incr total $seconds
         incr runs $count
+        incr simulated $ngspice
     }
-    lappend lines "| all | $total | $runs | |"
+    lappend lines "| all | $total | $runs | $simulated | |"
     return [join $lines \n]
 }
 
@@ -368,7 +371,7 @@ proc quince::command::report {argv} {
         append text \n
     }
     append text "## CI budget\n\n"
-    append text "Wall time of each part of [quince::report::made_by $record], with two ngspice workers.\n\n"
+    append text "Wall time of each part of [quince::report::made_by $record], with two ngspice workers. The ngspice runs and seconds are Quince's own, summed over both workers. Where both workers are kept busy, a part's Tcl time is its wall time less half its ngspice seconds. signoff's own simulations are not counted, and the signoff part's runs are those of its fault builds.\n\n"
     append text [quince::report::parts $record] \n
     return $text
 }

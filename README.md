@@ -14,7 +14,7 @@ Set up and pass the tests, the library build, the own gates and sign-off (this i
 
     make check
 
-`make setup` (which both call) runs `apt-get update` and installs the Debian packages tcl8.6, tcllib and patch. It stops with one line naming the tool when ngspice, magic, sta, yosys, signoff or patch is not on PATH, and when `PDK_ROOT` is not set. The ASAP7 Liberty is read from the flow's copy under `FLOW_HOME`.
+`make setup` (which both call) runs `apt-get update` and installs the Debian packages tcl8.6, tcllib, tcllib-critcl (the compiled sha256 that the cache keys use) and patch. It stops with one line naming the tool when ngspice, magic, sta, yosys, signoff or patch is not on PATH, and when `PDK_ROOT` is not set. The ASAP7 Liberty is read from the flow's copy under `FLOW_HOME`.
 
 ## Tools
 
@@ -48,7 +48,7 @@ Set up and pass the tests, the library build, the own gates and sign-off (this i
 | `quince mapping -lib FILE` | a small design mapped with the library and proved equal to its RTL |
 | `quince pending [-file signoff/pending]` | the list of what is not met, refused when an accuracy gate stands on it |
 | `quince report -kit sky130A -signoff REPORT.json -parts PARTS.tsv ...` | the kit's report on stdout, from the last `make check` |
-| `quince bench ...` | discovery time, model load times, a sweep from an empty cache, and the cost of a scaled corner |
+| `quince bench ...` | discovery time, the cost of a cache key, `quince units` with every deck cached, model load times, a sweep from an empty cache, and the cost of a scaled corner |
 
 Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR` (`build/cache`). Supplies must be above zero and no value may be given twice, and the output folder must be writable, all checked before the first ngspice run. Progress on stderr names the cell and phase and counts the decks of the whole command, on one line in a terminal and in whole lines otherwise. A failed ngspice run leaves its folder under `build/run/` for inspection and names it in the error, and the next run of the same worker removes it. A site can run ngspice through a scheduler by setting `QUINCE_LAUNCH`, for example `QUINCE_LAUNCH="srun -n1 -c1"`.
 
@@ -65,10 +65,10 @@ Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR
 | `inversion` | the temperature-inversion search |
 | `signoff` | `signoff run` on both sky130A configurations |
 | `pending` | prints `signoff/pending`, the list of what is not met |
-| `bench` | discovery time, model load times, buf_8's sweep, and the cost of a scaled corner and of its leakage operating points |
+| `bench` | discovery time, the cost of a cache key on sky130A's tt models, `quince units` on the CI grid with every deck cached, model load times, buf_8's sweep, and the cost of a scaled corner and of its leakage operating points |
 | `report` | the sky130A report under `reports/`, from the last `make check` in this build folder |
 | `cells` | prints the cells of the corner's library |
 
 ## Documents
 
-The reference manual is under `doc/`, and `doc/design_review.rst` keeps the design review. `reports/sky130A.md` gives the unit inverter beside the paper's Table 2, signoff's figures at every corner, the chain playback and energy gates in their steps, the unit fit's hold-out, the proven grids, the inversion search and the CI part times, each with the run that made it; `reports/samples/` holds a Liberty file as Quince writes it. `shared/references/` holds the paper as a plain-text copy with its index, and `signoff/pending` lists what is not met yet.
+The reference manual is under `doc/`, and `doc/design_review.rst` keeps the design review. `reports/sky130A.md` gives the unit inverter beside the paper's Table 2, signoff's figures at every corner, the chain playback and energy gates in their steps, the unit fit's hold-out, the proven grids, the inversion search and the CI part times, each with the run that made it; `reports/samples/` holds a Liberty file as Quince writes it. `shared/references/` holds the paper as a plain-text copy with its index, and `signoff/pending` lists what is not met yet, the later release included, and no release is cut while it holds a row.
