@@ -40,7 +40,7 @@ Engine
 
 A job is one ngspice deck. The pool runs at most ``-jobs`` ngspice processes (two by default), each in its own run folder under ``build/run/``, with one thread (``set num_threads=1`` in the folder's ``.spiceinit`` and ``OMP_NUM_THREADS=1``). The ``.spiceinit`` holds the settings of signoff's own run folders. A job has no time-out and is never retried. ``QUINCE_LAUNCH`` is put in front of ngspice, so that a site can run the pool through its scheduler. Progress on stderr names the cell and phase of each batch and counts the decks run and cached since the command started, on one line in a terminal and in whole lines (a start and an end line for each batch) when stderr is a file or pipe.
 
-Results are cached in ``build/cache`` under the sha256 of the deck text with its comment lines dropped, the ngspice version line, the ``.spiceinit`` and every file that the deck includes, followed through ``.include``, ``.lib`` and ``osdi``. Every number goes into a deck in one form (``%.12g``), so that a supply typed as 1.8 or 1.80 gives the same deck, and an edit to a comment of a template keeps every key. An entry holds the printed measurements and ends with its own key and a digest of what it holds. Only successful runs are stored, and an entry that is cut short, garbled or edited is an error that names its path.
+Results are cached in ``build/cache`` under the sha256 of the deck text with its comment lines dropped, the ngspice version line, the ``.spiceinit`` and every file that the deck includes, followed through ``.include``, ``.lib`` and ``osdi``. A file that includes itself, directly or further down, fails with its path, because ngspice crashes on it. Each file's hash and the list of files it includes are kept for the life of the command and read again when its size or modification time changes, because every deck on sky130A's tt models reads the same 120 files (2.9 MB). Text is hashed by tcllib's sha256 where its compiled accelerator (the Debian package tcllib-critcl) is installed, and by one ``sha256sum`` process a text otherwise, which gives the same keys at about 3 ms a call. ``make bench`` prints the cost of a key and the time of ``quince units`` on the CI grid with every deck cached. Every number goes into a deck in one form (``%.12g``), so that a supply typed as 1.8 or 1.80 gives the same deck, and an edit to a comment of a template keeps every key. An entry holds the printed measurements and ends with its own key and a digest of what it holds. Only successful runs are stored, and an entry that is cut short, garbled or edited is an error that names its path.
 
 Decks print ``quince POINT begin`` before each point and ``quince POINT NAME VALUE`` for each figure. A figure that is missing or not a number fails the run and names the point, and so does any ngspice error line, and any line in which ngspice says that it ignored a card or did not find a model or subcircuit. A failed run's folder under ``build/run/`` is named in the error and kept until the next command's worker of the same number starts.
 
@@ -180,3 +180,8 @@ Temperature inversion
 ---------------------
 
 ``quince inversion -kit K`` looks for the supply at which the unit inverter's delay into one unit load, at the grid's first slew, stops growing with temperature: the slope is the delay at 125 C less that at -40 C, for each output edge. The search bisects the kit's supply range (1.40 to 1.95 V on sky130A) in eight steps, and a crossing is cross-checked by direct unit benches just above and just below it, whose slopes must differ in sign. Where the slope keeps one sign over the range, the command says so and gives the slope at both ends.
+
+Pending list
+------------
+
+``signoff/pending`` is the one list of what is not met. Each row is a key and a plain reason. It holds every cell, corner, part, check and fault of the specification that is not built yet, the later release's sequential cells, sky130_fd_sc_hdll twins and driver sizing by equation (10) among them (``quince:later:...``), and every cell, arc or corner left out of a written library with its measured error. A test that fails and is kept as a known miss is listed as ``quince:test:NAME``, and ``tests/all.tcl`` fails on any other failure and on a listed test that passes. ``quince pending`` prints the list in ``make check`` and fails when an accuracy gate stands on it (an own gate keyed ``quince:gate:...``, or signoff's arcs or reference check). No release is cut while the list holds a row.

@@ -88,6 +88,13 @@ test pending-4 {a row without a reason fails} -body {
     quince::gates::pending $path
 } -returnCodes error -result "[file join $gates_test::scratch pending]:1: row quince:cell:x gives no reason"
 
+test pending-later-1 {quince pending prints the later release's three rows} -body {
+    set text [quince::command::pending [list -file [file join [quince::root] signoff pending]]]
+    lmap key {quince:later:sequential quince:later:sky130_fd_sc_hdll quince:later:sizing} {
+        regexp -line "^$key  \\S" $text
+    }
+} -result {1 1 1}
+
 test pending-5 {a missing list fails} -body {
     quince::gates::pending [file join $gates_test::scratch nothing]
 } -returnCodes error -match glob -result "missing file *"
