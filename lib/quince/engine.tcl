@@ -147,9 +147,9 @@ proc quince::engine::included_by {text folder} {
     return $paths
 }
 
-# The files that a file includes, memoised by path, size and modification time as
-# its hash is, because a deck on sky130A's models reads 120 files and every
-# deck of a command reads the same ones.
+# The files that a file includes, memoised by path, size and modification
+# time as its hash is, because a deck on sky130A's models reads 120 files
+# and every deck of a command reads the same ones.
 proc quince::engine::file_includes {path stamp} {
     variable inclusions
     if {[dict exists $inclusions $path] && [lindex [dict get $inclusions $path] 0] eq $stamp} {
