@@ -525,3 +525,29 @@ A review run on the landed build (2026-12-20) scaled chain cells outside CI at c
      - minor
      - The key holds the chain's sizes.
      - ``scaling-map-1``, which reads two chains with one memo.
+
+Cache keys and the later release
+--------------------------------
+
+Review runs on the build at 92530f8 found that a cached command spent its time on cache keys, and that the pending list could read empty with the later release unbuilt (findings 40 and 41). The times below are from clean clones with an empty HOME, pinned to two cores, on 2026-12-20. During the run at 92530f8 the machine's other cores ran a few short single-core Tcl tests and key timings of the change, each of some seconds, and during the run at 898af29 nothing else ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 79
+     - With every deck cached, ``quince units`` on sky130A's CI grid (750 decks) took 125.3 s on one core and ran no ngspice (140 s in the review run), and the unit grid and fit part of ``make check`` 150 s, because every cache key read and parsed again the 120 model files (2.9 MB) that the deck includes: 127 ms for a first key and 114 ms for each later one on the same decks. Hashing each key text and each cache entry also started a ``sha256sum`` process, 3.9 ms a call. This is also finding 40.
+     - serious
+     - Each file's include list is memoised by path, size and modification time, as its hash was, from one stat call a file. Text is hashed by tcllib's sha256 with its compiled accelerator (the Debian package tcllib-critcl, which ``make setup`` installs), 0.09 ms for a key text of 9 kB, with the ``sha256sum`` process kept where the accelerator is missing. Keys are unchanged. A file that includes itself now fails with its path, where it was folded before, because ngspice ends with a segmentation fault on a two-file cycle.
+     - ``engine-key-3`` (the two decks of ``tests/cases/engine/tree`` keep the keys computed at 92530f8), ``engine-include-1`` to ``engine-include-6`` (a grown file and a file of the same size with a new time are read again, a touched file keeps its key, a cycle and a missing file deeper in the tree fail with their paths, a file on two branches is no cycle), ``engine-sha-1``; 18 sky130A leakage and Vm decks keyed by both engines gave equal keys and an equal grid digest, and ``make grids-check`` passes on the committed digests. ``make bench`` at 898af29: 139 ms for the first key and 3.4 ms a deck for the next 59, and ``quince units`` on the CI grid with every deck cached in 7.1 s. ``.ci/run`` took 1,384 s at 92530f8 and 773 s at 898af29 (tests 894 and 536 s, unit grid and fit 150 and 7 s, scaled corners 111 and 70 s, own gates 77 and 42 s, signoff 117 and 87 s), both with SIGNOFF PASS on both configurations.
+   * - 80
+     - ``signoff/pending`` held the first release's rows only, so it would read empty, and a release could be cut, with the later release's sequential cells, sky130_fd_sc_hdll twins and driver sizing by equation (10) unbuilt. This is also finding 41.
+     - minor
+     - The list holds a ``quince:later:...`` row for each of the three, and the manual's pending-list section says that the list holds every row of the specification not built and that no release is cut while it holds one.
+     - ``pending-later-1`` (``quince pending`` prints the three rows).
+
