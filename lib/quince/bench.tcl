@@ -140,6 +140,16 @@ proc quince::bench::keys {kit vdds temps} {
     return [join $lines \n]
 }
 
+# the run count that quince units left must be a whole zero
+proc quince::bench::all_cached {counts} {
+    if {![file exists $counts] || ![regexp {^units\t(\d+)\t[0-9.]+\n$} [quince::read_file $counts] -> runs]} {
+        quince::fail "quince units in the bench left no run count in $counts"
+    }
+    if {$runs > 0} {
+        quince::fail "quince units ran ngspice $runs times in the bench, so not every deck was cached (run make units first)"
+    }
+}
+
 # Wall time of quince units on a grid in a process of its own, which must
 # find every deck in the cache (make bench runs make units first).
 proc quince::bench::cached_units {kit vdds temps cache} {
@@ -153,12 +163,7 @@ proc quince::bench::cached_units {kit vdds temps cache} {
         quince::fail "quince units failed in the bench: [lindex [split [string trim $output] \n] end]"
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    if {![file exists $counts] || ![regexp {^units\t(\d+)\t} [quince::read_file $counts] -> runs]} {
-        quince::fail "quince units in the bench left no run count in $counts"
-    }
-    if {$runs > 0} {
-        quince::fail "quince units ran ngspice $runs times in the bench, so not every deck was cached (run make units first)"
-    }
+    all_cached $counts
     return [format "quince units -kit %s on %s V by %s C with every deck cached: %.1f s, no ngspice run" \
         $kit $vdds $temps $seconds]
 }
