@@ -108,8 +108,9 @@ test engine-include-2 {a file of the same size with a new modification time is r
     set before [quince::engine::includes $deck $folder]
     quince::write_file [file join $folder outer.spice] ".include \"bbbbb.spice\"\n"
     file mtime [file join $folder outer.spice] [expr {$stamp + 2}]
-    lmap path [quince::engine::includes $deck $folder] {file tail $path}
-} -result {outer.spice bbbbb.spice}
+    set after [quince::engine::includes $deck $folder]
+    lmap paths [list $before $after] {lmap path $paths {file tail $path}}
+} -result {{outer.spice aaaaa.spice} {outer.spice bbbbb.spice}}
 
 test engine-include-3 {a file touched with the same text keeps the key} -body {
     set folder [file join $engine_test::scratch touched]
