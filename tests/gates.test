@@ -313,7 +313,7 @@ test energy-kit-4 {a garbled Qg fails} -body {
 test energy-empty-1 {a corner with no scaled chain cell has nothing to judge} -body {
     set folder [file join $gates_test::scratch energy tt_100C_1v65]
     file mkdir $folder
-    quince::write_file [file join $folder sky130_fd_sc_hd__inv_1.d] "x: y\n# digest 0\n"
+    quince::write_file [file join $folder sky130_fd_sc_hd__inv_1.d] "x: y\n# digest [string repeat 0 64]\n"
     quince::write_file [file join $folder sky130_fd_sc_hd__inv_1.lib] "library (x) { }\n"
     quince::gates::energy sky130A tt_100C_1v65 [file join $gates_test::scratch energy]
 } -returnCodes error -result "corner tt_100C_1v65 has no scaled chain cell in [file join $gates_test::scratch energy tt_100C_1v65], so the chain energy gate has nothing to judge"

@@ -630,6 +630,19 @@ test liberty-merge-14 {the merge command needs its cell list} -body {
     quince::command::merge [list $folder]
 } -returnCodes error -result {option -cells is required}
 
+test liberty-merge-15 {the merged library's comment keeps each fallback line, and no other made line} -body {
+    set folder [file join $scratch merge15 tt_110C_1v90]
+    liberty_test::place $folder [liberty_test::buffer_cell made_up_a {0.01 0.1 1} {0.001 0.01 0.1}]
+    liberty_test::place $folder [liberty_test::buffer_cell made_up_b {0.01 0.1 1} {0.001 0.01 0.1}]
+    set note [file join $folder made_up_a.d]
+    quince::write_file $note "[quince::read_file $note]# made fallback A-X: the model missed at cell_rise at slew 5, load 0.0005\n"
+    set note [file join $folder made_up_b.d]
+    quince::write_file $note "[quince::read_file $note]# made scaled A-X: from tt_025C_1v80\n"
+    set text [quince::read_file [quince::liberty::merge $folder {made_up_a made_up_b}]]
+    list [liberty_test::count {^/\* made_up_a arc A-X fallback: the model missed at cell_rise at slew 5, load 0.0005 \*/$} $text] \
+        [liberty_test::count {made_up_b arc} $text]
+} -result {1 0}
+
 # notes
 
 proc liberty_test::note {text} {
@@ -642,7 +655,7 @@ set good_digest [string repeat 0123456789abcdef 4]
 
 test liberty-note-1 {a note gives its target, dependencies, digest and flag} -body {
     liberty_test::note "out/c.lib: a.spice \\\n  b.tcl\n# digest $good_digest\n# extrapolated yes\n# other comment\n"
-} -result [list target out/c.lib digest $good_digest extrapolated yes dependencies {a.spice b.tcl}]
+} -result [list target out/c.lib digest $good_digest extrapolated yes made {} dependencies {a.spice b.tcl}]
 
 test liberty-note-2 {a note without a digest line fails} -body {
     liberty_test::note "out/c.lib: a.spice\n# extrapolated no\n"
@@ -663,6 +676,19 @@ test liberty-note-5 {a note whose first line is not a make rule fails} -body {
 test liberty-note-6 {an extrapolation flag other than yes or no fails} -body {
     liberty_test::note "out/c.lib: a.spice\n# digest $good_digest\n# extrapolated maybe\n"
 } -returnCodes error -result "$scratch/note.d: extrapolated must be yes or no, not maybe"
+
+test liberty-note-7 {a note gives each arc's making, by kind} -body {
+    set note [liberty_test::note "out/c.lib: a.spice\n# digest $good_digest\n# made fallback A-X: the model missed at cell_rise\n# made scaled B-X when !A: from tt_025C_1v80\n"]
+    lmap made [dict get $note made] {list [dict get $made kind] [dict get $made arc] [dict get $made text]}
+} -result {{fallback A-X {the model missed at cell_rise}} {scaled {B-X when !A} {from tt_025C_1v80}}}
+
+test liberty-note-8 {an arc made in a way the note does not know fails} -body {
+    liberty_test::note "out/c.lib: a.spice\n# digest $good_digest\n# made guessed A-X: from nowhere\n"
+} -returnCodes error -result "$scratch/note.d: an arc is made scaled, fallback, non-chain, skewed or anchor, not guessed"
+
+test liberty-note-9 {a made line without its arc fails} -body {
+    liberty_test::note "out/c.lib: a.spice\n# digest $good_digest\n# made fallback\n"
+} -returnCodes error -result "$scratch/note.d: unreadable line: # made fallback"
 
 # arcs as written
 

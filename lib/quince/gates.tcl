@@ -153,6 +153,49 @@ proc quince::gates::playback_points {slews loads extra} {
     return $unique
 }
 
+# The playback points of each timing table, and their union in the order
+# first met, which is the order of the direct deck's points. quince scale
+# checks itself with the same decks, so the gates find its runs cached.
+proc quince::gates::playback_plan {tables worst} {
+    set plan {}
+    set points {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $tables $name]} {
+            quince::fail "no $name table to play back"
+        }
+        set table [dict get $tables $name]
+        set extra [expr {[dict exists $worst $name] ? [dict get $worst $name] : {}}]
+        set chosen [playback_points [dict get $table index_1] [dict get $table index_2] $extra]
+        dict set plan $name $chosen
+        foreach point $chosen {
+            if {$point ni $points} {
+                lappend points $point
+            }
+        }
+    }
+    return [list $plan $points]
+}
+
+# the energy points of each power table, and their union in order
+proc quince::gates::energy_plan {tables cap_scale} {
+    set plan {}
+    set points {}
+    foreach name {rise_power fall_power} {
+        if {![dict exists $tables $name]} {
+            quince::fail "no $name table to judge"
+        }
+        set chosen [energy_points [dict get $tables $name] $cap_scale]
+        dict set plan $name $chosen
+        foreach entry $chosen {
+            set point [lrange $entry 0 1]
+            if {$point ni $points} {
+                lappend points $point
+            }
+        }
+    }
+    return [list $plan $points]
+}
+
 # the anchor refinement's worst midpoints of each table, from a note
 proc quince::gates::worst_midpoints {note} {
     set names {delay_rise cell_rise delay_fall cell_fall transition_rise rise_transition transition_fall fall_transition}
@@ -207,6 +250,24 @@ proc quince::gates::grid_midpoints {path} {
     return $result
 }
 
+# A chain arc that quince scale swept directly because its model missed
+# the check fails the gate, naming the arc, so that no fallback at a CI
+# corner hides a model miss.
+proc quince::gates::fallbacks {kit folder gate} {
+    set results {}
+    foreach cell [chain_cells $kit $folder] {
+        set note [quince::liberty::read_note [file join $folder $cell.d]]
+        foreach made [dict get $note made] {
+            if {[dict get $made kind] ne "fallback"} {
+                continue
+            }
+            lappend results [dict create name "$gate $cell [dict get $made arc]" first "" second "" value "" bound "" \
+                pass 0 line "swept directly after a model miss: [dict get $made text]"]
+        }
+    }
+    return $results
+}
+
 # The anchor corner a note says its cell was scaled from, or nothing
 proc quince::gates::scaled_from {note} {
     foreach line [split [quince::read_file $note] \n] {
@@ -222,7 +283,7 @@ proc quince::gates::scaled_from {note} {
 # equation (7)'s line in place of the effort tables, for the report.
 proc quince::gates::playback {kit corner lib} {
     set folder [file join $lib $corner]
-    set results {}
+    set results [fallbacks $kit $folder "chain playback"]
     set rows {}
     set judged 0
     foreach cell [chain_cells $kit $folder] {
@@ -245,18 +306,12 @@ proc quince::gates::playback {kit corner lib} {
         set anchor_tree [quince::liberty::read [file join $lib $anchor_corner $cell.lib]]
 
         set tables {}
-        set points {}
         foreach name {cell_rise cell_fall rise_transition fall_transition} {
-            set table [output_table $tree $cell $name]
-            dict set tables $name $table
-            set extra [expr {[dict exists $worst $name] ? [dict get $worst $name] : {}}]
-            set chosen [playback_points [dict get $table index_1] [dict get $table index_2] $extra]
+            dict set tables $name [output_table $tree $cell $name]
+        }
+        lassign [playback_plan $tables $worst] plan points
+        dict for {name chosen} $plan {
             dict set tables $name points $chosen
-            foreach point $chosen {
-                if {$point ni $points} {
-                    lappend points $point
-                }
-            }
         }
         set direct [quince::sweep::evaluate $context $arc [quince::scale::path $kit $chain] 40 $points]
 
@@ -302,7 +357,7 @@ proc quince::gates::playback {kit corner lib} {
             }
         }
     }
-    if {!$judged} {
+    if {!$judged && ![llength $results]} {
         quince::fail "corner $corner has no scaled chain cell in $folder, so the chain playback has nothing to judge"
     }
     set text "cell\ttable\tslew_ps\tload_ff\tngspice_ps\tscaled_ps\tmodel_alone_ps\tline_scaled_ps\tscaled_pct\tmodel_alone_pct\tline_scaled_pct\n"
@@ -494,6 +549,7 @@ proc quince::gates::energy {kit corner lib} {
     set folder [file join $lib $corner]
     set nominal [quince::kits::get $kit nominal]
     set results {}
+    set missed [fallbacks $kit $folder "chain energy"]
     set rows {}
     foreach cell [chain_cells $kit $folder] {
         set scaled [scaled_cell $kit $corner $lib $cell]
@@ -508,17 +564,12 @@ proc quince::gates::energy {kit corner lib} {
         set anchor_tree [quince::liberty::read [file join $lib $anchor_corner $cell.lib]]
 
         set tables {}
-        set points {}
         foreach name {rise_power fall_power} {
-            set table [output_table $tree $cell $name]
-            set chosen [energy_points $table [dict get $context cap_scale]]
-            dict set tables $name [list $table $chosen]
-            foreach entry $chosen {
-                set point [lrange $entry 0 1]
-                if {$point ni $points} {
-                    lappend points $point
-                }
-            }
+            dict set tables $name [output_table $tree $cell $name]
+        }
+        lassign [energy_plan $tables [dict get $context cap_scale]] plan points
+        dict for {name chosen} $plan {
+            dict set tables $name [list [dict get $tables $name] $chosen]
         }
         set direct [quince::sweep::evaluate $context $arc [quince::scale::path $kit $chain] 40 $points]
 
@@ -536,6 +587,9 @@ proc quince::gates::energy {kit corner lib} {
         }
     }
     if {![llength $results]} {
+        if {[llength $missed]} {
+            return $missed
+        }
         quince::fail "corner $corner has no scaled chain cell in $folder, so the chain energy gate has nothing to judge"
     }
 
@@ -546,7 +600,7 @@ proc quince::gates::energy {kit corner lib} {
     set worst [energy_worst $results]
     append text "# worst [dict get $worst name] [dict get $worst line]\n"
     quince::write_file [file join build gates energy-$corner.tsv] $text
-    return $results
+    return [concat $missed $results]
 }
 
 proc quince::gates::percent {value reference} {
@@ -571,7 +625,7 @@ proc quince::gates::run {kit corner lib} {
 
     # the unit cross-checks at the anchor; the unit fit playback, the chain
     # playback and the chain energy where scaled
-    set scaled 0
+    set scaled [llength [fallbacks $kit $folder "chain playback"]]
     foreach cell $cells {
         if {[scaled_from [file join $folder $cell.d]] ne ""} {
             set scaled 1

@@ -847,7 +847,7 @@ proc quince::liberty::read_note {path} {
     if {![regexp {^([^#\s:][^:]*):(.*)$} [lindex $lines 0] -> target rest]} {
         quince::fail "$path: first line is not TARGET: DEPENDENCIES"
     }
-    set note [dict create target [string trim $target] digest "" extrapolated ""]
+    set note [dict create target [string trim $target] digest "" extrapolated "" made {}]
     set dependencies [string trimright $rest \\]
     set continued [string match {*\\} [lindex $lines 0]]
     foreach line [lrange $lines 1 end] {
@@ -869,8 +869,13 @@ proc quince::liberty::read_note {path} {
                 quince::fail "$path: extrapolated must be yes or no, not $flag"
             }
             dict set note extrapolated $flag
-        } elseif {[regexp {^#\s*digest} $line]} {
-            quince::fail "$path: unreadable digest line: $line"
+        } elseif {[regexp {^#\s*made\s+(\S+)\s+([^:]+):\s*(.*)$} $line -> kind arc text]} {
+            if {$kind ni {scaled fallback non-chain skewed anchor}} {
+                quince::fail "$path: an arc is made scaled, fallback, non-chain, skewed or anchor, not $kind"
+            }
+            dict lappend note made [dict create kind $kind arc [string trim $arc] text $text]
+        } elseif {[regexp {^#\s*(digest|made)} $line]} {
+            quince::fail "$path: unreadable line: $line"
         }
     }
     if {[dict get $note digest] eq ""} {
@@ -964,6 +969,11 @@ proc quince::liberty::merge {corner cells} {
             dict set merged $name $cell
             if {[dict get $note extrapolated] eq "yes"} {
                 lappend flags "$name is extrapolated"
+            }
+            foreach made [dict get $note made] {
+                if {[dict get $made kind] eq "fallback"} {
+                    lappend flags "$name arc [dict get $made arc] fallback: [dict get $made text]"
+                }
             }
         }
     }

@@ -688,6 +688,153 @@ proc quince::scale::travel {side slew input_edge} {
         [dict get $units Vm] [dict get $units vdd] $input_edge]
 }
 
+# self-check
+
+proc quince::scale::quantity {name} {
+    set names {cell_rise delay_rise cell_fall delay_fall rise_transition transition_rise
+        fall_transition transition_fall rise_power energy_rise fall_power energy_fall}
+    if {![dict exists $names $name]} {
+        quince::fail "$name is not a table that the check judges"
+    }
+    return [dict get $names $name]
+}
+
+# an arc's name in notes: input, output and side state
+proc quince::scale::arc_label {input output when} {
+    return "$input-$output[expr {$when eq "" ? "" : " when $when"}]"
+}
+
+proc quince::scale::direct_figure {direct point quantity} {
+    if {![dict exists $direct $point $quantity]} {
+        quince::fail "the direct run gave no $quantity at slew [lindex $point 0], load [lindex $point 1]"
+    }
+    return [quince::measure::number [dict get $direct $point $quantity] \
+        "direct $quantity at slew [lindex $point 0], load [lindex $point 1]"]
+}
+
+# The written tables of an arc against direct runs at the corner: the
+# timing tables at the chain playback's points by 5 % or 2 ps, the power
+# tables at the chain energy's points by the kit's energy bound. Each
+# point gives its excess, 1.0 being at the bound. The decks are the
+# gates' own, so that the gates find these runs cached.
+proc quince::scale::check {context path arc tables worst bound {evaluate quince::sweep::evaluate}} {
+    variable chunk
+    set time_scale [dict get $context time_scale]
+    set cap_scale [dict get $context cap_scale]
+    set checks {}
+
+    # timing tables
+    lassign [quince::gates::playback_plan $tables $worst] plan points
+    set direct [{*}$evaluate $context $arc $path $chunk $points]
+    set floor [expr {2e-12 / $time_scale}]
+    dict for {name chosen} $plan {
+        set table [dict get $tables $name]
+        foreach point $chosen {
+            lassign $point slew load
+            set measured [direct_figure $direct $point [quantity $name]]
+            set predicted [quince::sweep::interpolate [dict get $table index_1] [dict get $table index_2] \
+                [dict get $table values] $slew $load]
+            lappend checks [dict create table $name slew $slew load $load predicted $predicted measured $measured \
+                excess [quince::sweep::excess $predicted $measured 5.0 $floor] kind time scale [expr {$time_scale * 1e12}]]
+        }
+    }
+
+    # power tables
+    lassign [quince::gates::energy_plan $tables $cap_scale] plan points
+    set direct [{*}$evaluate $context $arc $path $chunk $points]
+    dict for {name chosen} $plan {
+        set table [dict get $tables $name]
+        foreach entry $chosen {
+            lassign $entry slew load
+            set measured [direct_figure $direct [quince::sweep::key $slew $load] [quantity $name]]
+            set predicted [quince::sweep::interpolate [dict get $table index_1] [dict get $table index_2] \
+                [dict get $table values] $slew $load]
+            set error [expr {($predicted - $measured) * $cap_scale * 1e15}]
+            lappend checks [dict create table $name slew $slew load $load predicted $predicted measured $measured \
+                excess [expr {abs($error) / $bound}] kind energy scale [expr {$cap_scale * 1e15}] bound $bound]
+        }
+    }
+    return $checks
+}
+
+# one check point as text, in ps or fJ
+proc quince::scale::check_text {check} {
+    dict with check {
+        set first [expr {$predicted * $scale}]
+        set second [expr {$measured * $scale}]
+        if {$kind eq "energy"} {
+            return [format "%s at slew %s, load %s: %.4g against %.4g fJ, %+.3f fJ, %.2f of %s fJ" \
+                $table $slew $load $first $second [expr {$first - $second}] $excess $bound]
+        }
+        set percent [expr {$second == 0 ? 0.0 : 100.0 * ($first - $second) / abs($second)}]
+        return [format "%s at slew %s, load %s: %.4g against %.4g ps, %+.2f %%, %.2f of 5 %% or 2 ps" \
+            $table $slew $load $first $second $percent $excess]
+    }
+}
+
+# An arc is scaled when every check point is within its bound and swept
+# directly when one misses. The worst point is kept either way, the
+# first on a tie.
+proc quince::scale::verdict {checks} {
+    set worst ""
+    foreach check $checks {
+        quince::measure::number [dict get $check excess] "a check's excess"
+        if {$worst eq "" || [dict get $check excess] > [dict get $worst excess]} {
+            set worst $check
+        }
+    }
+    if {$worst eq ""} {
+        quince::fail "the check has no point to judge"
+    }
+    return [dict create made [expr {[dict get $worst excess] > 1.0 ? "fallback" : "scaled"}] worst $worst]
+}
+
+# the arcs of a list of arc names and their checks that must be swept
+proc quince::scale::fallbacks {arcs} {
+    set swept {}
+    foreach {name checks} $arcs {
+        if {[dict get [verdict $checks] made] eq "fallback"} {
+            lappend swept $name
+        }
+    }
+    return $swept
+}
+
+# the anchor proof's worst midpoints of each table, from the proven grid or
+# from the refinement that swept the anchor
+proc quince::scale::anchor_midpoints {kit cell refinements} {
+    set grid_path [quince::grids::path $kit $cell]
+    if {[file exists $grid_path]} {
+        return [quince::gates::grid_midpoints $grid_path]
+    }
+    set names {delay_rise cell_rise delay_fall cell_fall transition_rise rise_transition transition_fall fall_transition}
+    set result {}
+    foreach refinement $refinements {
+        dict for {quantity worst} [dict get $refinement worst_by] {
+            if {[dict exists $worst slew] && [dict exists $names $quantity]} {
+                dict lappend result [dict get $names $quantity] [list [dict get $worst slew] [dict get $worst load]]
+            }
+        }
+    }
+    return $result
+}
+
+# the tables of the output pin's first timing and power groups
+proc quince::scale::arc_tables {cell_dict} {
+    foreach pin [dict get $cell_dict pins] {
+        if {[dict get $pin direction] ne "output"} {
+            continue
+        }
+        if {[llength [dict get $pin timing]] != 1 || [llength [dict get $pin internal_power]] != 1} {
+            quince::fail "[dict get $cell_dict name]: a chain cell's output has one timing and one power group, not\
+                [llength [dict get $pin timing]] and [llength [dict get $pin internal_power]]"
+        }
+        return [dict merge [dict get [lindex [dict get $pin timing] 0] tables] \
+            [dict get [lindex [dict get $pin internal_power] 0] tables]]
+    }
+    quince::fail "[dict get $cell_dict name] has no output pin"
+}
+
 # A chain cell at a corner other than the anchor, from its anchor tables
 # and the unit figures measured at both corners. Only its leakage is
 # simulated at the corner.
@@ -759,10 +906,31 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     dict set cell_dict leakage $leakage
     dict set cell_dict cell_leakage_power $average
 
-    return [dict create cell $cell_dict left_out [dict get $result left_out] anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
+    # the scaled tables against direct runs at the corner
+    set arcs [quince::discover::timing_arcs [quince::discover::logic $kit $cell [dict get $context netlist]]]
+    if {[llength $arcs] != 1} {
+        quince::fail "$cell: a chain cell has one arc, not [llength $arcs]"
+    }
+    set arc [lindex $arcs 0]
+    set label [arc_label [dict get $arc input] [dict get $arc output] [dict get $arc when]]
+    set checks [check $context [path $kit $chain] $arc [arc_tables $cell_dict] \
+        [anchor_midpoints $kit $cell [dict get $result refinements]] [quince::gates::energy_bound $kit]]
+    set verdict [verdict $checks]
+    set made [dict create arc $label made [dict get $verdict made] worst [dict get $verdict worst] checks $checks]
+
+    set scaled [dict create cell $cell_dict left_out [dict get $result left_out] anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
         refinements [dict get $result refinements] chain $chain \
         anchor_corner [quince::kits::nominal $kit] units [dict get $corner units] anchor_units [dict get $anchor units] \
-        flags [dict get $corner units flags]]
+        flags [dict get $corner units flags] made [list $made]]
+    if {[dict get $verdict made] eq "scaled"} {
+        return $scaled
+    }
+
+    # a model miss is swept directly at the corner on the arc's proven grid
+    puts stderr "quince: $cell arc $label: the scaled [check_text [dict get $verdict worst]], so it is swept directly at [quince::sweep::corner_text $context]"
+    set direct [characterise $kit $cell $process $vdd $temp $netlist $build]
+    dict set direct made [list $made]
+    return $direct
 }
 
 # Make dependencies of a written cell. The prepared model file under build/
@@ -802,6 +970,36 @@ proc quince::scale::skew_message {cell chain corner} {
 
 proc quince::scale::miss_percent {worst} {
     return [format %.2f [expr {[dict get $worst excess] * $quince::sweep::refine_percent}]]
+}
+
+# One line an arc naming how it was made: scaled with the check's worst
+# point, fallback with the model's miss, non-chain, skewed, or swept at
+# the anchor.
+proc quince::scale::made_lines {result scaled chain skew_line corner anchor_corner} {
+    set lines {}
+    if {$scaled} {
+        foreach made [dict get $result made] {
+            set worst [quince::scale::check_text [dict get $made worst]]
+            set count [llength [dict get $made checks]]
+            if {[dict get $made made] eq "scaled"} {
+                lappend lines "made scaled [dict get $made arc]: from $anchor_corner, worst of $count check points $worst"
+            } else {
+                lappend lines "made fallback [dict get $made arc]: the model missed at $worst, so the arc was swept directly at $corner"
+            }
+        }
+        return $lines
+    }
+    foreach refinement [dict get $result refinements] {
+        set label [arc_label [dict get $refinement input] [dict get $refinement output] [dict get $refinement when]]
+        if {!$chain} {
+            lappend lines "made non-chain $label: swept directly at $corner"
+        } elseif {$skew_line ne ""} {
+            lappend lines "made skewed $label: swept directly at $corner"
+        } else {
+            lappend lines "made anchor $label: swept directly at $corner"
+        }
+    }
+    return $lines
 }
 
 proc quince::command::scale {argv} {
@@ -845,13 +1043,26 @@ proc quince::command::scale {argv} {
         set result [quince::scale::characterise $kit $cell $process $vdd $temp [dict get $options netlist] build \
             grid [dict get $options digests]]
     }
+    set fallback 0
+    if {$scaled} {
+        foreach made [dict get $result made] {
+            if {[dict get $made made] eq "fallback"} {
+                set fallback 1
+            }
+        }
+    }
     set header [quince::scale::header $kit $corner $process $vdd $temp]
     set comments [list "written by quince scale from its own ngspice runs, commit [quince::scale::commit], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]" \
         "[quince::display_path [dict get $result context netlist]] at $process, $vdd V, $temp C"]
-    if {$scaled} {
+    set made_lines [quince::scale::made_lines $result $scaled [dict size $chain] $skew_line $corner $anchor_corner]
+    if {$scaled && !$fallback} {
         lappend comments "scaled from its tables at $anchor_corner by the tapered-buffer model with effort tables,\
             with the unit figures that the unit fit gives at both corners"
         lappend comments "leakage measured at $corner, from an operating point in each input state"
+        lappend comments {*}$made_lines
+        lappend comments "the check samples these points only and bounds nothing between them"
+    } elseif {$fallback} {
+        lappend comments {*}$made_lines
     } elseif {$skew_line ne ""} {
         lappend comments $skew_line
     }
@@ -902,10 +1113,20 @@ proc quince::command::scale {argv} {
     foreach line [dict get $result left_out] {
         append note "# left out: $line\n"
     }
-    if {$scaled} {
+    if {$scaled && !$fallback} {
         append note "# scaled from $anchor_corner\n"
     } elseif {$skew_line ne ""} {
         append note "# skewed: swept directly at $corner\n"
+    }
+    foreach line $made_lines {
+        append note "# $line\n"
+    }
+    if {$scaled} {
+        foreach made [dict get $result made] {
+            foreach check [dict get $made checks] {
+                append note "# check [dict get $made arc] [quince::scale::check_text $check]\n"
+            }
+        }
     }
     foreach refinement [dict get $result refinements] {
         dict for {quantity worst} [dict get $refinement worst_by] {
