@@ -118,8 +118,9 @@ gates: lib scaled
 # Proven index vectors, one file a cell under grids/, outside CI. make
 # check fails when a cell has none or its digests no longer match.
 # clkinv_1 is not in the library, but tests/skew.test sweeps it at a
-# scaled corner and would refine it inline without a grid.
-GRID_CELLS := $(CELLS) sky130_fd_sc_hd__clkinv_1
+# scaled corner and would refine it inline without a grid. buf_4 and
+# buf_16 are the review cases' chain cells (tests/review.test).
+GRID_CELLS := $(CELLS) sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__buf_16
 
 grids: $(GRID_CELLS:%=build/extracted/%.spice)
 	for cell in $(GRID_CELLS); do $(QUINCE) refine -kit $(KIT) -cell $$cell -jobs $(JOBS) || exit 1; done
