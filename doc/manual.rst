@@ -123,6 +123,24 @@ Here r is the input ramp's travel from its 50 % point to the unit inverter's swi
 
 Leakage is not scaled, because it grows exponentially with temperature and a ratio of fitted unit leakages follows it poorly between the unit grid's temperature lines. Its operating points (``decks/leak.sp``) are the same bench as at the anchor, and a state that gives no current, or a value that is not a number, fails the cell.
 
+Every scaled corner checks itself before the cell is written. ``quince scale`` runs the cell directly at the corner at the chain playback's points of each delay and transition table and at the chain energy gate's points of each power table (see Own checks), with the same decks as those gates, so that ``make check`` finds the runs cached. A table misses past 5 % or 2 ps, a power table past the kit's energy bound. An arc with a point past its bound is swept directly at the corner on its proven grid instead, and the command names the arc and its worst point on stderr. On buf_8 the check judges 48 table entries at 17 distinct points, 34 runs over both edges, against 286 runs for the sweep, and a fallback sweep runs again the grid points that the check ran, because the cache keys whole decks.
+
+The check is a sample. It bounds the written tables at its points and at nowhere between them, so the chain playback in CI and the unit grid's proof remain the gates. Each point's error goes into the note (``# check ARC TABLE at slew S, load L: ...``).
+
+The note gives one line an arc naming how it was made:
+
+=========== ====================================================================
+line        meaning
+=========== ====================================================================
+scaled      scaled from the anchor, with the check's worst point and its error
+fallback    swept at the corner after the model missed, with the miss and its point
+non-chain   a cell that is not a chain, swept at the corner
+skewed      a skewed chain, swept at the corner
+anchor      a chain cell at the nominal corner, swept there
+=========== ====================================================================
+
+``quince merge`` copies every fallback line into the merged library's comment. At a scaled corner ``quince gates`` fails the chain playback and the chain energy gate on any fallback line, naming the arc, so that a fallback serves a user's corner and never hides a model miss from CI.
+
 NLDM tables and refinement
 --------------------------
 

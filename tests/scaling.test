@@ -36,8 +36,11 @@ namespace eval scaling_test {
         return [dict get $scaled $key]
     }
 
+    # the model's table, which a fallback after a missed check replaces
+    # in the written cell
     proc table {result name} {
-        foreach pin [dict get $result cell pins] {
+        set cell [expr {[dict exists $result model_cell] ? [dict get $result model_cell] : [dict get $result cell]}]
+        foreach pin [dict get $cell pins] {
             if {[dict get $pin direction] ne "output"} {
                 continue
             }

@@ -921,7 +921,7 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     set scaled [dict create cell $cell_dict left_out [dict get $result left_out] anchor_cell [dict get $result cell] context $context anchor_context [dict get $result context] \
         refinements [dict get $result refinements] chain $chain \
         anchor_corner [quince::kits::nominal $kit] units [dict get $corner units] anchor_units [dict get $anchor units] \
-        flags [dict get $corner units flags] made [list $made]]
+        flags [dict get $corner units flags] made [list $made] model_cell $cell_dict]
     if {[dict get $verdict made] eq "scaled"} {
         return $scaled
     }
@@ -930,6 +930,11 @@ proc quince::scale::scaled {kit cell process vdd temp netlist build} {
     puts stderr "quince: $cell arc $label: the scaled [check_text [dict get $verdict worst]], so it is swept directly at [quince::sweep::corner_text $context]"
     set direct [characterise $kit $cell $process $vdd $temp $netlist $build]
     dict set direct made [list $made]
+    dict set direct model_cell $cell_dict
+    dict set direct anchor_cell [dict get $result cell]
+
+    # the corner keeps its flags, which tell what the missed model read
+    dict set direct flags [dict get $corner units flags]
     return $direct
 }
 
