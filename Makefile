@@ -56,7 +56,8 @@ check ci: setup
 	@mkdir -p build; commit=$$(git rev-parse --short=12 HEAD 2>/dev/null || echo unknown); \
 	[ -z "$$(git status --porcelain --untracked-files=no 2>/dev/null)" ] || commit=$$commit+changes; \
 	printf 'run\t%s\t%s\t%s\n' $$commit $$(date -u +%Y-%m-%d) $$(date +%s) > build/parts.tsv
-	$(call part,tests,tclsh tests/all.tcl)
+	$(call part,tests,tclsh tests/all.tcl -notfile review.test)
+	$(call part,review cases,tclsh tests/all.tcl -file review.test)
 	$(call part,discovery against the shipped Liberty,$(MAKE) --no-print-directory discovery)
 	$(call part,proven grids,$(MAKE) --no-print-directory grids-check)
 	$(call part,extraction and library $(CORNER),$(MAKE) --no-print-directory lib)
@@ -163,7 +164,7 @@ report:
 	mkdir -p reports
 	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json -scaled build/signoff/sky130-scaled/report.json \
 	  -corners "$(SCALED_CORNERS)" -cells "$(CELLS)" -inversion build/inversion.txt \
-	  -units "$(UNIT_VDDS)/$(UNIT_TEMPS)" \
+	  -units "$(UNIT_VDDS)/$(UNIT_TEMPS)" -review build/review/cases.tsv \
 	  -parts build/parts.tsv > reports/$(KIT).md.tmp
 	mv reports/$(KIT).md.tmp reports/$(KIT).md
 

@@ -313,8 +313,61 @@ proc quince::report::energy {record path} {
         $count $misses [dict get $worst scaled] [dict get $worst whole] [dict get $worst line]]
 }
 
+# The review cases of tests/review.test, one row for each case and table:
+# the model's misses and worst point before a fallback, and the written
+# table's worst point after it.
+proc quince::report::review {record path} {
+    if {![file exists $path] || [file mtime $path] < [dict get $record start]} {
+        quince::fail "no review cases of the make check of [dict get $record commit] at $path"
+    }
+    set lines [split [string trim [quince::read_file $path]] \n]
+    set header [split [lindex $lines 0] \t]
+    set columns {case cell corner figure point model written direct unit model_excess written_excess}
+    foreach column $columns {
+        if {$column ni $header} {
+            quince::fail "$path has no column $column"
+        }
+    }
+    set groups {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} {
+            quince::fail "$path: a row of [llength $fields] fields under a header of [llength $header]: $line"
+        }
+        set row [dict create {*}[concat {*}[lmap name $header value $fields {list $name $value}]]]
+        foreach column {model written direct model_excess written_excess} {
+            quince::measure::number [dict get $row $column] "$path $column"
+        }
+        dict lappend groups [list [dict get $row case] [dict get $row cell] [dict get $row corner] [dict get $row figure]] $row
+    }
+    if {![dict size $groups]} {
+        quince::fail "$path holds no case"
+    }
+    set text "| case | cell | corner | table | points | model past the bound | model's worst point: model against ngspice | written worst, of the bound |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    dict for {key rows} $groups {
+        lassign $key case cell corner figure
+        set worst ""
+        set written 0.0
+        set misses 0
+        foreach row $rows {
+            if {[dict get $row model_excess] > 1.0} {
+                incr misses
+            }
+            if {$worst eq "" || [dict get $row model_excess] > [dict get $worst model_excess]} {
+                set worst $row
+            }
+            set written [expr {max($written, [dict get $row written_excess])}]
+        }
+        dict with worst {
+            append text "| $case | $cell | $corner | $figure | [llength $rows] | $misses | $point: $model against $direct $unit ($model_excess of the bound) | [format %.3f $written] |\n"
+        }
+    }
+    return $text
+}
+
 proc quince::command::report {argv} {
-    set options [quince::options $argv {kit "" signoff "" scaled "" corners "" cells "" inversion "" units "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
+    set options [quince::options $argv {kit "" signoff "" scaled "" corners "" cells "" inversion "" units "" review "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set record [quince::report::record [dict get $options parts]]
@@ -341,6 +394,11 @@ proc quince::command::report {argv} {
             append text "The chain energy gate at $corner, from the same run: "
             append text [quince::report::energy $record [file join build gates energy-$corner.tsv]] \n\n
         }
+    }
+    if {[dict get $options review] ne ""} {
+        append text "## Review cases\n\n"
+        append text "Chain cells that review runs scaled to corners CI does not use, judged by `tests/review.test` in [quince::report::made_by $record] on the model before a fallback and on the written Liberty after it, against direct ngspice runs at the same points. A time misses past 5 % or 2 ps, an energy past 7 fJ. A model that misses is a listed miss on signoff/pending; a written table must pass.\n\n"
+        append text [quince::report::review $record [dict get $options review]] \n
     }
     if {[dict get $options units] ne ""} {
         lassign [split [dict get $options units] /] vdds temps
