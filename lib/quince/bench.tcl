@@ -76,6 +76,11 @@ proc quince::bench::scaling {kit vdd temp jobs cache} {
             quince::sweep::leakage [dict get [quince::scale::arcs_and_path $kit $cell $process $vdd $temp "" build] context]
         }
     }]
+    set check [ngspice_seconds {
+        foreach cell $cells {
+            check_runs $kit $cell $process $vdd $temp
+        }
+    }]
     set direct [ngspice_seconds {
         foreach cell $cells {
             quince::scale::characterise $kit $cell $process $vdd $temp "" build
@@ -89,7 +94,31 @@ proc quince::bench::scaling {kit vdd temp jobs cache} {
         $vdd $temp $units $direct [join $cells {, }] [expr {100.0 * $units / $direct}]]
     lappend lines [format "leakage operating points of the scaled cells at %s V, %s C: %.1f s more, %.2f %% of the direct time" \
         $vdd $temp $leakage [expr {100.0 * $leakage / $direct}]]
+    lappend lines [format "self-check of the scaled cells at %s V, %s C: %.1f s more, %.2f %% of the direct time; with the unit benches and leakage %.2f %%" \
+        $vdd $temp $check [expr {100.0 * $check / $direct}] [expr {100.0 * ($units + $leakage + $check) / $direct}]]
     return [join $lines \n]
+}
+
+# The self-check's direct runs of a chain cell at a corner. Its points
+# depend on the proven grid's vectors and worst midpoints alone, so they
+# are run here without the anchor sweep and the scaled values.
+proc quince::bench::check_runs {kit cell process vdd temp} {
+    set setup [quince::scale::arcs_and_path $kit $cell $process $vdd $temp "" build]
+    set grid [quince::grids::read [quince::grids::path $kit $cell]]
+    set arc [lindex [dict get $setup arcs] 0]
+    set entry [quince::grids::arc $grid $arc]
+    if {![dict size $entry]} {
+        quince::fail "the proven grid of $cell holds no arc [quince::grids::arc_name $arc]"
+    }
+    set tables {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        dict set tables $name [dict filter $entry key index_1 index_2]
+    }
+    set context [dict get $setup context]
+    set worst [quince::gates::grid_midpoints [quince::grids::path $kit $cell]]
+    foreach plan [list [quince::gates::playback_plan $tables $worst] [quince::gates::energy_plan $tables [dict get $context cap_scale]]] {
+        quince::sweep::evaluate $context $arc [dict get $setup path] $quince::scale::chunk [lindex $plan 1]
+    }
 }
 
 # Cache keys of the leakage and switching-threshold decks at every point
