@@ -23,8 +23,6 @@ SCALED_CORNERS := tt_100C_1v65 tt_n10C_1v75 tt_050C_1v55
 # inv_1's scaled rise_transition misses at that corner (signoff/pending),
 # and signoff, which judges every cell at every corner, does not read it.
 INSIDE_CELLS := sky130_fd_sc_hd__buf_8
-UNIT_VDDS := 1.40 1.50 1.60 1.80 1.90 1.95
-UNIT_TEMPS := -40 0 25 85 125
 
 # the first-release cells of every kit, compared with the shipped Liberty
 DISCOVERY := sky130A:sky130_fd_sc_hd__buf_8 sky130A:sky130_fd_sc_hd__a221oi_1 \
@@ -105,9 +103,10 @@ lib: $(OUT)/$(CORNER).lib
 
 scaled: $(SCALED_CORNERS:%=$(OUT)/%.lib)
 
-# the unit inverter on the CI grid and its fit, which the scaled corners read
+# the unit inverter on the proven CI grid (grids/KIT/units.tcl) and its
+# fit, which the scaled corners read
 units: build/extracted/$(UNIT).spice build/extracted/sky130_fd_sc_hd__buf_8.spice
-	$(QUINCE) units -kit $(KIT) -vdd "$(UNIT_VDDS)" -temp "$(UNIT_TEMPS)" -jobs $(JOBS)
+	$(QUINCE) units -kit $(KIT) -grid ci -jobs $(JOBS)
 
 gates: lib scaled
 	$(QUINCE) gates -kit $(KIT) -corner $(CORNER) -lib $(OUT) -jobs $(JOBS)
@@ -115,14 +114,16 @@ gates: lib scaled
 	  $(QUINCE) gates -kit $(KIT) -corner $$corner -lib $(OUT) -jobs $(JOBS) | tee build/gates/gates-$$corner.txt || exit 1; \
 	done
 
-# Proven index vectors, one file a cell under grids/, outside CI. make
-# check fails when a cell has none or its digests no longer match.
+# Proven index vectors, one file a cell under grids/, and the proven unit
+# grid, grids/KIT/units.tcl, outside CI. make check fails when a cell has
+# none, when the unit grid has no proof or when a digest no longer matches.
 # clkinv_1 is not in the library, but tests/skew.test sweeps it at a
 # scaled corner and would refine it inline without a grid.
 GRID_CELLS := $(CELLS) sky130_fd_sc_hd__clkinv_1
 
 grids: $(GRID_CELLS:%=build/extracted/%.spice)
 	for cell in $(GRID_CELLS); do $(QUINCE) refine -kit $(KIT) -cell $$cell -jobs $(JOBS) || exit 1; done
+	$(QUINCE) prove -kit $(KIT) -jobs $(JOBS)
 
 grids-check: $(GRID_CELLS:%=build/extracted/%.spice)
 	$(QUINCE) grids -kit $(KIT) -cells "$(GRID_CELLS)"
@@ -152,9 +153,9 @@ pending:
 bench: build/extracted/sky130_fd_sc_hd__buf_8.spice build/extracted/$(UNIT).spice
 	rm -rf build/bench
 	$(QUINCE) bench -discover "$(DISCOVERY)"
-	$(QUINCE) bench -kit $(KIT) -keys "$(UNIT_VDDS)/$(UNIT_TEMPS)"
+	$(QUINCE) bench -kit $(KIT) -keys ci
 	$(MAKE) --no-print-directory units
-	$(QUINCE) bench -kit $(KIT) -units "$(UNIT_VDDS)/$(UNIT_TEMPS)" -cache build/cache
+	$(QUINCE) bench -kit $(KIT) -units ci -cache build/cache
 	$(QUINCE) bench -kit $(KIT) -cell sky130_fd_sc_hd__buf_8 -jobs $(JOBS)
 	$(QUINCE) bench -kit $(KIT) -scaled "1.65 100" -jobs $(JOBS) -cache build/bench/scaling
 
@@ -162,7 +163,7 @@ report:
 	mkdir -p reports
 	$(QUINCE) report -kit $(KIT) -signoff build/signoff/sky130/report.json -scaled build/signoff/sky130-scaled/report.json \
 	  -corners "$(SCALED_CORNERS)" -cells "$(CELLS)" -inversion build/inversion.txt \
-	  -units "$(UNIT_VDDS)/$(UNIT_TEMPS)" \
+	  -units ci \
 	  -parts build/parts.tsv > reports/$(KIT).md.tmp
 	mv reports/$(KIT).md.tmp reports/$(KIT).md
 

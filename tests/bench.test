@@ -36,9 +36,9 @@ test bench-cached-5 {a count of two commands fails} -body {
     quince::bench::all_cached [bench_test::counts "units\t0\t0.0\nunits\t0\t0.0\n"]
 } -returnCodes error -match glob -result {quince units in the bench left no run count in *}
 
-test bench-option-1 {a grid without its slash is refused} -body {
+test bench-option-1 {a grid without its slash that is not named is refused} -body {
     quince::command::bench {-kit sky130A -keys 1.80}
-} -returnCodes error -result {-keys takes "SUPPLIES/TEMPERATURES", not 1.80}
+} -returnCodes error -result {-keys takes ci, release or "SUPPLIES/TEMPERATURES", not 1.80}
 
 file delete -force $bench_test::scratch
 cleanupTests

@@ -665,6 +665,12 @@ test fit-holdout-3 {on three temperatures the report says no temperature line ca
         [string match "*supply lines left out in turn: 1.6 1.8 V*" $text] [regexp -line {^Qg\tfC\t[-+]} $text]
 } -result {1 1 1}
 
+test fit-holdout-4 {the report says it is not a gate and names the unit grid's proof} -body {
+    set fit [units_test::fit {1.4 1.6 1.8 1.95} {-40 25 125} units_test::quartic]
+    set text [quince::units::format_holdout $fit [quince::units::holdout [quince::units::prepare $fit]]]
+    string match "*This refit is a report and not a gate*The gate is the unit grid's proof, which make grids writes to grids/sky130A/units.tcl*" $text
+} -result 1
+
 test fit-worse-1 {the worse of two errors is kept in either order, and the first on a tie} -body {
     set small {error -0.4 where a}
     set large {error 0.5 where b}

@@ -108,6 +108,11 @@ proc quince::bench::keys {kit vdds temps} {
         quince::fail "the key bench needs two decks or more"
     }
     set folder [file normalize [file join build run]]
+
+    # reading a proven grid has already hashed the model files, so the
+    # first key starts from empty memos
+    set quince::engine::hashes {}
+    set quince::engine::inclusions {}
     set started [clock microseconds]
     quince::engine::key [lindex $decks 0] $folder
     set first [expr {([clock microseconds] - $started) / 1000.0}]
@@ -151,13 +156,15 @@ proc quince::bench::all_cached {counts} {
 }
 
 # Wall time of quince units on a grid in a process of its own, which must
-# find every deck in the cache (make bench runs make units first).
-proc quince::bench::cached_units {kit vdds temps cache} {
+# find every deck in the cache (make bench runs make units first). A named
+# grid is passed on by name, as make units runs it.
+proc quince::bench::cached_units {kit grid vdds temps cache} {
     set counts [file normalize [file join build bench units-runs.tsv]]
     file mkdir [file dirname $counts]
     file delete $counts
+    set how [expr {$grid in {ci release} ? [list -grid $grid] : [list -vdd $vdds -temp $temps]}]
     set command [list [info nameofexecutable] [file join [quince::root] bin quince] units -kit $kit \
-        -vdd $vdds -temp $temps -cache $cache]
+        {*}$how -cache $cache]
     set started [clock milliseconds]
     if {[catch {exec env QUINCE_RUNS=$counts {*}$command 2>@1} output]} {
         quince::fail "quince units failed in the bench: [lindex [split [string trim $output] \n] end]"
@@ -174,16 +181,15 @@ proc quince::command::bench {argv} {
         return [quince::bench::discovery [dict get $options discover]]
     }
     foreach mode {keys units} {
-        if {[dict get $options $mode] eq ""} {
+        set grid [dict get $options $mode]
+        if {$grid eq ""} {
             continue
         }
-        if {![regexp {^([^/]+)/([^/]+)$} [dict get $options $mode] -> vdds temps]} {
-            quince::fail "-$mode takes \"SUPPLIES/TEMPERATURES\", not [dict get $options $mode]"
-        }
+        lassign [quince::units::grid_option [dict get $options kit] $mode $grid] vdds temps
         if {$mode eq "keys"} {
             return [quince::bench::keys [dict get $options kit] $vdds $temps]
         }
-        return [quince::bench::cached_units [dict get $options kit] $vdds $temps [dict get $options cache]]
+        return [quince::bench::cached_units [dict get $options kit] $grid $vdds $temps [dict get $options cache]]
     }
     if {[dict get $options scaled] ne ""} {
         lassign [dict get $options scaled] vdd temp

@@ -174,7 +174,7 @@ proc quince::command::refine {argv} {
 }
 
 # Every listed cell has a proven grid whose digests match what its sweep
-# reads now.
+# reads now, and the kit's unit grid has its proof on the decks' inputs.
 proc quince::command::grids {argv} {
     set options [quince::options $argv {kit "" cells "" netlist "" jobs 2 cache build/cache} {kit cells}]
     quince::engine::from_options $options
@@ -210,6 +210,11 @@ proc quince::command::grids {argv} {
                 [llength [dict get $entry index_1]] [llength [dict get $entry index_2]] \
                 [expr {$worst * $quince::sweep::refine_percent}] $where [expr {$miss ? ", past the arc bound" : ""}]]
         }
+    }
+    if {[catch {quince::proof::summary $kit} line]} {
+        lappend failed $line
+    } else {
+        lappend lines $line
     }
     if {[llength $failed]} {
         quince::fail [join $failed "; "]

@@ -6,7 +6,7 @@ namespace eval quince {
     variable library [file dirname [file normalize [info script]]]
     variable sources {
         kits.tcl spice.tcl boolean.tcl discover.tcl grids.tcl liberty.tcl engine.tcl measure.tcl
-        units.tcl taper.tcl sweep.tcl scale.tcl inversion.tcl extract.tcl gates.tcl report.tcl bench.tcl mapping.tcl
+        units.tcl proof.tcl taper.tcl sweep.tcl scale.tcl inversion.tcl extract.tcl gates.tcl report.tcl bench.tcl mapping.tcl
     }
 }
 
@@ -63,9 +63,10 @@ proc quince::usage {} {
         "usage: quince COMMAND OPTIONS"
         "  discover  -kit K -cell C \[-netlist F\] \[-format text|tcl\]"
         "  compare   -cells \"KIT:CELL ...\" \| -kit K -cells LIST \[-corner C\] \[-netlist F\] \[-pending FILE\]"
-        "  units     -kit K -vdd LIST -temp LIST \[-process P\]"
+        "  units     -kit K -vdd LIST -temp LIST | -grid ci|release \[-process P\]"
         "  scale     -kit K -cell C -vdd V -temp T \[-process P\] -lib DIR"
         "  refine    -kit K -cell C"
+        "  prove     -kit K"
         "  grids     -kit K -cells LIST"
         "  inversion -kit K \[-process P\] \[-vdd \"LOW HIGH\"\] \[-temps \"COLD HOT\"\]"
         "  extract   -kit K -cell C"
@@ -73,8 +74,8 @@ proc quince::usage {} {
         "  gates     -kit K -corner CORNER -lib DIR"
         "  pending   \[-file signoff/pending\]"
         "  mapping   -lib FILE \[-design F -top T\] \[-kit K\]"
-        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\] \[-cells LIST\] \[-inversion FILE\] \[-units VDDS/TEMPS\]"
-        "  bench     -kit K -cell C | -kit K -scaled \"VDD TEMP\" | -kit K -keys|-units \"VDDS/TEMPS\" | -discover \"KIT:CELL ...\""
+        "  report    -kit K -signoff REPORT.json -parts PARTS.tsv \[-scaled REPORT.json -corners LIST\] \[-cells LIST\] \[-inversion FILE\] \[-units ci|VDDS/TEMPS\]"
+        "  bench     -kit K -cell C | -kit K -scaled \"VDD TEMP\" | -kit K -keys|-units ci|\"VDDS/TEMPS\" | -discover \"KIT:CELL ...\""
         "every command also takes -jobs N (default 2) and -cache DIR (default build/cache)"
     } \n]
 }
@@ -104,7 +105,7 @@ proc quince::main {argv} {
     }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    set commands {discover compare units scale refine grids inversion extract merge gates report pending bench mapping}
+    set commands {discover compare units scale refine prove grids inversion extract merge gates report pending bench mapping}
     if {$command ni $commands} {
         puts stderr "quince: unknown command $command (known: [join $commands {, }])"
         return 1

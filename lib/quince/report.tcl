@@ -343,8 +343,7 @@ proc quince::command::report {argv} {
         }
     }
     if {[dict get $options units] ne ""} {
-        lassign [split [dict get $options units] /] vdds temps
-        lassign [quince::units::grid_axes $vdds $temps] vdds temps
+        lassign [quince::units::grid_option $kit units [dict get $options units]] vdds temps
         set nominal [quince::kits::get $kit nominal]
         set path [quince::units::holdout_path $kit [dict get $nominal process] $vdds $temps [quince::units::slews $kit]]
         if {![file exists $path] || [file mtime $path] < [dict get $record start]} {

@@ -8,10 +8,15 @@ namespace eval quince::sweep {
 
     # what every point of decks/arc_point.sp prints
     variable point_names {delay tlow thigh tmid settle charge input settled}
+
+    # where deck templates are read, the project's decks/ when empty
+    variable decks ""
 }
 
 proc quince::sweep::template {name} {
-    return [quince::read_file [file join [quince::root] decks $name]]
+    variable decks
+    set folder [expr {$decks eq "" ? [file join [quince::root] decks] : $decks}]
+    return [quince::read_file [file join $folder $name]]
 }
 
 # Every number goes into a deck in one form, so that a supply typed as 1.8

@@ -17,23 +17,25 @@ namespace eval quince::units {
     variable point_columns {point vdd temp process Qg gate_rise gate_fall gate_spread Vm leakage_0 leakage_1}
     variable entry_columns {entry vdd temp table edge row effort axis slew transition delay charge}
 
-    # Unit grids, supplies in V by temperatures in C. sky130A's CI grid
-    # carries the release grid's five temperatures: without 85 C the fitted
-    # fall delay of the ramp table at 5 ns and one unit load came out
-    # 13.28 ps against 10.22 ps at 1.65 V, 100 C, and without 0 C the fitted
-    # leakage with the input low came out 1.57 times the measured one at
-    # 1.75 V, -10 C, where the written leakage then missed signoff's 1.35.
+    # Unit grids, supplies in V by temperatures in C. The CI grid is read
+    # from its proof (grids/KIT/units.tcl), which starts from ci_start and
+    # may add lines to it. sky130A's CI grid carries the release grid's
+    # five temperatures: without 85 C the fitted fall delay of the ramp
+    # table at 5 ns and one unit load came out 13.28 ps against 10.22 ps at
+    # 1.65 V, 100 C, and without 0 C the fitted leakage with the input low
+    # came out 1.57 times the measured one at 1.75 V, -10 C, where the
+    # written leakage then missed signoff's 1.35.
     variable grids {
         sky130A {
-            ci {{1.40 1.50 1.60 1.80 1.90 1.95} {-40 0 25 85 125}}
+            ci_start {{1.40 1.50 1.60 1.80 1.90 1.95} {-40 0 25 85 125}}
             release {{1.40 1.50 1.60 1.70 1.80 1.90 1.95} {-40 0 25 85 125}}
         }
         ihp-sg13g2 {
-            ci {{1.08 1.14 1.20 1.26 1.32} {-40 25 125}}
+            ci_start {{1.08 1.14 1.20 1.26 1.32} {-40 25 125}}
             release {{1.08 1.14 1.20 1.26 1.32} {-40 0 25 85 125}}
         }
         asap7 {
-            ci {{0.55 0.60 0.65 0.70 0.75 0.80} {-40 25 125}}
+            ci_start {{0.55 0.60 0.65 0.70 0.75 0.80} {-40 25 125}}
             release {{0.55 0.60 0.65 0.70 0.75 0.80} {-40 0 25 85 125}}
         }
     }
@@ -915,12 +917,15 @@ proc quince::units::grid_axes {vdds temps} {
     return [list $vdds $temps]
 }
 
-# a named grid of the kit (ci or release), or a list of supplies and a list
-# of temperatures
-proc quince::units::grid {kit grid} {
+# a named grid of the kit, or a list of supplies and a list of
+# temperatures; ci is the proven grid of the kit's proof file
+proc quince::units::grid {kit grid {build build}} {
     variable grids
     quince::kits::get $kit
-    if {$grid in {ci release}} {
+    if {$grid eq "ci"} {
+        return [quince::proof::lines $kit $build]
+    }
+    if {$grid eq "release"} {
         if {![dict exists $grids $kit $grid]} {
             quince::fail "kit $kit has no $grid unit grid"
         }
@@ -930,6 +935,17 @@ proc quince::units::grid {kit grid} {
         quince::fail "a unit grid is ci, release or a list of supplies and a list of temperatures, not '$grid'"
     }
     return [grid_axes {*}$grid]
+}
+
+# a grid option of the form ci, release or "SUPPLIES/TEMPERATURES"
+proc quince::units::grid_option {kit option text} {
+    if {$text in {ci release}} {
+        return [grid $kit $text]
+    }
+    if {![regexp {^([^/]+)/([^/]+)$} $text -> vdds temps]} {
+        quince::fail "-$option takes ci, release or \"SUPPLIES/TEMPERATURES\", not $text"
+    }
+    return [grid_axes $vdds $temps]
 }
 
 proc quince::units::fit_path {kit process vdds temps slews {build build}} {
@@ -1448,10 +1464,11 @@ proc quince::units::load_fit {path} {
 }
 
 proc quince::units::grid_fit {kit process grid build} {
-    lassign [grid $kit $grid] vdds temps
+    lassign [grid $kit $grid $build] vdds temps
     set path [fit_path $kit $process $vdds $temps [slews $kit] $build]
     if {![file isfile $path]} {
-        quince::fail "no unit fit at $path (run quince units -kit $kit -process $process -vdd \"$vdds\" -temp \"$temps\")"
+        set how [expr {$grid eq "ci" ? "-grid ci" : "-vdd \"$vdds\" -temp \"$temps\""}]
+        quince::fail "no unit fit at $path (run quince units -kit $kit -process $process $how)"
     }
     set fit [load_fit $path]
     if {[dict get $fit kit] ne $kit || [dict get $fit process] ne $process} {
@@ -1608,6 +1625,7 @@ proc quince::units::format_holdout {fit result} {
     set temps [dict get $fit temps]
     set text "hold-out of the unit fit of [dict get $fit kit] [dict get $fit process], grid [dict get $fit grid]\n"
     append text "supplies [join $vdds { }] V, temperatures [join $temps { }] C\n"
+    append text "This refit is a report and not a gate, because leaving a line out doubles a gap that the grid itself does not have. The gate is the unit grid's proof, which make grids writes to grids/[dict get $fit kit]/units.tcl: the fit played back against direct unit benches at the centre of every cell of the CI grid.\n"
     foreach axis {vdds temps} what {supply temperature} plural {supplies temperatures} unit {V C} {
         set lines [dict get $result dropped $axis]
         if {[llength $lines]} {
@@ -1829,7 +1847,7 @@ proc quince::units::measure {kit process vdds temps {build build} {command ""}} 
 }
 
 proc quince::command::units {argv} {
-    set options [quince::options $argv {kit "" vdd "" temp "" process "" jobs 2 cache build/cache} {kit vdd temp}]
+    set options [quince::options $argv {kit "" grid "" vdd "" temp "" process "" jobs 2 cache build/cache} {kit}]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set process [dict get $options process]
@@ -1837,9 +1855,23 @@ proc quince::command::units {argv} {
         set process [dict get [quince::kits::get $kit nominal] process]
     }
     quince::kits::section $kit $process
-    lassign [quince::units::grid_axes [dict get $options vdd] [dict get $options temp]] vdds temps
+    set command ""
+    if {[dict get $options grid] ne ""} {
+        if {[dict get $options vdd] ne "" || [dict get $options temp] ne ""} {
+            quince::fail "-grid takes the place of -vdd and -temp"
+        }
+        lassign [quince::units::grid $kit [dict get $options grid]] vdds temps
+        set command "quince units -kit $kit -process $process -grid [dict get $options grid]"
+    } else {
+        foreach name {vdd temp} {
+            if {[dict get $options $name] eq ""} {
+                quince::fail "option -$name is required, or -grid"
+            }
+        }
+        lassign [quince::units::grid_axes [dict get $options vdd] [dict get $options temp]] vdds temps
+    }
     quince::writable [file join build units $kit]
-    set written [quince::units::measure $kit $process $vdds $temps]
+    set written [quince::units::measure $kit $process $vdds $temps build $command]
     return "[dict get $written report]wrote [dict get $written table], [dict get $written efforts],\
         [dict get $written fit] and [dict get $written holdout] ([quince::engine::summary])"
 }
