@@ -96,6 +96,32 @@ Vm         the input level at which the output equals the input (DC)
 
 Qi and Qe1 are also given per cycle, as the sum of both edges. The table also holds the transition and delay added by two unit loads, halved, for the cross-checks. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
 
+``quince units -kit K -grid ci`` (``make units``) runs the kit's CI grid, whose lines are read from its proof in ``grids/KIT/units.tcl``. ``-vdd LIST -temp LIST`` runs any other grid, which needs three supplies and three temperatures at least. Between the lines, figures come from a fit through the grid, a natural cubic spline in supply at each grid temperature followed by one in temperature. The command prints a hold-out report that refits the grid with each interior line left out. This report is not a gate, because leaving a line out doubles a gap that the grid itself does not have.
+
+Unit grid proof
+~~~~~~~~~~~~~~~
+
+The CI grid is proven once, outside CI, by ``quince prove -kit K``, which ``make grids`` runs after the cells' refinements. The proof starts from the kit's CI lines in ``lib/quince/units.tcl`` (1.40, 1.50, 1.60, 1.80, 1.90 and 1.95 V by -40, 0, 25, 85 and 125 C on sky130A), measures the grid and its fit, and plays the fit back against direct unit benches at the centre of every cell of the grid, a cell being one supply interval by one temperature interval. The direct benches are the effort tables at that point, with the fit's driven rows. Every figure that a scaled table reads is judged:
+
+=============================================================== =============================================
+figure                                                          bound
+=============================================================== =============================================
+transition and delay of both effort tables, both output edges   5 % or 2 ps, whichever is larger
+the driven table's axis                                         5 % or 2 ps
+Vm, as the input ramp's travel to it at the largest table slew  5 % or 2 ps
+supply charge of both effort tables, Qg, gate charge by edge    the kit's chain-energy bound over the nominal VDD, over the largest total size (sum of k_i) of the kit's chain cells
+=============================================================== =============================================
+
+Charges are judged by an absolute bound because they cross zero on some edges and efforts. On sky130A it is 7 fJ over 1.80 V over buf_8's 3 + 8, which is 0.35 fC. A kit without a chain-energy bound is refused. Vm is judged as a time because a scaled delay reads it through the ramp's travel (5 ns is the largest table slew on sky130A).
+
+A cell whose centre misses gets a line through its centre. Two more direct benches choose the axis, one at the middle of the cell's lower-temperature edge and one at the middle of its lower-supply edge. The line is added in supply when the first misses more, and in temperature when the second does. On a tie the supply line is added. One line is added a round, at the cell that misses most (the first in supply order on a tie), and the grid with the new line is measured, refitted and proven again. A fifth added line in one axis fails the proof, which then names the cell and its error.
+
+The proof writes ``grids/KIT/units.tcl``, a generated file in the form of the index grid files. It holds the command, commit and date, the starting, added and proven lines, the bounds, each cell's worst error with its figure, edge, slew, effort and the fitted and measured values, the rounds, ngspice runs and seconds and wall time of the proof, and a digest. The digest is taken in the path-free form of the index grids, over the unit decks at the grid's first point that need no earlier run (leakage, the unloaded and one-load benches of both edges and the Vm sweep) and an effort deck of each table and edge built with a fixed gate charge. ``quince units -grid ci`` and every command that reads the CI fit fail with the file's path when it is missing or garbled, when its digest no longer matches, or when it was proven from other starting lines. A kit without a proof file (ihp-sg13g2 and asap7 today) has no CI grid.
+
+On sky130A the proof adds no line to the CI lines. Its worst cell is 1.60 to 1.80 V by -40 to 0 C at 0.92 of its bound, on the driven table's fall delay at the 15 ns row and effort 0 (-13.34 ps fitted against -15.19 ps measured), and the next is 1.90 to 1.95 V by -40 to 0 C at 0.90, on the driven table's rise charge at 15 ns and effort 256 (0.32 fC apart on 1,198 fC). The proof took 330 s on three workers, with 9,106 ngspice runs and 681 s of ngspice, most of them the grid's own benches (``quince prove`` in the working tree at commit 7f6c8b9, 2026-12-20).
+
+The proof plays the fit back at the cell centres and the edge midpoints that it runs, and at no other point. It bounds nothing between them, and no bound beyond that sample is claimed.
+
 Scaling chain cells
 -------------------
 
@@ -128,7 +154,7 @@ NLDM tables and refinement
 
 A cell's tables start on the kit cell's own index vectors. Each round runs the grid points, the midpoints of every interval in both axes and the centre of every cell, and judges delay and transition of both edges against bilinear interpolation. An edge midpoint's error counts for its interval. A centre's error counts for the axis whose edge midpoints around that cell miss more, because bilinear interpolation is exact for the twist between the axes. The interval with the largest error is split, in an axis with fewer than eight added points, and rounds repeat until every midpoint lies within half the arc bound (2.5 % or 1 ps, whichever is larger). Rise and fall tables of an arc, power tables included, share one grid, and each arc has a grid of its own.
 
-The refinement runs once, outside CI. ``quince refine -kit K -cell C`` (``make grids`` for every cell of the library, and for clkinv_1, which the tests sweep at a scaled corner) refines each arc at the nominal corner and writes ``grids/KIT/CELL.tcl``, a generated file that names its command, commit and date and holds, for each arc and side state, its index vectors, the worst midpoint of each table with the point where it lies, and a digest of the arc's inputs. The digest is the engine's key of the arc's decks of both edges at the grid's first point, in a form that names no path, so that every clone and kit folder agrees: the deck text, the ngspice version line, the run folder's ``.spiceinit``, and the hash of every file that the deck or the ``.spiceinit`` includes or loads (``osdi`` lines among them). In that form an include card keeps its card and section but not its file name, a file that includes others is hashed in the same form, and the hashes are sorted by value. ``quince scale`` sweeps each arc on its proven grid, one run for each point and edge, at any corner. A cell with no grid is refined inline, and the command says so on stderr. A grid whose digest differs from what the sweep reads now is refused (``make check`` runs ``quince grids`` first, which fails for a cell with no grid or a changed digest), except in a fault build, which sweeps a copied netlist on purpose (``-digests ignore``). An arc whose recorded worst midpoint misses the whole arc bound (5 % or 2 ps) is left out of the written library, named on stderr and in the note, and must be listed on ``signoff/pending``. A cell whose every arc is left out is not written.
+The refinement runs once, outside CI. ``quince refine -kit K -cell C`` (``make grids`` for every cell of the library, and for clkinv_1, which the tests sweep at a scaled corner) refines each arc at the nominal corner and writes ``grids/KIT/CELL.tcl``, a generated file that names its command, commit and date and holds, for each arc and side state, its index vectors, the worst midpoint of each table with the point where it lies, and a digest of the arc's inputs. The digest is the engine's key of the arc's decks of both edges at the grid's first point, in a form that names no path, so that every clone and kit folder agrees: the deck text, the ngspice version line, the run folder's ``.spiceinit``, and the hash of every file that the deck or the ``.spiceinit`` includes or loads (``osdi`` lines among them). In that form an include card keeps its card and section but not its file name, a file that includes others is hashed in the same form, and the hashes are sorted by value. ``quince scale`` sweeps each arc on its proven grid, one run for each point and edge, at any corner. A cell with no grid is refined inline, and the command says so on stderr. A grid whose digest differs from what the sweep reads now is refused (``make check`` runs ``quince grids`` first, which fails for a cell with no grid or a changed digest), except in a fault build, which sweeps a copied netlist on purpose (``-digests ignore``). An arc whose recorded worst midpoint misses the whole arc bound (5 % or 2 ps) is left out of the written library, named on stderr and in the note, and must be listed on ``signoff/pending``. A cell whose every arc is left out is not written. ``make grids`` then proves the unit grid (see Unit grid proof).
 
 A cell that is not a chain (sky130A's nand2_1) is swept on its discovered arcs, one for each side state, at every corner, the scaled ones included. Its simulation windows take the slowest conducting series path of each stage after every arc's edges, the sum of W_unit / W over the path's devices. An edge whose final state leaves a stack's inner node joined to the output through a conducting device, with no conducting path of its own to a rail, runs for at least the kit's stack hold (40 ns on sky130A), because that node then charges below threshold long after the output has switched: nand2_1's output rising on B falling with A high settled into the 1 nA band 22.7 to 25.5 ns after the ramp's start at the corners of its grid, whatever the load (runs of 100 ns in the working tree at commit 7abcbdf, 2026-12-20). A pin that sensitises the output in one state gets one timing group without ``when``. A pin of several states gets a group for each, with its ``when`` and ``sdf_cond``, and a default group without ``when`` that carries the slowest state's tables.
 
@@ -150,7 +176,7 @@ Own checks
 check                   method
 ======================= ==========================================================================
 discovery               ``quince compare`` on the twelve first-release cells (see Discovery)
-proven grids            ``quince grids``: every cell of the library has a grid file whose digests match
+proven grids            ``quince grids``: every cell of the library has a grid file whose digests match, and the unit grid's proof matches the unit decks and the CI lines
 Yosys mapping           ``quince mapping``: a 2-bit comparator mapped with the nominal library and proved equal to its RTL
 ======================= ==========================================================================
 

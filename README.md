@@ -38,9 +38,10 @@ Set up and pass the tests, the library build, the own gates and sign-off (this i
 | `quince discover -kit K -cell C [-netlist F] [-format tcl]` | the function, three_state, arcs with their side states, stages and chain structure on stdout |
 | `quince compare -cells "KIT:CELL ..." [-pending FILE]` | a table of discovery against the shipped Liberty, failing on a difference that the pending file does not list |
 | `quince extract -kit sky130A -cell C` | `build/extracted/C.spice` |
-| `quince units -kit sky130A -vdd LIST -temp LIST [-process P]` | the unit tables, effort tables, fit and hold-out report under `build/units/sky130A/` |
+| `quince units -kit sky130A -grid ci \| -vdd LIST -temp LIST [-process P]` | the unit tables, effort tables, fit and hold-out report under `build/units/sky130A/`, on the proven CI grid or the given one |
 | `quince refine -kit sky130A -cell C` | `grids/sky130A/C.tcl`, the cell's proven index vectors |
-| `quince grids -kit sky130A -cells LIST` | fails when a cell has no proven grid or its digests no longer match |
+| `quince prove -kit sky130A` | `grids/sky130A/units.tcl`, the proven CI unit grid |
+| `quince grids -kit sky130A -cells LIST` | fails when a cell has no proven grid, when the unit grid has no proof, or when a digest no longer matches |
 | `quince scale -kit sky130A -cell C -vdd V -temp T [-process P] -lib DIR` | `DIR/CORNER/C.lib` and its note `DIR/CORNER/C.d`: swept at the nominal corner, chain cells scaled from it at any other with their leakage measured there, skewed chains and other cells swept there |
 | `quince merge DIR/CORNER -cells LIST` | `DIR/CORNER.lib` from the listed cells, refusing any other file in the folder |
 | `quince gates -kit sky130A -corner CORNER -lib DIR` | the own gates at a corner |
@@ -55,8 +56,8 @@ Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR
 | make target | does |
 |---|---|
 | `discovery` | `quince compare` on the twelve first-release cells of the three kits |
-| `grids` | proves every cell's grids (outside CI) |
-| `grids-check` | fails when a cell has no proven grid or its digests no longer match |
+| `grids` | proves every cell's grids and then the unit grid (outside CI) |
+| `grids-check` | fails when a cell has no proven grid, when the unit grid has no proof, or when a digest no longer matches |
 | `lib` | extracts, characterises and merges the cells of the nominal corner, rebuilding exactly the cells whose notes name a changed input |
 | `units` | the unit inverter on the CI grid and its fit |
 | `scaled` | the scaled corners tt_100C_1v65 and tt_n10C_1v75, and buf_8 at tt_050C_1v55 inside the unit grid |
