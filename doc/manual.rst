@@ -139,13 +139,13 @@ With M the model at the anchor (a) and at the corner (c) for the same slew, load
 table               at the corner
 =================== ==============================================================
 transition          X_a M_c / M_a
-rise and fall power X_a (M_c - L_c) / (M_a - L_a), the ratio of internal energies
+rise and fall power X_a + (M_c - L_c) - (M_a - L_a), the model's change in internal energy
 delay               r_c + (X_a - r_a) R_c / R_a, with R = M - r
 pin capacitance     X_a times the ratio of the unit's gate charge over VDD, per input edge
 leakage             measured at the corner, from an operating point in each input state
 =================== ==============================================================
 
-Here r is the input ramp's travel from its 50 % point to the unit inverter's switching threshold Vm, which is negative for a falling input where Vm lies below VDD/2. A delay is split this way because at slow slews the ramp term dominates and the delay itself can be near zero or negative. A stage is skewed when its size by rising output (Wp against the unit inverter's Wp) and its size by falling output (Wn against the unit's Wn) differ by more than 5 % of the larger. Gate areas take the place of widths where the lengths are unequal. ``quince discover`` reports a skewed chain with its sizes by output edge. Because the model gives each stage one size, a skewed chain (sky130A's clkinv_1) is not scaled. At a corner other than the nominal one it is swept directly on its proven grid, as a cell that is not a chain is, and ``quince scale`` says so on stderr, in a comment of the written Liberty and in the note (``# skewed: swept directly at CORNER``). The skew is read from discovery before any run, and no anchor is swept.
+Internal energy takes the model's change and not its ratio, because the extracted cell's layout moves its energy off k times the unit inverter's by a few fJ at the anchor and by less at a hot corner, and a ratio multiplies that offset by the growth of the short-circuit charge (buf_8 at 5 ns into 0.5 fF: 5.4 fJ below a chain of extracted unit inverters at the anchor, 0.7 fJ below at 1.95 V, 125 C, where the model grows 3.9 times). Here r is the input ramp's travel from its 50 % point to the unit inverter's switching threshold Vm, which is negative for a falling input where Vm lies below VDD/2. A delay is split this way because at slow slews the ramp term dominates and the delay itself can be near zero or negative. A stage is skewed when its size by rising output (Wp against the unit inverter's Wp) and its size by falling output (Wn against the unit's Wn) differ by more than 5 % of the larger. Gate areas take the place of widths where the lengths are unequal. ``quince discover`` reports a skewed chain with its sizes by output edge. Because the model gives each stage one size, a skewed chain (sky130A's clkinv_1) is not scaled. At a corner other than the nominal one it is swept directly on its proven grid, as a cell that is not a chain is, and ``quince scale`` says so on stderr, in a comment of the written Liberty and in the note (``# skewed: swept directly at CORNER``). The skew is read from discovery before any run, and no anchor is swept.
 
 Leakage is not scaled, because it grows exponentially with temperature and a ratio of fitted unit leakages follows it poorly between the unit grid's temperature lines. Its operating points (``decks/leak.sp``) are the same bench as at the anchor, and a state that gives no current, or a value that is not a number, fails the cell.
 
@@ -218,7 +218,7 @@ At a scaled corner the gate is the chain playback. Each scaled delay and transit
 
 ``make check`` runs the gates at tt_100C_1v65 and tt_n10C_1v75, which signoff also judges, and at tt_050C_1v55, a corner inside the unit grid where the driven table's two fastest rows pool. That corner holds buf_8 alone, because inv_1's scaled rise_transition misses there (``signoff/pending``), and signoff judges every cell of a configuration at every corner.
 
-The chain energy gate holds each scaled cell's rise_power and fall_power tables against direct runs at the corner, at the first and last slew of the grid and three loads (the first, and those nearest 50 fF and 1 pF), both edges. A direct figure is VDD times the supply charge less leakage, less C_L VDD² on a rising output. A point misses past the kit's bound (7 fJ on sky130A, one unit-inverter load's charge times VDD at the nominal corner, rounded down, which every run checks against the anchor's own Qg). The whole-energy ratio and the lines of Qi and Qe1 are printed beside each point and are not judged. Every point goes to ``build/gates/energy-CORNER.tsv``.
+The chain energy gate holds each scaled cell's rise_power and fall_power tables against direct runs at the corner, at the first and last slew of the grid and three loads (the first, and those nearest 50 fF and 1 pF), both edges. A direct figure is VDD times the supply charge less leakage, less C_L VDD² on a rising output. A point misses past the kit's bound (7 fJ on sky130A, one unit-inverter load's charge times VDD at the nominal corner, rounded down, which every run checks against the anchor's own Qg). Three earlier rules are printed beside each point and are not judged: the ratio of internal energies, the whole-energy ratio, and the lines of Qi and Qe1. Every point goes to ``build/gates/energy-CORNER.tsv``.
 
 Temperature inversion
 ---------------------

@@ -253,12 +253,12 @@ test energy-missing-5 {a table that is not a power table fails} -body {
 test energy-rules-1 {the earlier rules are printed beside each point and never judged} -body {
     set rows {}
     set points [quince::gates::energy_points $gates_test::power 1e-12]
-    set rules [dict create [quince::sweep::key 5 1.0] {whole 0.250 line ""}]
+    set rules [dict create [quince::sweep::key 5 1.0] {ratio 0.198 whole 0.250 line ""}]
     set result [quince::gates::energy_table buf rise_power $gates_test::power $points \
         [gates_test::direct rise 5 1.0 0.0] $rules 1e-12 7 rows]
     set row [lsearch -inline -index 2 [lsearch -all -inline -index 3 $rows 1000] 5]
-    list [dict get $result pass] [lrange $row 8 12] [llength $rows]
-} -result {1 {250.000 +50.000 - - pass} 6}
+    list [dict get $result pass] [lrange $row 8 14] [llength $rows]
+} -result {1 {198.000 -2.000 250.000 +50.000 - - pass} 6}
 
 test energy-loads-1 {the first load, and the loads nearest 50 fF and 1 pF of the table's own index} -body {
     quince::gates::energy_loads {0.0005 0.00232079 0.0303861 0.05 0.09551975 0.6546495 1.07722 5} 1e-12

@@ -160,7 +160,7 @@ namespace eval report_test {
     proc energy {rows} {
         variable scratch
         set path [file join $scratch energy.tsv]
-        set text "cell\ttable\tslew\tload_ff\tload_taken\tngspice_fj\tscaled_fj\tscaled_err_fj\twhole_ratio_fj\twhole_ratio_err_fj\tline_fj\tline_err_fj\tverdict\n"
+        set text "cell\ttable\tslew\tload_ff\tload_taken\tngspice_fj\tscaled_fj\tscaled_err_fj\tinternal_ratio_fj\tinternal_ratio_err_fj\twhole_ratio_fj\twhole_ratio_err_fj\tline_fj\tline_err_fj\tverdict\n"
         foreach row $rows {
             append text [join $row \t]\n
         }
@@ -171,20 +171,20 @@ namespace eval report_test {
 
 test report-energy-1 {the worst error of each rule, in either order, and the points past the bound} -body {
     set first [quince::report::energy $report_test::record [report_test::energy {
-        {buf rise_power 5 1000 1000 70 72 2.0 60 -10.0 59 -11.0 pass}
-        {buf fall_power 5 1000 1000 90 82.5 -7.5 82.5 -7.5 20 -70.0 miss}
+        {buf rise_power 5 1000 1000 70 72 2.0 75 5.0 60 -10.0 59 -11.0 pass}
+        {buf fall_power 5 1000 1000 90 82.5 -7.5 84 -6.0 82.5 -7.5 20 -70.0 miss}
     }]]
     set second [quince::report::energy $report_test::record [report_test::energy {
-        {buf fall_power 5 1000 1000 90 82.5 -7.5 82.5 -7.5 20 -70.0 miss}
-        {buf rise_power 5 1000 1000 70 72 2.0 60 -10.0 59 -11.0 pass}
+        {buf fall_power 5 1000 1000 90 82.5 -7.5 84 -6.0 82.5 -7.5 20 -70.0 miss}
+        {buf rise_power 5 1000 1000 70 72 2.0 75 5.0 60 -10.0 59 -11.0 pass}
     }]]
     list [expr {$first eq $second}] $first
-} -result {1 {2 points, 1 past the bound. Worst error: -7.50 fJ scaled by the ratio of internal energies, -10.00 fJ by the whole-energy ratio, -70.00 fJ by the lines of Qi and Qe1.}}
+} -result {1 {2 points, 1 past the bound. Worst error: -7.50 fJ scaled by the model's change in internal energy, -6.00 fJ by the ratio of internal energies, -10.00 fJ by the whole-energy ratio, -70.00 fJ by the lines of Qi and Qe1.}}
 test report-energy-2 {a rule that has no figure at a point is passed over} -body {
-    quince::report::energy $report_test::record [report_test::energy {{inv fall_power 0.01 181 181 -0.15 -0.16 -0.01 none none -0.18 -0.03 pass}}]
-} -result {1 points, 0 past the bound. Worst error: -0.01 fJ scaled by the ratio of internal energies, +0.00 fJ by the whole-energy ratio, -0.03 fJ by the lines of Qi and Qe1.}
+    quince::report::energy $report_test::record [report_test::energy {{inv fall_power 0.01 181 181 -0.15 -0.16 -0.01 none none none none -0.18 -0.03 pass}}]
+} -result {1 points, 0 past the bound. Worst error: -0.01 fJ scaled by the model's change in internal energy, +0.00 fJ by the ratio of internal energies, +0.00 fJ by the whole-energy ratio, -0.03 fJ by the lines of Qi and Qe1.}
 test report-energy-3 {a garbled figure fails} -body {
-    quince::report::energy $report_test::record [report_test::energy {{inv fall_power 0.01 181 181 -0.15 -0.16 x none none -0.18 -0.03 pass}}]
+    quince::report::energy $report_test::record [report_test::energy {{inv fall_power 0.01 181 181 -0.15 -0.16 x none none none none -0.18 -0.03 pass}}]
 } -returnCodes error -match glob -result {*is not a number: 'x'}
 test report-energy-4 {a missing gate file fails} -body {
     quince::report::energy $report_test::record [file join $report_test::scratch none.tsv]

@@ -245,7 +245,7 @@ test scaling-points-1 {buf_8's largest load, an effort of about 258, is among th
         [format %.0f [quince::taper::load_effort_qg [expr {$largest * 1e-12}] 1.80 8 [dict get $units Qg]]]
 } -result {1 258}
 
-test scaling-additive-1 {inv_1's fall energy crosses zero and takes the model's change, its rise energy the ratio} -body {
+test scaling-additive-1 {inv_1's energies take the model's change, the fall energy where it crosses zero and the rise energy where it does not} -body {
     set result [quince::scale::scaled sky130A sky130_fd_sc_hd__inv_1 tt 1.65 100 "" $scaling_test::build]
     set anchor_units [quince::units::fitted sky130A tt 1.80 25]
     set corner_units [quince::units::fitted sky130A tt 1.65 100]
@@ -265,7 +265,7 @@ test scaling-additive-1 {inv_1's fall energy crosses zero and takes the model's 
             (abs($scaled - $ratio) <= 1e-5 * abs($ratio) + 1e-9 ? "ratio" : "neither")}] [expr {$at_anchor * $at_corner < 0}]
     }
     set found
-} -result {fall_power additive 1 rise_power ratio 0}
+} -result {fall_power additive 1 rise_power additive 0}
 
 # pin limits at a scaled corner
 test scaling-limits-1 {buf_8's limits at 1.65 V, 100 C are read from its scaled tables} -body {

@@ -442,10 +442,12 @@ proc quince::gates::energy_edge {name} {
     return [dict get {rise_power rise fall_power fall} $name]
 }
 
-# The two earlier rules at one point, in the Liberty energy unit: the
-# anchor's entry times the ratio of the model's whole energies, once with
-# the effort tables and once with the lines of Qi and Qe1. A rule is left
-# empty where the anchor's model energy is not above zero.
+# The three earlier rules at one point, in the Liberty energy unit: the
+# anchor's entry times the ratio of the model's internal energies, and
+# times the ratio of its whole energies, once with the effort tables and
+# once with the lines of Qi and Qe1. A rule is left empty where a model
+# energy that it divides by, or its internal energy at the corner, is not
+# above zero.
 proc quince::gates::energy_rules {anchor_table name sense sizes anchor_units corner_units slew load scales memoVar} {
     upvar 1 $memoVar memo
     lassign $scales time_scale cap_scale
@@ -456,6 +458,13 @@ proc quince::gates::energy_rules {anchor_table name sense sizes anchor_units cor
     set slew_s [expr {$slew * $time_scale}]
     set load_f [expr {$load * $cap_scale}]
     set rules {}
+    set at_anchor [quince::scale::model memo $anchor_units $sizes $slew_s $load_f $input_edge]
+    set at_corner [quince::scale::model memo $corner_units $sizes $slew_s $load_f $input_edge]
+    set value ""
+    if {[dict get $at_anchor internal] > 0 && [dict get $at_corner internal] > 0} {
+        set value [quince::taper::scale_energy $anchor_value [dict get $at_anchor internal] [dict get $at_corner internal]]
+    }
+    dict set rules ratio $value
     foreach {rule mode} {whole tables line line} {
         set at_anchor [quince::scale::model memo $anchor_units $sizes $slew_s $load_f $input_edge $mode]
         set at_corner [quince::scale::model memo $corner_units $sizes $slew_s $load_f $input_edge $mode]
@@ -495,7 +504,7 @@ proc quince::gates::energy_table {cell name table points direct rules cap_scale 
 
         set earlier {}
         set text {}
-        foreach rule {whole line} title {"whole-energy ratio" "Qi and Qe1 lines"} {
+        foreach rule {ratio whole line} title {"ratio of internal energies" "whole-energy ratio" "Qi and Qe1 lines"} {
             if {[dict exists $rules $key $rule] && [dict get $rules $key $rule] ne ""} {
                 set value [expr {[dict get $rules $key $rule] * $fj}]
                 set miss [expr {$value - $measured * $fj}]
@@ -593,7 +602,7 @@ proc quince::gates::energy {kit corner lib} {
         quince::fail "corner $corner has no scaled chain cell in $folder, so the chain energy gate has nothing to judge"
     }
 
-    set text "cell\ttable\tslew\tload_ff\tload_taken\tngspice_fj\tscaled_fj\tscaled_err_fj\twhole_ratio_fj\twhole_ratio_err_fj\tline_fj\tline_err_fj\tverdict\n"
+    set text "cell\ttable\tslew\tload_ff\tload_taken\tngspice_fj\tscaled_fj\tscaled_err_fj\tinternal_ratio_fj\tinternal_ratio_err_fj\twhole_ratio_fj\twhole_ratio_err_fj\tline_fj\tline_err_fj\tverdict\n"
     foreach row $rows {
         append text [join $row \t]\n
     }

@@ -280,12 +280,12 @@ proc quince::report::energy {record path} {
         expr {[string match #* $line] ? [continue] : $line}
     }]
     set header [split [lindex $lines 0] \t]
-    foreach column {cell table scaled_err_fj whole_ratio_err_fj line_err_fj verdict} {
+    foreach column {cell table scaled_err_fj internal_ratio_err_fj whole_ratio_err_fj line_err_fj verdict} {
         if {$column ni $header} {
             quince::fail "$path has no column $column"
         }
     }
-    set worst [dict create scaled 0.0 whole 0.0 line 0.0]
+    set worst [dict create scaled 0.0 ratio 0.0 whole 0.0 line 0.0]
     set count 0
     set misses 0
     foreach line [lrange $lines 1 end] {
@@ -294,7 +294,7 @@ proc quince::report::energy {record path} {
         if {[dict get $row verdict] ne "pass"} {
             incr misses
         }
-        foreach {kind column} {scaled scaled_err_fj whole whole_ratio_err_fj line line_err_fj} {
+        foreach {kind column} {scaled scaled_err_fj ratio internal_ratio_err_fj whole whole_ratio_err_fj line line_err_fj} {
             # a rule with no figure at a point (the anchor's model energy not above zero)
             set value [dict get $row $column]
             if {$value in {none -}} {
@@ -309,8 +309,8 @@ proc quince::report::energy {record path} {
     if {!$count} {
         quince::fail "$path holds no point"
     }
-    return [format "%d points, %d past the bound. Worst error: %+.2f fJ scaled by the ratio of internal energies, %+.2f fJ by the whole-energy ratio, %+.2f fJ by the lines of Qi and Qe1." \
-        $count $misses [dict get $worst scaled] [dict get $worst whole] [dict get $worst line]]
+    return [format "%d points, %d past the bound. Worst error: %+.2f fJ scaled by the model's change in internal energy, %+.2f fJ by the ratio of internal energies, %+.2f fJ by the whole-energy ratio, %+.2f fJ by the lines of Qi and Qe1." \
+        $count $misses [dict get $worst scaled] [dict get $worst ratio] [dict get $worst whole] [dict get $worst line]]
 }
 
 # The review cases of tests/review.test, one row for each case and table:

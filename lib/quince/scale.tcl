@@ -610,9 +610,18 @@ proc quince::scale::input_edge {sense output_edge} {
 }
 
 # One table of a chain arc at the corner from the same table at the
-# anchor. Transitions take the model's ratio, internal energy the ratio of
-# the model's internal energies, and a delay the ramp's travel to Vm at
-# the corner plus the anchor's response times the model's response ratio.
+# anchor. Transitions take the model's ratio, internal energy the model's
+# change, and a delay the ramp's travel to Vm at the corner plus the
+# anchor's response times the model's response ratio.
+#
+# Internal energy takes the change and not the ratio, because an
+# extracted chain's layout moves its energy off k times the unit's by a
+# few fJ at the anchor (buf_8 at 5 ns into 0.5 fF, 5.4 fJ below a chain
+# of extracted unit inverters) and by far less at a hot corner, while a
+# ratio multiplies that offset by the growth of the short-circuit charge,
+# 3.9 times at 1.95 V, 125 C. A falling output's energy also crosses zero
+# where the drain junctions' returned charge meets the short-circuit
+# charge (inv_1 near 0.65 ns), where no ratio exists.
 proc quince::scale::scaled_table {name table sense sizes anchor corner scales memoVar {mode tables}} {
     upvar 1 $memoVar memo
     lassign $scales time_scale cap_scale
@@ -620,26 +629,6 @@ proc quince::scale::scaled_table {name table sense sizes anchor corner scales me
         rise_power energy fall_power energy} $name]
     set output_edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
     set input_edge [input_edge $sense $output_edge]
-
-    # An energy table whose model internal energy is not above zero at
-    # every point of both corners takes the model's change in place of its
-    # ratio. A falling output's energy crosses zero where the drain
-    # junctions' returned charge meets the short-circuit charge (inv_1
-    # near 0.65 ns), and no ratio exists there.
-    set additive 0
-    if {$kind eq "energy"} {
-        foreach slew [dict get $table index_1] {
-            foreach load [dict get $table index_2] {
-                foreach side [list $anchor $corner] {
-                    set figures [model memo [dict get $side units] $sizes [expr {$slew * $time_scale}] \
-                        [expr {$load * $cap_scale}] $input_edge $mode]
-                    if {[dict get $figures internal] <= 0} {
-                        set additive 1
-                    }
-                }
-            }
-        }
-    }
 
     set rows {}
     foreach slew [dict get $table index_1] row [dict get $table values] {
@@ -660,12 +649,7 @@ proc quince::scale::scaled_table {name table sense sizes anchor corner scales me
                         [dict get $at_anchor transition] [dict get $at_corner transition]]
                 }
                 energy {
-                    if {$additive} {
-                        set scaled [expr {$value + ([dict get $at_corner internal] - [dict get $at_anchor internal]) / $cap_scale}]
-                    } else {
-                        set scaled [quince::taper::scale_energy $value \
-                            [dict get $at_anchor internal] [dict get $at_corner internal]]
-                    }
+                    set scaled [expr {$value + ([dict get $at_corner internal] - [dict get $at_anchor internal]) / $cap_scale}]
                 }
                 delay {
                     set travel_anchor [travel $anchor $slew_s $input_edge]
