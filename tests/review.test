@@ -148,10 +148,10 @@ namespace eval review_test {
         return "[llength $misses] of [llength $points] points miss, worst [lindex $misses 0 1]"
     }
 
-    # the chain energy's points of a power table
-    proc energy_points {short vdd temp name} {
+    # the chain energy's points of a power table, and any more points
+    proc energy_points {short vdd temp name {more {}}} {
         set table [written_table $short $vdd $temp $name]
-        return [lmap entry [quince::gates::energy_points $table 1e-12] {lrange $entry 0 1}]
+        return [concat [lmap entry [quince::gates::energy_points $table 1e-12] {lrange $entry 0 1}] $more]
     }
 
     # how the written arc was made, from its note
@@ -179,20 +179,20 @@ test review-buf8-2-written {buf_8 at 1.95 V, 125 C: the written rise_transition 
     review_test::judge review-buf8-2 buf_8 1.95 125 rise_transition {{0.426784 0.0107722}} written
 } -result {}
 
-test review-buf8-3 {buf_8 at 1.95 V, 125 C: the model's rise_power at the chain energy's points} -body {
-    review_test::judge review-buf8-3 buf_8 1.95 125 rise_power [review_test::energy_points buf_8 1.95 125 rise_power] model
+test review-buf8-3 {buf_8 at 1.95 V, 125 C: the model's rise_power at the chain energy's points and 1.77 ns into 0.5 fF} -body {
+    review_test::judge review-buf8-3 buf_8 1.95 125 rise_power [review_test::energy_points buf_8 1.95 125 rise_power {{1.77477 0.0005}}] model
 } -result {}
 
-test review-buf8-3-written {buf_8 at 1.95 V, 125 C: the written rise_power at the chain energy's points} -body {
-    review_test::judge review-buf8-3 buf_8 1.95 125 rise_power [review_test::energy_points buf_8 1.95 125 rise_power] written
+test review-buf8-3-written {buf_8 at 1.95 V, 125 C: the written rise_power at the chain energy's points and 1.77 ns into 0.5 fF} -body {
+    review_test::judge review-buf8-3 buf_8 1.95 125 rise_power [review_test::energy_points buf_8 1.95 125 rise_power {{1.77477 0.0005}}] written
 } -result {}
 
-test review-buf8-4 {buf_8 at 1.95 V, 125 C: the model's fall_power at the chain energy's points} -body {
-    review_test::judge review-buf8-4 buf_8 1.95 125 fall_power [review_test::energy_points buf_8 1.95 125 fall_power] model
+test review-buf8-4 {buf_8 at 1.95 V, 125 C: the model's fall_power at the chain energy's points and 1.77 ns into 0.5 fF} -body {
+    review_test::judge review-buf8-4 buf_8 1.95 125 fall_power [review_test::energy_points buf_8 1.95 125 fall_power {{1.77477 0.0005}}] model
 } -result {}
 
-test review-buf8-4-written {buf_8 at 1.95 V, 125 C: the written fall_power at the chain energy's points} -body {
-    review_test::judge review-buf8-4 buf_8 1.95 125 fall_power [review_test::energy_points buf_8 1.95 125 fall_power] written
+test review-buf8-4-written {buf_8 at 1.95 V, 125 C: the written fall_power at the chain energy's points and 1.77 ns into 0.5 fF} -body {
+    review_test::judge review-buf8-4 buf_8 1.95 125 fall_power [review_test::energy_points buf_8 1.95 125 fall_power {{1.77477 0.0005}}] written
 } -result {}
 
 test review-buf8-5 {buf_8 at 1.95 V, 125 C: the leakage of each input state is that of a leakage run at the corner} -body {
