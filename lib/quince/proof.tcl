@@ -579,5 +579,5 @@ proc quince::command::prove {argv} {
         ngspice_seconds [format %.0f [expr {[dict get $after seconds] - [dict get $before seconds]}]] \
         wall_seconds [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] digest $digest]
     quince::write_file $target [quince::proof::file_text $proof]
-    return "wrote [quince::display_path $target]: [quince::proof::summary $kit] ([quince::engine::summary])"
+    return "wrote [quince::display_path $target]: [quince::proof::summary $kit] ([quince::engine::summary], [dict get $proof wall_seconds] s wall)"
 }
