@@ -52,7 +52,7 @@ bench               deck                  figures
 =================== ===================== ====================================================
 NLDM point          ``decks/arc.sp``      delay, transition, supply charge, input charge
 leakage             ``decks/leak.sp``     supply current in every input state
-unit inverter       ``decks/unit.sp``     the same figures with 0, 1 or 2 unit loads
+unit inverter       ``decks/unit.sp``     the same figures with 0, 1, 2, 4 or 16 unit loads
 switching threshold ``decks/vm.sp``       Vm from a DC sweep
 Vm cross-check      ``decks/vm_ramp.sp``  Vm from a 10 us transient ramp
 =================== ===================== ====================================================
@@ -94,29 +94,29 @@ tdi, tde1  the same for the delay
 Vm         the input level at which the output equals the input (DC)
 ========== ===========================================================
 
-Qi and Qe1 are also given per cycle, as the sum of both edges. The table also holds the transition and delay added by two unit loads, halved, for the cross-checks. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
+Qi and Qe1 are also given per cycle, as the sum of both edges. The table also holds the transition and delay added by two unit loads, halved, for the cross-checks. The benches with 4 and 16 unit loads belong to the gate-loaded table (see Scaling chain cells) and run at its five slews only. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
 
-``quince units -kit K -grid ci`` (``make units``) runs the kit's CI grid, whose lines are read from its proof in ``grids/KIT/units.tcl``. ``-vdd LIST -temp LIST`` runs any other grid, which needs three supplies and three temperatures at least. Between the lines, figures come from a fit through the grid, a natural cubic spline in supply at each grid temperature followed by one in temperature. The command prints a hold-out report that refits the grid with each interior line left out. This report is not a gate, because leaving a line out doubles a gap that the grid itself does not have.
+``quince units -kit K -grid ci`` (``make units``) runs the kit's CI grid, whose lines are read from its proof in ``grids/KIT/units.tcl``. ``-vdd LIST -temp LIST`` runs any other grid, which needs three supplies and three temperatures at least. Between the lines, figures come from a fit through the grid, a natural cubic spline in supply at each grid temperature followed by one in temperature. A delay is fitted as its response after the input ramp's travel to Vm. The fit file holds every figure of the three tables, and a fit file without the gate-loaded table is refused, so that ``quince units`` must be run again. The command prints a hold-out report that refits the grid with each interior line left out. This report is not a gate, because leaving a line out doubles a gap that the grid itself does not have.
 
 Unit grid proof
 ~~~~~~~~~~~~~~~
 
-The CI grid is proven once, outside CI, by ``quince prove -kit K``, which ``make grids`` runs after the cells' refinements. The proof starts from the kit's CI lines in ``lib/quince/units.tcl`` (1.40, 1.50, 1.60, 1.80, 1.90 and 1.95 V by -40, 0, 25, 85 and 125 C on sky130A), measures the grid and its fit, and plays the fit back against direct unit benches at the centre of every cell of the grid, a cell being one supply interval by one temperature interval. The direct benches are the effort tables at that point, with the fit's driven rows. Every figure that a scaled table reads is judged:
+The CI grid is proven once, outside CI, by ``quince prove -kit K``, which ``make grids`` runs after the cells' refinements. The proof starts from the kit's CI lines in ``lib/quince/units.tcl`` (1.40, 1.50, 1.60, 1.80, 1.90 and 1.95 V by -40, 0, 25, 85 and 125 C on sky130A), measures the grid and its fit, and plays the fit back against direct unit benches at the centre of every cell of the grid, a cell being one supply interval by one temperature interval. The direct benches are the effort tables and the gate-loaded table at that point, with the fit's driven rows. Every figure that a scaled table reads is judged:
 
 =============================================================== =============================================
 figure                                                          bound
 =============================================================== =============================================
-transition and delay of both effort tables, both output edges   5 % or 2 ps, whichever is larger
+transition and delay of the three tables, both output edges     5 % or 2 ps, whichever is larger
 the driven table's axis                                         5 % or 2 ps
 Vm, as the input ramp's travel to it at the largest table slew  5 % or 2 ps
-supply charge of both effort tables, Qg, gate charge by edge    the kit's chain-energy bound over the nominal VDD, over the largest total size (sum of k_i) of the kit's chain cells
+supply charge of the three tables, Qg, gate charge by edge      the kit's chain-energy bound over the nominal VDD, over the largest total size (sum of k_i) of the kit's chain cells
 =============================================================== =============================================
 
 Charges are judged by an absolute bound because they cross zero on some edges and efforts. On sky130A it is 7 fJ over 1.80 V over buf_8's 3 + 8, which is 0.35 fC. A kit without a chain-energy bound is refused. Vm is judged as a time because a scaled delay reads it through the ramp's travel (5 ns is the largest table slew on sky130A).
 
 A cell whose centre misses gets a line through its centre. Two more direct benches choose the axis, one at the middle of the cell's lower-temperature edge and one at the middle of its lower-supply edge. The line is added in supply when the first misses more, and in temperature when the second does. On a tie the supply line is added. One line is added a round, at the cell that misses most (the first in supply order on a tie), and the grid with the new line is measured, refitted and proven again. A fifth added line in one axis fails the proof, which then names the cell and its error.
 
-The proof writes ``grids/KIT/units.tcl``, a generated file in the form of the index grid files. It holds the command, commit and date, the starting, added and proven lines, the bounds, each cell's worst error with its figure, edge, slew, effort and the fitted and measured values, the rounds, ngspice runs and seconds and wall time of the proof, and a digest. The digest is taken in the path-free form of the index grids, over the unit decks at the grid's first point that need no earlier run (leakage, the unloaded and one-load benches of both edges and the Vm sweep) and an effort deck of each table and edge built with a fixed gate charge. ``quince units -grid ci`` and every command that reads the CI fit fail with the file's path when it is missing or garbled, when its digest no longer matches, or when it was proven from other starting lines. A kit without a proof file (ihp-sg13g2 and asap7 today) has no CI grid.
+The proof writes ``grids/KIT/units.tcl``, a generated file in the form of the index grid files. It holds the command, commit and date, the starting, added and proven lines, the bounds, each cell's worst error with its figure, edge, slew, effort and the fitted and measured values, the rounds, ngspice runs and seconds and wall time of the proof, and a digest. The digest is taken in the path-free form of the index grids, over the unit decks at the grid's first point that need no earlier run (leakage, the unloaded and one-load benches of both edges, the Vm sweep and the gate-loaded benches with 4 and 16 loads) and an effort deck of each table and edge built with a fixed gate charge. ``quince units -grid ci`` and every command that reads the CI fit fail with the file's path when it is missing or garbled, when its digest no longer matches, or when it was proven from other starting lines. A kit without a proof file (ihp-sg13g2 and asap7 today) has no CI grid.
 
 On sky130A the proof adds no line to the CI lines. Its worst cell is 1.60 to 1.80 V by -40 to 0 C at 0.92 of its bound, on the driven table's fall delay at the 15 ns row and effort 0 (-13.34 ps fitted against -15.19 ps measured), and the next is 1.90 to 1.95 V by -40 to 0 C at 0.90, on the driven table's rise charge at 15 ns and effort 256 (0.32 fC apart on 1,198 fC). The proof took 330 s on three workers, with 9,106 ngspice runs and 681 s of ngspice, most of them the grid's own benches (``quince prove`` in the working tree at commit 7f6c8b9, 2026-12-20).
 
@@ -127,9 +127,9 @@ Scaling chain cells
 
 A chain cell (the unit inverter and each kit's buffers) at a corner other than the nominal one is written without sweeping the cell there. ``quince scale`` sweeps the cell at the nominal corner, the anchor, and measures the unit inverter's effort tables at both corners. The cell's leakage is measured at the corner itself. The tables of the written cell keep the anchor's index vectors.
 
-The effort tables give the unit inverter's transition, delay and supply charge at five input slews of the kit's grid (0.01 to 5 ns on sky130A) and at efforts 0, 1, 4, 16, 64 and 256, for both output edges. An effort of h is a capacitor of h Qg / VDD, where Qg is the charge that enters one unit inverter's input over an edge. A second table feeds the unit inverter through another unit inverter and is indexed by that driver's measured output transition.
+The effort tables give the unit inverter's transition, delay and supply charge at five input slews of the kit's grid (0.01 to 5 ns on sky130A) and at efforts 0, 1, 4, 16, 64 and 256, for both output edges. An effort of h is a capacitor of h Qg / VDD, where Qg is the charge that enters one unit inverter's input over an edge. A second table feeds the unit inverter through another unit inverter and is indexed by that driver's measured output transition. A third, the gate-loaded table, is ramp-driven like the first, but its load is h real unit inverters on their own supply with their outputs open, at efforts 0, 1, 4 and 16. Its benches with no load and with one load are the unit figures' own, so they cost no run of their own.
 
-The model of a chain of stage sizes k1 ... kn into a load C_L reads each stage from an effort table at its own input slew and effort, with edges alternating from stage to stage. The first stage reads the ramp-driven table at the input slew, every later stage the driven table at the previous stage's transition. The efforts are k(i+1)/k_i and, for the last stage, h = C_L VDD / (kn Qg). Between table points the lookup is bilinear, and past the last effort or either end of the slew axis it extrapolates linearly from the last interval. The model's delay is the sum of the stages' delays, its transition the last stage's, and its internal energy VDD times the sum of k_i times each stage's charge, less C_L VDD² on a rising output.
+The model of a chain of stage sizes k1 ... kn into a load C_L reads each stage from a table at its own input slew and effort, with edges alternating from stage to stage. In a chain of two stages or more the first stage reads the gate-loaded table at the input slew, and every later stage reads the driven table at the previous stage's transition. A single stage (inv_1) reads the ramp-driven table. The first stage drives real gates, and a gate's charge is not linear in its voltage, so a capacitor load reaches the 50 % point after another share of its charge than the gates do, and that share moves with supply and temperature. At the 5 ns slew on sky130A the capacitor's response ratio from the anchor to 1.95 V, 125 C and to 1.90 V, 110 C came out 2 to 3.6 % below that of real gates, which made buf_8's and buf_16's first stage too fast at those corners (Causes of the buf_16 and buf_8 scaling misses, section Delay at 5 ns into 0.5 fF). The last stage keeps the capacitor-loaded tables, because its load is the output capacitance. The efforts are k(i+1)/k_i and, for the last stage, h = C_L VDD / (kn Qg). Between table points the lookup is bilinear, and past the last effort (16 on the gate-loaded table, 256 on the others) or either end of the slew axis it extrapolates linearly from the last interval. The model's delay is the sum of the stages' delays, its transition the last stage's, and its internal energy VDD times the sum of k_i times each stage's charge, less C_L VDD² on a rising output.
 
 The driven table's axis is its driver's measured output transition, which stops growing with the driver's input ramp once the driver's own load sets it. Its two fastest rows can therefore arrive flat or slightly faster (on sky130A's falling output at 1.5 V, 25 C, 54.96 ps and then 54.73 ps). Rows whose arriving transition does not increase are pooled into their mean as one arriving edge, until the axis increases, and the lookup reads the pooled table. A table whose rows increase is read as it is. Rows that would pool across a fall of more than 2 % of the largest of them are a garbled table, and the model fails. With this rule the model is defined at every supply and temperature inside the unit grid's span, and ``tests/scaling.test`` evaluates the fit and every lookup of the model at each point of a 0.05 V by 15 C map over the CI grid, for buf_8's chain and a chain of sizes 1, 4 and 16, and fails on any refusal.
 

@@ -438,6 +438,35 @@ test fit-measured-1 {at a grid point the fit gives the measured tables: times wi
     lrange $faults 0 4
 } -result {}
 
+test fit-measured-gate-1 {at a grid point the fit gives the measured gate-loaded table: times within 1e-9, charges exactly} -body {
+    set written [benches_test::fit_measured]
+    set union [dict get [quince::units::read_fit [dict get $written fit]] rows driven rise]
+    set faults {}
+    set count 0
+    foreach {vdd temp} {1.80 25 1.60 -40 1.95 125} {
+        set fitted [quince::units::fitted sky130A tt $vdd $temp $benches_test::fit_grid [file join $benches_test::top build]]
+        set measured [quince::units::efforts sky130A tt $vdd $temp [file join $benches_test::top build] $union]
+        if {[dict get $fitted gate_loaded efforts] ne [dict get $measured gate_loaded efforts]} {
+            lappend faults "efforts [dict get $fitted gate_loaded efforts] against [dict get $measured gate_loaded efforts]"
+        }
+        foreach edge {rise fall} {
+            foreach quantity {axis transition delay charge} {
+                foreach first [concat {*}[dict get $fitted gate_loaded $edge $quantity]] \
+                    second [concat {*}[dict get $measured gate_loaded $edge $quantity]] {
+                    incr count
+                    if {$first eq "" || $second eq ""} {
+                        lappend faults "gate_loaded $edge $quantity missing at $vdd V $temp C"
+                    } elseif {$quantity eq "charge" ? $first != $second : abs($first - $second) > 1e-9 * abs($second)} {
+                        lappend faults "gate_loaded $edge $quantity $first against $second at $vdd V $temp C"
+                    }
+                }
+            }
+        }
+    }
+    puts "fit-measured-gate-1: $count figures compared, [llength $faults] differ"
+    list [expr {$count > 0}] [lrange $faults 0 4]
+} -result {1 {}}
+
 # The unit inverter's delay on a rising input (falling output) is below
 # zero at the 5 ns slew, where its response after the ramp's travel to Vm
 # stays positive.

@@ -170,7 +170,7 @@ test scaling-dr18-2 {buf_8's second stage reads the driven table at the first st
     set model [quince::taper::model $units {3 8} 0.5e-15 5e-9 fall]
     lassign [dict get $model stages] first second
     list [dict get $first table] [dict get $second table] [expr {[dict get $second slew] == [dict get $first transition]}]
-} -result {ramp driven 1}
+} -result {gate_loaded driven 1}
 
 # design review 22
 test scaling-dr22-1 {buf_8's scaled power at 5 ns into 1 pF and 50 fF at both corners within 7 fJ, earlier rules beside} -body {

@@ -219,20 +219,24 @@ test lookup-16 {a lookup point that is not a number fails} -body {
 
 namespace eval taper_test {
     variable slews {1e-11 5.31329e-11 2.23607e-10 1.5e-9 5e-9}
-    variable scales {ramp,rise 1.0 ramp,fall 0.8 driven,rise 1.3 driven,fall 1.1}
+    variable scales {ramp,rise 1.0 ramp,fall 0.8 driven,rise 1.3 driven,fall 1.1 gate_loaded,rise 0.9 gate_loaded,fall 0.7}
+    variable gate_efforts {0 1 4 16}
 
     # Curved in both slew and effort, so an interval read wrongly shows.
     # A rising output's charge carries its load capacitor's h Qg.
-    proc synthetic {kind edge} {
+    proc synthetic {kind edge {columns ""}} {
         variable slews
         variable efforts
         variable scales
+        if {$columns eq ""} {
+            set columns $efforts
+        }
         set scale [dict get $scales $kind,$edge]
         set share [expr {$edge eq "rise" ? 1.0 : 0.01}]
         set table [dict create axis $slews]
         foreach quantity {transition delay charge} {
             dict set table $quantity [lmap s $slews {
-                lmap h $efforts {
+                lmap h $columns {
                     set root [expr {sqrt($h * $s / 1e-11)}]
                     switch $quantity {
                         transition {expr {$scale * (12e-12 + 0.3 * $s + 9e-12 * $h + 2e-12 * $root)}}
@@ -247,12 +251,16 @@ namespace eval taper_test {
 
     variable corner [dict create vdd 1.65 temp 100 process tt efforts $efforts Qg 4.36e-15 Qe1 2.75e-15 Vm 0.81 \
         ramp [dict create rise [synthetic ramp rise] fall [synthetic ramp fall]] \
-        driven [dict create rise [synthetic driven rise] fall [synthetic driven fall]]]
+        driven [dict create rise [synthetic driven rise] fall [synthetic driven fall]] \
+        gate_loaded [dict create efforts $gate_efforts rise [synthetic gate_loaded rise $gate_efforts] \
+            fall [synthetic gate_loaded fall $gate_efforts]]]
 
     proc read {kind edge quantity x h} {
         variable corner
         variable efforts
-        quince::taper::lookup [dict get $corner $kind $edge] $quantity $x $h $efforts
+        variable gate_efforts
+        set columns [expr {$kind eq "gate_loaded" ? $gate_efforts : $efforts}]
+        quince::taper::lookup [dict get $corner $kind $edge] $quantity $x $h $columns
     }
 
     # equation (7)'s line at slew s, along the axis only
@@ -272,21 +280,21 @@ namespace eval taper_test {
     variable h [expr {20e-15 * 1.65 / (8 * 4.36e-15)}]
 }
 
-test driven-1 {stage 1 reads the ramp table, stage 2 the driven table at stage 1's transition} -body {
+test driven-1 {stage 1 reads the gate-loaded table, stage 2 the driven table at stage 1's transition} -body {
     set result [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
     lassign [dict get $result stages] first second
-    set t1 [taper_test::read ramp fall transition 1e-10 [expr {8.0 / 3}]]
+    set t1 [taper_test::read gate_loaded fall transition 1e-10 [expr {8.0 / 3}]]
     set driven [taper_test::read driven rise transition $t1 $taper_test::h]
     set ramp [taper_test::read ramp rise transition $t1 $taper_test::h]
     list [dict get $first table] [dict get $second table] \
         [taper_test::near [dict get $first transition] $t1] [taper_test::near [dict get $second slew] $t1] \
         [taper_test::near [dict get $result transition] $driven] [taper_test::near $driven $ramp]
-} -result {ramp driven 1 1 1 0}
+} -result {gate_loaded driven 1 1 1 0}
 
 test driven-2 {the chain delay sums the driven stage's delay, not the ramp table's} -body {
     set result [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
-    set t1 [taper_test::read ramp fall transition 1e-10 [expr {8.0 / 3}]]
-    set d1 [taper_test::read ramp fall delay 1e-10 [expr {8.0 / 3}]]
+    set t1 [taper_test::read gate_loaded fall transition 1e-10 [expr {8.0 / 3}]]
+    set d1 [taper_test::read gate_loaded fall delay 1e-10 [expr {8.0 / 3}]]
     list [taper_test::near [dict get $result delay] [expr {$d1 + [taper_test::read driven rise delay $t1 $taper_test::h]}]] \
         [taper_test::near [dict get $result delay] [expr {$d1 + [taper_test::read ramp rise delay $t1 $taper_test::h]}]]
 } -result {1 0}
@@ -312,8 +320,8 @@ test edges-2 {a swapped input edge reads the other tables} -body {
 
 test charge-1 {the chain charge sums k_i times each stage's charge} -body {
     set result [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise]
-    set t1 [taper_test::read ramp fall transition 1e-10 [expr {8.0 / 3}]]
-    set charge [expr {3 * [taper_test::read ramp fall charge 1e-10 [expr {8.0 / 3}]]
+    set t1 [taper_test::read gate_loaded fall transition 1e-10 [expr {8.0 / 3}]]
+    set charge [expr {3 * [taper_test::read gate_loaded fall charge 1e-10 [expr {8.0 / 3}]]
         + 8 * [taper_test::read driven rise charge $t1 $taper_test::h]}]
     list [taper_test::near [dict get $result charge] $charge] [taper_test::near [dict get $result energy] [expr {1.65 * $charge}]]
 } -result {1 1}
@@ -396,6 +404,79 @@ test model-9 {a stage transition extrapolated to zero or below fails} -body {
     set corner [dict create vdd 1.65 Qg 4.36e-15 efforts {0 1} ramp [dict create rise $table fall $table]]
     quince::taper::model $corner {1} 0 5e-10 rise
 } -returnCodes error -result "stage 1 transition came out at -1e-11 s, not above zero"
+
+# the gate-loaded first stage
+
+# the four corners of every table, at efforts 0 and 16 that all tables hold
+test gate-load-1 {the synthetic tables differ from each other at all four corners} -body {
+    set values {}
+    foreach kind {ramp driven gate_loaded} {
+        foreach edge {rise fall} {
+            foreach x {1e-11 5e-9} {
+                foreach h {0 16} {
+                    dict lappend values "$x $h" [taper_test::read $kind $edge delay $x $h]
+                }
+            }
+        }
+    }
+    lmap {corner list} $values {expr {[llength [lsort -unique -real $list]] == 6}}
+} -result {1 1 1 1}
+
+test gate-load-2 {the first stage of a two-stage chain reads the gate-loaded table, not the capacitor one} -body {
+    set first [lindex [dict get [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise] stages] 0]
+    set f1 [expr {8.0 / 3}]
+    list [dict get $first table] [taper_test::near [dict get $first delay] [taper_test::read gate_loaded fall delay 1e-10 $f1]] \
+        [taper_test::near [dict get $first delay] [taper_test::read ramp fall delay 1e-10 $f1]]
+} -result {gate_loaded 1 0}
+
+test gate-load-3 {the last stage of a two-stage chain reads the capacitor-loaded driven table} -body {
+    lassign [dict get [quince::taper::model $taper_test::corner {3 8} $taper_test::load 1e-10 rise] stages] first second
+    set t1 [dict get $first transition]
+    list [dict get $second table] [taper_test::near [dict get $second transition] [taper_test::read driven rise transition $t1 $taper_test::h]] \
+        [taper_test::near [dict get $second transition] [taper_test::read gate_loaded rise transition $t1 $taper_test::h]]
+} -result {driven 1 0}
+
+test gate-load-4 {a one-stage chain reads the capacitor-loaded ramp table} -body {
+    set result [quince::taper::model $taper_test::corner {1} $taper_test::load 1e-10 rise]
+    set h [expr {20e-15 * 1.65 / 4.36e-15}]
+    list [dict get [lindex [dict get $result stages] 0] table] [taper_test::near [dict get $result delay] [taper_test::read ramp fall delay 1e-10 $h]] \
+        [taper_test::near [dict get $result delay] [taper_test::read gate_loaded fall delay 1e-10 $h]]
+} -result {ramp 1 0}
+
+test gate-load-5 {stages after the first of a three-stage chain read the driven table} -body {
+    lmap stage [dict get [quince::taper::model $taper_test::corner {2 6 18} $taper_test::load 1e-10 rise] stages] {
+        dict get $stage table
+    }
+} -result {gate_loaded driven driven}
+
+# u = (3 - 1.5) / (5 - 1.5) = 3/7 between the last two slews, v = (10 - 4) / 12
+# between efforts 4 and 16
+test gate-load-6 {the gate-loaded table is read off the grid in both axes, in the last interval of each} -body {
+    set rows [dict get $taper_test::corner gate_loaded fall transition]
+    set u [expr {3.0 / 7}]
+    set v 0.5
+    set expected [expr {(1 - $u) * (1 - $v) * [lindex $rows 3 2] + (1 - $u) * $v * [lindex $rows 3 3]
+        + $u * (1 - $v) * [lindex $rows 4 2] + $u * $v * [lindex $rows 4 3]}]
+    set first [lindex [dict get [quince::taper::model $taper_test::corner {1 10} $taper_test::load 3e-9 rise] stages] 0]
+    taper_test::near [dict get $first transition] $expected
+} -result 1
+
+# effort 20 on the 0.2236 ns row: y4 + (20 - 4) / (16 - 4) (y16 - y4)
+test gate-load-7 {past effort 16 the gate-loaded table goes on linearly from its last two efforts} -body {
+    set rows [dict get $taper_test::corner gate_loaded fall delay]
+    set expected [expr {[lindex $rows 2 2] + 4.0 / 3 * ([lindex $rows 2 3] - [lindex $rows 2 2])}]
+    set first [lindex [dict get [quince::taper::model $taper_test::corner {1 20} $taper_test::load 2.23607e-10 rise] stages] 0]
+    taper_test::near [dict get $first delay] $expected
+} -result 1
+
+test gate-load-8 {a two-stage chain without the gate-loaded table fails} -body {
+    quince::taper::model [dict remove $taper_test::corner gate_loaded] {3 8} $taper_test::load 1e-10 rise
+} -returnCodes error -result "effort tables have no gate_loaded"
+
+test gate-load-9 {a gate-loaded table of other efforts than its rows fails with its name} -body {
+    set corner $taper_test::corner
+    quince::taper::model [dict set corner gate_loaded efforts {0 1 4 16 64}] {3 8} $taper_test::load 1e-10 rise
+} -returnCodes error -result "gate_loaded rise table: transition row 1 has 4 entries, not 5"
 
 # the driven table's flat fastest rows
 

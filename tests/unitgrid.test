@@ -28,7 +28,7 @@ namespace eval unitgrid_test {
 }
 
 # Effort tables of a made-up point: every time 100 ps, every charge 1 fC,
-# Qg 4 fC and Vm at 0.45 VDD.
+# Qg 4 fC and Vm at 0.45 VDD. The gate-loaded table has efforts of its own.
 proc unitgrid_test::point {vdd temp} {
     set point [dict create vdd $vdd temp $temp efforts {0 1 4} Qg 4e-15 gate {rise 4e-15 fall 4e-15} \
         Vm [expr {0.45 * $vdd}]]
@@ -39,6 +39,11 @@ proc unitgrid_test::point {vdd temp} {
             dict set point $table $edge [dict create axis {1e-11 5e-09} slew {1e-11 5e-09} \
                 transition $times delay $times charge $charges]
         }
+    }
+    dict set point gate_loaded efforts {0 1 4 16}
+    foreach edge {rise fall} {
+        dict set point gate_loaded $edge [dict create axis {1e-11 5e-09} slew {1e-11 5e-09} \
+            transition [lrepeat 2 [lrepeat 4 1e-10]] delay [lrepeat 2 [lrepeat 4 1e-10]] charge [lrepeat 2 [lrepeat 4 1e-15]]]
     }
     return $point
 }
@@ -156,6 +161,18 @@ test unitgrid-charge-2 {a charge just past 0.35 fC adds a line} -body {
     dict get [unitgrid_test::prove [list [unitgrid_test::miss supplies 1.4 1.5 entry {driven fall charge 1 2} offset 0.3501e-15]]] added
 } -result {supplies 1.45 temperatures {}}
 
+test unitgrid-gate-1 {a gate-loaded time just past 5 % adds a line} -body {
+    dict get [unitgrid_test::prove [list [unitgrid_test::miss supplies 1.4 1.5 entry {gate_loaded rise delay 1 3} factor 1.0501]]] added
+} -result {supplies 1.45 temperatures {}}
+
+test unitgrid-gate-2 {a gate-loaded charge just past 0.35 fC adds a line} -body {
+    dict get [unitgrid_test::prove [list [unitgrid_test::miss temperatures 25 125 entry {gate_loaded fall charge 0 2} offset 0.3501e-15]]] added
+} -result {supplies {} temperatures 75}
+
+test unitgrid-gate-3 {a gate-loaded time just inside 5 % adds no line} -body {
+    dict get [unitgrid_test::prove [list [unitgrid_test::miss supplies 1.4 1.5 entry {gate_loaded fall transition 0 3} factor 1.0499]]] added
+} -result {supplies {} temperatures {}}
+
 # comparison
 test unitgrid-compare-1 {the worst entry names its figure, edge, slew and effort} -body {
     set measured [unitgrid_test::point 1.45 -7.5]
@@ -173,6 +190,20 @@ test unitgrid-compare-2 {Vm is judged through its ramp travel at the largest tab
     set worst [quince::proof::compare $unitgrid_test::judge $fitted $measured]
     list [dict get $worst figure] [format %.4f [dict get $worst excess]]
 } -result {{Vm travel} 0.8000}
+
+test unitgrid-compare-4 {the worst entry of the gate-loaded table names its figure and effort} -body {
+    set measured [unitgrid_test::point 1.45 -7.5]
+    set fitted $measured
+    dict set fitted gate_loaded rise delay {{1e-10 1e-10 1e-10 1e-10} {1e-10 1e-10 1e-10 1.07e-10}}
+    set worst [quince::proof::compare $unitgrid_test::judge $fitted $measured]
+    list [dict get $worst figure] [dict get $worst edge] [dict get $worst slew] [dict get $worst effort] \
+        [format %.4f [dict get $worst excess]]
+} -result {{gate_loaded delay} rise 5e-09 16 1.4000}
+
+test unitgrid-compare-5 {a fit without the gate-loaded table fails} -body {
+    set measured [unitgrid_test::point 1.5 25]
+    unitgrid_test::one_line {quince::proof::compare $unitgrid_test::judge [dict remove $measured gate_loaded] $measured}
+} -result {the fitted figures have no gate_loaded}
 
 test unitgrid-compare-3 {a measured row that the fit lacks fails} -body {
     set measured [unitgrid_test::point 1.5 25]
@@ -305,6 +336,14 @@ test unitgrid-digest-2 {templates read from an unchanged copy of decks/ give the
 test unitgrid-digest-3 {a unit deck template with one changed character changes the digest} -body {
     expr {[unitgrid_test::copied_digest {"vload load_vpwr" "vLoad load_vpwr"}] ne [unitgrid_test::digest]}
 } -result 1
+
+test unitgrid-digest-5 {the digest covers the gate-loaded decks} -body {
+    set kept $quince::units::gate_efforts
+    set quince::units::gate_efforts {0 1 4 32}
+    set code [catch {unitgrid_test::digest} other]
+    set quince::units::gate_efforts $kept
+    list $code [expr {$other ne [unitgrid_test::digest]}]
+} -result {0 1}
 
 test unitgrid-digest-4 {the committed proof's digest is that of the decks' inputs now} -body {
     expr {[dict get [quince::proof::load $unitgrid_test::committed] digest] eq [unitgrid_test::digest]}

@@ -186,6 +186,13 @@ proc units_test::effort_point {vdd temp} {
                 charge {{3.7e-15 8.3e-15 2.1e-14} {9.6e-15 1.3e-14 2.5e-14}}]
         }
     }
+    dict set tables gate_loaded efforts {0 1 4 16}
+    foreach edge {rise fall} {
+        dict set tables gate_loaded $edge [dict create axis {1e-11 5e-09} slew {1e-11 5e-09} \
+            transition {{1.5e-11 4.1e-11 1.3e-10 4.6e-10} {3.5e-10 4.8e-10 7.4e-10 1.1e-09}} \
+            delay {{2e-11 4.1e-11 9.9e-11 3.1e-10} {-3.5e-10 -1.9e-10 8.3e-11 4.2e-10}} \
+            charge {{3.7e-15 8.4e-15 2.2e-14 7.3e-14} {9.6e-15 1.4e-14 2.6e-14 7.7e-14}}]
+    }
     return [dict merge [dict create vdd $vdd temp $temp process tt efforts {0 1 4} Qg 4.36e-15 \
         gate {rise 4.3612e-15 fall 4.3611e-15} gate_spread 0.00026 Vm 0.797 leakage {0 1.15e-13 1 1.5e-12}] $tables]
 }
@@ -308,7 +315,8 @@ proc units_test::fit_point {vdd temp {shape units_test::surface}} {
         gate [dict create rise [expr {(4.1 + $value) * 1e-15}] fall [expr {(3.9 + $value) * 1e-15}]] \
         gate_spread [expr {(1.0 + $value) * 1e-4}] Vm $vm \
         leakage [dict create 0 [expr {1e-13 * exp($value)}] 1 [expr {1e-12 * exp(0.5 * $value)}]]]
-    foreach table {ramp driven} {
+    dict set point gate_loaded efforts {0 1 4 16}
+    foreach table {ramp driven gate_loaded} columns {{0 1 2} {0 1 2} {0 1 2 3}} lift {0.0 0.0 0.05} {
         foreach edge {rise fall} shift {0.0 0.25} {
             set input_edge [dict get {rise fall fall rise} $edge]
             set axis $slews
@@ -321,8 +329,8 @@ proc units_test::fit_point {vdd temp {shape units_test::surface}} {
                 set row 0
                 foreach slew $axis {
                     set line {}
-                    foreach column {0 1 2} {
-                        set offset [expr {$shift + 0.1 * $row + 0.2 * $column}]
+                    foreach column $columns {
+                        set offset [expr {$lift + $shift + 0.1 * $row + 0.2 * $column}]
                         switch $quantity {
                             transition {
                                 lappend line [expr {2e-11 * exp($value + $offset)}]
@@ -398,7 +406,7 @@ test fit-spline-1 {the fit gives a natural spline surface off the grid in both a
         set largest [expr {max($largest, [units_test::largest_difference $fit $values [units_test::fit_point $vdd $temp]])}]
     }
     list $distinct [expr {$largest < 1e-9}] [llength [dict keys [dict get $fit forms]]]
-} -result {4 1 95}
+} -result {4 1 143}
 
 test fit-spline-2 {past the grid the fit goes on along the natural spline's end slope} -body {
     set fit [quince::units::prepare [units_test::fit]]
@@ -546,6 +554,64 @@ test fit-file-6 {a fit file without its grid line fails} -body {
     units_test::one_line {quince::units::read_fit $path}
 } -match glob -result {*tt.fit holds no grid line}
 
+test fit-gate-1 {a fit file without the gate-loaded table is refused in one line} -body {
+    set path [units_test::fit_file]
+    set text [quince::read_file $path]
+    regsub -all -line {^(gate_efforts|rows\tgate_loaded|figure\tgate_loaded )[^\n]*\n} $text "" text
+    quince::write_file $path $text
+    units_test::one_line {quince::units::read_fit $path}
+} -match glob -result {*tt.fit holds no gate-loaded table (run quince units again)}
+
+test fit-gate-2 {a fit file short of one gate-loaded figure is refused in one line} -body {
+    set path [units_test::fit_file]
+    set text [quince::read_file $path]
+    regsub -line {^figure\tgate_loaded rise delay 1 3\t.*\n} $text "" text
+    quince::write_file $path $text
+    units_test::one_line {quince::units::read_fit $path}
+} -match glob -result {*tt.fit holds no figure gate_loaded rise delay 1 3}
+
+test fit-gate-3 {a grid point without the gate-loaded table is refused before the fit} -body {
+    set points {}
+    foreach vdd {1.4 1.6 1.8} {
+        foreach temp {-40 25 125} {
+            set point [units_test::fit_point $vdd $temp]
+            if {$vdd == 1.6 && $temp == 25} {
+                set point [dict remove $point gate_loaded]
+            }
+            lappend points $point
+        }
+    }
+    units_test::one_line {quince::units::build_fit $points {rise 0.6 fall 0.6}}
+} -result {the unit grid has no gate-loaded table at 1.6 V 25 C}
+
+# the largest relative difference of a gate-loaded table against the truth
+proc units_test::gate_difference {fitted truth} {
+    set largest 0.0
+    foreach edge {rise fall} {
+        foreach quantity {axis slew transition delay charge} {
+            foreach first [concat {*}[dict get $fitted gate_loaded $edge $quantity]] \
+                second [concat {*}[dict get $truth gate_loaded $edge $quantity]] {
+                set scale [expr {$quantity eq "charge" ? 1e-15 : abs($second)}]
+                set largest [expr {max($largest, abs($first - $second) / $scale)}]
+            }
+        }
+    }
+    return $largest
+}
+
+test fit-gate-4 {the fit plays the gate-loaded table back exactly at a grid point} -body {
+    set fit [quince::units::prepare [units_test::fit]]
+    set fitted [quince::units::assemble $fit 1.6 25 [quince::units::evaluate $fit 1.6 25]]
+    set truth [units_test::fit_point 1.6 25]
+    list [dict get $fitted gate_loaded efforts] [expr {[units_test::gate_difference $fitted $truth] < 1e-12}]
+} -result {{0 1 4 16} 1}
+
+test fit-gate-5 {the fit gives the gate-loaded table off the grid in both axes} -body {
+    set fit [quince::units::prepare [units_test::fit]]
+    set fitted [quince::units::assemble $fit 1.7 60 [quince::units::evaluate $fit 1.7 60]]
+    expr {[units_test::gate_difference $fitted [units_test::fit_point 1.7 60]] < 1e-9}
+} -result 1
+
 # design review 11
 proc units_test::flagged {vdds temps points} {
     lmap point $points {llength [quince::units::flags $vdds $temps {*}$point]}
@@ -671,6 +737,14 @@ test fit-holdout-4 {the report says it is not a gate and names the unit grid's p
     string match "*This refit is a report and not a gate*The gate is the unit grid's proof, which make grids writes to grids/sky130A/units.tcl*" $text
 } -result 1
 
+test fit-gate-6 {the hold-out reports the gate-loaded table's figures} -body {
+    set fit [units_test::fit {1.4 1.6 1.8 1.95} {-40 25 125} units_test::quartic]
+    set result [quince::units::holdout [quince::units::prepare $fit]]
+    lmap name {{gate_loaded rise transition} {gate_loaded fall delay} {gate_loaded rise charge}} {
+        dict get $result worst $name unit
+    }
+} -result {% % fC}
+
 test fit-worse-1 {the worse of two errors is kept in either order, and the first on a tie} -body {
     set small {error -0.4 where a}
     set large {error 0.5 where b}
@@ -741,7 +815,7 @@ test fit-playback-4 {every table, edge and time gets a judged result, and charge
     set results [quince::units::playback_compare $measured $measured]
     list [llength $results] [llength [lsearch -all [lmap result $results {dict get $result judged}] 1]] \
         [lindex [quince::gates::format_results $results] 0]
-} -result {14 10 0}
+} -result {20 14 0}
 
 test fit-playback-5 {a missing figure, a short row and a garbled entry fail} -body {
     set measured [units_test::playback_point]
@@ -759,7 +833,7 @@ test fit-playback-6 {a measured row the fit lacks fails, and empty tables have n
     set fitted $measured
     dict set fitted driven rise slew {1e-11 1.5e-08}
     set empty $measured
-    foreach table {ramp driven} {
+    foreach table {ramp driven gate_loaded} {
         foreach edge {rise fall} {
             dict set empty $table $edge {axis {} slew {} transition {} delay {} charge {}}
         }

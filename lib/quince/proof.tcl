@@ -94,20 +94,25 @@ proc quince::proof::entry {judge kind figure edge slew effort fitted measured} {
 # worst entry is kept on a tie.
 proc quince::proof::compare {judge fitted measured} {
     foreach side {fitted measured} {
-        foreach name {vdd efforts Qg gate Vm ramp driven} {
+        foreach name {vdd efforts Qg gate Vm ramp driven gate_loaded} {
             if {[catch {dict exists [set $side] $name} present] || !$present} {
                 quince::fail "the $side figures have no $name"
             }
         }
+        if {![dict exists [set $side] gate_loaded efforts]} {
+            quince::fail "the $side figures have no gate_loaded efforts"
+        }
     }
-    set efforts [dict get $measured efforts]
-    if {[dict get $fitted efforts] ne $efforts} {
-        quince::fail "the fitted efforts [dict get $fitted efforts] are not the measured $efforts"
+    foreach path {efforts {gate_loaded efforts}} {
+        if {[dict get $fitted {*}$path] ne [dict get $measured {*}$path]} {
+            quince::fail "the fitted [join $path] [dict get $fitted {*}$path] are not the measured [dict get $measured {*}$path]"
+        }
     }
     set entries {}
 
     # effort tables
-    foreach table {ramp driven} {
+    foreach table {ramp driven gate_loaded} {
+        set efforts [dict get $measured {*}[expr {$table eq "gate_loaded" ? {gate_loaded efforts} : "efforts"}]]
         foreach edge {rise fall} {
             foreach side {fitted measured} {
                 foreach name {axis slew transition delay charge} {
@@ -329,8 +334,9 @@ proc quince::proof::say {text} {
 
 # Digest of the unit decks' inputs at the grid's first point: the decks
 # that need no earlier run (leakage, the unloaded and one-load benches of
-# both edges, Vm) and an effort deck of each table and edge with a fixed
-# gate charge, in the engine's key form without paths.
+# both edges, Vm, the gate-loaded benches of more loads) and an effort deck
+# of each table and edge with a fixed gate charge, in the engine's key form
+# without paths.
 proc quince::proof::digest {kit process vdds temps {build build}} {
     variable placeholder_qg
     set context [quince::units::context $kit $process [lindex $vdds 0] [lindex $temps 0] $build]
@@ -344,6 +350,11 @@ proc quince::proof::digest {kit process vdds temps {build build}} {
         }
     }
     lappend jobs [quince::units::vm_job $context]
+    dict for {key job} [quince::units::gate_jobs $context $slews $table_slews] {
+        if {[lindex $key 1] > 1} {
+            lappend jobs $job
+        }
+    }
     foreach driven {0 1} {
         set points {}
         foreach slew $table_slews {

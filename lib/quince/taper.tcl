@@ -323,13 +323,36 @@ proc quince::taper::prepare {tables} {
             }
         }
     }
+    if {[dict exists $tables gate_loaded] && ![catch {dict size [dict get $tables gate_loaded]}]} {
+        if {[catch {increasing [corner_value [dict get $tables gate_loaded] efforts] efforts} message]} {
+            quince::fail "gate_loaded table: $message"
+        }
+        set gate_efforts [dict get $tables gate_loaded efforts]
+        foreach edge {rise fall} {
+            if {![dict exists $tables gate_loaded $edge]} {
+                continue
+            }
+            if {[catch {
+                set table [dict get $tables gate_loaded $edge]
+                entries $table {transition delay charge} $gate_efforts
+                increasing [dict get $table axis] axis
+            } message]} {
+                quince::fail "gate_loaded $edge table: $message"
+            }
+        }
+    }
     dict set tables prepared 1
     return $tables
 }
 
 # Stages after the first read the driven table, because their input is an
-# inverter's output and not a ramp. The ramp and line modes read the ramp
-# table at every stage, the line mode only its efforts 0 and 1.
+# inverter's output and not a ramp. A first stage with a stage after it
+# reads the gate-loaded table, because a gate's charge is not linear in its
+# voltage: at the slowest ramps a capacitor of h Qg / VDD moved its response
+# from the anchor by 2 to 3.6 % less than real gates did on sky130A. A last
+# stage drives the output capacitance and keeps the capacitor tables. The
+# ramp and line modes read the ramp table at every stage, the line mode
+# only its efforts 0 and 1.
 proc quince::taper::model {tables sizes load slew input_edge {mode tables}} {
     if {$mode ni {tables ramp line}} {
         quince::fail "model mode must be tables, ramp or line, not $mode"
@@ -364,10 +387,14 @@ proc quince::taper::model {tables sizes load slew input_edge {mode tables}} {
         set edge [opposite $edge]
         set effort [expr {$i < $count - 1 ? [lindex $sizes $i+1] / double($k) : $h}]
         set kind [expr {$i > 0 && $mode eq "tables" ? "driven" : "ramp"}]
+        set grid $efforts
+        if {$i == 0 && $count > 1 && $mode eq "tables"} {
+            set kind gate_loaded
+            set grid [corner_value [corner_value $tables gate_loaded] efforts]
+        }
         set table [corner_table $tables $kind $edge]
         set stage [dict create size $k edge $edge slew $input effort $effort table $kind]
         if {[catch {
-            set grid $efforts
             if {$mode eq "line"} {
                 if {[dict exists $tables line $edge]} {
                     set table [dict get $tables line $edge]

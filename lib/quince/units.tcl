@@ -11,11 +11,13 @@ namespace eval quince::units {
 
     # effort tables
     variable efforts {0 1 4 16 64 256}
+    variable gate_efforts {0 1 4 16}
     variable table_count 5
     variable added_factor 3.0
     variable added_limit 6
     variable point_columns {point vdd temp process Qg gate_rise gate_fall gate_spread Vm leakage_0 leakage_1}
     variable entry_columns {entry vdd temp table edge row effort axis slew transition delay charge}
+    variable tables {ramp driven gate_loaded}
 
     # Unit grids, supplies in V by temperatures in C. The CI grid is read
     # from its proof (grids/KIT/units.tcl), which starts from ci_start and
@@ -474,7 +476,10 @@ proc quince::units::effort_job {context edge points Qg currents driven} {
 # Runs effort decks and returns, for each, the figures of its points keyed
 # by slew and effort.
 proc quince::units::effort_run {context jobs} {
-    set results [quince::engine::run $jobs]
+    return [effort_figures $context $jobs [quince::engine::run $jobs]]
+}
+
+proc quince::units::effort_figures {context jobs results} {
     set all {}
     foreach job $jobs result $results {
         set figures {}
@@ -498,14 +503,17 @@ proc quince::units::effort_run {context jobs} {
 
 # the rows of one edge, at every slew given; a driven row's axis is the
 # mean of its driver transitions
-proc quince::units::effort_rows {context figures slews driven} {
+proc quince::units::effort_rows {context figures slews driven {columns ""}} {
     variable efforts
+    if {$columns eq ""} {
+        set columns $efforts
+    }
     set rows {}
     foreach slew $slews {
         set slew_s [quince::sweep::number [expr {$slew * [dict get $context time_scale]}]]
         set row [dict create axis $slew_s slew $slew_s]
         set drivers {}
-        foreach effort $efforts {
+        foreach effort $columns {
             set measured [dict get $figures [list $slew $effort]]
             foreach name {transition delay charge} {
                 dict lappend row $name [dict get $measured $name]
@@ -594,8 +602,12 @@ proc quince::units::efforts {kit process vdd temp {build build} {more {}}} {
             lappend jobs [effort_job $context $edge $points $Qg $currents $driven]
         }
     }
+    set gate_jobs [gate_jobs $context $grid $slews]
     quince::engine::phase "$unit effort tables at $corner"
-    lassign [effort_run $context $jobs] ramp_rise ramp_fall driven_rise driven_fall
+    set results [quince::engine::run [concat $jobs [dict values $gate_jobs]]]
+    set count [llength $jobs]
+    lassign [effort_figures $context $jobs [lrange $results 0 $count-1]] ramp_rise ramp_fall driven_rise driven_fall
+    set gate_loaded [gate_table $context $unloaded $gate_jobs [lrange $results $count end] $grid $slews]
     set ramp {}
     set driven {}
     foreach edge {rise fall} {
@@ -627,7 +639,51 @@ proc quince::units::efforts {kit process vdd temp {build build} {more {}}} {
     }
     return [dict create vdd [dict get $context vdd] temp [dict get $context temp] process $process \
         efforts $efforts Qg $Qg gate [dict get $gate gate] gate_spread [dict get $gate gate_spread] \
-        Vm $Vm leakage $leakage ramp $ramp driven $driven]
+        Vm $Vm leakage $leakage ramp $ramp driven $driven gate_loaded $gate_loaded]
+}
+
+# Ramp benches loaded by unit inverters, one deck an edge and load, keyed
+# by both. One load runs at every slew of the kit's grid so that its decks
+# are the unit table's own and come from the cache. No load is the unloaded
+# bench that efforts has already run.
+proc quince::units::gate_jobs {context grid slews} {
+    variable gate_efforts
+    set jobs {}
+    foreach edge {rise fall} {
+        foreach loads $gate_efforts {
+            if {$loads == 0} {
+                continue
+            }
+            dict set jobs [list $edge $loads] [bench_job $context $edge $loads [expr {$loads == 1 ? $grid : $slews}]]
+        }
+    }
+    return $jobs
+}
+
+# The gate-loaded table by output edge, from the unloaded figures (keyed by
+# edge, then slew and effort 0) and the results of gate_jobs.
+proc quince::units::gate_table {context unloaded jobs results grid slews} {
+    variable gate_efforts
+    set figures $unloaded
+    foreach key [dict keys $jobs] result $results {
+        lassign $key edge loads
+        set job [dict get $jobs $key]
+        foreach slew $slews {
+            set index [lsearch -exact [expr {$loads == 1 ? $grid : $slews}] $slew]
+            if {$index < 0 || ![dict exists $result $index]} {
+                quince::fail "[dict get $job label]: no point at slew $slew"
+            }
+            if {[catch {edge_figures $context [dict get $job edge] [dict get $result $index]} measured]} {
+                quince::fail "[dict get $job label]: slew $slew: $measured"
+            }
+            dict set figures $edge [list $slew $loads] $measured
+        }
+    }
+    set table [dict create efforts $gate_efforts]
+    foreach edge {rise fall} {
+        dict set table $edge [effort_table [effort_rows $context [dict get $figures $edge] $slews 0 $gate_efforts]]
+    }
+    return $table
 }
 
 # the slews of wanted that are not among have, within a part in 1e9
@@ -741,8 +797,9 @@ proc quince::units::figure {value} {
 proc quince::units::format_efforts {kit points} {
     variable point_columns
     variable entry_columns
+    variable tables
     set text "# effort tables of the $kit unit inverter, written by quince units\n"
-    append text "# volts, degrees C, seconds, coulombs and amperes, effort h as a load of h Qg / VDD\n"
+    append text "# volts, degrees C, seconds, coulombs and amperes, effort h as a load of h Qg / VDD (h unit inverters on gate_loaded)\n"
     append text "# gate charges by input edge, leakage by input level, tables by output edge\n"
     append text [join $point_columns \t]\n
     foreach point $points {
@@ -755,14 +812,15 @@ proc quince::units::format_efforts {kit points} {
     }
     append text [join $entry_columns \t]\n
     foreach point $points {
-        foreach table {ramp driven} {
+        foreach table $tables {
+            set efforts [dict get $point {*}[expr {$table eq "gate_loaded" ? {gate_loaded efforts} : "efforts"}]]
             foreach edge {rise fall} {
                 set entries [dict get $point $table $edge]
                 set row 0
                 foreach axis [dict get $entries axis] slew [dict get $entries slew] \
                     transitions [dict get $entries transition] delays [dict get $entries delay] \
                     charges [dict get $entries charge] {
-                    foreach effort [dict get $point efforts] transition $transitions delay $delays charge $charges {
+                    foreach effort $efforts transition $transitions delay $delays charge $charges {
                         set line [list entry [dict get $point vdd] [dict get $point temp] $table $edge $row $effort]
                         foreach value [list $axis $slew $transition $delay $charge] {
                             lappend line [figure $value]
@@ -786,6 +844,7 @@ proc quince::units::same_condition {a b} {
 proc quince::units::read_efforts {path vdd temp} {
     variable point_columns
     variable entry_columns
+    variable tables
     if {![file isfile $path]} {
         quince::fail "no effort tables at $path"
     }
@@ -837,7 +896,7 @@ proc quince::units::read_efforts {path vdd temp} {
         }
         set table [dict get $row table]
         set edge [dict get $row edge]
-        if {$table ni {ramp driven} || $edge ni {rise fall}} {
+        if {$table ni $tables || $edge ni {rise fall}} {
             quince::fail "$path:$number: no table '$table' with edge '$edge'"
         }
         if {![string is integer -strict [dict get $row row]] || [dict get $row row] < 0} {
@@ -853,13 +912,28 @@ proc quince::units::read_efforts {path vdd temp} {
         quince::fail "$path holds no effort tables at $vdd V $temp C"
     }
 
-    set efforts [lsort -real -unique [lmap key [dict keys $entries] {lindex $key 3}]]
+    # each table's efforts, the ramp and driven tables sharing theirs
+    set columns_of {}
+    foreach key [dict keys $entries] {
+        dict lappend columns_of [expr {[lindex $key 0] eq "gate_loaded" ? "gate_loaded" : "ramp"}] [lindex $key 3]
+    }
+    foreach name {ramp gate_loaded} {
+        if {![dict exists $columns_of $name]} {
+            quince::fail "$path holds no $name table at $vdd V $temp C"
+        }
+        dict set columns_of $name [lsort -real -unique [dict get $columns_of $name]]
+    }
+    set efforts [dict get $columns_of ramp]
     set result [dict create vdd [dict get $point vdd] temp [dict get $point temp] process [dict get $point process] \
         efforts $efforts Qg [dict get $point Qg] \
         gate [dict create rise [dict get $point gate_rise] fall [dict get $point gate_fall]] \
         gate_spread [dict get $point gate_spread] Vm [dict get $point Vm] \
         leakage [dict create 0 [dict get $point leakage_0] 1 [dict get $point leakage_1]]]
-    foreach table {ramp driven} {
+    foreach table $tables {
+        set efforts [dict get $columns_of [expr {$table eq "gate_loaded" ? "gate_loaded" : "ramp"}]]
+        if {$table eq "gate_loaded"} {
+            dict set result gate_loaded efforts $efforts
+        }
         foreach edge {rise fall} {
             set count 0
             while {[dict exists $entries [list $table $edge $count [lindex $efforts 0]]]} {
@@ -958,18 +1032,20 @@ proc quince::units::holdout_path {kit process vdds temps slews {build build}} {
 
 # figures of the fit
 
-proc quince::units::shape_forms {efforts rows unit_slews} {
+proc quince::units::shape_forms {efforts gate_efforts rows unit_slews} {
     variable unit_charges
+    variable tables
     set forms [dict create Vm linear Qg linear {gate rise} linear {gate fall} linear gate_spread linear \
         {leakage 0} log {leakage 1} log]
-    foreach table {ramp driven} {
+    foreach table $tables {
+        set columns [llength [expr {$table eq "gate_loaded" ? $gate_efforts : $efforts}]]
         foreach edge {rise fall} {
             set count [llength [dict get $rows $table $edge]]
             for {set row 0} {$row < $count} {incr row} {
                 if {$table eq "driven"} {
                     dict set forms [list $table $edge axis $row] log
                 }
-                for {set column 0} {$column < [llength $efforts]} {incr column} {
+                for {set column 0} {$column < $columns} {incr column} {
                     dict set forms [list $table $edge transition $row $column] log
                     dict set forms [list $table $edge delay $row $column] delay
                     dict set forms [list $table $edge charge $row $column] linear
@@ -986,10 +1062,10 @@ proc quince::units::shape_forms {efforts rows unit_slews} {
 }
 
 proc quince::units::describe {fit key} {
-    set efforts [dict get $fit efforts]
     switch -- [lindex $key 0] {
-        ramp - driven {
+        ramp - driven - gate_loaded {
             lassign $key table edge quantity row column
+            set efforts [dict get $fit [expr {$table eq "gate_loaded" ? "gate_efforts" : "efforts"}]]
             set slew [lindex [dict get $fit rows $table $edge] $row]
             set text "$table $edge $quantity at slew [format %.4g [expr {$slew * 1e9}]] ns"
             if {$quantity ne "axis"} {
@@ -1008,7 +1084,7 @@ proc quince::units::describe {fit key} {
 
 proc quince::units::figure_value {point key} {
     switch -- [lindex $key 0] {
-        ramp - driven {
+        ramp - driven - gate_loaded {
             lassign $key table edge quantity row column
             set value [lindex [dict get $point $table $edge $quantity] $row]
             if {$quantity ne "axis"} {
@@ -1034,6 +1110,7 @@ proc quince::units::condition_text {vdd temp} {
 # unit charges by slew under the key unit. Values run supply by supply, and
 # temperature by temperature within a supply.
 proc quince::units::build_fit {points ramp_share} {
+    variable tables
     if {![llength $points]} {
         quince::fail "a unit fit needs grid points, and none were given"
     }
@@ -1066,8 +1143,14 @@ proc quince::units::build_fit {points ramp_share} {
 
     set first [lindex $ordered 0]
     set efforts [dict get $first efforts]
+    foreach point $ordered {
+        if {![dict exists $point gate_loaded efforts]} {
+            quince::fail "the unit grid has no gate-loaded table at [condition_text [dict get $point vdd] [dict get $point temp]]"
+        }
+    }
+    set gate_efforts [dict get $first gate_loaded efforts]
     set rows {}
-    foreach table {ramp driven} {
+    foreach table $tables {
         foreach edge {rise fall} {
             dict set rows $table $edge [dict get $first $table $edge slew]
         }
@@ -1078,10 +1161,13 @@ proc quince::units::build_fit {points ramp_share} {
         if {[dict get $point efforts] ne $efforts} {
             quince::fail "efforts [dict get $point efforts] at $where differ from $efforts at the grid's first point"
         }
+        if {[dict get $point gate_loaded efforts] ne $gate_efforts} {
+            quince::fail "gate-loaded efforts [dict get $point gate_loaded efforts] at $where differ from $gate_efforts at the grid's first point"
+        }
         if {[dict get $point process] ne [dict get $first process]} {
             quince::fail "process [dict get $point process] at $where differs from [dict get $first process]"
         }
-        foreach table {ramp driven} {
+        foreach table $tables {
             foreach edge {rise fall} {
                 set slews [dict get $point $table $edge slew]
                 set known [dict get $rows $table $edge]
@@ -1098,8 +1184,8 @@ proc quince::units::build_fit {points ramp_share} {
     }
 
     set fit [dict create process [dict get $first process] vdds $vdds temps $temps efforts $efforts \
-        rows $rows ramp_share $ramp_share]
-    set forms [shape_forms $efforts $rows $unit_slews]
+        gate_efforts $gate_efforts rows $rows ramp_share $ramp_share]
+    set forms [shape_forms $efforts $gate_efforts $rows $unit_slews]
     set figures {}
     dict for {key form} $forms {
         set values {}
@@ -1120,7 +1206,7 @@ proc quince::units::build_fit {points ramp_share} {
 # spline data
 
 # input ramp's travel to Vm before a delay, over the row's slew on the ramp
-# table and over the driver's transition on the driven table
+# and gate-loaded tables and over the driver's transition on the driven table
 proc quince::units::travel {fit key axis vm vdd} {
     set input_edge [dict get {rise fall fall rise} [lindex $key 1]]
     return [quince::taper::ramp_travel $axis [dict get $fit ramp_share $input_edge] $vm $vdd $input_edge]
@@ -1144,8 +1230,8 @@ proc quince::units::transform {fit key index} {
     set where [condition_text $vdd [lindex $temps [expr {$index % [llength $temps]}]]]
     if {$form eq "delay"} {
         set vm [lindex [dict get $fit figures Vm] $index]
-        if {[lindex $key 0] eq "ramp"} {
-            set axis [lindex [dict get $fit rows ramp [lindex $key 1]] [lindex $key 3]]
+        if {[lindex $key 0] ne "driven"} {
+            set axis [lindex [dict get $fit rows {*}[lrange $key 0 1]] [lindex $key 3]]
         } else {
             set axis [lindex [dict get $fit figures [axis_key $key]] $index]
         }
@@ -1231,8 +1317,8 @@ proc quince::units::evaluate {fit vdd temp} {
     }
     set vm [dict get $fitted Vm]
     dict for {key response} $delays {
-        if {[lindex $key 0] eq "ramp"} {
-            set axis [lindex [dict get $fit rows ramp [lindex $key 1]] [lindex $key 3]]
+        if {[lindex $key 0] ne "driven"} {
+            set axis [lindex [dict get $fit rows {*}[lrange $key 0 1]] [lindex $key 3]]
         } else {
             set axis [dict get $fitted [axis_key $key]]
         }
@@ -1270,8 +1356,9 @@ proc quince::units::assemble {fit vdd temp values} {
         Qg [dict get $values Qg] gate [dict create rise [dict get $values {gate rise}] fall [dict get $values {gate fall}]] \
         gate_spread [dict get $values gate_spread] Vm [dict get $values Vm] \
         leakage [dict create 0 [dict get $values {leakage 0}] 1 [dict get $values {leakage 1}]]]
-    set columns [llength [dict get $fit efforts]]
-    foreach table {ramp driven} {
+    dict set result gate_loaded efforts [dict get $fit gate_efforts]
+    foreach table {ramp driven gate_loaded} {
+        set columns [llength [dict get $fit [expr {$table eq "gate_loaded" ? "gate_efforts" : "efforts"}]]]
         foreach edge {rise fall} {
             set slews [dict get $fit rows $table $edge]
             set axis $slews
@@ -1317,8 +1404,9 @@ proc quince::units::format_fit {fit} {
     append text "vdd\t[join [dict get $fit vdds] \t]\n"
     append text "temp\t[join [dict get $fit temps] \t]\n"
     append text "efforts\t[join [dict get $fit efforts] \t]\n"
+    append text "gate_efforts\t[join [dict get $fit gate_efforts] \t]\n"
     append text "ramp_share\trise\t[exact [dict get $fit ramp_share rise]]\tfall\t[exact [dict get $fit ramp_share fall]]\n"
-    foreach table {ramp driven} {
+    foreach table {ramp driven gate_loaded} {
         foreach edge {rise fall} {
             append text "rows\t$table\t$edge\t[join [lmap slew [dict get $fit rows $table $edge] {exact $slew}] \t]\n"
         }
@@ -1331,6 +1419,7 @@ proc quince::units::format_fit {fit} {
 
 proc quince::units::read_fit {path} {
     variable forms
+    variable tables
     if {![file isfile $path]} {
         quince::fail "no unit fit at $path"
     }
@@ -1354,11 +1443,11 @@ proc quince::units::read_fit {path} {
                 }
                 dict set fit $kind [lindex $rest 0]
             }
-            vdd - temp - efforts {
+            vdd - temp - efforts - gate_efforts {
                 foreach value $rest {
                     quince::measure::number $value "$path:$number $kind"
                 }
-                dict set fit [dict get {vdd vdds temp temps efforts efforts} $kind] $rest
+                dict set fit [dict get {vdd vdds temp temps efforts efforts gate_efforts gate_efforts} $kind] $rest
             }
             ramp_share {
                 if {[llength $rest] != 4 || [lindex $rest 0] ne "rise" || [lindex $rest 2] ne "fall"} {
@@ -1370,7 +1459,7 @@ proc quince::units::read_fit {path} {
             }
             rows {
                 lassign $rest table edge
-                if {$table ni {ramp driven} || $edge ni {rise fall}} {
+                if {$table ni $tables || $edge ni {rise fall}} {
                     quince::fail "$path:$number: no table '$table' with edge '$edge'"
                 }
                 set slews [lrange $rest 2 end]
@@ -1404,11 +1493,16 @@ proc quince::units::read_fit {path} {
             quince::fail "$path holds no $kind line"
         }
     }
+
+    # a fit from before the gate-loaded table is refused, not read without it
+    if {![dict exists $kinds gate_efforts]} {
+        quince::fail "$path holds no gate-loaded table (run quince units again)"
+    }
     lassign [grid_axes [dict get $fit vdds] [dict get $fit temps]] vdds temps
     if {$vdds ne [dict get $fit vdds] || $temps ne [dict get $fit temps]} {
         quince::fail "$path: the grid's supplies and temperatures are not in rising order"
     }
-    foreach table {ramp driven} {
+    foreach table $tables {
         foreach edge {rise fall} {
             if {![dict exists $rows $table $edge]} {
                 quince::fail "$path holds no rows of the $table $edge table"
@@ -1424,7 +1518,7 @@ proc quince::units::read_fit {path} {
             lappend unit_slews [lindex $key 2]
         }
     }
-    set expected [shape_forms [dict get $fit efforts] $rows $unit_slews]
+    set expected [shape_forms [dict get $fit efforts] [dict get $fit gate_efforts] $rows $unit_slews]
     set count [expr {[llength $vdds] * [llength $temps]}]
     set values {}
     dict for {key form} $expected {
@@ -1503,7 +1597,7 @@ proc quince::units::fitted_charges {kit process vdd temp {grid ci} {build build}
 # the report line a figure's error goes into, and the error's unit
 proc quince::units::holdout_group {key} {
     switch -- [lindex $key 0] {
-        ramp - driven {
+        ramp - driven - gate_loaded {
             lassign $key table edge quantity
             return [list "$table $edge $quantity" [expr {$quantity eq "charge" ? "fC" : "%"}]]
         }
@@ -1662,20 +1756,28 @@ proc quince::units::format_holdout {fit result} {
 proc quince::units::playback_compare {fitted measured} {
     variable playback_percent
     variable playback_floor
+    variable tables
     foreach side {fitted measured} {
-        foreach name {efforts ramp driven} {
+        foreach name [concat efforts $tables] {
             if {[catch {dict exists [set $side] $name} present] || !$present} {
                 quince::fail "the $side figures have no $name"
             }
         }
     }
-    set efforts [dict get $measured efforts]
-    if {[dict get $fitted efforts] ne $efforts} {
-        quince::fail "the fitted efforts [dict get $fitted efforts] are not the measured $efforts"
+    foreach path {efforts {gate_loaded efforts}} {
+        foreach side {fitted measured} {
+            if {![dict exists [set $side] {*}$path]} {
+                quince::fail "the $side figures have no [join $path]"
+            }
+        }
+        if {[dict get $fitted {*}$path] ne [dict get $measured {*}$path]} {
+            quince::fail "the fitted [join $path] [dict get $fitted {*}$path] are not the measured [dict get $measured {*}$path]"
+        }
     }
     set results {}
     set judged 0
-    foreach table {ramp driven} {
+    foreach table $tables {
+        set efforts [dict get $measured {*}[expr {$table eq "gate_loaded" ? {gate_loaded efforts} : "efforts"}]]
         foreach edge {rise fall} {
             foreach side {fitted measured} {
                 foreach name {axis slew transition delay charge} {
