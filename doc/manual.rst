@@ -118,7 +118,7 @@ A cell whose centre misses gets a line through its centre. Two more direct bench
 
 The proof writes ``grids/KIT/units.tcl``, a generated file in the form of the index grid files. It holds the command, commit and date, the starting, added and proven lines, the bounds, each cell's worst error with its figure, edge, slew, effort and the fitted and measured values, the rounds, ngspice runs and seconds and wall time of the proof, and a digest. The digest is taken in the path-free form of the index grids, over the unit decks at the grid's first point that need no earlier run (leakage, the unloaded and one-load benches of both edges, the Vm sweep and the gate-loaded benches with 4 and 16 loads) and an effort deck of each table and edge built with a fixed gate charge. ``quince units -grid ci`` and every command that reads the CI fit fail with the file's path when it is missing or garbled, when its digest no longer matches, or when it was proven from other starting lines. A kit without a proof file (ihp-sg13g2 and asap7 today) has no CI grid.
 
-On sky130A the proof adds no line to the CI lines. Its worst cell is 1.60 to 1.80 V by -40 to 0 C at 0.92 of its bound, on the driven table's fall delay at the 15 ns row and effort 0 (-13.34 ps fitted against -15.19 ps measured), and the next is 1.90 to 1.95 V by -40 to 0 C at 0.90, on the driven table's rise charge at 15 ns and effort 256 (0.32 fC apart on 1,198 fC). The proof took 330 s on three workers, with 9,106 ngspice runs and 681 s of ngspice, most of them the grid's own benches (``quince prove`` in the working tree at commit 7f6c8b9, 2026-12-20).
+On sky130A the proof adds no line to the CI lines. Its worst cell is 1.60 to 1.80 V by -40 to 0 C at 0.92 of its bound, on the driven table's fall delay at the 15 ns row and effort 0 (-13.34 ps fitted against -15.19 ps measured), and the next is 1.90 to 1.95 V by -40 to 0 C at 0.90, on the driven table's rise charge at 15 ns and effort 256 (0.32 fC apart on 1,198 fC). The gate-loaded table's worst entry at a load of its own is 0.67 of its bound, its fall delay at 5 ns and effort 4 in the cell of 1.80 to 1.90 V by -40 to 0 C (-34.92 ps fitted against -36.26 ps measured). The proof took 147 s on three workers, with 3,940 ngspice runs and 317 s of ngspice, because the grid's own benches came from the cache (``quince prove`` at commit 5301f41, 2026-12-21). From an empty cache the grid's benches add about 6,100 runs and 420 s of ngspice, 600 runs and 136 s of them for the gate-loaded table.
 
 The proof plays the fit back at the cell centres and the edge midpoints that it runs, and at no other point. It bounds nothing between them, and no bound beyond that sample is claimed.
 
