@@ -83,16 +83,17 @@ Unit figures
 
 ``quince units`` runs the unit inverter at every slew of the kit's grid, which is the union of the slew indexes of the unit inverter and the kit's chain cells in the nominal Liberty. The unit inverter drives 0, 1 or 2 unit inverters, whose supply is a separate source, so that only the unit inverter's own charge is measured.
 
-========== ===========================================================
-figure     definition, for each output edge
-========== ===========================================================
-Qi         supply charge of the unloaded unit inverter
-Qe1        the charge added by one unit load
-tfri       transition of the unloaded unit inverter
-tfre1      the transition added by one unit load
-tdi, tde1  the same for the delay
-Vm         the input level at which the output equals the input (DC)
-========== ===========================================================
+=========== ===========================================================
+figure      definition, for each output edge
+=========== ===========================================================
+Qi          supply charge of the unloaded unit inverter
+Qe1         the charge added by one unit load
+tfri        transition of the unloaded unit inverter
+tfre1       the transition added by one unit load
+tdi, tde1   the same for the delay
+Vm          the input level at which the output equals the input (DC)
+gate_loaded transition, delay and supply charge with 0, 1, 4 or 16 unit loads
+=========== ===========================================================
 
 Qi and Qe1 are also given per cycle, as the sum of both edges. The table also holds the transition and delay added by two unit loads, halved, for the cross-checks. The benches with 4 and 16 unit loads belong to the gate-loaded table (see Scaling chain cells) and run at its five slews only. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
 
@@ -118,7 +119,7 @@ A cell whose centre misses gets a line through its centre. Two more direct bench
 
 The proof writes ``grids/KIT/units.tcl``, a generated file in the form of the index grid files. It holds the command, commit and date, the starting, added and proven lines, the bounds, each cell's worst error with its figure, edge, slew, effort and the fitted and measured values, the rounds, ngspice runs and seconds and wall time of the proof, and a digest. The digest is taken in the path-free form of the index grids, over the unit decks at the grid's first point that need no earlier run (leakage, the unloaded and one-load benches of both edges, the Vm sweep and the gate-loaded benches with 4 and 16 loads) and an effort deck of each table and edge built with a fixed gate charge. ``quince units -grid ci`` and every command that reads the CI fit fail with the file's path when it is missing or garbled, when its digest no longer matches, or when it was proven from other starting lines. A kit without a proof file (ihp-sg13g2 and asap7 today) has no CI grid.
 
-On sky130A the proof adds no line to the CI lines. Its worst cell is 1.60 to 1.80 V by -40 to 0 C at 0.92 of its bound, on the driven table's fall delay at the 15 ns row and effort 0 (-13.34 ps fitted against -15.19 ps measured), and the next is 1.90 to 1.95 V by -40 to 0 C at 0.90, on the driven table's rise charge at 15 ns and effort 256 (0.32 fC apart on 1,198 fC). The gate-loaded table's worst entry at a load of its own is 0.67 of its bound, its fall delay at 5 ns and effort 4 in the cell of 1.80 to 1.90 V by -40 to 0 C (-34.92 ps fitted against -36.26 ps measured). The proof took 147 s on three workers, with 3,940 ngspice runs and 317 s of ngspice, because the grid's own benches came from the cache (``quince prove`` at commit 5301f41, 2026-12-21). From an empty cache the grid's benches add about 6,100 runs and 420 s of ngspice, 600 runs and 136 s of them for the gate-loaded table.
+On sky130A the proof adds no line to the CI lines. Its worst cell is 1.60 to 1.80 V by -40 to 0 C at 0.92 of its bound, on the driven table's fall delay at the 15 ns row and effort 0 (-13.34 ps fitted against -15.19 ps measured), and the next is 1.90 to 1.95 V by -40 to 0 C at 0.90, on the driven table's rise charge at 15 ns and effort 256 (0.32 fC apart on 1,198 fC). The gate-loaded table's worst entry at a load of its own is 0.67 of its bound, its fall delay at 5 ns and effort 4 in the cell of 1.80 to 1.90 V by -40 to 0 C (-34.92 ps fitted against -36.26 ps measured). The proof took 147 s on three workers, with 3,940 ngspice runs and 317 s of ngspice, because the grid's own benches came from the cache (``quince prove`` at commit 5301f41, 2026-12-21). From an empty cache the grid's own benches take 6,690 runs and about 560 s of ngspice, of which the gate-loaded table's 120 decks take 600 runs and 136 s.
 
 The proof plays the fit back at the cell centres and the edge midpoints that it runs, and at no other point. It bounds nothing between them, and no bound beyond that sample is claimed.
 
