@@ -551,3 +551,87 @@ Review runs on the build at 92530f8 found that a cached command spent its time o
      - The list holds a ``quince:later:...`` row for each of the three, and the manual's pending-list section says that the list holds every row of the specification not built and that no release is cut while it holds one.
      - ``pending-later-1`` (``quince pending`` prints the three rows).
 
+Scaled corners that check themselves
+------------------------------------
+
+Review runs on the build at 7f6c8b9 (2026-12-20) scaled chain cells to corners that CI never used and found scaled tables that direct runs refute there. Rows 83 to 86 are those cases. Rows 81, 82 and 87 to 92 take findings 27, 28 and 34 to 39 of the design review of the scaled corners' self-check and the unit grid's proof into the build. Until then the unit fit had been judged in CI only at the two scaled corners, and its hold-out refit was printed and judged nowhere. Rows 93 and 94 give the causes of the review's misses, found by measurement, and the two changes to the model that they led to. The figures come from ``tests/review.test``, ``quince scale``, ``quince gates`` and ``quince prove`` run in the working trees of commits fbcce7d to b0212cc (2026-12-20 and 21), and from study benches (stage-split supplies, chains rebuilt from extracted unit inverters, unit inverters loaded by capacitors and by gates) run on a branch from 7f6c8b9 and kept out of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 81
+     - The unit grid's proof was to add a line in the axis whose refit error is larger, but no temperature line can be refitted on a grid of three or four temperatures (the ihp-sg13g2 and asap7 CI grids have -40, 25 and 125 C), so a miss in temperature would get a supply line that cannot remove it, and nothing capped the lines. This is finding 27.
+     - serious
+     - ``quince prove`` (``make grids``) plays the fit back against direct unit benches at the centre of every cell of the CI grid, on every figure that a written table reads. A cell that misses gets a line through its centre in the axis chosen by two more direct benches, at the midpoints of its lower-temperature supply edge and its lower-supply temperature edge, whichever misses more (a supply line on a tie). One line is added a round, at the cell that misses most, and at most four an axis, after which the proof fails and names the cell. The result is ``grids/sky130A/units.tcl``, from which ``make check`` reads the CI grid, and which fails when missing, garbled, proven from other starting lines or on other deck inputs. The hold-out refit stays in the units report, which says that it is a report and names the proof as the gate.
+     - ``unitgrid-line-1`` and ``-2`` (a centre just past the bound adds a line, just inside none), ``unitgrid-axis-1`` (a miss in temperature on a three-temperature grid adds a temperature line), ``unitgrid-axis-2``, ``unitgrid-worst-1`` (unequal misses in two cells, in both orders), ``unitgrid-cap-1`` (a fifth line fails naming the cell), ``unitgrid-file-1`` to ``-11``, ``unitgrid-digest-1`` to ``-4``. sky130A's proof, run again at 5301f41 with the table of row 94: no line added, worst cell 1.6 to 1.8 V by -40 to 0 C at 0.922 of its bound (driven table, falling output, 15 ns row, effort 0: -13.34 ps fitted against -15.19 ps).
+   * - 82
+     - The proof judged every figure by 5 % or 2 ps, but supply charges cross zero (the driven fall charge at effort 256 is -0.148 fC fitted against -0.176 fC, 19 %), so the proof could never pass, and with charges left out the energy tables' inputs would go unproven. This is finding 28.
+     - serious
+     - Charges are judged by an absolute bound, the kit's chain-energy bound over the nominal VDD over the largest total size of the kit's chain cells in CI: 7 fJ / 1.80 V / (3 + 8) = 0.3535 fC on sky130A, computed from the kit table and discovery. Vm is judged through the ramp's travel to it at the kit's largest table slew, as a time.
+     - ``unitgrid-charge-1`` and ``-2`` (a charge just inside and just past 0.35 fC), ``unitgrid-bound-1`` and ``-2``, ``unitgrid-compare-2``.
+   * - 83
+     - buf_8 at 1.95 V, 125 C, a grid point of the unit fit, so the error is the model's. Against direct runs, cell_rise at 5 ns into 0.5 fF was -2.2 ps against +9.3 ps, rise_transition at the grid's sixth slew and third load 35.1 against 37.5 ps, rise_power and fall_power 15.9 fJ (-11.8 %) and 12.7 fJ (-7.5 %) low at 1.77 ns into 0.5 fF and 27.0 fJ and 19.7 fJ low at 5 ns, and leakage 10 % high.
+     - serious
+     - The self-check falls back to a direct sweep there, whose tables pass. The energy rule of row 93 and the gate-loaded table of row 94 leave one model miss: cell_rise at 5 ns into 0.5 fF is +5.06 ps against +9.33 ps (2.14 of the bound), listed. rise_transition comes to 35.74 ps (0.90 of the bound), the energies to 6.5 and 6.6 fJ low at 5 ns (0.93 and 0.95). Leakage is measured at the corner since the previous repair and equals a leakage run there.
+     - ``review-buf8-1`` to ``-5``, each model case with its ``-written`` case after the fallback; ``review-note-1``.
+   * - 84
+     - buf_16 at 1.90 V, 110 C. The review found misses at 3 of the kit grid's 100 points, worst cell_rise at 5 ns into 0.5 fF 9.7 ps low (-43.6 %), and internal energy 5 to 9 % low, worst -35.8 fJ, at 18 of 50 points past 7 fJ. On the proven grid of 143 points the model missed cell_rise at 11 points, rise_transition at 1, rise_power at 62 and fall_power at 60.
+     - serious
+     - The self-check falls back there. After rows 93 and 94 the model misses cell_rise at 3 points (worst 18.30 ps against 22.27 ps at 5 ns into 0.5 fF, 1.99 of the bound), rise_transition at 1 (82.57 against 87.15 ps there, 1.05) and the energies at 4 and 6 points (worst 10.1 fJ low, 1.45), all listed. The fallback's tables pass at every grid point.
+     - ``review-buf16-1`` and ``-2`` with their ``-written`` cases.
+   * - 85
+     - buf_4 at 1.90 V, 110 C: rise_transition at 0.5 ns into 5.2 fF 2.3 ps low (-5.3 %). This point lies between the self-check's points, which all passed (worst 0.84 of the bound), so the written table carried the miss.
+     - serious
+     - The gate-loaded table of row 94 brings it to 41.61 ps against 43.17 ps (0.73 of the bound), in the model and the written table.
+     - ``review-buf4-1`` and ``review-buf4-1-written``.
+   * - 86
+     - buf_8, buf_4 and buf_16 at 1.55 V, 50 C were refused (row 69).
+     - serious
+     - All three are scaled since the previous repair. buf_8 and buf_16 pass their checks (worst 0.61 and 0.62 of the bound). buf_4's model misses its check by 1.08 of the bound on fall_transition at 0.282 ns into 16.75 fF (51.71 against 54.67 ps), listed, and falls back to a direct sweep, whose tables pass.
+     - ``review-inside-buf_8``, ``-buf_4`` and ``-buf_16`` with their ``-written`` cases.
+   * - 87
+     - At a CI corner a model miss on buf_8 would make ``quince scale`` sweep the arc, and the gates would then read a direct table, or skip a cell whose note lacks "scaled from", and pass, so the fallback would hide the miss from CI. This is finding 34.
+     - serious
+     - The note holds one line an arc naming how it was made, and a fallback's line gives the model's miss and its point. At a scaled corner the chain playback and the chain energy gate fail on any fallback line, naming the cell and arc.
+     - ``selfcheck-gates-1`` and ``-2`` (a note with one fallback line fails each gate, naming the arc).
+   * - 88
+     - "No user gets a scaled table that a direct run refutes" was false: buf_8 at 1.95 V, 125 C has rise_transition 2.4 ps low at 0.427 ns and 10.8 fF, which is not one of the check's points. This is finding 35.
+     - serious
+     - The check is a sample that bounds nothing between its points. Each check point's error goes into the note (``# check ARC TABLE at slew S, load L: ...``), the Liberty comment says that the check bounds nothing between its points, and the chain playback in CI and the unit grid's proof stay the gates. The manual says so.
+     - ``review-note-1`` (buf_8's note at 1.95 V, 125 C holds one made line and its 48 check lines). ``review-buf4-1-written`` is a listed miss of this kind: buf_4 at 1.90 V, 110 C passes its check at every point (worst 0.84 of the bound) and its written rise_transition at 0.5 ns into 5.2 fF misses between them.
+   * - 89
+     - The review's misses (buf_8 at 1.95 V, 125 C, buf_4 at 1.90 V, 110 C) became neither a test nor a listed miss. This is finding 36.
+     - serious
+     - Each case of rows 83 to 86 is a test judged on the model before the fallback, and another on the written Liberty after it, at the same points. A case that misses stays on ``signoff/pending`` with its figure. The cases run in their own part of ``make check``, and their figures go into the sky130A report.
+     - ``tests/review.test``.
+   * - 90
+     - The check's cost was given as ten points an arc and edge, while buf_8 needs about 17 an edge, 34 runs an arc at the longest transients; the gates' decks differed from the check's, so CI would run them twice, and the budget had no line for it. This is finding 37.
+     - minor
+     - The check builds the gates' own decks (``quince::gates::playback_plan`` and ``energy_plan``), so the gates find the check's runs in the cache. On buf_8 the check runs 17 points, 34 runs, in four decks, against 286 runs for its sweep.
+     - ``selfcheck-decks-1`` (the check runs exactly the gates' playback points, then their energy points). ``quince gates`` after ``quince scale`` of buf_8 at 1.65 V, 100 C in the working tree at fbcce7d: 6 decks cached, no ngspice run. ``make bench`` prices the self-check at a scaled corner.
+   * - 91
+     - A fallback sweep runs again the grid points that the check ran, because the cache keys whole decks. On buf_8 these are 10 of its 143 grid points, 20 of its 286 runs (the finding gave 12). This is finding 38.
+     - minor
+     - Accepted and stated in the manual.
+     - None needed.
+   * - 92
+     - ``quince merge`` dropped each cell file's Liberty comment, and a count of scaled and swept cells mixes non-chain, skewed and fallback arcs, so it cannot show a model miss. This is finding 39.
+     - minor
+     - One note line an arc names how it was made (scaled, fallback, non-chain, skewed or anchor), and ``quince merge`` copies every fallback line into the merged library's comment.
+     - ``liberty-merge-15`` (a merge keeps the fallback line of one cell and no other made line), ``liberty-note-7`` to ``-9``, ``selfcheck-made-1`` and ``-2``.
+   * - 93
+     - The energy at 110 and 125 C. The first suspect, the window's leakage, is not the cause: at 1.95 V, 125 C on buf_8 at 5 ns into 0.5 fF the chain's window subtracts 0.0068 fJ of leakage and the unit benches 0.0082 fJ, against a miss of 27 fJ. Neither is the fit: unit benches run at 1.90 V, 110 C give buf_16 a miss of -37.3 fJ where the fit gives -36.2 fJ. The cause is the extracted cell's layout. A buf_8 rebuilt from 3 + 8 extracted inv_1 instances scales within 6.4 fJ, and so does a buf_16 from 6 + 16 within 7.7 fJ, where the extracted cells miss by 27.7 and 36.2 fJ. At 5 ns into 0.5 fF the extracted buf_8 draws 5.4 fJ (7 %) less than the rebuilt one at the anchor, almost all in its second stage, and 0.7 fJ less at the corner, and the ratio of internal energies multiplied that offset by the model's growth of 3.9. Removing every extracted capacitor leaves about half of the offset, which the shared drains of the devices carry.
+     - serious
+     - Internal energy is scaled by the model's change, X_a + (M_c - L_c) - (M_a - L_a), in place of its ratio. This changes the architecture's rule. At the CI corners buf_8's worst energy point moved from -1.55 to -1.35 fJ (1.65 V, 100 C), from +3.47 to +2.20 fJ (1.75 V, -10 C) and from +2.68 to -2.31 fJ (1.55 V, 50 C), and with the table of row 94 to -1.13, +1.52 and -2.77 fJ. inv_1's energy gates pass under both rules. buf_16's offset falls from 9.8 fJ at the anchor to 0.75 fJ at 1.90 V, 110 C rather than staying fixed, so its energy still misses there (row 84). The ratio of internal energies is printed beside each point of the chain energy gate as an earlier rule.
+     - ``scaling-additive-1``, ``energy-rules-1``, ``report-energy-1``; the chain energy gate at the three CI corners; ``review-buf8-3``, ``-4`` and ``review-buf16-2``.
+   * - 94
+     - The delay at the largest slew into the lightest load. The ramp's travel to Vm is exact (the first stage's own switching threshold equals the unit's to 0.01 mV at both corners). The first suspect is the cause of most of it: a unit inverter loaded by a capacitor of h Qg / VDD has a corner-to-anchor response ratio at 5 ns 2.7 to 3.6 % lower than one loaded by real unit-inverter gates at 1.95 V, 125 C, and 1.9 to 2.8 % lower at 1.90 V, 110 C, because a gate's charge is not linear in its voltage. With a table measured on real gates the chain's first-stage ratio came out as the direct one (buf_16: 0.6999 both ways). The rest, -4.3 ps on buf_8 and -4.0 ps on buf_16, lies in the second stage, about 2.6 % of it from the driven table's arriving edge (a driver at effort 1 against the chain's first stage at 2.67) and the remainder from the layout. That remainder is not removed.
+     - serious
+     - A ramp-driven table loaded by 0, 1, 4 and 16 real unit inverters at the effort tables' five slews, measured by ``quince units`` at every grid point, fitted and proven like the other tables, is read by the first stage of every chain of two or more stages. Its new decks cost 600 runs and 136 s of ngspice on the CI grid, beside 6,090 runs and 422 s, and no existing deck, cache key or grid digest changed. This adds a table to the architecture. At the CI corners buf_8's worst playback point moved from 0.84 to 0.46 of the bound (cell_rise at 5 ns into 0.5 fF at 1.75 V, -10 C), and inv_1 is unchanged. The unit grid's proof, run again with the table, added no line (worst cell 0.922 of its bound, the new table's worst 0.839).
+     - ``taper.test`` and ``units.test`` on the table's reading, interpolation off the grid in both axes and its last interval, extrapolation past effort 16, a fit file without it refused, and its exact playback at a grid point; ``unitgrid.test`` on its judging and digest; ``review-buf8-1`` and ``-2``, ``review-buf16-1``, ``review-buf4-1``.
