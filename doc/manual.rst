@@ -221,6 +221,8 @@ At a scaled corner the gate is the chain playback. Each scaled delay and transit
 
 The chain energy gate holds each scaled cell's rise_power and fall_power tables against direct runs at the corner, at the first and last slew of the grid and three loads (the first, and those nearest 50 fF and 1 pF), both edges. A direct figure is VDD times the supply charge less leakage, less C_L VDD² on a rising output. A point misses past the kit's bound (7 fJ on sky130A, one unit-inverter load's charge times VDD at the nominal corner, rounded down, which every run checks against the anchor's own Qg). Three earlier rules are printed beside each point and are not judged: the ratio of internal energies, the whole-energy ratio, and the lines of Qi and Qe1. Every point goes to ``build/gates/energy-CORNER.tsv``.
 
+The review cases part of ``make check`` runs ``tests/review.test``: chain cells that review runs scaled to corners CI does not use (buf_8 at 1.95 V, 125 C, buf_16 and buf_4 at 1.90 V, 110 C, and all three at 1.55 V, 50 C), each judged at the review's points on the model before any fallback and on the Liberty that ``quince scale`` writes after it, against direct runs. A model case that misses is a listed miss on ``signoff/pending``; a written case must pass. The figures go to ``build/review/cases.tsv`` and into the report.
+
 Temperature inversion
 ---------------------
 
