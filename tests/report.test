@@ -155,6 +155,46 @@ test report-playback-5 {a playback with no point fails} -body {
 } -returnCodes error -match glob -result {*holds no point}
 
 
+# the review cases in the report
+namespace eval report_test {
+    proc review {rows} {
+        variable scratch
+        set path [file join $scratch cases.tsv]
+        set text "case\tcell\tcorner\tfigure\tpoint\tmodel\twritten\tdirect\tunit\tmodel_excess\twritten_excess\n"
+        foreach row $rows {
+            append text [join $row \t]\n
+        }
+        quince::write_file $path $text
+        return $path
+    }
+}
+
+test report-review-1 {a case's worst model point and worst written excess, in either order, and its points past the bound} -body {
+    set rows {
+        {c1 buf tt_1 cell_rise {slew 5, load 1} 20.0 30.0 30.0 ps 1.50 0.00}
+        {c1 buf tt_1 cell_rise {slew 1, load 1} 95.0 99.0 100.0 ps 0.40 0.20}
+    }
+    set first [quince::report::review $report_test::record [report_test::review $rows]]
+    set second [quince::report::review $report_test::record [report_test::review [lreverse $rows]]]
+    list [expr {$first eq $second}] [lindex [split [string trim $first] \n] end]
+} -result {1 {| c1 | buf | tt_1 | cell_rise | 2 | 1 | slew 5, load 1: 20.0 against 30.0 ps (1.50 of the bound) | 0.200 |}}
+
+test report-review-2 {missing review cases fail} -body {
+    quince::report::review $report_test::record [file join $report_test::scratch none.tsv]
+} -returnCodes error -match glob -result {no review cases of the make check of * at *none.tsv}
+
+test report-review-3 {a garbled figure fails} -body {
+    quince::report::review $report_test::record [report_test::review {{c1 buf tt_1 cell_rise {slew 5, load 1} 20.0 x 30.0 ps 1.50 0.00}}]
+} -returnCodes error -match glob -result {*is not a number: 'x'}
+
+test report-review-4 {a row short of the header fails} -body {
+    quince::report::review $report_test::record [report_test::review {{c1 buf tt_1 cell_rise {slew 5, load 1} 20.0 30.0 30.0 ps 1.50}}]
+} -returnCodes error -match glob -result {*a row of 10 fields under a header of 11*}
+
+test report-review-5 {a file of no case fails} -body {
+    quince::report::review $report_test::record [report_test::review {}]
+} -returnCodes error -match glob -result {*holds no case}
+
 # the chain energy gate and the proven grids in the report
 namespace eval report_test {
     proc energy {rows} {

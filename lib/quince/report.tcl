@@ -348,7 +348,7 @@ proc quince::report::review {record path} {
     dict for {key rows} $groups {
         lassign $key case cell corner figure
         set worst ""
-        set written 0.0
+        set written_worst 0.0
         set misses 0
         foreach row $rows {
             if {[dict get $row model_excess] > 1.0} {
@@ -357,11 +357,11 @@ proc quince::report::review {record path} {
             if {$worst eq "" || [dict get $row model_excess] > [dict get $worst model_excess]} {
                 set worst $row
             }
-            set written [expr {max($written, [dict get $row written_excess])}]
+            set written_worst [expr {max($written_worst, [dict get $row written_excess])}]
         }
-        dict with worst {
-            append text "| $case | $cell | $corner | $figure | [llength $rows] | $misses | $point: $model against $direct $unit ($model_excess of the bound) | [format %.3f $written] |\n"
-        }
+        append text [format "| %s | %s | %s | %s | %d | %d | %s: %s against %s %s (%s of the bound) | %.3f |\n" \
+            $case $cell $corner $figure [llength $rows] $misses [dict get $worst point] [dict get $worst model] \
+            [dict get $worst direct] [dict get $worst unit] [dict get $worst model_excess] $written_worst]
     }
     return $text
 }
@@ -383,7 +383,7 @@ proc quince::command::report {argv} {
     if {[dict get $options scaled] ne ""} {
         quince::report::same_run $record [dict get $options scaled]
         append text "## Scaled corners\n\n"
-        append text "The chain cells at these corners are scaled from the nominal corner's tables by the tapered-buffer model, and only their leakage is simulated there, while the other cells are swept there directly. signoff's report of its run in [quince::report::made_by $record]:\n\n"
+        append text "The chain cells at these corners are scaled from the nominal corner's tables by the tapered-buffer model, and only their leakage and the self-check's points are simulated there, while the other cells are swept there directly. signoff's report of its run in [quince::report::made_by $record]:\n\n"
         append text [quince::report::signoff [dict get $options scaled] none] \n\n
         foreach corner [dict get $options corners] {
             append text "### Chain playback at $corner\n\n"
