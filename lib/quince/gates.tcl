@@ -317,8 +317,7 @@ proc quince::gates::playback {kit corner lib} {
 
         set memo {}
         dict for {name table} $tables {
-            set quantity [dict get {cell_rise delay_rise cell_fall delay_fall rise_transition transition_rise
-                fall_transition transition_fall} $name]
+            set quantity [quince::scale::quantity $name]
             set anchor_table [output_table $anchor_tree $cell $name]
             set worst_point ""
             foreach point [dict get $table points] {

@@ -94,67 +94,22 @@ proc quince::proof::entry {judge kind figure edge slew effort fitted measured} {
 # worst entry is kept on a tie.
 proc quince::proof::compare {judge fitted measured} {
     foreach side {fitted measured} {
-        foreach name {vdd efforts Qg gate Vm ramp driven gate_loaded} {
+        foreach name {vdd Qg gate Vm} {
             if {[catch {dict exists [set $side] $name} present] || !$present} {
                 quince::fail "the $side figures have no $name"
             }
-        }
-        if {![dict exists [set $side] gate_loaded efforts]} {
-            quince::fail "the $side figures have no gate_loaded efforts"
-        }
-    }
-    foreach path {efforts {gate_loaded efforts}} {
-        if {[dict get $fitted {*}$path] ne [dict get $measured {*}$path]} {
-            quince::fail "the fitted [join $path] [dict get $fitted {*}$path] are not the measured [dict get $measured {*}$path]"
         }
     }
     set entries {}
 
     # effort tables
-    foreach table {ramp driven gate_loaded} {
-        set efforts [dict get $measured {*}[expr {$table eq "gate_loaded" ? {gate_loaded efforts} : "efforts"}]]
-        foreach edge {rise fall} {
-            foreach side {fitted measured} {
-                foreach name {axis slew transition delay charge} {
-                    if {![dict exists [set $side] $table $edge $name]} {
-                        quince::fail "the $side $table $edge table has no $name"
-                    }
-                }
-            }
-            set fitted_slews [dict get $fitted $table $edge slew]
-            set measured_slews [dict get $measured $table $edge slew]
-            foreach slew [quince::units::missing_slews $measured_slews $fitted_slews] {
-                quince::fail "the measured $table $edge table has no row at slew $slew s, which the fit holds"
-            }
-            set index 0
-            foreach slew $measured_slews {
-                set row -1
-                for {set place 0} {$place < [llength $fitted_slews]} {incr place} {
-                    if {abs([lindex $fitted_slews $place] - $slew) <= 1e-9 * abs($slew)} {
-                        set row $place
-                        break
-                    }
-                }
-                if {$row < 0} {
-                    quince::fail "the fitted $table $edge table has no row at slew $slew s, which the measured one holds"
-                }
-                if {$table eq "driven"} {
-                    lappend entries [entry $judge time "driven axis" $edge $slew "" \
-                        [lindex [dict get $fitted $table $edge axis] $row] [lindex [dict get $measured $table $edge axis] $index]]
-                }
-                foreach quantity {transition delay charge} {
-                    set fitted_row [lindex [dict get $fitted $table $edge $quantity] $row]
-                    set measured_row [lindex [dict get $measured $table $edge $quantity] $index]
-                    if {[llength $fitted_row] != [llength $efforts] || [llength $measured_row] != [llength $efforts]} {
-                        quince::fail "the $table $edge $quantity at slew $slew s has [llength $fitted_row] fitted and [llength $measured_row] measured entries for [llength $efforts] efforts"
-                    }
-                    set kind [expr {$quantity eq "charge" ? "charge" : "time"}]
-                    foreach effort $efforts first $fitted_row second $measured_row {
-                        lappend entries [entry $judge $kind "$table $quantity" $edge $slew $effort $first $second]
-                    }
-                }
-                incr index
-            }
+    foreach pair [quince::units::table_pairs $fitted $measured 1] {
+        lassign $pair table edge quantity slew effort first second
+        if {$quantity eq "axis"} {
+            lappend entries [entry $judge time "driven axis" $edge $slew "" $first $second]
+        } else {
+            lappend entries [entry $judge [expr {$quantity eq "charge" ? "charge" : "time"}] "$table $quantity" \
+                $edge $slew $effort $first $second]
         }
     }
 

@@ -1749,13 +1749,11 @@ proc quince::units::format_holdout {fit result} {
 
 # unit fit playback
 
-# The fitted tables against tables measured directly at the same point.
-# Transitions, delays and the driven table's axis are judged against 5 %
-# or 2 ps. Charges are reported only, because the chain energy gate judges
-# them.
-proc quince::units::playback_compare {fitted measured} {
-    variable playback_percent
-    variable playback_floor
+# The fitted and measured entries of the effort tables, paired by table,
+# edge, quantity, slew and effort, as {table edge quantity slew effort
+# fitted measured}. The driven table's axis pairs with an empty effort.
+# Complete asks the measured tables for every row that the fit holds too.
+proc quince::units::table_pairs {fitted measured {complete 0}} {
     variable tables
     foreach side {fitted measured} {
         foreach name [concat efforts $tables] {
@@ -1774,8 +1772,7 @@ proc quince::units::playback_compare {fitted measured} {
             quince::fail "the fitted [join $path] [dict get $fitted {*}$path] are not the measured [dict get $measured {*}$path]"
         }
     }
-    set results {}
-    set judged 0
+    set pairs {}
     foreach table $tables {
         set efforts [dict get $measured {*}[expr {$table eq "gate_loaded" ? {gate_loaded efforts} : "efforts"}]]
         foreach edge {rise fall} {
@@ -1787,75 +1784,111 @@ proc quince::units::playback_compare {fitted measured} {
                 }
             }
             set fitted_slews [dict get $fitted $table $edge slew]
-            set quantities [expr {$table eq "driven" ? {axis transition delay charge} : {transition delay charge}}]
-            foreach quantity $quantities {
-                set worst ""
-                set index 0
-                foreach slew [dict get $measured $table $edge slew] {
-                    set row -1
-                    for {set place 0} {$place < [llength $fitted_slews]} {incr place} {
-                        if {abs([lindex $fitted_slews $place] - $slew) <= 1e-9 * abs($slew)} {
-                            set row $place
-                            break
-                        }
-                    }
-                    if {$row < 0} {
-                        quince::fail "the fitted $table $edge table has no row at slew $slew s, which the measured one holds"
-                    }
-                    set pairs {}
-                    if {$quantity eq "axis"} {
-                        lappend pairs [list "" [lindex [dict get $fitted $table $edge axis] $row] \
-                            [lindex [dict get $measured $table $edge axis] $index]]
-                    } else {
-                        set fitted_row [lindex [dict get $fitted $table $edge $quantity] $row]
-                        set measured_row [lindex [dict get $measured $table $edge $quantity] $index]
-                        if {[llength $fitted_row] != [llength $efforts] || [llength $measured_row] != [llength $efforts]} {
-                            quince::fail "the $table $edge $quantity at slew $slew s has [llength $fitted_row] fitted and [llength $measured_row] measured entries for [llength $efforts] efforts"
-                        }
-                        foreach effort $efforts first $fitted_row second $measured_row {
-                            lappend pairs [list ", effort $effort" $first $second]
-                        }
-                    }
-                    foreach pair $pairs {
-                        lassign $pair label first second
-                        quince::measure::number $first "fitted $table $edge $quantity"
-                        quince::measure::number $second "measured $table $edge $quantity"
-                        set where "slew [format %.4g [expr {$slew * 1e9}]] ns$label"
-                        if {$quantity eq "charge"} {
-                            set entry [dict create error [expr {($first - $second) * 1e15}] first $first second $second where $where]
-                        } else {
-                            set excess [quince::sweep::excess $first $second $playback_percent $playback_floor]
-                            set entry [dict create error $excess first $first second $second where $where]
-                            incr judged
-                        }
-                        set worst [worse $worst $entry]
-                    }
-                    incr index
-                }
-                if {$worst eq ""} {
-                    continue
-                }
-                set name "unit fit $table $edge $quantity"
-                dict with worst {
-                    if {$quantity eq "charge"} {
-                        lappend results [dict create name $name first $first second $second value $error bound "" \
-                            pass 1 judged 0 line [format "reported, not judged here: worst at %s, %.4g against %.4g fC, %+.3f fC" \
-                                $where [expr {$first * 1e15}] [expr {$second * 1e15}] $error]]
-                    } else {
-                        set percent [expr {$second == 0 ? 0.0 : 100.0 * ($first - $second) / abs($second)}]
-                        lappend results [dict create name $name first $first second $second value $error bound 1.0 \
-                            pass [expr {$error <= 1.0}] judged 1 \
-                            line [format "worst at %s: %.4g against %.4g ps, %+.2f %%, %.2f of 5 %% or 2 ps" \
-                                $where [expr {$first * 1e12}] [expr {$second * 1e12}] $percent $error]]
-                    }
+            set measured_slews [dict get $measured $table $edge slew]
+            if {$complete} {
+                foreach slew [missing_slews $measured_slews $fitted_slews] {
+                    quince::fail "the measured $table $edge table has no row at slew $slew s, which the fit holds"
                 }
             }
+            set index 0
+            foreach slew $measured_slews {
+                set row -1
+                for {set place 0} {$place < [llength $fitted_slews]} {incr place} {
+                    if {abs([lindex $fitted_slews $place] - $slew) <= 1e-9 * abs($slew)} {
+                        set row $place
+                        break
+                    }
+                }
+                if {$row < 0} {
+                    quince::fail "the fitted $table $edge table has no row at slew $slew s, which the measured one holds"
+                }
+                if {$table eq "driven"} {
+                    lappend pairs [list $table $edge axis $slew "" \
+                        [lindex [dict get $fitted $table $edge axis] $row] [lindex [dict get $measured $table $edge axis] $index]]
+                }
+                foreach quantity {transition delay charge} {
+                    set fitted_row [lindex [dict get $fitted $table $edge $quantity] $row]
+                    set measured_row [lindex [dict get $measured $table $edge $quantity] $index]
+                    if {[llength $fitted_row] != [llength $efforts] || [llength $measured_row] != [llength $efforts]} {
+                        quince::fail "the $table $edge $quantity at slew $slew s has [llength $fitted_row] fitted and [llength $measured_row] measured entries for [llength $efforts] efforts"
+                    }
+                    foreach effort $efforts first $fitted_row second $measured_row {
+                        lappend pairs [list $table $edge $quantity $slew $effort $first $second]
+                    }
+                }
+                incr index
+            }
         }
+    }
+    return $pairs
+}
+
+# The fitted tables against tables measured directly at the same point.
+# Transitions, delays and the driven table's axis are judged against 5 %
+# or 2 ps. Charges are reported only, because the chain energy gate judges
+# them.
+proc quince::units::playback_compare {fitted measured} {
+    variable playback_percent
+    variable playback_floor
+    set worst {}
+    set order {}
+    set judged 0
+    foreach pair [table_pairs $fitted $measured] {
+        lassign $pair table edge quantity slew effort first second
+        quince::measure::number $first "fitted $table $edge $quantity"
+        quince::measure::number $second "measured $table $edge $quantity"
+        set where "slew [format %.4g [expr {$slew * 1e9}]] ns[expr {$effort eq "" ? "" : ", effort $effort"}]"
+        if {$quantity eq "charge"} {
+            set entry [dict create error [expr {($first - $second) * 1e15}] first $first second $second where $where]
+        } else {
+            set entry [dict create error [quince::sweep::excess $first $second $playback_percent $playback_floor] \
+                first $first second $second where $where]
+            incr judged
+        }
+        set key [list $table $edge $quantity]
+        if {$key ni $order} {
+            lappend order $key
+        }
+        dict set worst $key [worse [expr {[dict exists $worst $key] ? [dict get $worst $key] : ""}] $entry]
     }
     if {!$judged} {
         quince::fail "the unit fit playback has nothing to judge"
     }
+
+    # one result a table, edge and quantity, the axis first
+    set results {}
+    foreach key [lsort -command quince::units::playback_order $order] {
+        lassign $key table edge quantity
+        set name "unit fit $table $edge $quantity"
+        dict with worst $key {
+            if {$quantity eq "charge"} {
+                lappend results [dict create name $name first $first second $second value $error bound "" \
+                    pass 1 judged 0 line [format "reported, not judged here: worst at %s, %.4g against %.4g fC, %+.3f fC" \
+                        $where [expr {$first * 1e15}] [expr {$second * 1e15}] $error]]
+            } else {
+                set percent [expr {$second == 0 ? 0.0 : 100.0 * ($first - $second) / abs($second)}]
+                lappend results [dict create name $name first $first second $second value $error bound 1.0 \
+                    pass [expr {$error <= 1.0}] judged 1 \
+                    line [format "worst at %s: %.4g against %.4g ps, %+.2f %%, %.2f of 5 %% or 2 ps" \
+                        $where [expr {$first * 1e12}] [expr {$second * 1e12}] $percent $error]]
+            }
+        }
+    }
     return $results
+}
+
+# results in the order of the tables, then edges, then the axis,
+# transition, delay and charge
+proc quince::units::playback_order {first second} {
+    variable tables
+    set rank {}
+    foreach key [list $first $second] {
+        lassign $key table edge quantity
+        lappend rank [expr {[lsearch $tables $table] * 100 + [lsearch {rise fall} $edge] * 10 \
+            + [lsearch {axis transition delay charge} $quantity]}]
+    }
+    lassign $rank a b
+    return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 
 # the fit at one point against the effort tables measured there
