@@ -226,7 +226,13 @@ The review cases part of ``make check`` runs ``tests/review.test``: chain cells 
 Temperature inversion
 ---------------------
 
-``quince inversion -kit K`` looks for the supply at which the unit inverter's delay into one unit load, at the grid's first slew, stops growing with temperature: the slope is the delay at 125 C less that at -40 C, for each output edge. The search bisects the kit's supply range (1.40 to 1.95 V on sky130A) in eight steps, and a crossing is cross-checked by direct unit benches just above and just below it, whose slopes must differ in sign. Where the slope keeps one sign over the range, the command says so and gives the slope at both ends.
+``quince inversion -kit K`` looks for the supply at which the unit inverter's delay into one unit load, at the grid's first slew, stops growing with temperature. The slope is the delay at 125 C less that at -40 C. The kit's figure is the slope of the mean of the rise and fall delays, as a chain or ring of inverters sees it, and each output edge gets a line of its own.
+
+The fit answers inside its span of supplies (1.40 to 1.95 V on sky130A's CI grid), bisecting to 5 mV. Where the sign does not change there, direct benches go on from each end of the span in steps of a twentieth of the nominal supply, down to half the nominal supply and up to the kit's rated supply plus 10 % (0.90 to 2.145 V on sky130A), and a change between two steps is bisected with direct benches to 5 mV. A direct bench is the fit's own deck and load, the ramp-driven effort deck at h = 1 with Qg from the unloaded decks at the table's slews, but each window is held open for 30 times the expected delay and its largest step is a hundredth of it. The expected delay is the larger edge delay of the nearest point already run at that temperature, the fit counting as run over its span, because at half the nominal supply at -40 C the unit's rise delay is about 10 ns on sky130A, 120 times its value at 1.40 V, and the grid's windows end about 1 ns after the ramp. The grid's decks keep their own windows.
+
+The answer is checked against direct benches a supply step either side of it. Each slope must be at least 0.5 ps in size, and the two must differ in sign, because within a few millivolts of the answer the slope is smaller than the fit's own difference from a bench. An unmet check is printed on the answer's check line with its reason. An edge whose sign never changes in the whole range is written as such, with its slopes at both ends. Below each answer, every supply whose slope was read is listed with its source, and a supply outside the fit's span is said so on its line. The fit's extrapolation flags are printed at the end and on stderr.
+
+On sky130A (``quince inversion -kit sky130A`` in the working tree at commit 6d1465e, 2026-12-21, 442 ngspice runs and 71 s of ngspice on two workers from an empty cache of its own decks), the kit's figure changes sign at 1.9006 V in the fit, but its check is unmet, because the direct slope 0.09 V above it is +0.374 ps (``signoff/pending``). The fall edge changes sign at 0.9964 V, found by direct benches below the fit's span and met by its check (-29.2 ps at 0.906 V, +5.5 ps at 1.086 V). The rise slope stays negative from 0.90 V (-10.08 ns) to 2.145 V (-2.71 ps).
 
 Pending list
 ------------

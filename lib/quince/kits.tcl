@@ -7,7 +7,8 @@ namespace eval quince::kits {
     # stack_hold) are set for sky130A alone. The stack hold is the shortest
     # transient after an edge that leaves a stack's inner node hanging off
     # the output: nand2_1's B rising edge with A high settled into the 1 nA
-    # band 22.7 to 25.5 ns after the ramp's start at its grid corners.
+    # band 22.7 to 25.5 ns after the ramp's start at its grid corners. The
+    # rated supply is the highest of the shipped corners.
     variable table {
         sky130A {
             signoff sky130hd
@@ -29,6 +30,7 @@ namespace eval quince::kits {
             nominal {process tt vdd 1.80 temp 25}
             corner {format {%1$s_%3$sC_%2$s} point v above %03d below n%02d}
             shipped {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+            rated_supply 1.95
             width w
             nmos {*nfet*}
             pmos {*pfet*}
@@ -41,7 +43,6 @@ namespace eval quince::kits {
             settle_floor 1e-9
             stack_hold 40e-9
             energy_bound 7
-            supply_range {1.40 1.95}
             pg_types {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
         }
         ihp-sg13g2 {
@@ -65,6 +66,7 @@ namespace eval quince::kits {
             nominal {process typ vdd 1.20 temp 25}
             corner {format {%1$s_%2$sV_%3$sC} point p above %d below m%d}
             shipped {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+            rated_supply 1.32
             width w
             nmos {sg13_lv_nmos sg13_hv_nmos}
             pmos {sg13_lv_pmos sg13_hv_pmos}
@@ -102,6 +104,7 @@ namespace eval quince::kits {
             nominal {process tt vdd 0.70 temp 25}
             corner {format {%1$s_%2$sV_%3$sC} point p above %d below m%d}
             shipped {tt_0p70V_25C ss_0p63V_100C ff_0p77V_0C}
+            rated_supply 0.77
             liberty_spelling {tt_0p70V_25C TT ss_0p63V_100C SS ff_0p77V_0C FF}
             width nfin
             nmos {nmos_rvt nmos_lvt nmos_slvt nmos_sram}

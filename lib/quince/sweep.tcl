@@ -6,6 +6,11 @@ namespace eval quince::sweep {
     variable start 1e-10
     variable settle_share 0.01
 
+    # a window sized from a point's expected delay, for benches far off the
+    # grid: its length and largest step in delays
+    variable expected_window 30
+    variable expected_step 100
+
     # what every point of decks/arc_point.sp prints
     variable point_names {delay tlow thigh tmid settle charge input settled}
 
@@ -248,9 +253,14 @@ proc quince::sweep::transition {context raw} {
 # can have: the kit's step resistance, set below any cell's drive, into the
 # load, or the ramp over a gain of 20 for each stage. A path is a list of
 # stages {drive D gate G}, with D in unit inverters by W/L and G the next
-# stage's gate in unit inverters by W*L.
-proc quince::sweep::window {context slew ramp_share load path {hold 0}} {
+# stage's gate in unit inverters by W*L. An expected delay, where one is
+# given, holds the window open for a multiple of it and coarsens the step
+# with it, because far below the grid's supplies the resistances above
+# understate the edge by more than the window's margin.
+proc quince::sweep::window {context slew ramp_share load path {hold 0} {expected 0}} {
     variable start
+    variable expected_window
+    variable expected_step
     set ramp [expr {$slew / $ramp_share}]
     set slow 0.0
     set count [llength $path]
@@ -274,6 +284,10 @@ proc quince::sweep::window {context slew ramp_share load path {hold 0}} {
     }
     set stop [expr {max($start + $ramp + 10.0 * $slow + 5e-11, $start + $hold)}]
     set step [expr {max($fast, $ramp / pow(20.0, $count)) / 10.0}]
+    if {$expected > 0} {
+        set stop [expr {max($stop, $start + $ramp + $expected_window * $expected)}]
+        set step [expr {max($step, $expected / $expected_step)}]
+    }
     return [list $step $stop]
 }
 

@@ -95,8 +95,9 @@ proc quince::units::context {kit process vdd temp {build build}} {
 }
 
 # one bench: the unit inverter with a number of unit loads, for one output
-# edge, at every slew; driven puts a unit inverter before it
-proc quince::units::bench_job {context edge loads slews {driven 0}} {
+# edge, at every slew; driven puts a unit inverter before it, and an
+# expected delay sizes the windows from it
+proc quince::units::bench_job {context edge loads slews {driven 0} {expected 0}} {
     set vdd [dict get $context vdd]
     set unit [dict get $context cell]
     set input [dict get $context input]
@@ -145,7 +146,7 @@ proc quince::units::bench_job {context edge loads slews {driven 0}} {
     foreach slew $slews {
         set slew_s [expr {$slew * [dict get $context time_scale]}]
         set load_f [expr {($loads + 2 * $driven) * 3e-15}]
-        lassign [quince::sweep::window $context $slew_s $ramp_share $load_f {{drive 1 gate 0}}] step stop
+        lassign [quince::sweep::window $context $slew_s $ramp_share $load_f {{drive 1 gate 0}} 0 $expected] step stop
         append body [quince::sweep::point_text $context $index $edge_info $slew_s 0 $step $stop]
         foreach name $quince::sweep::point_names {
             lappend expect [list $index $name]
@@ -407,7 +408,7 @@ proc quince::units::extend_driven {slews rows target measure} {
 # One deck for one output edge over points of slew and effort h, with a
 # load capacitor of h Qg / VDD. Driven puts a unit inverter with a supply of
 # its own before the one under test, and times its output edge too.
-proc quince::units::effort_job {context edge points Qg currents driven} {
+proc quince::units::effort_job {context edge points Qg currents driven {expected 0}} {
     variable driver_measures
     set vdd [dict get $context vdd]
     set unit [dict get $context cell]
@@ -453,7 +454,7 @@ proc quince::units::effort_job {context edge points Qg currents driven} {
         lassign $point slew effort
         set slew_s [expr {$slew * [dict get $context time_scale]}]
         set load [expr {$effort * $Qg / $vdd}]
-        lassign [quince::sweep::window $context $slew_s $ramp_share $load $path] step stop
+        lassign [quince::sweep::window $context $slew_s $ramp_share $load $path 0 $expected] step stop
         append body [quince::sweep::point_text $context $index $edge_info $slew_s $load $step $stop]
         if {$driven} {
             append body [quince::sweep::fill $driver_measures [list %POINT% $index %IN% $in %EDGE% $input_edge \
