@@ -43,6 +43,18 @@ test units-table-4 {a table without figures fails} -body {
     quince::units::read_table $path
 } -returnCodes error -match glob -result "* holds no unit figures"
 
+test units-table-5 {a table with a row at 150 C says so in a comment and reads back} -body {
+    set path [file join $units_test::scratch table.tsv]
+    quince::write_file $path [quince::units::format_table sky130A [list [units_test::row 1.8 25 0.01] [units_test::row 1.8 150 0.01]]]
+    set flags [regexp -all -inline -line {^# extrapolated: .*$} [quince::read_file $path]]
+    list $flags [lmap row [quince::units::read_table $path] {dict get $row temp}]
+} -result {{{# extrapolated: temperature 150 C lies 25 C above the -40 to 125 C range of the unit grids}} {25 150}}
+
+test units-table-6 {a table from -40 to 125 C has no extrapolated line} -body {
+    set text [quince::units::format_table sky130A [list [units_test::row 1.8 -40 0.01] [units_test::row 1.8 125 0.01]]]
+    regexp {extrapolated} $text
+} -result 0
+
 test units-grid-1 {the table's name follows its grid} -body {
     set first [quince::units::grid_name tt {1.8} {25} {0.01 5}]
     set second [quince::units::grid_name tt {1.8} {25 100} {0.01 5}]
@@ -554,6 +566,26 @@ test fit-file-6 {a fit file without its grid line fails} -body {
     units_test::one_line {quince::units::read_fit $path}
 } -match glob -result {*tt.fit holds no grid line}
 
+test fit-file-7 {a fit through 150 C says so in a comment and reads back with every figure} -body {
+    set fit [units_test::fit {1.4 1.6 1.8} {-40 25 150}]
+    set path [file join $units_test::scratch hot.fit]
+    quince::write_file $path [quince::units::format_fit $fit]
+    set back [quince::units::read_fit $path]
+    set same 1
+    dict for {key values} [dict get $fit figures] {
+        foreach first [dict get $back figures $key] second $values {
+            if {$first != $second} {
+                set same 0
+            }
+        }
+    }
+    list [regexp -all -inline -line {^# extrapolated: .*$} [quince::read_file $path]] $same [dict get $back temps]
+} -result {{{# extrapolated: temperature 150 C lies 25 C above the -40 to 125 C range of the unit grids}} 1 {-40 25 150}}
+
+test fit-file-8 {a fit from -40 to 125 C has no extrapolated line} -body {
+    regexp {extrapolated} [quince::units::format_fit [units_test::fit {1.4 1.6 1.8} {-40 25 125}]]
+} -result 0
+
 test fit-gate-1 {a fit file without the gate-loaded table is refused in one line} -body {
     set path [units_test::fit_file]
     set text [quince::read_file $path]
@@ -641,10 +673,18 @@ test fit-flags-5 {the fitted tables carry the flags, and none inside the grid} -
     list [dict get $inside flags] [llength [dict get $outside flags]] [llength [dict get $outside driven fall axis]]
 } -result {{} 1 2}
 
-test fit-grid-1 {a one-temperature grid and a two-supply grid are refused in one line before any run} -body {
+test fit-flags-6 {-40 and 125 C are inside the kits' range, -40.1 and 125.1 C are flagged} -body {
+    lmap temp {-40 125 -40.1 125.1} {quince::units::temp_flag $temp}
+} -result {{} {} {temperature -40.1 C lies 0.1 C below the -40 to 125 C range of the unit grids} {temperature 125.1 C lies 0.1 C above the -40 to 125 C range of the unit grids}}
+
+test fit-flags-7 {a garbled or empty temperature fails in one line} -body {
+    list [units_test::one_line {quince::units::temp_flag hot}] [units_test::one_line {quince::units::temp_flags {25 {}}}]
+} -result {{temperature is not a number: 'hot'} {temperature is not a number: ''}}
+
+test fit-grid-1 {a one-temperature grid to fit and a two-supply grid option are refused in one line before any run} -body {
     set before [dict get [quince::engine::statistics] processes]
     set first [units_test::one_line {quince::units::measure sky130A tt {1.6 1.8 1.95} {25}}]
-    set second [units_test::one_line {quince::command::units {-kit sky130A -vdd {1.6 1.8} -temp {-40 25 125}}}]
+    set second [units_test::one_line {quince::units::grid_option sky130A units {1.6 1.8/-40 25 125}}]
     list $first $second [expr {[dict get [quince::engine::statistics] processes] - $before}]
 } -result {{a unit grid needs three supplies and three temperatures at least, because a spline needs three points, not 3 and 1} {a unit grid needs three supplies and three temperatures at least, because a spline needs three points, not 2 and 3} 0}
 

@@ -740,6 +740,9 @@ proc quince::units::format_table {kit rows} {
     variable columns
     set text "# unit inverter figures of $kit, written by quince units\n"
     append text "# volts, degrees C, input slew in the Liberty time unit, charges in C, times in s\n"
+    foreach flag [temp_flags [lmap row $rows {dict get $row temp}]] {
+        append text "# extrapolated: $flag\n"
+    }
     append text [join $columns \t]\n
     foreach row $rows {
         set line {}
@@ -979,13 +982,26 @@ proc quince::units::read_efforts {path vdd temp} {
 
 # unit grids
 
+# supplies and temperatures of a set of points, each in rising order
+proc quince::units::axes {vdds temps} {
+    foreach what {supplies temperatures} values [list $vdds $temps] {
+        if {[catch {llength $values}]} {
+            quince::fail "the $what '$values' are not a list"
+        }
+    }
+    lassign [quince::kits::conditions $vdds $temps] vdds temps
+    return [list [lsort -real $vdds] [lsort -real $temps]]
+}
+
+proc quince::units::fits {vdds temps} {
+    return [expr {[llength $vdds] >= 3 && [llength $temps] >= 3}]
+}
+
 # A spline needs three points, so a grid of fewer supplies or temperatures
 # is refused before any run.
 proc quince::units::grid_axes {vdds temps} {
-    lassign [quince::kits::conditions $vdds $temps] vdds temps
-    set vdds [lsort -real $vdds]
-    set temps [lsort -real $temps]
-    if {[llength $vdds] < 3 || [llength $temps] < 3} {
+    lassign [axes $vdds $temps] vdds temps
+    if {![fits $vdds $temps]} {
         quince::fail "a unit grid needs three supplies and three temperatures at least, because a spline needs three points, not [llength $vdds] and [llength $temps]"
     }
     return [list $vdds $temps]
@@ -1329,7 +1345,6 @@ proc quince::units::evaluate {fit vdd temp} {
 
 # plain sentences for a point outside the grid or the kits' temperature range
 proc quince::units::flags {vdds temps vdd temp} {
-    variable temp_range
     set flags {}
     foreach what {supply temperature} value [list $vdd $temp] axis [list $vdds $temps] unit {V C} {
         set low [lindex $axis 0]
@@ -1341,11 +1356,37 @@ proc quince::units::flags {vdds temps vdd temp} {
             lappend flags "$what $value $unit lies [format %.4g [expr {$value - $high}]] $unit above $span, so the unit figures are extrapolated linearly from the fit's end"
         }
     }
+    set flag [temp_flag $temp]
+    if {$flag ne ""} {
+        lappend flags $flag
+    }
+    return $flags
+}
+
+# a sentence for a temperature outside the kits' range, empty inside it
+proc quince::units::temp_flag {temp} {
+    variable temp_range
+    quince::measure::number $temp temperature
     lassign $temp_range low high
     if {$temp < $low} {
-        lappend flags "temperature $temp C lies [format %.4g [expr {$low - $temp}]] C below the $low to $high C range of the unit grids"
-    } elseif {$temp > $high} {
-        lappend flags "temperature $temp C lies [format %.4g [expr {$temp - $high}]] C above the $low to $high C range of the unit grids"
+        return "temperature $temp C lies [format %.4g [expr {$low - $temp}]] C below the $low to $high C range of the unit grids"
+    }
+    if {$temp > $high} {
+        return "temperature $temp C lies [format %.4g [expr {$temp - $high}]] C above the $low to $high C range of the unit grids"
+    }
+    return ""
+}
+
+proc quince::units::temp_flags {temps} {
+    foreach temp $temps {
+        quince::measure::number $temp temperature
+    }
+    set flags {}
+    foreach temp [lsort -real -unique $temps] {
+        set flag [temp_flag $temp]
+        if {$flag ne ""} {
+            lappend flags $flag
+        }
     }
     return $flags
 }
@@ -1398,6 +1439,9 @@ proc quince::units::format_fit {fit} {
     set text "# unit fit of the [dict get $fit kit] unit inverter, written by [dict get $fit command]\n"
     append text "# natural cubic splines in supply at each grid temperature, then in temperature through those values\n"
     append text "# form log is fitted as ln(value), delay as ln(delay - ramp travel to Vm), linear as the value\n"
+    foreach flag [temp_flags [dict get $fit temps]] {
+        append text "# extrapolated: $flag\n"
+    }
     foreach name {grid command kit process} {
         append text "$name\t[dict get $fit $name]\n"
     }
@@ -1978,7 +2022,105 @@ proc quince::units::measure {kit process vdds temps {build build} {command ""}} 
     set holdout [format_holdout $fit [holdout [prepare $fit]]]
     set holdout_path [holdout_path $kit $process $vdds $temps $slews $build]
     quince::write_file $holdout_path $holdout
-    return [dict create table $path efforts $effort_path fit $fit_path holdout $holdout_path report $holdout]
+    return [dict create table $path efforts $effort_path fit $fit_path holdout $holdout_path report $holdout rows $rows]
+}
+
+# The unit table of any set of points, with the effort tables, fit and
+# hold-out of measure where the set is a grid that a spline can fit. The
+# effort tables are left out with the fit, because only the fit reads them
+# and they hold most of a point's runs.
+proc quince::units::measure_points {kit process vdds temps {build build} {command ""}} {
+    lassign [axes $vdds $temps] vdds temps
+    if {[fits $vdds $temps]} {
+        set written [measure $kit $process $vdds $temps $build $command]
+        dict set written files [list [dict get $written table] [dict get $written efforts] \
+            [dict get $written fit] [dict get $written holdout]]
+        return $written
+    }
+
+    set slews [slews $kit]
+    set rows {}
+    foreach vdd $vdds {
+        foreach temp $temps {
+            lappend rows {*}[point $kit $process $vdd $temp $slews $build]
+        }
+    }
+    set path [table_path $kit $process $vdds $temps $slews $build]
+    quince::write_file $path [format_table $kit $rows]
+    set supplies [expr {[llength $vdds] == 1 ? "1 supply" : "[llength $vdds] supplies"}]
+    set temperatures [expr {[llength $temps] == 1 ? "1 temperature" : "[llength $temps] temperatures"}]
+    set report "No effort tables, unit fit or hold-out report were written, because a fit needs three supplies and three temperatures at least (a spline needs three points), and these points have $supplies and $temperatures.\n"
+    return [dict create table $path report $report rows $rows files [list $path]]
+}
+
+proc quince::units::time_scale {kit} {
+    set tree [quince::liberty::read [quince::kits::liberty $kit [quince::kits::nominal $kit]]]
+    return [quince::sweep::unit_scale [dict get [quince::liberty::header $tree] time_unit] time]
+}
+
+# One line a point at the least slew of its rows, charges in fC and times
+# in ps. The rows give slews in the Liberty time unit of time_scale seconds.
+proc quince::units::format_points {rows time_scale} {
+    set names {Qi Qe1 tfri_rise tfri_fall tfre1_rise tfre1_fall}
+    set least {}
+    foreach row $rows {
+        foreach name [concat vdd temp slew $names] {
+            quince::measure::number [dict get $row $name] "unit figure $name"
+        }
+        set key [list [dict get $row vdd] [dict get $row temp]]
+        if {![dict exists $least $key] || [dict get $row slew] < [dict get $least $key slew]} {
+            dict set least $key $row
+        }
+    }
+    if {![dict size $least]} {
+        quince::fail "no unit figures to print"
+    }
+
+    set lines [list [list "vdd (V)" "temp (C)" "slew (ps)" "Qi (fC)" "Qe1 (fC)" \
+        "tfri_rise (ps)" "tfri_fall (ps)" "tfre1_rise (ps)" "tfre1_fall (ps)"]]
+    foreach key [lsort -command point_order [dict keys $least]] {
+        set row [dict get $least $key]
+        set line [list [quince::sweep::number [dict get $row vdd]] [quince::sweep::number [dict get $row temp]] \
+            [format %.1f [expr {[dict get $row slew] * $time_scale * 1e12}]]]
+        foreach name $names {
+            if {[string match Q* $name]} {
+                lappend line [format %.3f [expr {[dict get $row $name] * 1e15}]]
+            } else {
+                lappend line [format %.2f [expr {[dict get $row $name] * 1e12}]]
+            }
+        }
+        lappend lines $line
+    }
+
+    # right-aligned under the header
+    set widths {}
+    foreach field [lindex $lines 0] {
+        lappend widths [string length $field]
+    }
+    foreach line $lines {
+        set index 0
+        foreach field $line {
+            lset widths $index [expr {max([lindex $widths $index], [string length $field])}]
+            incr index
+        }
+    }
+    set text ""
+    foreach line $lines {
+        append text [join [lmap field $line width $widths {format %*s $width $field}] "  "]\n
+    }
+    return $text
+}
+
+proc quince::units::point_order {first second} {
+    foreach a $first b $second {
+        if {$a < $b} {
+            return -1
+        }
+        if {$a > $b} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc quince::command::units {argv} {
@@ -2003,10 +2145,20 @@ proc quince::command::units {argv} {
                 quince::fail "option -$name is required, or -grid"
             }
         }
-        lassign [quince::units::grid_axes [dict get $options vdd] [dict get $options temp]] vdds temps
+        lassign [quince::units::axes [dict get $options vdd] [dict get $options temp]] vdds temps
+    }
+    foreach flag [quince::units::temp_flags $temps] {
+        puts stderr "quince: extrapolated: $flag"
     }
     quince::writable [file join build units $kit]
-    set written [quince::units::measure $kit $process $vdds $temps build $command]
-    return "[dict get $written report]wrote [dict get $written table], [dict get $written efforts],\
-        [dict get $written fit] and [dict get $written holdout] ([quince::engine::summary])"
+    set written [quince::units::measure_points $kit $process $vdds $temps build $command]
+
+    set files [dict get $written files]
+    set listed [join [lrange $files 0 end-1] ", "]
+    if {$listed ne ""} {
+        append listed " and "
+    }
+    append listed [lindex $files end]
+    set points [quince::units::format_points [dict get $written rows] [quince::units::time_scale $kit]]
+    return "$points[dict get $written report]wrote $listed ([quince::engine::summary])"
 }
