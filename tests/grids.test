@@ -94,11 +94,101 @@ test grids-read-5 {a garbled file is refused} -body {
     quince::grids::read $path
 } -returnCodes error -match glob -result "*garbled.tcl is not a grid file"
 
+test grids-read-6 {a grid file with a quantity's worst midpoint left out is refused} -body {
+    set path [grids_test::copy sky130_fd_sc_hd__inv_1]
+    set text [quince::read_file $path]
+    regsub {\n *transition_fall \{[^\n]*\}} $text {} text
+    quince::write_file $path $text
+    quince::grids::read $path
+} -returnCodes error -result "[file join $grids_test::scratch sky130A sky130_fd_sc_hd__inv_1.tcl]: arc A-Y has no worst midpoint of transition_fall"
+
+test grids-read-7 {a grid file with a garbled worst excess is refused} -body {
+    set path [grids_test::copy sky130_fd_sc_hd__inv_1]
+    set text [quince::read_file $path]
+    regsub {(delay_fall \{excess )[0-9.]+} $text {\1x} text
+    quince::write_file $path $text
+    quince::grids::read $path
+} -returnCodes error -result "[file join $grids_test::scratch sky130A sky130_fd_sc_hd__inv_1.tcl]: arc A-Y: the worst midpoint's excess of delay_fall is not a number: 'x'"
+
+test grids-read-8 {a grid file with a worst midpoint that has no load is refused} -body {
+    set path [grids_test::copy sky130_fd_sc_hd__inv_1]
+    set text [quince::read_file $path]
+    regsub {(delay_rise \{[^\n]*) load [0-9.e-]+} $text {\1} text
+    quince::write_file $path $text
+    quince::grids::read $path
+} -returnCodes error -result "[file join $grids_test::scratch sky130A sky130_fd_sc_hd__inv_1.tcl]: arc A-Y: the worst midpoint of delay_rise has no load"
+
+test grids-read-9 {a grid file with a worst midpoint of an unknown quantity is refused} -body {
+    set path [grids_test::copy sky130_fd_sc_hd__inv_1]
+    set text [quince::read_file $path]
+    regsub {delay_rise \{} $text "energy_rise \{excess 0.1 slew 1 load 1\}\n            delay_rise \{" text
+    quince::write_file $path $text
+    quince::grids::read $path
+} -returnCodes error -result "[file join $grids_test::scratch sky130A sky130_fd_sc_hd__inv_1.tcl]: arc A-Y records a worst midpoint of an unknown quantity energy_rise"
+
+# the grid file entry that quince refine writes for an arc
+namespace eval grids_test {
+    proc refinement {worst_by} {
+        return [dict create input A output Y when {} index_1 {0.01 0.5 1.5} index_2 {0.0005 0.01 0.1} \
+            digest [string repeat a 64] worst_by $worst_by]
+    }
+
+    variable inside {
+        delay_rise {excess 0.99 slew 0.255 load 0.00525}
+        delay_fall {excess 0.99 slew 1.0 load 0.055}
+        transition_rise {excess 0.99 slew 0.255 load 0.055}
+        transition_fall {excess 0.99 slew 1.0 load 0.00525}
+    }
+}
+
+test grids-refine-1 {an arc whose quantity has no worst midpoint is not written, and the cell, arc and quantity are named} -body {
+    quince::grids::entry sky130_fd_sc_hd__inv_1 [grids_test::refinement [dict remove $grids_test::inside transition_rise]]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1 arc A-Y has no worst midpoint of transition_rise}
+
+test grids-refine-2 {a bare excess of 0.0 with no midpoint is not written} -body {
+    set worst_by $grids_test::inside
+    dict set worst_by delay_fall {excess 0.0}
+    quince::grids::entry sky130_fd_sc_hd__inv_1 [grids_test::refinement $worst_by]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1 arc A-Y: the worst midpoint of delay_fall has no slew}
+
+test grids-refine-3 {a worst midpoint whose slew is not a number is not written} -body {
+    set worst_by $grids_test::inside
+    dict set worst_by transition_fall slew fast
+    quince::grids::entry sky130_fd_sc_hd__inv_1 [grids_test::refinement $worst_by]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1 arc A-Y: the worst midpoint's slew of transition_fall is not a number: 'fast'}
+
+test grids-refine-4 {a side state is named with the arc} -body {
+    set refinement [grids_test::refinement [dict remove $grids_test::inside delay_rise]]
+    dict set refinement when B
+    quince::grids::entry sky130_fd_sc_hd__nand2_1 $refinement
+} -returnCodes error -result {sky130_fd_sc_hd__nand2_1 arc A-Y when B has no worst midpoint of delay_rise}
+
+test grids-refine-5 {worst midpoints at 0.99 of the bound are written and read back} -body {
+    set grid [dict create cell sky130_fd_sc_hd__inv_1 kit sky130A corner tt_025C_1v80 generator test commit abc date 2026-12-20 \
+        arcs [list [quince::grids::entry sky130_fd_sc_hd__inv_1 [grids_test::refinement $grids_test::inside]]]]
+    set path [file join $grids_test::scratch inside.tcl]
+    quince::write_file $path [quince::grids::format $grid]
+    dict create {*}[dict get [lindex [dict get [quince::grids::read $path] arcs] 0] worst]
+} -result {delay_rise {excess 0.9900 percent 2.475 slew 0.255 load 0.00525} delay_fall {excess 0.9900 percent 2.475 slew 1 load 0.055} transition_rise {excess 0.9900 percent 2.475 slew 0.255 load 0.055} transition_fall {excess 0.9900 percent 2.475 slew 1 load 0.00525}}
+
 # design review 14
 test grids-miss-1 {an excess just past twice the half bound misses, just inside does not} -body {
     list [lindex [quince::grids::misses {worst {delay_rise {excess 2.0001 slew 1 load 1}}}] 0] \
         [lindex [quince::grids::misses {worst {delay_rise {excess 1.9999 slew 1 load 1}}}] 0]
 } -result {1 0}
+
+test grids-miss-5 {the worst of two quantities is found in either order} -body {
+    list [quince::grids::misses {worst {delay_rise {excess 0.4 slew 1 load 1} delay_fall {excess 0.7 slew 1 load 1}}}] \
+        [quince::grids::misses {worst {delay_fall {excess 0.7 slew 1 load 1} delay_rise {excess 0.4 slew 1 load 1}}}]
+} -result {{0 0.7 delay_fall} {0 0.7 delay_fall}}
+
+test grids-miss-6 {worst midpoints of exactly zero name their quantity} -body {
+    quince::grids::misses {worst {delay_rise {excess 0.0 slew 1 load 1} delay_fall {excess 0.0 slew 1 load 1}}}
+} -result {0 0.0 delay_rise}
+
+test grids-miss-7 {an arc with no worst midpoint fails} -body {
+    quince::grids::misses {input A output Y when {} worst {}}
+} -returnCodes error -result {arc A-Y has no worst midpoint}
 
 test grids-miss-2 {a grid whose only arc misses leaves inv_1 unwritten, and says why} -body {
     grids_test::copy sky130_fd_sc_hd__inv_1 {A-Y 2.0001}

@@ -127,6 +127,16 @@ test refine-9 {the same with the figures swapped} -body {
     }
 } -result {{delay 0 0.5} {transition 0.5 0}}
 
+test refine-10 {a figure that interpolates exactly keeps the first midpoint judged, at no excess} -body {
+    set result [quince::sweep::refine {0 1} {0 1} \
+        [list sweep_test::evaluate_two {1.0} {1 + 0.02 * $s * (1 - $s)}] {delay transition} 1e-9]
+    dict filter [dict get $result worst_by delay] key excess slew load
+} -result {excess 0.0 slew 0 load 0.5}
+
+test refine-11 {a refinement with no quantity to judge fails} -body {
+    quince::sweep::refine {0 1} {0 1} [list sweep_test::evaluate {1.0}] {} 1e-9
+} -returnCodes error -result {refinement has no quantity to judge}
+
 test refine-7 {a point that the evaluation leaves out fails} -body {
     quince::sweep::refine {0 1} {0 1} {apply {{points} {return {}}}} delay 1e-9
 } -returnCodes error -match glob -result "refinement got no value at *"

@@ -3,6 +3,7 @@ namespace eval quince::grids {
     variable folder ""
     variable keys {cell kit corner generator commit date arcs}
     variable arc_keys {input output when index_1 index_2 digest worst}
+    variable quantities {delay_rise delay_fall transition_rise transition_fall}
 }
 
 proc quince::grids::path {kit cell} {
@@ -14,6 +15,44 @@ proc quince::grids::path {kit cell} {
 # the name of an arc in a grid file: input, output and side state
 proc quince::grids::arc_name {arc} {
     return [list [dict get $arc input] [dict get $arc output] [dict get $arc when]]
+}
+
+proc quince::grids::label {arc} {
+    set text "[dict get $arc input]-[dict get $arc output]"
+    if {[dict get $arc when] ne ""} {
+        append text " when [dict get $arc when]"
+    }
+    return $text
+}
+
+# An arc's worst midpoints must name every refined quantity, and no other,
+# each with its excess, slew and load.
+proc quince::grids::check_worst {where worst} {
+    variable quantities
+    if {[catch {dict size $worst}]} {
+        quince::fail "$where: the worst midpoints are not a dict"
+    }
+    foreach quantity [dict keys $worst] {
+        if {$quantity ni $quantities} {
+            quince::fail "$where records a worst midpoint of an unknown quantity $quantity"
+        }
+    }
+    foreach quantity $quantities {
+        if {![dict exists $worst $quantity]} {
+            quince::fail "$where has no worst midpoint of $quantity"
+        }
+        set figures [dict get $worst $quantity]
+        if {[catch {dict size $figures}]} {
+            quince::fail "$where: the worst midpoint of $quantity is not a dict"
+        }
+        foreach key {excess slew load} {
+            if {![dict exists $figures $key]} {
+                quince::fail "$where: the worst midpoint of $quantity has no $key"
+            }
+            quince::measure::number [dict get $figures $key] "$where: the worst midpoint's $key of $quantity"
+        }
+    }
+    return $worst
 }
 
 # The digest of what an arc's sweep reads: its decks of both output edges
@@ -103,14 +142,7 @@ proc quince::grids::read {path} {
         if {![regexp {^[0-9a-f]{64}$} [dict get $arc digest]]} {
             quince::fail "$path: arc $name has no sha256 digest"
         }
-        dict for {quantity worst} [dict get $arc worst] {
-            foreach key {excess slew load} {
-                if {![dict exists $worst $key]} {
-                    quince::fail "$path: arc $name $quantity worst midpoint has no $key"
-                }
-                quince::measure::number [dict get $worst $key] "$path: arc $name $quantity $key"
-            }
-        }
+        check_worst "$path: arc $name" [dict get $arc worst]
     }
     return $grid
 }
@@ -128,15 +160,34 @@ proc quince::grids::arc {grid arc} {
 # An arc whose recorded worst midpoint misses the full arc bound, twice
 # the half bound that the refinement proves, is left out of a library.
 proc quince::grids::misses {entry} {
-    set worst 0.0
     set where ""
     dict for {quantity figures} [dict get $entry worst] {
-        if {[dict get $figures excess] > $worst} {
+        if {$where eq "" || [dict get $figures excess] > $worst} {
             set worst [dict get $figures excess]
             set where $quantity
         }
     }
+    if {$where eq ""} {
+        quince::fail "arc [label $entry] has no worst midpoint"
+    }
     return [list [expr {$worst > 2.0}] $worst $where]
+}
+
+# a refined arc as the grid file records it
+proc quince::grids::entry {cell refinement} {
+    variable quantities
+    check_worst "$cell arc [label $refinement]" [dict get $refinement worst_by]
+    set worst {}
+    foreach quantity $quantities {
+        set figures [dict get $refinement worst_by $quantity]
+        dict set worst $quantity [dict create excess [::format %.4f [dict get $figures excess]] \
+            percent [::format %.3f [expr {[dict get $figures excess] * $quince::sweep::refine_percent}]] \
+            slew [::format %.9g [dict get $figures slew]] load [::format %.9g [dict get $figures load]]]
+    }
+    return [dict create input [dict get $refinement input] output [dict get $refinement output] \
+        when [dict get $refinement when] index_1 [lmap value [dict get $refinement index_1] {::format %.9g $value}] \
+        index_2 [lmap value [dict get $refinement index_2] {::format %.9g $value}] \
+        digest [dict get $refinement digest] worst $worst]
 }
 
 proc quince::command::refine {argv} {
@@ -150,22 +201,7 @@ proc quince::command::refine {argv} {
     quince::writable [file dirname $target]
     set result [quince::scale::characterise $kit $cell [dict get $nominal process] [dict get $nominal vdd] \
         [dict get $nominal temp] [dict get $options netlist] build refine]
-    set arcs {}
-    foreach refinement [dict get $result refinements] {
-        set worst {}
-        dict for {quantity figures} [dict get $refinement worst_by] {
-            if {![dict exists $figures slew]} {
-                set figures [dict create excess 0.0 slew [lindex [dict get $refinement index_1] 0] load [lindex [dict get $refinement index_2] 0]]
-            }
-            dict set worst $quantity [dict create excess [format %.4f [dict get $figures excess]] \
-                percent [format %.3f [expr {[dict get $figures excess] * $quince::sweep::refine_percent}]] \
-                slew [format %.9g [dict get $figures slew]] load [format %.9g [dict get $figures load]]]
-        }
-        lappend arcs [dict create input [dict get $refinement input] output [dict get $refinement output] \
-            when [dict get $refinement when] index_1 [lmap value [dict get $refinement index_1] {format %.9g $value}] \
-            index_2 [lmap value [dict get $refinement index_2] {format %.9g $value}] \
-            digest [dict get $refinement digest] worst $worst]
-    }
+    set arcs [lmap refinement [dict get $result refinements] {quince::grids::entry $cell $refinement}]
     set grid [dict create cell $cell kit $kit corner $corner generator "quince refine (lib/quince/grids.tcl)" \
         commit [quince::scale::commit] date [clock format [clock seconds] -format %Y-%m-%d -gmt 1] arcs $arcs]
     quince::write_file $target [quince::grids::format $grid]

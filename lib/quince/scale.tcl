@@ -401,7 +401,7 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
     set left_out {}
     foreach arc [dict get $logic arcs] {
         set evaluate [list quince::sweep::evaluate $context $arc $path $chunk]
-        set quantities {delay_rise delay_fall transition_rise transition_fall}
+        set quantities $quince::grids::quantities
         set name "[dict get $arc input]-[dict get $arc output][expr {[dict get $arc when] eq "" ? "" : " when [dict get $arc when]"}]"
         set entry [expr {[dict size $proven] ? [quince::grids::arc $proven $arc] : {}}]
         if {[dict size $proven] && ![dict size $entry]} {
@@ -481,6 +481,7 @@ proc quince::scale::characterise {kit cell process vdd temp netlist build {mode 
         lappend power [dict create related_pin [dict get $arc input] when [dict get $arc when] tables [dict create \
             rise_power [dict merge $grid [dict create values [dict get $tables energy_rise]]] \
             fall_power [dict merge $grid [dict create values [dict get $tables energy_fall]]]]]
+        quince::grids::check_worst "$cell arc $name" [dict get $result worst_by]
         lappend refinements [dict create arc "[dict get $arc input]-[dict get $arc output]" \
             input [dict get $arc input] output [dict get $arc output] when [dict get $arc when] \
             index_1 [dict get $result slews] index_2 [dict get $result loads] grid [dict get $result grid] \
@@ -795,9 +796,7 @@ proc quince::scale::anchor_midpoints {kit cell refinements} {
     set result {}
     foreach refinement $refinements {
         dict for {quantity worst} [dict get $refinement worst_by] {
-            if {[dict exists $worst slew] && [dict exists $names $quantity]} {
-                dict lappend result [dict get $names $quantity] [list [dict get $worst slew] [dict get $worst load]]
-            }
+            dict lappend result [dict get $names $quantity] [list [dict get $worst slew] [dict get $worst load]]
         }
     }
     return $result
@@ -1119,9 +1118,7 @@ proc quince::command::scale {argv} {
     }
     foreach refinement [dict get $result refinements] {
         dict for {quantity worst} [dict get $refinement worst_by] {
-            if {[dict exists $worst slew]} {
-                append note "# worst midpoint [dict get $refinement arc] $quantity slew [dict get $worst slew] load [dict get $worst load]\n"
-            }
+            append note "# worst midpoint [dict get $refinement arc] $quantity slew [dict get $worst slew] load [dict get $worst load]\n"
         }
     }
     quince::write_file $target $text

@@ -427,19 +427,23 @@ proc quince::sweep::refine_evaluate {slews loads evaluate known} {
     return $known
 }
 
-# error of every midpoint as a share of the bound, the worst over the
-# quantities, and the worst midpoint of all
+# Error of every midpoint as a share of the bound, the worst midpoint of
+# each quantity and the worst of all. A quantity that interpolates exactly
+# keeps the first midpoint it was judged at, so that every quantity names
+# a real point.
 proc quince::sweep::refine_judge {slews loads known quantities time_scale} {
     variable refine_percent
     variable refine_ps
+    if {![llength $quantities]} {
+        quince::fail "refinement has no quantity to judge"
+    }
     set absolute [expr {$refine_ps * 1e-12 / $time_scale}]
     set slew_mids [midpoints $slews]
     set load_mids [midpoints $loads]
     set errors {}
-    set worst {excess 0.0}
+    set worst {}
     set worst_by {}
     foreach quantity $quantities {
-        dict set worst_by $quantity {excess 0.0}
         set table [lmap slew $slews {lmap load $loads {dict get $known [key $slew $load] $quantity}}]
         foreach slew [concat $slews $slew_mids] {
             foreach load [concat $loads $load_mids] {
@@ -455,10 +459,10 @@ proc quince::sweep::refine_judge {slews loads known quantities time_scale} {
                 }
                 set found [dict create excess $error quantity $quantity slew $slew load $load \
                     direct $direct interpolated $guess]
-                if {$error > [dict get $worst excess]} {
+                if {![dict size $worst] || $error > [dict get $worst excess]} {
                     set worst $found
                 }
-                if {$error > [dict get $worst_by $quantity excess]} {
+                if {![dict exists $worst_by $quantity] || $error > [dict get $worst_by $quantity excess]} {
                     dict set worst_by $quantity $found
                 }
             }
