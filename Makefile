@@ -49,11 +49,12 @@ setup:
 	done
 	@test -n "$$PDK_ROOT" || { echo "make setup: PDK_ROOT is not set"; exit 1; }
 
-# the run that every figure of a report names: commit, date and start time
+# the run that every figure of a report names: commit, date, start time
+# and ngspice workers
 check ci: setup
 	@mkdir -p build; commit=$$(git rev-parse --short=12 HEAD 2>/dev/null || echo unknown); \
 	[ -z "$$(git status --porcelain --untracked-files=no 2>/dev/null)" ] || commit=$$commit+changes; \
-	printf 'run\t%s\t%s\t%s\n' $$commit $$(date -u +%Y-%m-%d) $$(date +%s) > build/parts.tsv
+	printf 'run\t%s\t%s\t%s\t%s\n' $$commit $$(date -u +%Y-%m-%d) $$(date +%s) '$(JOBS)' > build/parts.tsv
 	$(call part,tests,tclsh tests/all.tcl -notfile review.test)
 	$(call part,review cases,tclsh tests/all.tcl -file review.test)
 	$(call part,discovery against the shipped Liberty,$(MAKE) --no-print-directory discovery)

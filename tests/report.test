@@ -57,55 +57,102 @@ proc report_test::record {text} {
 }
 
 test report-parts-1 {part times are summed and the run is named} -body {
-    set record [quince::report::record [report_test::record "run\t0123456789ab+changes\t2026-12-20\t1800000000\ntests\t40\t0\t12\t61\nsignoff\t300\t0\t850\t402\n"]]
+    set record [quince::report::record [report_test::record "run\t0123456789ab+changes\t2026-12-20\t1800000000\t2\ntests\t40\t0\t12\t61\nsignoff\t300\t0\t850\t402\n"]]
     list [lindex [split [quince::report::parts $record] \n] end] [quince::report::made_by $record]
 } -result {{| all | 340 | 862 | 463 | |} {`make check` at commit 0123456789ab+changes, 2026-12-20}}
 
 test report-parts-2 {a garbled part line fails} -body {
-    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\tforty\t0\n"]
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\t2\ntests\tforty\t0\n"]
 } -returnCodes error -match glob -result "*cannot read 'tests*"
 
 test report-parts-3 {a record without its run line fails} -body {
     quince::report::record [report_test::record "tests\t40\t0\t12\t61\n"]
-} -returnCodes error -match glob -result "*: the first line is not the run's commit, date and start"
+} -returnCodes error -match glob -result "*: the first line is not the run's commit, date, start and workers"
 
 test report-parts-4 {a run line with a garbled date fails} -body {
-    quince::report::record [report_test::record "run\t0123456789ab\t20.12.2026\t1800000000\ntests\t40\t0\t12\t61\n"]
-} -returnCodes error -match glob -result "*: the first line is not the run's commit, date and start"
+    quince::report::record [report_test::record "run\t0123456789ab\t20.12.2026\t1800000000\t2\ntests\t40\t0\t12\t61\n"]
+} -returnCodes error -match glob -result "*: the first line is not the run's commit, date, start and workers"
 
 test report-parts-6 {a part line without its run count fails} -body {
-    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\t40\t0\n"]
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\t2\ntests\t40\t0\n"]
 } -returnCodes error -match glob -result "*cannot read 'tests*"
 
 test report-parts-7 {a part line without its ngspice seconds fails} -body {
-    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\t40\t0\t12\n"]
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\t2\ntests\t40\t0\t12\n"]
 } -returnCodes error -match glob -result "*cannot read 'tests*"
 
 test report-parts-8 {ngspice seconds that are not a whole number fail} -body {
-    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\ntests\t40\t0\t12\tsixty\n"]
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\t2\ntests\t40\t0\t12\tsixty\n"]
 } -returnCodes error -match glob -result "*cannot read 'tests*"
 
 test report-parts-5 {a record without parts fails} -body {
-    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\n"]
+    quince::report::record [report_test::record "run\t0123456789ab\t2026-12-20\t1800000000\t2\n"]
 } -returnCodes error -match glob -result "* holds no part"
+
+# the worker count of the run
+namespace eval report_test {
+    proc budget {workers} {
+        set record [quince::report::record [record "run\tabc\t2026-12-20\t1\t$workers\ntests\t40\t0\t12\t61\n"]]
+        regexp -all -inline {with \w+ ngspice workers?|summed over the \w+ workers|divided by \w+} [quince::report::budget $record]
+    }
+}
+
+test report-workers-1 {two and three workers give their own text} -body {
+    list [report_test::budget 2] [report_test::budget 3]
+} -result {{{with two ngspice workers} {summed over the two workers} {divided by two}} {{with three ngspice workers} {summed over the three workers} {divided by three}}}
+
+test report-workers-2 {nine workers are written as a word and ten as a figure} -body {
+    list [report_test::budget 9] [report_test::budget 10]
+} -result {{{with nine ngspice workers} {summed over the nine workers} {divided by nine}} {{with 10 ngspice workers} {summed over the 10 workers} {divided by 10}}}
+
+test report-workers-3 {one worker is named in the singular and divides nothing} -body {
+    report_test::budget 1
+} -result {{with one ngspice worker}}
+
+test report-workers-4 {a run line without its worker count fails} -body {
+    quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\t61\n"]
+} -returnCodes error -match glob -result "*: the run line gives no count of ngspice workers, so the CI budget cannot be stated (run make check again)"
+
+test report-workers-5 {a worker count in words fails} -body {
+    quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ttwo\ntests\t40\t0\t12\t61\n"]
+} -returnCodes error -match glob -result "*: the run's count of ngspice workers is not a whole number above zero: 'two'"
+
+test report-workers-6 {a worker count of zero fails} -body {
+    quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\t0\ntests\t40\t0\t12\t61\n"]
+} -returnCodes error -match glob -result "*: the run's count of ngspice workers is not a whole number above zero: '0'"
+
+test report-workers-7 {an empty worker count fails} -body {
+    quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\t\ntests\t40\t0\t12\t61\n"]
+} -returnCodes error -match glob -result "*: the run's count of ngspice workers is not a whole number above zero: ''"
+
+test report-workers-8 {the report is made from a record of three workers} -body {
+    set parts [file join [quince::root] tests cases report parts.tsv]
+    set text [quince::command::report [list -kit sky130A -signoff [report_test::report 98.0 190.0] -parts $parts]]
+    regexp {## CI budget\n\n([^\n]*)\n\n(.*)} $text - budget table
+    list [regexp -all -inline {with \w+ ngspice workers|summed over the \w+ workers|divided by \w+} $budget] [string trim $table]
+} -result {{{with three ngspice workers} {summed over the three workers} {divided by three}} {| part | wall time (s) | ngspice runs | ngspice (s) | exit |
+|---|---|---|---|---|
+| tests | 40 | 12 | 61 | 0 |
+| signoff | 300 | 850 | 402 | 0 |
+| all | 340 | 862 | 463 | |}}
 
 test report-run-1 {a signoff report older than the make check is refused} -body {
     set path [report_test::report 98.0 190.0]
     file mtime $path 1799999999
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\t850\t402\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\t2\nsignoff\t300\t0\t850\t402\n"]]
     quince::report::same_run $record $path
 } -returnCodes error -match glob -result "* is older than the make check of abc, so no figure of it can name that run"
 
 test report-run-2 {a signoff report just after the start of the make check is taken} -body {
     set path [report_test::report 98.0 190.0]
     file mtime $path 1800000000
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\nsignoff\t300\t0\t850\t402\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1800000000\t2\nsignoff\t300\t0\t850\t402\n"]]
     quince::report::same_run $record $path
 } -result {}
 
 test report-run-3 {a make check without a signoff part is refused} -body {
     set path [report_test::report 98.0 190.0]
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\t61\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\t2\ntests\t40\t0\t12\t61\n"]]
     quince::report::same_run $record $path
 } -returnCodes error -result {the make check of abc has no signoff part}
 
@@ -231,11 +278,11 @@ test report-energy-4 {a missing gate file fails} -body {
 } -returnCodes error -match glob -result {no chain energy gate at *}
 
 test report-grids-1 {the kept points of the committed grids beside the library part's runs} -body {
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\nextraction and library tt_025C_1v80\t100\t0\t286\t190\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\t2\nextraction and library tt_025C_1v80\t100\t0\t286\t190\n"]]
     lindex [split [quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record] \n] end
 } -result {The grids hold 286 kept table points (each point and edge of every arc), and a sweep on them runs ngspice once for each. The library part ran 286 runs; the tests part runs most of the same sweeps first, through the cache that both share, so that count is not the sweeps' cost, which `make bench` measures from an empty cache.}
 test report-grids-2 {a record without a library part fails} -body {
-    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\ntests\t40\t0\t12\t61\n"]]
+    set record [quince::report::record [report_test::record "run\tabc\t2026-12-20\t1\t2\ntests\t40\t0\t12\t61\n"]]
     quince::report::grids sky130A sky130_fd_sc_hd__buf_8 $record
 } -returnCodes error -result {the make check of abc has no library part}
 

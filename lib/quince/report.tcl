@@ -114,14 +114,20 @@ proc quince::report::signoff {path {median required}} {
 }
 
 # The record that make check keeps: a run line (commit, date, start in
-# seconds) and then, for each part, its wall time, exit, ngspice runs and
-# ngspice seconds summed over the workers.
+# seconds, ngspice workers) and then, for each part, its wall time, exit,
+# ngspice runs and ngspice seconds summed over the workers.
 proc quince::report::record {path} {
     set lines [split [string trim [quince::read_file $path]] \n]
     set first [split [lindex $lines 0] \t]
-    if {[llength $first] != 4 || [lindex $first 0] ne "run" || ![string is integer -strict [lindex $first 3]]
+    if {[llength $first] ni {4 5} || [lindex $first 0] ne "run" || ![string is integer -strict [lindex $first 3]]
             || ![regexp {^\d{4}-\d{2}-\d{2}$} [lindex $first 2]]} {
-        quince::fail "$path: the first line is not the run's commit, date and start"
+        quince::fail "$path: the first line is not the run's commit, date, start and workers"
+    }
+    if {[llength $first] == 4} {
+        quince::fail "$path: the run line gives no count of ngspice workers, so the CI budget cannot be stated (run make check again)"
+    }
+    if {![regexp {^[1-9][0-9]*$} [lindex $first 4]]} {
+        quince::fail "$path: the run's count of ngspice workers is not a whole number above zero: '[lindex $first 4]'"
     }
     set parts {}
     foreach line [lrange $lines 1 end] {
@@ -135,12 +141,28 @@ proc quince::report::record {path} {
     if {![llength $parts]} {
         quince::fail "$path holds no part"
     }
-    lassign $first - commit date start
-    return [dict create commit $commit date $date start $start parts $parts]
+    lassign $first - commit date start workers
+    return [dict create commit $commit date $date start $start workers $workers parts $parts]
 }
 
 proc quince::report::made_by {record} {
     return "`make check` at commit [dict get $record commit], [dict get $record date]"
+}
+
+# how the CI budget's figures were taken, for the run's count of workers
+proc quince::report::budget {record} {
+    set workers [dict get $record workers]
+    set count [expr {$workers <= 9 ? [lindex {zero one two three four five six seven eight nine} $workers] : $workers}]
+    set text "Wall time of each part of [made_by $record], "
+    if {$workers == 1} {
+        append text "with one ngspice worker. The ngspice runs and seconds are Quince's own.\
+            Where the worker is kept busy, a part's Tcl time is its wall time less its ngspice seconds."
+    } else {
+        append text "with $count ngspice workers. The ngspice runs and seconds are Quince's own, summed over the $count workers.\
+            Where every worker is kept busy, a part's Tcl time is its wall time less its ngspice seconds divided by $count."
+    }
+    append text " signoff's own simulations are not counted, and the signoff part's runs are those of its fault builds."
+    return $text
 }
 
 # wall time, ngspice runs and ngspice seconds of each part of make check
@@ -428,7 +450,7 @@ proc quince::command::report {argv} {
         append text \n
     }
     append text "## CI budget\n\n"
-    append text "Wall time of each part of [quince::report::made_by $record], with two ngspice workers. The ngspice runs and seconds are Quince's own, summed over both workers. Where both workers are kept busy, a part's Tcl time is its wall time less half its ngspice seconds. signoff's own simulations are not counted, and the signoff part's runs are those of its fault builds.\n\n"
+    append text [quince::report::budget $record] \n\n
     append text [quince::report::parts $record] \n
     return $text
 }
