@@ -102,16 +102,23 @@ test scaling-dr1-1 {buf_8 at 1.65 V, 100 C at slews 0.01, 1.7748 and 5 ns, every
     set misses
 } -result {}
 
-test scaling-dr1-2 {buf_8's rise delay at 5 ns into 0.5 fF changes sign, and the scaled table follows} -body {
-    set result [scaling_test::scaled 1.65 100]
+test scaling-dr1-2 {buf_8's rise delay at 5 ns into 0.5 fF changes sign from the anchor to 1.65 V, 100 C} -body {
     set point [quince::sweep::key 5 0.0005]
-    set anchor [scaling_test::at [scaling_test::table [dict create cell [dict get $result anchor_cell]] cell_rise] 5 0.0005]
-    set scaled [scaling_test::at [scaling_test::table $result cell_rise] 5 0.0005]
+    set anchor [scaling_test::at [scaling_test::table [dict create cell [dict get [scaling_test::scaled 1.65 100] anchor_cell]] cell_rise] 5 0.0005]
     set direct [dict get [scaling_test::direct 1.65 100 [list $point]] $point delay_rise]
-    puts [format "buf_8 cell_rise at 5 ns, 0.5 fF: %.1f ps at 1.80 V 25 C, %.1f ps scaled and %.1f ps direct at 1.65 V 100 C" \
-        [expr {$anchor * 1e3}] [expr {$scaled * 1e3}] [expr {$direct * 1e3}]]
-    list [expr {$anchor < 0}] [expr {$direct > 0}] [scaling_test::miss "cell_rise at $point" $scaled $direct]
-} -result {1 1 {}}
+    puts [format "buf_8 cell_rise at 5 ns, 0.5 fF: %.1f ps at 1.80 V 25 C, %.1f ps direct at 1.65 V 100 C" \
+        [expr {$anchor * 1e3}] [expr {$direct * 1e3}]]
+    expr {($anchor < 0) != ($direct < 0)}
+} -result 1
+
+test scaling-dr1-3 {buf_8's scaled rise delay at 5 ns into 0.5 fF at 1.65 V, 100 C within 5 % or 2 ps of a direct run} -body {
+    set point [quince::sweep::key 5 0.0005]
+    set scaled [scaling_test::at [scaling_test::table [scaling_test::scaled 1.65 100] cell_rise] 5 0.0005]
+    set direct [dict get [scaling_test::direct 1.65 100 [list $point]] $point delay_rise]
+    puts [format "buf_8 cell_rise at 5 ns, 0.5 fF at 1.65 V 100 C: %.1f ps scaled, %.1f ps direct" \
+        [expr {$scaled * 1e3}] [expr {$direct * 1e3}]]
+    scaling_test::miss "cell_rise at $point" $scaled $direct
+} -result {}
 
 # design review 2
 test scaling-dr2-1 {buf_8's fall transition at 1.75 V, -10 C, 100 ps, 20 and 80 fF within 5 %} -body {

@@ -444,10 +444,7 @@ proc quince::command::report {argv} {
         }
         append text "## Temperature inversion\n\n"
         append text "`quince inversion -kit $kit` in [quince::report::made_by $record]:\n\n"
-        foreach line [split [string trim [quince::read_file $path]] \n] {
-            append text "- $line\n"
-        }
-        append text \n
+        append text "```\n[string trim [quince::read_file $path]]\n```\n\n"
     }
     append text "## CI budget\n\n"
     append text [quince::report::budget $record] \n\n
