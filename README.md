@@ -31,21 +31,23 @@ Set up and pass the tests, the library build, the own gates and sign-off (this i
 
 ## Commands
 
-`-kit` takes sky130A, ihp-sg13g2 or asap7. Only sky130A is simulated so far; the other two are read by `discover` and `compare`.
+The command is `bin/quince` in the checkout, run from its top folder, which is where `build/`, `grids/` and `decks/` are found. It can be put on PATH as it stands (`export PATH=$PWD/bin:$PATH`), and the tables below then name it `quince`.
+
+`-kit` takes sky130A, ihp-sg13g2 or asap7. Only sky130A is simulated so far. The other two are read by `discover` and `compare`, and every command that simulates refuses them in one line that names their row of `signoff/pending`.
 
 | command | writes |
 |---|---|
 | `quince discover -kit K -cell C [-netlist F] [-format tcl]` | the function, three_state, arcs with their side states, stages and chain structure on stdout |
 | `quince compare -cells "KIT:CELL ..." [-pending FILE]` | a table of discovery against the shipped Liberty, failing on a difference that the pending file does not list |
 | `quince extract -kit sky130A -cell C` | `build/extracted/C.spice` |
-| `quince units -kit sky130A -grid ci \| -vdd LIST -temp LIST [-process P]` | the unit tables, effort tables, fit and hold-out report under `build/units/sky130A/`, on the proven CI grid or the given one |
+| `quince units -kit sky130A -grid ci \| -vdd LIST -temp LIST [-process P]` | Qi, Qe1, tfri and tfre1 at each point on stdout and the unit table under `build/units/sky130A/`, with the effort tables, fit and hold-out report where the points make three supplies by three temperatures at least |
 | `quince refine -kit sky130A -cell C` | `grids/sky130A/C.tcl`, the cell's proven index vectors |
 | `quince prove -kit sky130A` | `grids/sky130A/units.tcl`, the proven CI unit grid |
 | `quince grids -kit sky130A -cells LIST` | fails when a cell has no proven grid, when the unit grid has no proof, or when a digest no longer matches |
 | `quince scale -kit sky130A -cell C -vdd V -temp T [-process P] -lib DIR` | `DIR/CORNER/C.lib` and its note `DIR/CORNER/C.d`: swept at the nominal corner, chain cells scaled from it at any other with their leakage measured there, skewed chains and other cells swept there |
 | `quince merge DIR/CORNER -cells LIST` | `DIR/CORNER.lib` from the listed cells, refusing any other file in the folder |
 | `quince gates -kit sky130A -corner CORNER -lib DIR` | the own gates at a corner |
-| `quince inversion -kit sky130A` | the supply where the unit inverter's delay stops growing with temperature, for each edge |
+| `quince inversion -kit sky130A` | the supply where the unit inverter's delay stops growing with temperature, for the mean of rise and fall delay (the kit's figure) and for each edge, with every supply read |
 | `quince mapping -lib FILE` | a small design mapped with the library and proved equal to its RTL |
 | `quince pending [-file signoff/pending]` | the list of what is not met, refused when an accuracy gate stands on it |
 | `quince report -kit sky130A -signoff REPORT.json -parts PARTS.tsv ...` | the kit's report on stdout, from the last `make check` |
@@ -69,6 +71,17 @@ Every command takes `-jobs N` (two ngspice processes by default) and `-cache DIR
 | `bench` | discovery time, the cost of a cache key on sky130A's tt models, `quince units` on the CI grid with every deck cached, model load times, buf_8's sweep, and the cost of a scaled corner and of its leakage operating points |
 | `report` | the sky130A report under `reports/`, from the last `make check` in this build folder |
 | `cells` | prints the cells of the corner's library |
+
+## A cell of one's own
+
+A combinational sky130A cell that the kit ships but the library does not yet hold is characterised in four steps, here for sky130_fd_sc_hd__nor2_1 after a `make check` or `make demo` has built the unit grid:
+
+    bin/quince extract -kit sky130A -cell sky130_fd_sc_hd__nor2_1
+    bin/quince refine -kit sky130A -cell sky130_fd_sc_hd__nor2_1
+    bin/quince scale -kit sky130A -cell sky130_fd_sc_hd__nor2_1 -vdd 1.80 -temp 25 -lib out/
+    bin/quince merge out/tt_025C_1v80 -cells sky130_fd_sc_hd__nor2_1
+
+`extract` writes the cell's Magic extraction, `refine` proves its index vectors against the kit's grid into `grids/sky130A/`, `scale` sweeps it on those grids at a corner (an inverter chain is scaled from the nominal corner instead), and `merge` writes the corner's library from the listed cells. `bin/quince discover -kit sky130A -cell C` shows first the arcs and side states that the sweep will use. On two workers, with other runs sharing the machine, the four steps took 4 s, 174 s (2,028 ngspice runs), 41 s (552 runs) and under a second; the same cell at 1.65 V, 100 C took 36 s (556 runs). These times come from the working tree at commit 941574d on 2026-12-21.
 
 ## Documents
 
