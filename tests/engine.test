@@ -182,6 +182,43 @@ test engine-fail-1 {a measurement that does not trigger fails the run and is not
     list $code [string match "failing test: *" $message] [file exists [quince::engine::entry $key]]
 } -result {1 1 0}
 
+test engine-fail-3 {a measurement that fails names its error line and its point} -body {
+    set deck [quince::read_file [file join $engine_test::cases failing_measure.sp]]
+    set job [dict create label "slow stage" deck $deck expect {{0 delay} {1 delay}}]
+    catch {quince::engine::run [list $job]} message
+    string match "slow stage: ngspice error at point 1: Error: measure  delay  trig(TARG) : out of interval (deck *)" $message
+} -result 1
+
+test engine-fail-4 {the message of a failed measurement is one line, without the log's last line} -body {
+    set deck [quince::read_file [file join $engine_test::cases failing_measure.sp]]
+    set job [dict create label "slow stage" deck $deck expect {{0 delay} {1 delay}}]
+    catch {quince::engine::run [list $job]} message
+    llength [split $message \n]
+} -result 1
+
+test engine-fail-5 {a verdict that a deck prints in place of a number names its line} -body {
+    set deck [engine_test::deck $engine_test::model {echo "quince 0 settled no"}]
+    set job [dict create label "verdict" deck $deck expect {{0 current} {0 settled}} \
+        describe {0 "slew 0.1, load 0.001"} meaning {settled "the supply current did not settle"}]
+    catch {quince::engine::run [list $job]} message
+    string match "verdict: point 0 (slew 0.1, load 0.001) gave no settled (the supply current did not settle): quince 0 settled no (deck *)" $message
+} -result 1
+
+test engine-fail-6 {a missing figure without an error line says that ngspice gave none} -body {
+    set deck [engine_test::deck $engine_test::model "set tag = silent"]
+    set job [dict create label "silent" deck $deck expect {{0 current} {0 absent}}]
+    catch {quince::engine::run [list $job]} message
+    string match "silent: point 0 gave no absent, and ngspice gave no error line (deck *); its log ends with:\n    *ngspice-* done" $message
+} -result 1
+
+test engine-fail-7 {a run that printed nothing says that its log is empty} -body {
+    set ::env(QUINCE_LAUNCH) "false"
+    set deck [engine_test::deck $engine_test::model "set tag = empty log"]
+    catch {quince::engine::run [list [engine_test::job $deck]]} message
+    unset ::env(QUINCE_LAUNCH)
+    string match "engine test: ngspice exited with an error (*), and its log is empty (deck *)" $message
+} -result 1
+
 test engine-fail-2 {a missing included file fails before anything runs} -body {
     quince::engine::run [list [engine_test::job [engine_test::deck [file join $engine_test::scratch nothing.spice]]]]
 } -returnCodes error -match glob -result "missing included file *"
@@ -377,6 +414,34 @@ test measure-parse-1 {an ngspice error line names its point} -body {
 test measure-parse-2 {a value that is not a number is left out} -body {
     quince::measure::parse "quince 0 begin\nquince 0 delay 1e-12\nquince 0 slew \n"
 } -result {0 {delay 1e-12}}
+
+test measure-parse-3 {an ngspice error line before the first point says so} -body {
+    quince::measure::parse "Error: no such vector v(x)\nquince 0 begin\nquince 0 delay 1e-12\n"
+} -returnCodes error -result "ngspice error before the first point: Error: no such vector v(x)"
+
+test measure-evidence-1 {the point's verdict line is named} -body {
+    quince::measure::evidence "quince 0 begin\nquince 0 delay 1e-12\nquince 0 settled no\nquince 1 begin\nquince 1 settled 1\n" 0 settled
+} -result {quince 0 settled no}
+
+test measure-evidence-2 {the error line of the failing point is named, not that of the point before} -body {
+    quince::measure::evidence "quince 0 begin\nError: first\nquince 1 begin\nError: second\nquince 1 delay \n" 1 delay
+} -result {Error: second}
+
+test measure-evidence-3 {the error line of the failing point is named, not that of the point after} -body {
+    quince::measure::evidence "quince 0 begin\nError: first\nquince 0 delay \nquince 1 begin\nError: second\n" 0 delay
+} -result {Error: first}
+
+test measure-evidence-4 {without an error line of the point, the log's first error line is named} -body {
+    quince::measure::evidence "Error: early\nquince 0 begin\nquince 1 begin\nError: late\n" 0 delay
+} -result {Error: early}
+
+test measure-evidence-5 {a log without an error line names nothing} -body {
+    quince::measure::evidence "quince 0 begin\nquince 0 delay \nngspice-45 done\n" 0 delay
+} -result {}
+
+test measure-evidence-6 {a number on the point's line is no verdict} -body {
+    quince::measure::evidence "quince 0 begin\nquince 0 settled 1\n" 0 settled
+} -result {}
 
 test measure-expect-1 {a missing figure names its point} -body {
     quince::measure::expect {0 {delay 1}} {{0 delay} {0 slew}} "arc" {0 "slew 0.01, load 0.005"}

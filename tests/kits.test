@@ -57,6 +57,16 @@ namespace eval kits_test {
         list $code [regsub {\nchild process exited abnormally$} $output {}]
     }
 
+    # a command line as a shell reads it, for options that hold spaces
+    proc quince_line {line} {
+        variable top
+        variable scratch
+        set folder [file join $scratch command]
+        file mkdir $folder
+        set code [catch {exec sh -c "cd [list $folder] && [list [info nameofexecutable]] [list [file join $top bin quince]] $line" 2>@1} output]
+        list $code [regsub {\nchild process exited abnormally$} $output {}]
+    }
+
     # kit names and keys
     test kits-name-1 {an unknown kit fails listing the three kits} -body {
         quince::kits::get nokit
@@ -369,14 +379,63 @@ NAND2xp33_ASAP7_75t_R asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz {Y {(!A) + (!
     test kits-simulation-1 {sky130A has every simulation key} -body {
         dict keys [quince::kits::simulation sky130A]
     } -result {window_ohm step_ohm unit_gate settle_floor stack_hold}
-    test kits-simulation-2 {the new kits fail on the first missing key} -body {
+    test kits-simulation-2 {the new kits are refused where a key is asked for} -body {
         list [failure {quince::kits::simulation ihp-sg13g2}] [failure {quince::kits::models asap7 tt $scratch}] \
             [failure {quince::kits::section ihp-sg13g2 typ}]
-    } -result {{1 {kit ihp-sg13g2 has no window_ohm, so its cells cannot be simulated yet}} {1 {kit asap7 has no window_ohm, so its cells cannot be simulated yet}} {1 {kit ihp-sg13g2 has no window_ohm, so its cells cannot be simulated yet}}}
+    } -result {{1 {kit ihp-sg13g2 is not simulated yet (pending row quince:kit:ihp-sg13g2)}} {1 {kit asap7 is not simulated yet (pending row quince:kit:asap7)}} {1 {kit ihp-sg13g2 is not simulated yet (pending row quince:kit:ihp-sg13g2)}}}
     test kits-simulation-3 {the unit benches of both new kits stop in one line before any run} -body {
         list [quince_command units -kit ihp-sg13g2 -vdd 1.2 -temp 25] [quince_command units -kit asap7 -vdd 0.7 -temp 25] \
             [glob -nocomplain -directory [file join $scratch command] -tails *]
-    } -result {{1 {quince: kit ihp-sg13g2 has no window_ohm, so its cells cannot be simulated yet}} {1 {quince: kit asap7 has no window_ohm, so its cells cannot be simulated yet}} {}}
+    } -result {{1 {quince: kit ihp-sg13g2 is not simulated yet (pending row quince:kit:ihp-sg13g2)}} {1 {quince: kit asap7 is not simulated yet (pending row quince:kit:asap7)}} {}}
+
+    # refusal of the kits that are not simulated yet, before any folder or netlist
+    test kits-refuse-1 {an unknown kit is still refused as unknown} -body {
+        quince_command units -kit nokit -vdd 1.2 -temp 25
+    } -result {1 {quince: unknown kit nokit (known: sky130A, ihp-sg13g2, asap7)}}
+    test kits-refuse-2 {units refuses ihp-sg13g2 and names its pending row} -body {
+        quince_line {units -kit ihp-sg13g2 -vdd "1.08 1.2 1.32" -temp "-40 25 125"}
+    } -result {1 {quince: kit ihp-sg13g2 is not simulated yet (pending row quince:kit:ihp-sg13g2)}}
+    test kits-refuse-3 {units refuses asap7 and names its pending row} -body {
+        quince_line {units -kit asap7 -vdd "0.63 0.7 0.77" -temp "0 25 100"}
+    } -result {1 {quince: kit asap7 is not simulated yet (pending row quince:kit:asap7)}}
+    test kits-refuse-4 {scale refuses ihp-sg13g2 and names its pending row} -body {
+        quince_command scale -kit ihp-sg13g2 -cell sg13g2_buf_16 -vdd 1.11 -temp 100 -lib refused-ihp
+    } -result {1 {quince: kit ihp-sg13g2 is not simulated yet (pending row quince:kit:ihp-sg13g2)}}
+    test kits-refuse-5 {scale refuses asap7 and names its pending row} -body {
+        quince_command scale -kit asap7 -cell BUFx12f_ASAP7_75t_R -vdd 0.63 -temp 110 -lib refused-asap7
+    } -result {1 {quince: kit asap7 is not simulated yet (pending row quince:kit:asap7)}}
+    test kits-refuse-6 {a refused scale of ihp-sg13g2 makes no -lib folder} -body {
+        quince_command scale -kit ihp-sg13g2 -cell sg13g2_buf_16 -vdd 1.11 -temp 100 -lib refused-ihp
+        file exists [file join $scratch command refused-ihp]
+    } -result 0
+    test kits-refuse-7 {a refused scale of asap7 makes no -lib folder} -body {
+        quince_command scale -kit asap7 -cell BUFx12f_ASAP7_75t_R -vdd 0.63 -temp 110 -lib refused-asap7
+        file exists [file join $scratch command refused-asap7]
+    } -result 0
+    test kits-refuse-8 {a refused scale of asap7 prepares no netlist} -body {
+        quince_command scale -kit asap7 -cell BUFx12f_ASAP7_75t_R -vdd 0.63 -temp 110 -lib refused-asap7
+        file exists [file join $scratch command build]
+    } -result 0
+    test kits-refuse-9 {sky130A is simulated} -body {
+        quince::kits::simulated sky130A
+    } -result {}
+    foreach {number command arguments} {
+        10 refine {-cell sg13g2_buf_16}
+        11 prove {}
+        12 grids {-cells sg13g2_buf_16}
+        13 inversion {}
+        14 gates {-corner typ_1p11V_100C -lib refused}
+        15 report {-signoff report.json -parts parts.tsv}
+        16 bench {-cell sg13g2_buf_16}
+    } {
+        test kits-refuse-$number "$command refuses ihp-sg13g2 and names its pending row" -body {
+            catch {quince::command::$command [concat -kit ihp-sg13g2 $arguments]} message
+            set message
+        } -result {kit ihp-sg13g2 is not simulated yet (pending row quince:kit:ihp-sg13g2)}
+    }
+    test kits-refuse-17 {discovery of a kit that is not simulated still runs} -body {
+        dict get [quince::command::discover {-kit asap7 -cell INVx1_ASAP7_75t_R -format tcl}] chain output
+    } -result Y
 
     file delete -force $scratch
 }

@@ -190,7 +190,7 @@ test writable-1 {scale refuses an output folder that is a file before a job is q
     set before [dict get [quince::engine::statistics] processes]
     set code [catch {quince::command::scale [list -kit sky130A -cell sky130_fd_sc_hd__inv_1 -vdd 1.80 -temp 25 \
         -lib $blocker -cache [file join $scale_test::scratch cache]]} message]
-    list $code [string match "cannot write $blocker/tt_025C_1v80/*" $message] [llength [split $message \n]] \
+    list $code [expr {$message eq "cannot write into $blocker/tt_025C_1v80, because $blocker is a file"}] [llength [split $message \n]] \
         [expr {[dict get [quince::engine::statistics] processes] - $before}]
 } -result {1 1 1 0}
 
@@ -200,6 +200,38 @@ test writable-2 {a write under a file fails in one line} -body {
     set code [catch {quince::write_file [file join $blocker x.lib] "library\n"} message]
     list $code [string match "cannot write $blocker/x.lib: *" $message] [llength [split $message \n]]
 } -result {1 1 1}
+
+test writable-3 {the check makes no folder} -body {
+    set folder [file join $scale_test::scratch unmade corner]
+    quince::writable $folder
+    file exists [file dirname $folder]
+} -result 0
+
+# a failed scale and its corner folder
+
+test scale-folder-1 {a scale that fails after its checks leaves no corner folder} -setup {
+    set saved_cache $quince::engine::cache
+} -cleanup {
+    quince::engine::configure -cache $saved_cache
+} -body {
+    set lib [file join $scale_test::scratch failed-lib]
+    catch {quince::command::scale [list -kit sky130A -cell sky130_fd_sc_hd__o211ai_1 -vdd 1.65 -temp 100 \
+        -netlist [file join $scale_test::scratch absent.spice] -lib $lib -cache [file join $scale_test::scratch cache]]}
+    file exists $lib
+} -result 0
+
+test scale-folder-2 {a scale that fails leaves the earlier file of its corner in place} -setup {
+    set saved_cache $quince::engine::cache
+} -cleanup {
+    quince::engine::configure -cache $saved_cache
+} -body {
+    set lib [file join $scale_test::scratch earlier-lib]
+    set good [file join $lib tt_100C_1v65 sky130_fd_sc_hd__o211ai_1.lib]
+    quince::write_file $good "earlier good file\n"
+    catch {quince::command::scale [list -kit sky130A -cell sky130_fd_sc_hd__o211ai_1 -vdd 1.65 -temp 100 \
+        -netlist [file join $scale_test::scratch absent.spice] -lib $lib -cache [file join $scale_test::scratch cache]]}
+    quince::read_file $good
+} -result "earlier good file\n"
 
 # sources
 

@@ -209,6 +209,10 @@ proc quince::command::bench {argv} {
     if {[dict get $options discover] ne ""} {
         return [quince::bench::discovery [dict get $options discover]]
     }
+    if {[dict get $options kit] eq ""} {
+        quince::fail "option -kit is required"
+    }
+    quince::kits::simulated [dict get $options kit]
     foreach mode {keys units} {
         set grid [dict get $options $mode]
         if {$grid eq ""} {
@@ -224,10 +228,8 @@ proc quince::command::bench {argv} {
         lassign [dict get $options scaled] vdd temp
         return [quince::bench::scaling [dict get $options kit] $vdd $temp [dict get $options jobs] [dict get $options cache]]
     }
-    foreach name {kit cell} {
-        if {[dict get $options $name] eq ""} {
-            quince::fail "option -$name is required"
-        }
+    if {[dict get $options cell] eq ""} {
+        quince::fail "option -cell is required"
     }
     set kit [dict get $options kit]
     set cell [dict get $options cell]

@@ -51,6 +51,9 @@ proc quince::engine::from_options {options} {
 proc quince::engine::version {} {
     variable version
     if {$version eq ""} {
+        if {[auto_execok stdbuf] eq ""} {
+            quince::fail "stdbuf (GNU coreutils) is not installed, and every ngspice run goes through it"
+        }
         if {[catch {exec ngspice --version 2>@1} text]} {
             quince::fail "ngspice does not run: [lindex [split $text \n] 0]"
         }
@@ -374,8 +377,10 @@ proc quince::engine::slot {folder worker} {
 
 # Runs every job and returns their measurements in the same order. A job is
 # a dict with deck (the text), label, and expect (point name pairs that must
-# have a value). A failed job ends the command, after the running ones end,
-# and its run folder is kept for inspection.
+# have a value), and may add describe (a phrase a point) and meaning (a
+# phrase a name, for a value that the deck prints as a verdict). A failed
+# job ends the command, after the running ones end, and its run folder is
+# kept for inspection.
 proc quince::engine::run {batch} {
     variable build
     variable jobs
@@ -451,8 +456,12 @@ proc quince::engine::launch {} {
     quince::write_file $deck [dict get $job deck]
     file delete $log
 
+    # Line buffering keeps ngspice's error lines, which go to stderr, beside
+    # the point that printed them. A fully buffered stdout would let them
+    # run ahead of earlier points' output in the log.
+    set command "cd [list $place] && OMP_NUM_THREADS=1 exec [launcher] stdbuf -oL ngspice -b deck.sp 2>&1"
+
     # the output comes through the pipe, so its end is the process's end
-    set command "cd [list $place] && OMP_NUM_THREADS=1 exec [launcher] ngspice -b deck.sp 2>&1"
     set channel [open |[list sh -c $command] r]
     set output [open $log w]
     fconfigure $channel -blocking 0 -translation binary
@@ -483,14 +492,24 @@ proc quince::engine::finished {channel} {
     set log [file join $place deck.log]
     set text [expr {[file exists $log] ? [quince::read_file $log] : ""}]
     set problem ""
+    set quoted 1
+    set evidence ""
     if {[catch {quince::measure::cards $text} card]} {
         set problem $card
     } elseif {$status} {
         set problem "ngspice exited with an error ($message)"
+        set quoted 0
+        set evidence [quince::measure::evidence $text "" ""]
     } elseif {[catch {quince::measure::parse $text} values]} {
         set problem $values
     } elseif {[catch {quince::measure::expect $values [dict get $job expect] [dict get $job label] [describe $job]} message]} {
+        lassign [quince::measure::missing $values [dict get $job expect]] point name
         set problem $message
+        if {[dict exists $job meaning $name]} {
+            append problem " ([dict get $job meaning $name])"
+        }
+        set quoted 0
+        set evidence [quince::measure::evidence $text $point $name]
     }
 
     if {$problem eq ""} {
@@ -503,11 +522,23 @@ proc quince::engine::finished {channel} {
             launch
         }
     } elseif {$state(failure) eq ""} {
-        set tail [join [lrange [split [string trim $text] \n] end-5 end] "\n    "]
         if {![string match "[dict get $job label]:*" $problem]} {
             set problem "[dict get $job label]: $problem"
         }
-        set state(failure) "$problem (deck $deck, run folder $place)\n    $tail"
+        set where "(deck $deck, run folder $place)"
+        if {$evidence ne ""} {
+            set state(failure) "$problem: $evidence $where"
+        } elseif {$quoted} {
+            set state(failure) "$problem $where"
+        } else {
+            set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
+            if {[llength $lines]} {
+                set tail [join [lrange $lines end-4 end] "\n    "]
+                set state(failure) "$problem, and ngspice gave no error line $where; its log ends with:\n    $tail"
+            } else {
+                set state(failure) "$problem, and its log is empty $where"
+            }
+        }
         set state(queue) {}
     } else {
         lappend state(free) $place

@@ -672,6 +672,7 @@ proc quince::gates::format_results {results} {
 
 proc quince::command::gates {argv} {
     set options [quince::options $argv {kit "" corner "" lib "" jobs 2 cache build/cache} {kit corner lib}]
+    quince::kits::simulated [dict get $options kit]
     quince::engine::from_options $options
     set results [quince::gates::run [dict get $options kit] [dict get $options corner] [dict get $options lib]]
     lassign [quince::gates::format_results $results] missed text

@@ -141,6 +141,7 @@ proc quince::grids::misses {entry} {
 
 proc quince::command::refine {argv} {
     set options [quince::options $argv {kit "" cell "" netlist "" jobs 2 cache build/cache} {kit cell}]
+    quince::kits::simulated [dict get $options kit]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set cell [dict get $options cell]
@@ -177,6 +178,7 @@ proc quince::command::refine {argv} {
 # reads now, and the kit's unit grid has its proof on the decks' inputs.
 proc quince::command::grids {argv} {
     set options [quince::options $argv {kit "" cells "" netlist "" jobs 2 cache build/cache} {kit cells}]
+    quince::kits::simulated [dict get $options kit]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set nominal [quince::kits::get $kit nominal]

@@ -171,6 +171,7 @@ proc quince::inversion::edge {kit process edge low high temps} {
 proc quince::command::inversion {argv} {
     set options [quince::options $argv [dict create kit "" process "" vdd "" \
         temps $quince::inversion::temps jobs 2 cache build/cache] {kit}]
+    quince::kits::simulated [dict get $options kit]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     lassign [quince::inversion::supply_range $kit [dict get $options vdd]] low high

@@ -134,16 +134,26 @@ proc quince::kits::get {kit {key ""}} {
     return [dict get $table $kit $key]
 }
 
+# Every command that runs ngspice calls this before it reads a netlist or
+# makes a folder. A kit without the simulation keys is refused with its
+# row on the pending list.
+proc quince::kits::simulated {kit} {
+    variable simulation_keys
+    set entry [get $kit]
+    foreach key $simulation_keys {
+        if {![dict exists $entry $key]} {
+            quince::fail "kit $kit is not simulated yet (pending row quince:kit:$kit)"
+        }
+    }
+}
+
 # the keys that a simulation of the kit's cells needs
 proc quince::kits::simulation {kit} {
     variable simulation_keys
-    set entry [get $kit]
+    simulated $kit
     set result {}
     foreach key $simulation_keys {
-        if {![dict exists $entry $key]} {
-            quince::fail "kit $kit has no $key, so its cells cannot be simulated yet"
-        }
-        dict set result $key [dict get $entry $key]
+        dict set result $key [get $kit $key]
     }
     return $result
 }
@@ -516,10 +526,21 @@ proc quince::write_file {path text} {
 }
 
 # Fails unless files can be written into the folder, so that a command
-# stops before its first ngspice run rather than after its last.
+# stops before its first ngspice run rather than after its last. The probe
+# goes into the deepest folder that exists already, and nothing is made,
+# so a command that fails later leaves no empty folder behind.
 proc quince::writable {folder} {
-    set probe [file join $folder .quince-probe.[pid]]
-    quince::write_file $probe ""
+    set existing $folder
+    while {![file exists $existing] && [file dirname $existing] ne $existing} {
+        set existing [file dirname $existing]
+    }
+    if {![file isdirectory $existing]} {
+        quince::fail "cannot write into $folder, because $existing is a file"
+    }
+    set probe [file join $existing .quince-probe.[pid]]
+    if {[catch {close [open $probe w]} message]} {
+        quince::fail "cannot write into $folder: $message"
+    }
     file delete $probe
 }
 

@@ -44,25 +44,71 @@ proc quince::measure::parse {log} {
             }
             continue
         }
-        if {[regexp -nocase {^\s*error|failed!|timestep too small|singular matrix|no convergence|aborted} $line]} {
-            set where [expr {$point eq "" ? "before the first point" : "point $point"}]
-            quince::fail "ngspice error at $where: [string trim $line]"
+        if {[error_line $line]} {
+            set where [expr {$point eq "" ? "before the first point" : "at point $point"}]
+            quince::fail "ngspice error $where: [string trim $line]"
         }
     }
     return $values
 }
 
-proc quince::measure::expect {values expect label {describe {}}} {
+proc quince::measure::error_line {line} {
+    return [regexp -nocase {^\s*error|failed!|timestep too small|singular matrix|no convergence|aborted} $line]
+}
+
+# the first point and name pair of expect that has no value, or nothing
+proc quince::measure::missing {values expect} {
     foreach pair $expect {
         lassign $pair point name
         if {![dict exists $values $point $name]} {
-            set where "point $point"
-            if {[dict exists $describe $point]} {
-                append where " ([dict get $describe $point])"
-            }
-            quince::fail "$label: $where gave no $name"
+            return $pair
         }
     }
+    return {}
+}
+
+proc quince::measure::expect {values expect label {describe {}}} {
+    set pair [missing $values $expect]
+    if {![llength $pair]} {
+        return
+    }
+    lassign $pair point name
+    set where "point $point"
+    if {[dict exists $describe $point]} {
+        append where " ([dict get $describe $point])"
+    }
+    quince::fail "$label: $where gave no $name"
+}
+
+# The log line that tells why a point gave no value for a name: the
+# point's own line for the name when it holds something other than a
+# number (a deck's verdict, such as settled no), else the first error line
+# of the point, else the first error line of the log. Empty when ngspice
+# printed none.
+proc quince::measure::evidence {log point name} {
+    set current ""
+    set errors {}
+    foreach line [split $log \n] {
+        if {[regexp {^quince\s+(\S+)\s+begin\s*$} $line -> current]} {
+            continue
+        }
+        if {[error_line $line]} {
+            lappend errors [list $current [string trim $line]]
+        }
+        if {$current ne $point} {
+            continue
+        }
+        if {[regexp {^quince\s+(\S+)\s+(\S+)\s+(\S.*)$} $line -> where found value]
+                && $where eq $point && $found eq $name && ![string is double -strict [string trim $value]]} {
+            return [string trim $line]
+        }
+    }
+    foreach pair $errors {
+        if {[lindex $pair 0] eq $point} {
+            return [lindex $pair 1]
+        }
+    }
+    return [lindex $errors 0 1]
 }
 
 # Tcl reads NaN and Inf as doubles, and neither is a measurement

@@ -512,6 +512,7 @@ proc quince::proof::record {cell} {
 
 proc quince::command::prove {argv} {
     set options [quince::options $argv {kit "" jobs 2 cache build/cache} {kit}]
+    quince::kits::simulated [dict get $options kit]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set nominal [quince::kits::get $kit nominal]

@@ -368,6 +368,7 @@ proc quince::report::review {record path} {
 
 proc quince::command::report {argv} {
     set options [quince::options $argv {kit "" signoff "" scaled "" corners "" cells "" inversion "" units "" review "" parts "" jobs 2 cache build/cache} {kit signoff parts}]
+    quince::kits::simulated [dict get $options kit]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set record [quince::report::record [dict get $options parts]]

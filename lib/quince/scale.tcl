@@ -994,6 +994,7 @@ proc quince::scale::made_lines {result scaled chain skew_line corner anchor_corn
 proc quince::command::scale {argv} {
     set options [quince::options $argv {kit "" cell "" vdd "" temp "" process "" lib "" netlist "" digests check jobs 2 cache build/cache} \
         {kit cell vdd temp lib}]
+    quince::kits::simulated [dict get $options kit]
     if {[dict get $options digests] ni {check ignore}} {
         quince::fail "-digests takes check or ignore, not [dict get $options digests]"
     }

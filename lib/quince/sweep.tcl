@@ -215,7 +215,8 @@ proc quince::sweep::arc_job {context arc points path} {
         %SUPPLIES% [supplies $context] %IN% [net $input] %FROM% $from %TO% $to \
         %SIDES% [join $sides \n] %DUT_PORTS% [port_list $context [plain_map $context]] \
         %CELL% [dict get $context cell] %OUT% [net $output] %POINTS% $body]
-    return [dict create label $title deck [fill [template arc.sp] $fields] expect $expect describe $describe]
+    return [dict create label $title deck [fill [template arc.sp] $fields] expect $expect describe $describe \
+        meaning {settled "the supply current was still outside its settling band when the transient ended"}]
 }
 
 # The input ramp's length from rail to rail over the table's slew. A

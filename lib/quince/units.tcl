@@ -1983,6 +1983,7 @@ proc quince::units::measure {kit process vdds temps {build build} {command ""}} 
 
 proc quince::command::units {argv} {
     set options [quince::options $argv {kit "" grid "" vdd "" temp "" process "" jobs 2 cache build/cache} {kit}]
+    quince::kits::simulated [dict get $options kit]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set process [dict get $options process]
