@@ -9,7 +9,7 @@ UNIT := sky130_fd_sc_hd__inv_1
 OUT := out
 JOBS := 2
 QUINCE := bin/quince
-TOOLS := ngspice magic sta yosys signoff patch
+TOOLS := ngspice magic sta yosys signoff patch stdbuf
 PACKAGES := tcl8.6 tcllib tcllib-critcl patch
 
 LIBS := $(CELLS:%=$(OUT)/$(CORNER)/%.lib)
