@@ -448,6 +448,7 @@ proc quince::inversion::record {kind slope vdd} {
 proc quince::command::inversion {argv} {
     set options [quince::options $argv [dict create kit "" process "" vdd "" \
         temps $quince::inversion::temps jobs 2 cache build/cache] {kit}]
+    quince::kits::simulated [dict get $options kit]
     quince::engine::from_options $options
     set kit [dict get $options kit]
     set range [quince::inversion::supply_range $kit [dict get $options vdd]]
