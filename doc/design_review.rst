@@ -635,3 +635,63 @@ Review runs on the build at 7f6c8b9 (2026-12-20) scaled chain cells to corners t
      - serious
      - A ramp-driven table loaded by 0, 1, 4 and 16 real unit inverters at the effort tables' five slews, measured by ``quince units`` at every grid point, fitted and proven like the other tables, is read by the first stage of every chain of two or more stages. Its new decks cost 600 runs and 136 s of ngspice on the CI grid, beside 6,090 runs and 422 s, and no existing deck, cache key or grid digest changed. This adds a table to the architecture. At the CI corners buf_8's worst playback point moved from 0.84 to 0.46 of the bound (cell_rise at 5 ns into 0.5 fF at 1.75 V, -10 C), and inv_1 is unchanged. The unit grid's proof, run again with the table, added no line (worst cell 0.922 of its bound, the new table's worst 0.839).
      - ``taper.test`` and ``units.test`` on the table's reading, interpolation off the grid in both axes and its last interval, extrapolation past effort 16, a fit file without it refused, and its exact playback at a grid point; ``unitgrid.test`` on its judging and digest; ``review-buf8-1`` and ``-2``, ``review-buf16-1``, ``review-buf4-1``.
+
+Inversion past the fit, units at any point and clear refusals
+--------------------------------------------------------------
+
+A review trial on a fresh clone ran the README's commands, the specification's four commands and bad inputs, and read the landed code. Rows 97 to 103 are its cases. Rows 95 and 96 take findings 29 and 30 of the review of the changes after the first scaled build into the build. The figures come from ``quince inversion``, ``quince units``, ``quince scale`` and the tests run in the working trees of commits 6d1465e to 941574d (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 95
+     - The inversion answer was checked by slope signs just above and below it, where the slope (about 0.1 ps) is smaller than the fit's own difference from a bench (0.06 ps), and the check's benches loaded the unit with a real gate where the fit reads a capacitor. This is finding 29.
+     - serious
+     - The check takes direct slopes a twentieth of the nominal supply either side of the answer, each at least 0.5 ps in size, of opposite signs. A direct bench is the fit's own deck and load, the ramp-driven effort deck at h = 1 with Qg from the unloaded decks at the table's slews. At 1.80 V, 25 C it gives 40.124 and 20.215 ps for rise and fall against the fit's 40.125 and 20.215 ps. On sky130A the kit's figure misses this check, because the direct slope 0.09 V above its answer of 1.9006 V is +0.374 ps.
+     - ``inversion-cross-1`` to ``-5`` (opposite signs in both orders, one sign, a slope just under 0.5 ps refused on either side, exactly 0.5 ps passing, a missing figure), ``inversion-answer-5`` (an unmet check printed with its reason), ``inversion-direct-1``; ``inversion-kit-1``, a listed miss on ``signoff/pending``.
+   * - 96
+     - The search down to half the nominal supply at -40 C meets a unit rise delay far past the grid decks' windows, which end about 1 ns after the ramp, and stretching every window would change every proven digest. This is finding 30. Measured since, the rise delay at 0.90 V, -40 C is 10.30 ns, 119 times its 86.76 ps at 1.40 V, where the finding had estimated 5.7 ns.
+     - serious
+     - Only the inversion's direct benches size their windows from an expected delay, the larger edge delay of the nearest point already run at that temperature, the fit counting as run over its span and a tie going to the slower point. Each window is held open for 30 expected delays and its largest step is a hundredth of one. The grid's decks are built as before, and no digest changed (``make grids-check``).
+     - ``inversion-low-1`` (the walk from 1.40 to 0.90 V at -40 C on sky130A, whose rise delay there lies past the window that the grid's rule would give), ``inversion-expected-1`` to ``-4`` (nearest point in both orders, a tie in both orders, no point, a garbled or zero delay, each point sized from the one before).
+   * - 97
+     - ``quince inversion -kit sky130A`` stopped at the fit's edge with "no sign change between 1.4 and 1.95 V" for both edges, gave no figure for the mean of the two, and dropped the fit's extrapolation flags.
+     - serious
+     - The search of the architecture: the fit answers inside its span, bisecting to 5 mV, and direct benches walk from each end in steps of a twentieth of the nominal supply, down to half of it and up to the kit's rated supply (a new kit key, the highest supply of its shipped corners) plus 10 %, and bisect a change to 5 mV. Every supply read is listed with its source, one outside the fit's span says so, and the fit's flags are printed and put on stderr. On sky130A the fall edge changes sign at 0.9964 V, below the fit's span, and its check is met. The rise slope stays negative from 0.90 to 2.145 V. The search took 442 ngspice runs and 71 s of ngspice on two workers.
+     - ``inversion-search-1`` to ``-8``, ``inversion-walk-1`` to ``-6`` (the walk's supplies, a range end one step away and just past it, a garbled step, the first change bisected, no change), ``inversion-answer-1`` (rise and fall changing at different supplies, below and above the span), ``-2`` (the mean inside the span), ``-3`` (an edge that never changes sign), ``-4``, ``-6``, ``-7``, ``inversion-kit-2`` and ``-3``; the inversion part of ``make check``.
+   * - 98
+     - ``quince units -kit sky130A -vdd 1.8 -temp 150`` was refused because a unit grid needs three supplies and three temperatures, and a grid through 150 C or -55 C was written with no flag.
+     - serious
+     - ``quince units`` measures any set of points and prints Qi, Qe1, tfri and tfre1 for each. Only the fit needs three by three, and below that the command says that no fit was written. A temperature outside -40 to 125 C is flagged on stderr, in the table and in the fit. The single point at 150 C took 6.3 s and 81 ngspice runs from an empty cache.
+     - ``unitpoints-print-1`` to ``-4``, ``unitpoints-few-1`` to ``-3``, ``unitpoints-fits-1`` and ``-2``, ``unitpoints-option-1`` to ``-5``, ``unitpoints-point-1`` to ``-4`` (one point against its table row, with a hand check of units and edges), ``unitpoints-hot-1`` and ``-2``, ``units-table-5`` and ``-6``, ``fit-file-7`` and ``-8``, ``fit-flags-6`` and ``-7``, ``fit-grid-1``.
+   * - 99
+     - ihp-sg13g2 and asap7 were refused by internal lines ("has no window_ohm", "ships tt_0p70V_25C in 4 Liberty files"), ``quince scale`` left an empty corner folder on asap7 and on sky130_fd_sc_hd__o211ai_1, and a failed run quoted the log's last line ("ngspice-45 done").
+     - serious
+     - Every command that simulates refuses a kit without the simulation keys first, naming its pending row. An output folder is made only by its first file. A failed run quotes the failing point's error line or the deck's verdict with its meaning, and ngspice runs under ``stdbuf -oL`` so that the error lines stay beside their point. o211ai_1 still fails, now in one line and with no folder, because its A1-Y rise leaves two inner nodes of its three-high stack at 1.12 and 1.15 V at the 40 ns stack hold, and the supply current is 2.335 nA against a final 0.0168 nA. The cell is not in the library, and the stack hold is not changed here.
+     - ``kits-refuse-1`` to ``-17``, ``scale-folder-1`` and ``-2``, ``writable-3``, ``engine-fail-3`` to ``-7`` (with a fixture deck whose second measurement fails), ``measure-evidence-1`` to ``-6``.
+   * - 100
+     - ``quince refine`` wrote a quantity with no recorded worst midpoint as an excess of 0.0 at the first grid point, because the judge began each quantity at that value.
+     - serious
+     - The judge keeps the first midpoint that it judged for a quantity that interpolates exactly. A quantity with no worst midpoint fails, naming the cell, arc and quantity, and a grid file with a missing or garbled worst entry is refused when it is read.
+     - ``grids-refine-1`` to ``-5`` (0.99 of the bound written), ``grids-read-6`` to ``-9``, ``grids-miss-5`` to ``-7``, ``refine-10`` and ``-11``; ``make grids-check`` on every committed grid.
+   * - 101
+     - ``scaling-dr1-2`` expected buf_8's rise delay at 5 ns into 0.5 fF to change sign (it is +46.8 ps at the anchor), so its second check, the scaled against the direct figure, could never fail CI.
+     - minor
+     - The sign change stays a listed miss, and the scaled against the direct figure at that point is a test of its own that gates.
+     - ``scaling-dr1-2`` (listed), ``scaling-dr1-3``.
+   * - 102
+     - The report said "with two ngspice workers" whatever ``JOBS`` was.
+     - minor
+     - ``make check`` writes its worker count on the run line of ``build/parts.tsv``, and the report names it. A run line without a count, or with one that is not a whole number above zero, fails the report.
+     - ``report-workers-1`` to ``-8``.
+   * - 103
+     - The README wrote ``quince ...`` where the command is ``bin/quince``, and did not say how to characterise a cell of one's own.
+     - minor
+     - The README gives the command as it is run and the four steps for a new cell (extract, refine, scale, merge), with their times on two workers for sky130_fd_sc_hd__nor2_1.
+     - The four steps run on nor2_1 at 941574d: 4 s, 174 s, 41 s and under a second.

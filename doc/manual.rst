@@ -16,7 +16,7 @@ ihp-sg13g2  the kit's sg13g2_stdcell.spice          sg13g2_inv_1             typ
 asap7       the kit's asap7sc7p5t_28_R.sp           INVx1_ASAP7_75t_R        tt, 0.70 V, 25 C        tt_0p63V_110C
 =========== ======================================= ======================== ======================= =========================
 
-Only sky130A is simulated so far. ihp-sg13g2 and asap7 are read for discovery, and a command that would simulate them fails in one line naming the kit key it lacks. Widths are W times m on every kit (W is the total over the fingers, and ``ng`` or ``nf`` divides it), and fins (``nfin``) times m on asap7. ``quince::kits::prepare`` writes an asap7 cell for ngspice under ``build/kits/asap7/``, with every M card turned into an N card and its W dropped, because BSIM-CMG takes nfin. ASAP7 ships each corner in several gzipped Liberty files, which are read through Tcl's zlib, and a cell is looked up in the file that holds it.
+Only sky130A is simulated so far. ihp-sg13g2 and asap7 are read for discovery, and every command that would simulate them (units, scale, refine, prove, grids, inversion, gates, report and bench) refuses them first, in one line that names their ``signoff/pending`` row (``quince:kit:KIT``), before any folder is made or netlist read. An output folder is made only when its first file is written, so a failed command leaves no empty corner folder. Widths are W times m on every kit (W is the total over the fingers, and ``ng`` or ``nf`` divides it), and fins (``nfin``) times m on asap7. ``quince::kits::prepare`` writes an asap7 cell for ngspice under ``build/kits/asap7/``, with every M card turned into an N card and its W dropped, because BSIM-CMG takes nfin. ASAP7 ships each corner in several gzipped Liberty files, which are read through Tcl's zlib, and a cell is looked up in the file that holds it.
 
 The device models of a process are the files of the kit's library section (``libs.tech/combined/sky130.lib.spice``, section ``tt``), included one by one from ``build/kits/KIT/models-PROCESS.spice``, because ngspice loads the section through ``.lib`` many times slower than through the same files as plain includes. ``make bench`` prints both load times.
 
@@ -38,11 +38,11 @@ A cell whose components are all plain inverters in a line from one input to one 
 Engine
 ------
 
-A job is one ngspice deck. The pool runs at most ``-jobs`` ngspice processes (two by default), each in its own run folder under ``build/run/``, with one thread (``set num_threads=1`` in the folder's ``.spiceinit`` and ``OMP_NUM_THREADS=1``). The ``.spiceinit`` holds the settings of signoff's own run folders. A job has no time-out and is never retried. ``QUINCE_LAUNCH`` is put in front of ngspice, so that a site can run the pool through its scheduler. Progress on stderr names the cell and phase of each batch and counts the decks run and cached since the command started, on one line in a terminal and in whole lines (a start and an end line for each batch) when stderr is a file or pipe.
+A job is one ngspice deck. The pool runs at most ``-jobs`` ngspice processes (two by default), each in its own run folder under ``build/run/``, with one thread (``set num_threads=1`` in the folder's ``.spiceinit`` and ``OMP_NUM_THREADS=1``). ngspice runs under ``stdbuf -oL``, because a fully buffered stdout lets its error lines, which go to stderr, run ahead of earlier points' output in the log. The ``.spiceinit`` holds the settings of signoff's own run folders. A job has no time-out and is never retried. ``QUINCE_LAUNCH`` is put in front of ngspice, so that a site can run the pool through its scheduler. Progress on stderr names the cell and phase of each batch and counts the decks run and cached since the command started, on one line in a terminal and in whole lines (a start and an end line for each batch) when stderr is a file or pipe.
 
 Results are cached in ``build/cache`` under the sha256 of the deck text with its comment lines dropped, the ngspice version line, the ``.spiceinit`` and every file that the deck includes, followed through ``.include``, ``.lib`` and ``osdi``. A file that includes itself, directly or further down, fails with its path, because ngspice crashes on it. Each file's hash and the list of files it includes are kept for the life of the command and read again when its size or modification time changes, because every deck on sky130A's tt models reads the same 120 files (2.9 MB). Text is hashed by tcllib's sha256 where its compiled accelerator (the Debian package tcllib-critcl) is installed, and by one ``sha256sum`` process a text otherwise, which gives the same keys at about 3 ms a call. ``make bench`` prints the cost of a key and the time of ``quince units`` on the CI grid with every deck cached. Every number goes into a deck in one form (``%.12g``), so that a supply typed as 1.8 or 1.80 gives the same deck, and an edit to a comment of a template keeps every key. An entry holds the printed measurements and ends with its own key and a digest of what it holds. Only successful runs are stored, and an entry that is cut short, garbled or edited is an error that names its path.
 
-Decks print ``quince POINT begin`` before each point and ``quince POINT NAME VALUE`` for each figure. A figure that is missing or not a number fails the run and names the point, and so does any ngspice error line, and any line in which ngspice says that it ignored a card or did not find a model or subcircuit. A failed run's folder under ``build/run/`` is named in the error and kept until the next command's worker of the same number starts.
+Decks print ``quince POINT begin`` before each point and ``quince POINT NAME VALUE`` for each figure. A figure that is missing or not a number fails the run and names the point, and so does any ngspice error line, and any line in which ngspice says that it ignored a card or did not find a model or subcircuit. The error quotes the log line that explains the failure: the failing point's error line (for example ``measure delay trig(TARG) : out of interval``), or the deck's own verdict with its meaning (``settled no``, the supply current still outside its band when the transient ended). Where ngspice printed no error line, the error says so and gives the log's last five lines. A failed run's folder under ``build/run/`` is named in the error and kept until the next command's worker of the same number starts.
 
 Benches
 -------
@@ -97,7 +97,7 @@ gate_loaded transition, delay and supply charge with 0, 1, 4 or 16 unit loads
 
 Qi and Qe1 are also given per cycle, as the sum of both edges. The table also holds the transition and delay added by two unit loads, halved, for the cross-checks. The benches with 4 and 16 unit loads belong to the gate-loaded table (see Scaling chain cells) and run at its five slews only. The table ``build/units/KIT/PROCESS-GRID.tsv`` is named by a digest of its supplies, temperatures and slews.
 
-``quince units -kit K -grid ci`` (``make units``) runs the kit's CI grid, whose lines are read from its proof in ``grids/KIT/units.tcl``. ``-vdd LIST -temp LIST`` runs any other grid, which needs three supplies and three temperatures at least. Between the lines, figures come from a fit through the grid, a natural cubic spline in supply at each grid temperature followed by one in temperature. A delay is fitted as its response after the input ramp's travel to Vm. The fit file holds every figure of the three tables, and a fit file without the gate-loaded table is refused, so that ``quince units`` must be run again. The command prints a hold-out report that refits the grid with each interior line left out. This report is not a gate, because leaving a line out doubles a gap that the grid itself does not have.
+``quince units -kit K -grid ci`` (``make units``) runs the kit's CI grid, whose lines are read from its proof in ``grids/KIT/units.tcl``. ``-vdd LIST -temp LIST`` measures any set of points, a single one included, and prints Qi, Qe1, tfri and tfre1 for each at the kit's least slew, in fC and ps, with every slew in the table. Only the fit needs three supplies and three temperatures at least. Below that the unit table alone is written, and the command says that no effort tables, fit or hold-out report were written and why. A temperature outside -40 to 125 C is flagged as extrapolated on stderr and by a comment line in the table and in the fit. Between the lines, figures come from a fit through the grid, a natural cubic spline in supply at each grid temperature followed by one in temperature. A delay is fitted as its response after the input ramp's travel to Vm. The fit file holds every figure of the three tables, and a fit file without the gate-loaded table is refused, so that ``quince units`` must be run again. The command prints a hold-out report that refits the grid with each interior line left out. This report is not a gate, because leaving a line out doubles a gap that the grid itself does not have.
 
 Unit grid proof
 ~~~~~~~~~~~~~~~
@@ -173,7 +173,7 @@ NLDM tables and refinement
 
 A cell's tables start on the kit cell's own index vectors. Each round runs the grid points, the midpoints of every interval in both axes and the centre of every cell, and judges delay and transition of both edges against bilinear interpolation. An edge midpoint's error counts for its interval. A centre's error counts for the axis whose edge midpoints around that cell miss more, because bilinear interpolation is exact for the twist between the axes. The interval with the largest error is split, in an axis with fewer than eight added points, and rounds repeat until every midpoint lies within half the arc bound (2.5 % or 1 ps, whichever is larger). Rise and fall tables of an arc, power tables included, share one grid, and each arc has a grid of its own.
 
-The refinement runs once, outside CI. ``quince refine -kit K -cell C`` (``make grids`` for every cell of the library, and for clkinv_1, which the tests sweep at a scaled corner) refines each arc at the nominal corner and writes ``grids/KIT/CELL.tcl``, a generated file that names its command, commit and date and holds, for each arc and side state, its index vectors, the worst midpoint of each table with the point where it lies, and a digest of the arc's inputs. The digest is the engine's key of the arc's decks of both edges at the grid's first point, in a form that names no path, so that every clone and kit folder agrees: the deck text, the ngspice version line, the run folder's ``.spiceinit``, and the hash of every file that the deck or the ``.spiceinit`` includes or loads (``osdi`` lines among them). In that form an include card keeps its card and section but not its file name, a file that includes others is hashed in the same form, and the hashes are sorted by value. ``quince scale`` sweeps each arc on its proven grid, one run for each point and edge, at any corner. A cell with no grid is refined inline, and the command says so on stderr. A grid whose digest differs from what the sweep reads now is refused (``make check`` runs ``quince grids`` first, which fails for a cell with no grid or a changed digest), except in a fault build, which sweeps a copied netlist on purpose (``-digests ignore``). An arc whose recorded worst midpoint misses the whole arc bound (5 % or 2 ps) is left out of the written library, named on stderr and in the note, and must be listed on ``signoff/pending``. A cell whose every arc is left out is not written. ``make grids`` then proves the unit grid (see Unit grid proof).
+The refinement runs once, outside CI. ``quince refine -kit K -cell C`` (``make grids`` for every cell of the library, and for clkinv_1, which the tests sweep at a scaled corner) refines each arc at the nominal corner and writes ``grids/KIT/CELL.tcl``, a generated file that names its command, commit and date and holds, for each arc and side state, its index vectors, the worst midpoint of each table with the point where it lies, and a digest of the arc's inputs. A table with no recorded worst midpoint fails the refinement, naming the cell, arc and quantity, and a grid file with a missing or garbled worst entry is refused when it is read. The digest is the engine's key of the arc's decks of both edges at the grid's first point, in a form that names no path, so that every clone and kit folder agrees: the deck text, the ngspice version line, the run folder's ``.spiceinit``, and the hash of every file that the deck or the ``.spiceinit`` includes or loads (``osdi`` lines among them). In that form an include card keeps its card and section but not its file name, a file that includes others is hashed in the same form, and the hashes are sorted by value. ``quince scale`` sweeps each arc on its proven grid, one run for each point and edge, at any corner. A cell with no grid is refined inline, and the command says so on stderr. A grid whose digest differs from what the sweep reads now is refused (``make check`` runs ``quince grids`` first, which fails for a cell with no grid or a changed digest), except in a fault build, which sweeps a copied netlist on purpose (``-digests ignore``). An arc whose recorded worst midpoint misses the whole arc bound (5 % or 2 ps) is left out of the written library, named on stderr and in the note, and must be listed on ``signoff/pending``. A cell whose every arc is left out is not written. ``make grids`` then proves the unit grid (see Unit grid proof).
 
 A cell that is not a chain (sky130A's nand2_1) is swept on its discovered arcs, one for each side state, at every corner, the scaled ones included. Its simulation windows take the slowest conducting series path of each stage after every arc's edges, the sum of W_unit / W over the path's devices. An edge whose final state leaves a stack's inner node joined to the output through a conducting device, with no conducting path of its own to a rail, runs for at least the kit's stack hold (40 ns on sky130A), because that node then charges below threshold long after the output has switched: nand2_1's output rising on B falling with A high settled into the 1 nA band 22.7 to 25.5 ns after the ramp's start at the corners of its grid, whatever the load (runs of 100 ns in the working tree at commit 7abcbdf, 2026-12-20). A pin that sensitises the output in one state gets one timing group without ``when``. A pin of several states gets a group for each, with its ``when`` and ``sdf_cond``, and a default group without ``when`` that carries the slowest state's tables.
 
