@@ -344,6 +344,18 @@ test inversion-options-3 {temperatures are sorted, and one given twice or garble
         [catch {quince::inversion::temperatures {-40}} message] $message
 } -result {{-40 125} 1 {-temps needs two different temperatures, not 25 twice} 1 {temperature is not a number: 'hot'} 1 {-temps takes two temperatures, not '-40'}}
 
+# the search reads the CI grid's fit, which make check's units part would
+# measure later; its runs go to the project's cache for that part, whatever
+# cache an earlier test file left set
+namespace eval inversion_test {
+    variable build [file join [file dirname [file dirname [file normalize [info script]]]] build]
+    quince::engine::configure -cache [file join $build cache]
+    lassign [quince::units::grid sky130A ci] vdds temps
+    if {![file exists [quince::units::fit_path sky130A tt $vdds $temps [quince::units::slews sky130A] $build]]} {
+        quince::units::measure sky130A tt $vdds $temps $build
+    }
+}
+
 # The direct benches walk down from the fit's span at -40 C, each window
 # sized from the point before it, as the search does. The rise delay at
 # half the nominal supply lies past the end of the window that the grid's
