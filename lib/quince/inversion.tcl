@@ -188,20 +188,7 @@ proc quince::inversion::direct {kit process vdd temp expected} {
     set jobs [lmap edge {rise fall} {quince::units::bench_job $context $edge 0 $slews 0 $expected}]
     quince::engine::phase "[dict get $context cell] inversion gate charge at $corner"
     set results [quince::engine::run $jobs]
-    set charges {}
-    foreach edge {rise fall} job $jobs result $results {
-        set input_edge [dict get {rise fall fall rise} $edge]
-        set index 0
-        foreach slew $slews {
-            set raw [dict get $result $index]
-            if {[catch {quince::units::edge_figures $context [dict get $job edge] $raw} message]} {
-                quince::fail "inversion bench at $corner, unloaded, output $edge, slew $slew: $message"
-            }
-            set charge [dict get $raw input]
-            dict lappend charges $input_edge [expr {$input_edge eq "rise" ? $charge : -$charge}]
-            incr index
-        }
-    }
+    set charges [lindex [quince::units::unloaded_figures $context $jobs $results $slews $slews] 1]
     set Qg [dict get [quince::units::gate_figures $charges] Qg]
 
     # one unit load

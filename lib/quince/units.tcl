@@ -562,27 +562,7 @@ proc quince::units::efforts {kit process vdd temp {build build} {more {}}} {
     quince::engine::phase "$unit gate charge at $corner"
     set results [quince::engine::run $jobs]
     set Vm [dict get [lindex $results end] 0 vm]
-    set unloaded {}
-    set charges {}
-    foreach edge {rise fall} job [lrange $jobs 0 1] result [lrange $results 0 1] {
-        set input_edge [dict get {rise fall fall rise} $edge]
-        set ramp_share [quince::sweep::ramp_share $context $input_edge]
-        foreach slew $slews {
-            set raw [dict get $result [lsearch -exact $grid $slew]]
-            if {[catch {edge_figures $context [dict get $job edge] $raw} measured]} {
-                quince::fail "unloaded unit bench, output $edge, slew $slew: $measured"
-            }
-            dict set unloaded $edge [list $slew 0] $measured
-
-            # the window must hold the whole ramp, or part of the gate's charge is lost
-            set ramp_end [expr {$quince::sweep::start + $slew * $time_scale / $ramp_share}]
-            if {[dict get $raw settle] < $ramp_end} {
-                quince::fail "unloaded unit bench, output $edge, slew $slew: the charge window ends before the input ramp"
-            }
-            set charge [dict get $raw input]
-            dict lappend charges $input_edge [expr {$input_edge eq "rise" ? $charge : -$charge}]
-        }
-    }
+    lassign [unloaded_figures $context [lrange $jobs 0 1] [lrange $results 0 1] $grid $slews] unloaded charges
     set gate [gate_figures $charges]
     set Qg [dict get $gate Qg]
 
@@ -641,6 +621,35 @@ proc quince::units::efforts {kit process vdd temp {build build} {more {}}} {
     return [dict create vdd [dict get $context vdd] temp [dict get $context temp] process $process \
         efforts $efforts Qg $Qg gate [dict get $gate gate] gate_spread [dict get $gate gate_spread] \
         Vm $Vm leakage $leakage ramp $ramp driven $driven gate_loaded $gate_loaded]
+}
+
+# The unloaded benches of both output edges, rise first, run at the grid's
+# slews: their figures at the table's slews, keyed by edge and {slew 0},
+# and their gate charges keyed by the input edge.
+proc quince::units::unloaded_figures {context jobs results grid slews} {
+    set time_scale [dict get $context time_scale]
+    set unloaded {}
+    set charges {}
+    foreach edge {rise fall} job $jobs result $results {
+        set input_edge [dict get {rise fall fall rise} $edge]
+        set ramp_share [quince::sweep::ramp_share $context $input_edge]
+        foreach slew $slews {
+            set raw [dict get $result [lsearch -exact $grid $slew]]
+            if {[catch {edge_figures $context [dict get $job edge] $raw} measured]} {
+                quince::fail "unloaded unit bench at [quince::sweep::corner_text $context], output $edge, slew $slew: $measured"
+            }
+            dict set unloaded $edge [list $slew 0] $measured
+
+            # the window must hold the whole ramp, or part of the gate's charge is lost
+            set ramp_end [expr {$quince::sweep::start + $slew * $time_scale / $ramp_share}]
+            if {[dict get $raw settle] < $ramp_end} {
+                quince::fail "unloaded unit bench at [quince::sweep::corner_text $context], output $edge, slew $slew: the charge window ends before the input ramp"
+            }
+            set charge [dict get $raw input]
+            dict lappend charges $input_edge [expr {$input_edge eq "rise" ? $charge : -$charge}]
+        }
+    }
+    return [list $unloaded $charges]
 }
 
 # Ramp benches loaded by unit inverters, one deck an edge and load, keyed
@@ -2054,11 +2063,6 @@ proc quince::units::measure_points {kit process vdds temps {build build} {comman
     return [dict create table $path report $report rows $rows files [list $path]]
 }
 
-proc quince::units::time_scale {kit} {
-    set tree [quince::liberty::read [quince::kits::liberty $kit [quince::kits::nominal $kit]]]
-    return [quince::sweep::unit_scale [dict get [quince::liberty::header $tree] time_unit] time]
-}
-
 # One line a point at the least slew of its rows, charges in fC and times
 # in ps. The rows give slews in the Liberty time unit of time_scale seconds.
 proc quince::units::format_points {rows time_scale} {
@@ -2079,7 +2083,7 @@ proc quince::units::format_points {rows time_scale} {
 
     set lines [list [list "vdd (V)" "temp (C)" "slew (ps)" "Qi (fC)" "Qe1 (fC)" \
         "tfri_rise (ps)" "tfri_fall (ps)" "tfre1_rise (ps)" "tfre1_fall (ps)"]]
-    foreach key [lsort -command point_order [dict keys $least]] {
+    foreach key [lsort -real -index 0 [lsort -real -index 1 [dict keys $least]]] {
         set row [dict get $least $key]
         set line [list [quince::sweep::number [dict get $row vdd]] [quince::sweep::number [dict get $row temp]] \
             [format %.1f [expr {[dict get $row slew] * $time_scale * 1e12}]]]
@@ -2110,18 +2114,6 @@ proc quince::units::format_points {rows time_scale} {
         append text [join [lmap field $line width $widths {format %*s $width $field}] "  "]\n
     }
     return $text
-}
-
-proc quince::units::point_order {first second} {
-    foreach a $first b $second {
-        if {$a < $b} {
-            return -1
-        }
-        if {$a > $b} {
-            return 1
-        }
-    }
-    return 0
 }
 
 proc quince::command::units {argv} {
@@ -2161,6 +2153,7 @@ proc quince::command::units {argv} {
         append listed " and "
     }
     append listed [lindex $files end]
-    set points [quince::units::format_points [dict get $written rows] [quince::units::time_scale $kit]]
+    set context [quince::units::context $kit $process [lindex $vdds 0] [lindex $temps 0]]
+    set points [quince::units::format_points [dict get $written rows] [dict get $context time_scale]]
     return "$points[dict get $written report]wrote $listed ([quince::engine::summary])"
 }
